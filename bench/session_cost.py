@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# session_cost.py: one session a cell against one deck a point
+# ----------------------------------------------------------------------------
+import argparse
+import tempfile
+import time
+from pathlib import Path
+
+from tethra import build, config, decks, gates, kit
+from tethra.jobs import Job
+from tethra.ngspice import Session, run
+
+LOAD_DECK = """* Tethra bench: model load alone
+.lib "{models}" tt
+.temp 25
+VPWR vpwr 0 1.8
+R1 vpwr 0 1k
+.control
+op
+echo "@@ load id=op supply=$&v(vpwr)"
+.endc
+.end
+"""
+
+
+def _timed(action):
+    start = time.monotonic()
+    result = action()
+    return time.monotonic() - start, result
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("cells", nargs="*", default=["inv", "th22"])
+    parser.add_argument("--sample", type=int, default=4, help="points run one deck each")
+    args = parser.parse_args()
+
+    cfg = config.load("signoff-typical")
+    header = kit.read_header(kit.kit_liberty())
+    work = Path(tempfile.mkdtemp(prefix="tethra-bench-"))
+    from tethra.ngspice import Expect
+
+    # model load
+    deck = LOAD_DECK.format(models=config.model_library())
+    load_s, _ = _timed(lambda: run(deck, work / "load", [Expect("load", "op", ("supply",))],
+                                   "load", "tt_025C_1v80"))
+    print(f"model load                         {load_s:8.2f} s")
+
+    for cell in args.cells:
+        gate = gates.gate(cell)
+        session = decks.render(cell, cfg, header, method=build.METHOD)
+        follow = build.Refinement(cell, cfg, header)
+
+        def whole():
+            with Session(session.deck, work / cell, cell, cfg.corner.name) as open_session:
+                records = open_session.start(session.expects)
+                records += follow(open_session, records)
+                open_session.close()
+            return records
+
+        session_s, records = _timed(whole)
+        points = sum(1 for r in records if r.kind == "point")
+        point_s = (session_s - load_s) / points
+
+        # one deck a point, on a sample spread over the session's points
+        plan = [decks.point_from_id(gate, r.id) for r in records if r.kind == "point"]
+        sample = plan[:: max(1, len(plan) // args.sample)][: args.sample]
+        singles = []
+        for k, point in enumerate(sample):
+            single = decks.render(cell, cfg, header, points=[point], with_sweep=False)
+            seconds, _ = _timed(lambda: run(single.deck.replace(".endc", "quit\n.endc"),
+                                            work / f"{cell}-single{k}", single.expects,
+                                            cell, cfg.corner.name))
+            singles.append(seconds)
+        single_s = sum(singles) / len(singles)
+        print(f"{cell:6s} session                     {session_s:8.2f} s  ({points} points)")
+        print(f"{cell:6s} one grid point in session   {point_s:8.3f} s")
+        print(f"{cell:6s} one deck a point, mean      {single_s:8.2f} s  (sample of {len(singles)})")
+        print(f"{cell:6s} one deck a point, all       {single_s * points:8.1f} s  "
+              f"ratio {single_s * points / session_s:.1f}")
+
+
+if __name__ == "__main__":
+    main()

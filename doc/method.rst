@@ -1,0 +1,195 @@
+Tethra characterisation method
+==============================
+
+This page describes how Tethra measures a cell at one corner and turns the
+measurements into Liberty and Verilog views. It covers the release-1 flow as
+built: the reference inverter and th22 at tt_025C_1v80.
+
+1 Cells
+-------
+
+Every threshold gate has an NMOS set block that pulls the internal node n low,
+a go-to-null block of series PMOS that pulls n high when every input is low, a
+weak keeper inverter from Z back to n, and an output inverter equal to the
+reference inverter. The devices are sky130_fd_pr__nfet_01v8 and
+sky130_fd_pr__pfet_01v8_hvt for the whole library. Each netlist in cells/ gives
+every device size with its reason. The keeper sizes are ``.param`` values
+inside the subcircuit, so that ``alterparam th22 keeper_wp=...`` followed by
+``reset`` moves them and re-selects the model bin.
+
+The device sizes of release 1 are listed in the table below.
+
+============  ===========================  ==========  =========================================
+Cell          Devices                      W/L (um)    Reason
+============  ===========================  ==========  =========================================
+inv           nfet                         0.65/0.15   kit drive-1 pull-down
+inv           pfet_01v8_hvt                1.00/0.15   kit drive-1 pull-up
+th22          set stack, 2 x nfet          1.00/0.15   wider than the inverter NMOS to beat the keeper PMOS
+th22          go-to-null stack, 2 x pfet   1.50/0.15   hvt PMOS in series are weak
+th22          keeper pfet and nfet         0.42/1.00   minimum width, long channel, so both blocks win
+th22          output inverter              as inv      g compares like with like
+============  ===========================  ==========  =========================================
+
+The keeper of th22 is chosen by reasoning, not by the DC hold and flip
+bisection, which is not built yet and stands in signoff/pending.
+
+2 Gate model
+------------
+
+tethra/gates.py derives everything that a cell must do from its name alone
+(inv, thMN, thMNwK): the set, go-to-null and hold conditions, the held states
+reachable from NULL, the timing arcs with every side state that sensitises
+them, the input sequence that brings the gate to an arc's start state, the
+Liberty statetable and the shortest input walk from NULL that takes every
+single-input change from every reachable held state. The walk is found as an
+open directed Chinese-postman problem, solved exactly. Its lengths are 2 (inv),
+8 (th12), 16 (th22), 46 (th23), 54 (th33) and 133 (th34w2) steps.
+
+3 Sessions
+----------
+
+One ngspice process runs each cell at each corner, in its own run folder under
+build/runs, with one thread. The session deck (templates/spice/session.sp.j2)
+loads ``libs.tech/combined/sky130.lib.spice`` once, sets ``.temp``, and runs in
+order: the corner witness, the truth sweep, and every delay, slew and charge
+point. The deck ends without ``quit`` and runs in ngspice's pipe mode
+(``ngspice -p``), so that the table refinement of section 7 sends further
+control lines to the same process and the models are never loaded twice. A
+later round may not load models, reset or quit, and tethra/ngspice.py refuses
+one that tries.
+
+Each point changes the input sources with ``alter @VX[pwl]`` and the load with
+``alter cl capacitance``, runs ``tran 1p STOP 0 3p`` and measures with
+``meas``. Every point prints one line of named values (``@@ point id=...``)
+that is parsed with a strict pattern. The load's capacitance and the measured
+20 to 80 % input slew are echoed, and a point whose echo differs from the
+request by more than 1 % fails the run.
+
+The maximum step of 3 ps was set by measurement. On inv at tt_025C_1v80 over
+30 points (slews 0.01 to 0.5 ns, loads 1.4, 1.97 and 50 fF), delays and slews
+moved against a 1 ps step by the amounts in the table below (run: a probe of
+this issue with tethra/decks.py, TMAX set per run).
+
+==========  ====================  ===================
+Max step    Worst delay change    Worst slew change
+==========  ====================  ===================
+2 ps        0.035 ps              0.105 ps
+3 ps        0.094 ps              0.199 ps
+5 ps        0.281 ps              0.632 ps
+20 ps       1.517 ps              9.119 ps
+==========  ====================  ===================
+
+The 0.3 ps criterion is met at 3 ps on the typical corner. The fastest edges
+come at ff_n40C_1v95, where the step must be measured again before that corner
+is characterised.
+
+4 Stimulus and thresholds
+-------------------------
+
+Thresholds, slew derate and units are read with liberty-parser from the header
+of the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (only the text before the first
+cell group) and written back unchanged. Each measured input edge is a straight
+ramp lasting slew x derate / (0.8 - 0.2), which is slew / 0.6 with the kit's
+header. Delay runs from 50 % of the input to 50 % of the output. A hysteresis
+gate is first driven from NULL through the gate model's sequence to the arc's
+start state: prepare steps last 2 ns with 50 ps ramps. The output level just
+before the measured edge is echoed, and a point whose output is more than 2 %
+of VDD from its start rail is a measured miss of that arc.
+
+Each point's window ends 2 ns + 0.04 ns/fF x load + the input ramp after the
+edge. The output level at the end is echoed, and an output more than 2 % of
+VDD from its final rail is a run failure, because a window too short for the
+cell is a fault of the bench and not a figure of the cell.
+
+5 Truth sweep
+-------------
+
+The sweep drives the gate model's covering walk, one input change every 2 ns
+with 50 ps ramps into 8.37 fF, and samples the output 10 ps before the end of
+each step. The inputs are sampled too and echoed. A step passes when the
+output lies within 10 % of VDD of the rail that the gate model expects (1 when
+the weighted count reaches the threshold, 0 when every input is low, the
+previous value otherwise). Every step has its own verdict, and a missing or
+unparsed step fails the sweep. A cell that fails a step is left out of the
+library and listed under ``tethra:liberty:CELL/CORNER/present``.
+
+6 Pin capacitance
+-----------------
+
+The charge drawn from an input's source during its measured edge, from the
+edge to the end of the window, divided by VDD, gives the pin capacitance at
+slew 0.0707 ns and load 8.37 fF, for every side state that makes the output
+switch. rise_capacitance and fall_capacitance take the largest value over the
+side states, and capacitance is their mean.
+
+The same charge is measured a second way on th22 pin A
+(templates/spice/capcheck.sp.j2): two reference inverters see the same input
+ramp, one drives the pin and one drives nothing, and the difference of their
+supply charges (VPWR for a rising pin, VGND for a falling pin) is the pin's
+charge. The two methods must agree within 5 % (tests/test_capacitance.py).
+
+7 Delay and slew tables
+-----------------------
+
+Every arc and side state is measured at every point of the thesis grid (loads
+1.4, 2.54, 4.61, 8.37, 15.2, 27.6 and 50.0 fF, slews 0.01, 0.0192, 0.0368,
+0.0707, 0.136, 0.261 and 0.5 ns) and at the centre of every grid cell. The
+delay table holds the slowest side state at each point (ties to the first state
+of the gate model), and the transition table holds the transition of that same
+state. Side states are not screened yet.
+
+Where bilinear interpolation misses a cell centre by more than half of
+max(5 %, 2 ps), the two edge midpoints along each axis are measured, the
+one-dimensional miss along each axis is computed, and the centre's value is
+added to the axis that misses more. Candidates are ranked by their miss over
+half the bound, and at most four values are added to an axis. The new rows,
+columns and cell centres are measured in the same session, and the check is
+repeated. An arc that still misses is left out of the Liberty and listed in
+signoff/pending under ``CELL/CORNER/PIN-OUTPUT/EDGE`` (the output edge) with
+its error. One table axis pair is shared by every timing group of a cell.
+
+8 Failures and misses
+---------------------
+
+A run failure is an ngspice error, a missing, extra or unparsed line, a
+non-finite value, an echo off by more than 1 %, a failed measure of a field
+that must not fail, or a window that ended before the output settled. It
+fails the cell's job with the cell, corner and point named, nothing is cached,
+and ``tethra build`` exits non-zero after writing the other cells.
+
+A measured miss is a correct run whose result breaks the gate model or a
+bound: a sweep step off its rail, no output crossing where the gate model
+expects one, a start state not reached, or a table that still misses after
+refinement. The cell or arc is left out, its row is written to the block at
+the end of signoff/pending in key order, and the build goes on. ``make check``
+fails when the rebuilt block differs from the committed one.
+
+9 Cache
+-------
+
+The cache key is the SHA-256 of the session deck's text, of every file that
+the deck reads through ``.lib`` (only the loaded section, 119 files for tt)
+and ``.include``, followed recursively, and of ngspice's version line. The
+deck names the refinement rule, so a change of the rule changes the key.
+Values are the parsed records of the whole session, written atomically under
+build/cache. A corrupt entry fails the job with the entry named, and is left in
+place.
+
+10 Rules for parts not built yet
+--------------------------------
+
+The rules below were found on review of the plan and bind the parts of later
+releases.
+
+* Drift. A drifted parameter is unexplained, and the drift command exits 1,
+  whenever its run differs from the baseline in anything outside the model,
+  option and corner classes, even when it also differs in one of them. Every
+  difference is named in the row.
+* Effort model. Every arc is held to 5 % or 2 ps at its unseen points. No
+  class of arcs carries a wider bound, and an arc that misses is left out and
+  listed by name with its error.
+* CI sample. A CI sample build must hold every cell that the timed paths and
+  the planted faults use (th12, th33 and nor2_1 besides inv, th22, th34w2 and
+  inv_2), and no release is cut without a full build of every cell and corner
+  with [[rebuilt]] and signoff run on all of it. CI builds every cell of the
+  release at every corner that has a Liberty while the build fits its budget.

@@ -1,0 +1,68 @@
+* Tethra session: {{ cell }} at {{ corner.name }}
+* ----------------------------------------------------------------------------
+* session.sp.j2: one ngspice session per cell and corner
+* ----------------------------------------------------------------------------
+* Rendered by tethra/decks.py; the rendered deck is generated, do not edit it.
+* The session stays open after the last line, in ngspice's pipe mode, so that
+* tethra/build.py can measure added table points without loading the models
+* again ({{ method }}).
+
+.lib "{{ models }}" {{ corner.process }}
+.temp {{ corner.temp }}
+.include "{{ netlist }}"
+{% if options %}
+.option {{ options }}
+{% endif %}
+
+* supplies
+VPWR vpwr 0 {{ vdd }}
+VGND vgnd 0 0
+
+* inputs
+{% for pin in pins %}
+V{{ pin }} in_{{ pin }} 0 pwl(0 0 1n 0)
+{% endfor %}
+
+* cell and load
+XDUT {{ ports }} {{ cell }}
+CL out 0 {{ first_load }}
+
+* corner witness
+VWN wit_n 0 {{ vdd }}
+XWN wit_n wit_n 0 0 sky130_fd_pr__nfet_01v8     w=1.00 l=0.15
+VWP wit_p 0 {{ vdd }}
+XWP 0 0 wit_p wit_p sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+
+{% from "points.sp.j2" import measure %}
+.control
+set num_threads=1
+
+* witness
+op
+let id_n = -i(vwn)
+let id_p = -i(vwp)
+let supply = v(vpwr)
+echo "@@ witness id=op id_n=$&id_n id_p=$&id_p supply=$&supply"
+
+{% if sweep %}
+* truth sweep
+{% for pin, pwl in sweep.pwl.items() %}
+alter @v{{ pin }}[pwl] = [ {{ pwl }} ]
+{% endfor %}
+alter cl capacitance = {{ sweep.load }}
+tran {{ tstep }} {{ sweep.stop }} 0 {{ tmax }}
+{% for step in sweep.steps %}
+meas tran level find v(out) at={{ step.at }}
+{% for pin in pins %}
+meas tran drive_{{ pin|lower }} find v(in_{{ pin }}) at={{ step.at }}
+{% endfor %}
+echo "@@ truth id={{ step.id }} level=$&level{% for pin in pins %} drive_{{ pin|lower }}=$&drive_{{ pin|lower }}{% endfor %}"
+{% endfor %}
+{% endif %}
+
+* delay, slew and capacitance points
+{% for point in points %}
+{{ measure(point, tstep, tmax) }}
+{% endfor %}
+.endc
+.end

@@ -1,0 +1,8 @@
+* ----------------------------------------------------------------------------
+* no_subckt.sp: netlist holding only the reference inverter
+* ----------------------------------------------------------------------------
+
+.subckt inv A VGND VNB VPB VPWR Y
+XN Y A VGND VNB sky130_fd_pr__nfet_01v8     w=0.65 l=0.15
+XP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+.ends inv

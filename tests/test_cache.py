@@ -1,0 +1,205 @@
+# ----------------------------------------------------------------------------
+# test_cache.py: cache keys and atomic entries
+# ----------------------------------------------------------------------------
+import json
+import os
+
+import pytest
+
+from tethra.cache import Cache, CacheCorrupt, ModelFileMissing, ModelSectionMissing, key
+from tethra.ngspice import Record
+
+
+# ----------------------------------------------------------------------------
+# Fixtures
+# ----------------------------------------------------------------------------
+VERSION = "ngspice-45 : Circuit level simulation program"
+
+RECORDS = [Record("grid", "s1", {"cload": 1e-14, "delay": 9.97524e-12}),
+           Record("grid", "s2", {"cload": 1e-14}, frozenset({"late"})),
+           Record("grid", "s3", {"delay": 0.1 + 0.2, "slew": -3.0e-300}, frozenset())]
+
+META = {"cell": "th22", "corner": "tt_025C_1v80", "label": "grid"}
+
+
+@pytest.fixture
+def models(tmp_path):
+    folder = tmp_path / "models"
+    (folder / "corners").mkdir(parents=True)
+    (folder / "top.lib.spice").write_text(
+        "* model library\n"
+        ".lib tt\n"
+        ".include corners/tt.spice\n"
+        ".endl tt\n"
+        ".lib ss\n"
+        ".include corners/ss.spice\n"
+        ".endl ss\n")
+    (folder / "corners" / "tt.spice").write_text("* tt\n.include 'shared.spice'\n")
+    (folder / "corners" / "ss.spice").write_text("* ss\n.param corner_ss = 1\n")
+    (folder / "corners" / "shared.spice").write_text("* shared\n.param rsheet = 48\n")
+    (folder / "load.spice").write_text("* load\nC9 y 0 1f\n")
+    return folder
+
+
+def deck_for(folder):
+    return ("rc test deck\n"
+            f".LIB \"{folder / 'top.lib.spice'}\" tt\n"
+            f".inc {folder / 'load.spice'}\n"
+            "R1 a y 1k\n"
+            ".end\n")
+
+
+# ----------------------------------------------------------------------------
+# Keys
+# ----------------------------------------------------------------------------
+def test_key_stable(models):
+    assert key(deck_for(models), VERSION) == key(deck_for(models), VERSION)
+
+
+def test_key_follows_deck_text(models):
+    assert key(deck_for(models), VERSION) != key(deck_for(models) + "* note\n", VERSION)
+
+
+def test_key_follows_version(models):
+    assert key(deck_for(models), VERSION) != key(deck_for(models), "ngspice-44 : Circuit")
+
+
+@pytest.mark.parametrize("name", ["top.lib.spice", "load.spice", "corners/tt.spice",
+                                  "corners/shared.spice"])
+def test_key_follows_included_file(models, name):
+    before = key(deck_for(models), VERSION)
+    path   = models / name
+    path.write_text(path.read_text() + "* edited\n")
+
+    assert key(deck_for(models), VERSION) != before
+
+
+def test_key_ignores_other_section_and_unread_files(models):
+    before = key(deck_for(models), VERSION)
+    (models / "corners" / "ss.spice").write_text("* ss\n.param corner_ss = 2\n")
+    (models / "unused.spice").write_text("* never read\n")
+
+    assert key(deck_for(models), VERSION) == before
+
+
+def test_key_expands_environment(models, monkeypatch):
+    monkeypatch.setenv("TETHRA_TEST_MODELS", str(models))
+    deck = "rc test deck\n.lib \"$TETHRA_TEST_MODELS/top.lib.spice\" tt\n.end\n"
+    before = key(deck, VERSION)
+    (models / "corners" / "shared.spice").write_text("* shared\n.param rsheet = 50.5\n")
+
+    assert key(deck, VERSION) != before
+
+
+def test_key_relative_to_base_dir(models):
+    deck = "rc test deck\n.include load.spice\n.end\n"
+    before = key(deck, VERSION, base_dir=models)
+    (models / "load.spice").write_text("* load\nC9 y 0 2f\n")
+
+    assert key(deck, VERSION, base_dir=models) != before
+
+
+def test_missing_include_named(models):
+    deck = deck_for(models).replace("load.spice", "lost.spice")
+
+    with pytest.raises(ModelFileMissing) as caught:
+        key(deck, VERSION)
+    assert "lost.spice" in str(caught.value) and ".inc" in str(caught.value)
+
+
+def test_missing_nested_include_named(models):
+    (models / "corners" / "shared.spice").unlink()
+
+    with pytest.raises(ModelFileMissing, match="shared.spice"):
+        key(deck_for(models), VERSION)
+
+
+def test_missing_section_named(models):
+    with pytest.raises(ModelSectionMissing, match="ff"):
+        key(deck_for(models).replace(" tt\n", " ff\n"), VERSION)
+
+
+def test_title_line_is_not_read(models):
+    deck = ".include nowhere.spice\nR1 a 0 1k\n.end\n"
+
+    assert len(key(deck, VERSION)) == 64
+
+
+# ----------------------------------------------------------------------------
+# Entries
+# ----------------------------------------------------------------------------
+ENTRY_KEY = "ab" * 32
+
+
+def test_round_trip(tmp_path):
+    store = Cache(tmp_path / "cache")
+    assert store.get(ENTRY_KEY) is None
+
+    store.put(ENTRY_KEY, RECORDS, META)
+
+    assert store.get(ENTRY_KEY) == RECORDS
+    assert Cache(tmp_path / "cache").get(ENTRY_KEY)[1].missed == frozenset({"late"})
+    assert sorted(os.listdir(tmp_path / "cache")) == [f"{ENTRY_KEY}.json"]
+
+
+def test_truncated_entry(tmp_path):
+    store = Cache(tmp_path)
+    path  = store.put(ENTRY_KEY, RECORDS, META)
+    path.write_text(path.read_text()[:40])
+
+    with pytest.raises(CacheCorrupt) as caught:
+        store.get(ENTRY_KEY)
+    assert str(path) in str(caught.value)
+
+
+def test_key_mismatch_entry(tmp_path):
+    store    = Cache(tmp_path)
+    path     = store.put(ENTRY_KEY, RECORDS, META)
+    document = json.loads(path.read_text())
+    document["key"] = "cd" * 32
+    path.write_text(json.dumps(document))
+
+    with pytest.raises(CacheCorrupt) as caught:
+        store.get(ENTRY_KEY)
+    assert str(path) in str(caught.value)
+    assert "th22 tt_025C_1v80" in str(caught.value)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda document: document.pop("records"),
+    lambda document: document["records"][0]["values"].update(delay="fast"),
+    lambda document: document["records"][1].update(missed=["cload"]),
+    lambda document: document.update(schema=99),
+])
+def test_wrong_schema_entry(tmp_path, edit):
+    store    = Cache(tmp_path)
+    path     = store.put(ENTRY_KEY, RECORDS, META)
+    document = json.loads(path.read_text())
+    edit(document)
+    path.write_text(json.dumps(document))
+
+    with pytest.raises(CacheCorrupt, match="th22 tt_025C_1v80"):
+        store.get(ENTRY_KEY)
+
+
+def test_put_is_atomic(tmp_path, monkeypatch):
+    store  = Cache(tmp_path)
+    path   = store.put(ENTRY_KEY, RECORDS, META)
+    before = path.read_bytes()
+
+    def broken_dump(document, handle, **options):
+        handle.write('{"schema": 1, "key"')
+        raise OSError("disk full")
+
+    monkeypatch.setattr(json, "dump", broken_dump)
+    with pytest.raises(OSError, match="disk full"):
+        store.put(ENTRY_KEY, RECORDS[:1], META)
+
+    assert path.read_bytes() == before
+    assert sorted(os.listdir(tmp_path)) == [path.name]
+
+
+def test_bad_key_refused(tmp_path):
+    with pytest.raises(ValueError):
+        Cache(tmp_path).get("../escape")
+

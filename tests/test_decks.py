@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------------
+# test_decks.py: session deck rendering
+# ----------------------------------------------------------------------------
+import re
+
+import pytest
+
+from conftest import CASES
+from tethra import decks, gates
+
+
+@pytest.mark.parametrize("cell", ["inv", "th22"])
+def test_one_model_load_per_cell_and_corner(cell, typical, header):
+    deck = decks.render(cell, typical, header).deck
+    loads = [line for line in deck.splitlines() if line.lower().startswith(".lib")]
+    assert len(loads) == 1
+    assert loads[0].endswith("sky130.lib.spice\" tt")
+    assert len([line for line in deck.splitlines() if line.startswith(".temp")]) == 1
+
+
+def test_every_grid_point_and_centre_is_planned(typical, header):
+    session = decks.render("th22", typical, header)
+    points = [e for e in session.expects if e.kind == "point"]
+    assert len(points) == 4 * (49 + 36)
+    assert len({e.id for e in points}) == len(points)
+    charge = [e for e in points if "q" in e.fields]
+    assert len(charge) == 4
+    assert all(".s0.0707.l8.37" in e.id for e in charge)
+
+
+def test_points_echo_what_was_applied(typical, header):
+    session = decks.render("inv", typical, header)
+    for expect in (e for e in session.expects if e.kind == "point"):
+        slew = float(re.search(r"\.s([0-9.e-]+)\.l", expect.id).group(1))
+        load = float(re.search(r"\.l([0-9.e-]+)$", expect.id).group(1))
+        assert expect.echo == {"sin": pytest.approx(slew * 1e-9), "cl": pytest.approx(load * 1e-15)}
+        assert expect.may_miss == {"delay", "slew"}
+
+
+def test_measured_ramp_lasts_slew_over_point_six(typical, header):
+    gate = gates.gate("inv")
+    rise = next(a for a in gate.arcs() if a.input_edge == "rise")
+    point = decks.Point(rise, rise.side_states[0], 0.0707, 8.37)
+    deck = decks.render("inv", typical, header, points=[point], with_sweep=False).deck
+    pwl = re.search(r"alter @vA\[pwl\] = \[ (.*) \]", deck).group(1).split()
+    times = [float(t.rstrip("n")) for t in pwl[0::2]]
+    levels = [float(v) for v in pwl[1::2]]
+    assert levels == [0, 0, 1.8]
+    assert times[2] - times[1] == pytest.approx(0.0707 / 0.6, rel=1e-5)
+
+
+def test_hysteresis_arc_is_driven_through_its_start_state(typical, header):
+    gate = gates.gate("th22")
+    fall = next(a for a in gate.arcs() if a.pin == "A" and a.input_edge == "fall")
+    point = decks.Point(fall, fall.side_states[0], 0.0368, 2.54)
+    deck = decks.render("th22", typical, header, points=[point], with_sweep=False).deck
+    a_pwl = re.search(r"alter @vA\[pwl\] = \[ (.*) \]", deck).group(1).split()
+    b_pwl = re.search(r"alter @vB\[pwl\] = \[ (.*) \]", deck).group(1).split()
+    assert [float(v) for v in a_pwl[1::2]] == [0, 0, 1.8, 1.8, 0]
+    assert [float(v) for v in b_pwl[1::2]] == [0, 0, 1.8, 1.8, 0]
+    last_b = float(b_pwl[-2].rstrip("n"))
+    first_a_fall = float(a_pwl[-4].rstrip("n"))
+    assert last_b < first_a_fall
+
+
+def test_wrong_ports_missing_netlist_and_missing_models_fail(typical, header, tmp_path):
+    netlist = tmp_path / "th22.sp"
+    netlist.write_text(".subckt th22 A B C VGND VNB VPB VPWR Z\n.ends\n")
+    with pytest.raises(ValueError, match="th22"):
+        decks.render("th22", typical, header, netlist)
+    with pytest.raises(FileNotFoundError, match="th22 tt_025C_1v80"):
+        decks.render("th22", typical, header, tmp_path / "absent.sp")
+    with pytest.raises(FileNotFoundError, match="th22 tt_025C_1v80.*model file"):
+        decks.render("th22", typical, header, models=tmp_path / "nokit.lib.spice")
+
+
+def test_case_netlists_keep_the_cell_name():
+    for case in ("th22_parallel", "th22_stuck", "th22_garbled"):
+        text = (CASES / "cells" / f"{case}.sp").read_text()
+        assert decks.ports(text, "th22") == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Z"]

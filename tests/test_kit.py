@@ -1,0 +1,269 @@
+# ----------------------------------------------------------------------------
+# test_kit.py: kit Liberty location and header reading
+# ----------------------------------------------------------------------------
+import re
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from tethra.kit import KitError, KitHeader, kit_liberty, read_header
+
+CASES = Path(__file__).resolve().parent / "cases" / "kit"
+HEADER = CASES / "header.lib"
+
+
+def rewrite(tmp_path: Path, old: str, new: str) -> Path:
+    text = HEADER.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Kit header
+# ----------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def kit_header() -> KitHeader:
+    return read_header(kit_liberty())
+
+
+def test_kit_thresholds(kit_header):
+    assert kit_header.input_threshold_pct_rise      == 50.0
+    assert kit_header.input_threshold_pct_fall      == 50.0
+    assert kit_header.output_threshold_pct_rise     == 50.0
+    assert kit_header.output_threshold_pct_fall     == 50.0
+    assert kit_header.slew_lower_threshold_pct_rise == 20.0
+    assert kit_header.slew_lower_threshold_pct_fall == 20.0
+    assert kit_header.slew_upper_threshold_pct_rise == 80.0
+    assert kit_header.slew_upper_threshold_pct_fall == 80.0
+    assert kit_header.slew_derate_from_library      == 1.0
+
+
+def test_kit_units(kit_header):
+    assert kit_header.time_unit               == "1ns"
+    assert kit_header.voltage_unit            == "1V"
+    assert kit_header.current_unit            == "1mA"
+    assert kit_header.leakage_power_unit      == "1nW"
+    assert kit_header.pulling_resistance_unit == "1kohm"
+    assert kit_header.capacitive_load_unit    == (1.0, "pf")
+
+
+def test_kit_source(kit_header):
+    assert kit_header.source == kit_liberty()
+    assert kit_header.source.name == "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+def test_kit_ramp_time(kit_header):
+    assert kit_header.ramp_time(0.0707) == 0.0707 / 0.6
+
+
+def test_kit_header_is_frozen(kit_header):
+    with pytest.raises(AttributeError):
+        kit_header.time_unit = "1ps"
+
+
+# ----------------------------------------------------------------------------
+# Kit location
+# ----------------------------------------------------------------------------
+def test_unknown_kit():
+    with pytest.raises(KitError, match="nokit"):
+        kit_liberty(kit="nokit")
+
+
+def test_unknown_library():
+    with pytest.raises(KitError, match="nolibrary"):
+        kit_liberty(library="nolibrary")
+
+
+def test_missing_corner_file():
+    with pytest.raises(KitError, match="xx_000C_0v00"):
+        kit_liberty(corner="xx_000C_0v00")
+
+
+def test_missing_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        kit_liberty()
+
+
+def test_pdk_root_not_a_directory(tmp_path):
+    root = tmp_path / "absent"
+    with pytest.raises(KitError, match=re.escape(str(root))):
+        kit_liberty(pdk_root=root)
+
+
+def test_pdk_root_argument(tmp_path):
+    library_dir = tmp_path / "nokit" / "libs.ref" / "probe_lib" / "lib"
+    library_dir.mkdir(parents=True)
+    path = library_dir / "probe_lib__tt.lib"
+    path.write_text(HEADER.read_text())
+    assert kit_liberty("nokit", "probe_lib", "tt", pdk_root=tmp_path) == path
+
+
+# ----------------------------------------------------------------------------
+# Header reading
+# ----------------------------------------------------------------------------
+def test_header_stops_at_first_cell():
+    header = read_header(HEADER)
+    assert header.source == HEADER
+    assert header.slew_derate_from_library == 1.0
+    assert header.capacitive_load_unit == (1.0, "pf")
+
+
+def test_missing_file(tmp_path):
+    path = tmp_path / "absent.lib"
+    with pytest.raises(KitError, match="absent.lib"):
+        read_header(path)
+
+
+def test_garbled_brace():
+    with pytest.raises(KitError, match="garbled_brace.lib.*does not parse"):
+        read_header(CASES / "garbled_brace.lib")
+
+
+def test_garbled_threshold():
+    with pytest.raises(KitError,
+                       match="garbled_fifty.lib.*input_threshold_pct_rise"):
+        read_header(CASES / "garbled_fifty.lib")
+
+
+def test_missing_derate():
+    with pytest.raises(KitError,
+                       match="no_derate.lib.*slew_derate_from_library"):
+        read_header(CASES / "no_derate.lib")
+
+
+def test_no_cell_group():
+    with pytest.raises(KitError, match="no_cell.lib.*no cell group"):
+        read_header(CASES / "no_cell.lib")
+
+
+def test_split_slew_thresholds():
+    header = read_header(CASES / "slew_split.lib")
+    assert header.slew_lower_threshold_pct_rise == 20.0
+    assert header.slew_lower_threshold_pct_fall == 30.0
+    with pytest.raises(KitError, match="slew_split.lib"):
+        header.ramp_time(0.0707)
+
+
+@pytest.mark.parametrize("line", [
+    'time_unit : "1ns";',
+    'voltage_unit : "1V";',
+    'current_unit : "1mA";',
+    'leakage_power_unit : "1nW";',
+    'pulling_resistance_unit : "1kohm";',
+    'capacitive_load_unit(1.0000000000, "pf");',
+    "output_threshold_pct_fall : 50.000000000;",
+    "slew_upper_threshold_pct_rise : 80.000000000;",
+])
+def test_missing_attribute(tmp_path, line):
+    name = re.match(r"\w+", line).group()
+    path = rewrite(tmp_path, f"    {line}\n", "")
+    with pytest.raises(KitError, match=f"edited.lib.*{name}"):
+        read_header(path)
+
+
+def test_unquoted_unit(tmp_path):
+    path = rewrite(tmp_path, 'time_unit : "1ns";', "time_unit : 1ns;")
+    with pytest.raises(KitError, match="time_unit"):
+        read_header(path)
+
+
+def test_repeated_attribute(tmp_path):
+    path = rewrite(tmp_path, "slew_derate_from_library : 1.0000000000;",
+                   "slew_derate_from_library : 1.0000000000;\n"
+                   "    slew_derate_from_library : 0.5;")
+    with pytest.raises(KitError, match="slew_derate_from_library"):
+        read_header(path)
+
+
+# ----------------------------------------------------------------------------
+# Header limits
+# ----------------------------------------------------------------------------
+THRESHOLD_LINE = "output_threshold_pct_rise : 50.000000000;"
+DERATE_LINE    = "slew_derate_from_library : 1.0000000000;"
+
+
+@pytest.mark.parametrize("value", ["0", "100"])
+def test_threshold_at_limit(tmp_path, value):
+    path = rewrite(tmp_path, THRESHOLD_LINE,
+                   f"output_threshold_pct_rise : {value};")
+    assert read_header(path).output_threshold_pct_rise == float(value)
+
+
+@pytest.mark.parametrize("value", ["-0.000001", "100.000001"])
+def test_threshold_past_limit(tmp_path, value):
+    path = rewrite(tmp_path, THRESHOLD_LINE,
+                   f"output_threshold_pct_rise : {value};")
+    with pytest.raises(KitError, match="output_threshold_pct_rise"):
+        read_header(path)
+
+
+def test_derate_at_limit(tmp_path):
+    path = rewrite(tmp_path, DERATE_LINE, "slew_derate_from_library : 1;")
+    assert read_header(path).slew_derate_from_library == 1.0
+
+
+@pytest.mark.parametrize("value", ["0", "1.000001", "-0.5"])
+def test_derate_past_limit(tmp_path, value):
+    path = rewrite(tmp_path, DERATE_LINE,
+                   f"slew_derate_from_library : {value};")
+    with pytest.raises(KitError, match="slew_derate_from_library"):
+        read_header(path)
+
+
+def test_slew_window_closed(tmp_path):
+    path = rewrite(tmp_path, "slew_lower_threshold_pct_fall : 20.000000000;",
+                   "slew_lower_threshold_pct_fall : 80.000000000;")
+    with pytest.raises(KitError, match="slew_lower_threshold_pct_fall"):
+        read_header(path)
+
+
+def test_slew_window_just_open(tmp_path):
+    path = rewrite(tmp_path, "slew_lower_threshold_pct_fall : 20.000000000;",
+                   "slew_lower_threshold_pct_fall : 79.999999;")
+    assert read_header(path).slew_lower_threshold_pct_fall == 79.999999
+
+
+# ----------------------------------------------------------------------------
+# Ramp time
+# ----------------------------------------------------------------------------
+def test_ramp_time_with_derate(tmp_path):
+    path = rewrite(tmp_path, DERATE_LINE, "slew_derate_from_library : 0.5;")
+    header = read_header(path)
+    assert header.ramp_time(0.12) == 0.12 * 0.5 / 0.6
+
+
+@pytest.mark.parametrize("slew", [0.0, -0.01, float("nan"), float("inf")])
+def test_ramp_time_bad_slew(slew):
+    with pytest.raises(ValueError):
+        read_header(HEADER).ramp_time(slew)
+
+
+# ----------------------------------------------------------------------------
+# Liberty write-back
+# ----------------------------------------------------------------------------
+def test_liberty_lines_text(kit_header):
+    lines = kit_header.liberty_lines()
+    assert 'time_unit : "1ns" ;' in lines
+    assert 'voltage_unit : "1V" ;' in lines
+    assert "capacitive_load_unit (1, pf) ;" in lines
+    assert "input_threshold_pct_rise : 50 ;" in lines
+    assert "slew_lower_threshold_pct_fall : 20 ;" in lines
+    assert "slew_derate_from_library : 1 ;" in lines
+    assert len(lines) == 15
+
+
+def test_liberty_lines_round_trip(tmp_path, kit_header):
+    body = "".join(f"    {line}\n" for line in kit_header.liberty_lines())
+    text = f"library (round_trip) {{\n{body}}}\n"
+    parse_liberty(text)
+
+    path = tmp_path / "round_trip.lib"
+    path.write_text(f"library (round_trip) {{\n{body}    cell (a) {{\n")
+    again = read_header(path)
+    for name in KitHeader.__dataclass_fields__:
+        if name != "source":
+            assert getattr(again, name) == getattr(kit_header, name), name

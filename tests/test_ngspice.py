@@ -1,0 +1,258 @@
+# ----------------------------------------------------------------------------
+# test_ngspice.py: ngspice runner and strict parser
+# ----------------------------------------------------------------------------
+import pickle
+from pathlib import Path
+
+import pytest
+
+from tethra.ngspice import (Expect, Record, RunFailure, ToolMissing, ngspice_version,
+                            parse, run)
+
+
+# ----------------------------------------------------------------------------
+# Fixtures
+# ----------------------------------------------------------------------------
+CASES  = Path(__file__).resolve().parent / "cases" / "ngspice"
+CELL   = "th22"
+CORNER = "tt_025C_1v80"
+
+EXPECTS = [Expect("grid", "s1", ("cload", "delay"), echo={"cload": 10e-15}),
+           Expect("grid", "s2", ("cload", "late"), echo={"cload": 10e-15},
+                  may_miss=frozenset({"late"})),
+           Expect("grid", "s3", ("cload", "delay"))]
+
+S1 = "@@ grid id=s1 cload=1E-14 delay=9.97524E-12"
+S2 = "@@ grid id=s2 cload=1E-14 late=3.1E-11"
+S3 = "@@ grid id=s3 cload=1E-14 delay=1.2E-11"
+
+MISS_OUT = " meas tran late trig v(a) val=0.9 rise=1 targ v(y) val=2.5 rise=1 failed!"
+MISS_ERR = "Error: measure  late  trig(TARG) : out of interval"
+
+
+def stdout(*lines):
+    return "\n".join(["", "Circuit: rc", "No. of Data Rows : 3014", *lines, ""])
+
+
+def parse_lines(*lines, stderr="", expects=EXPECTS):
+    return parse(stdout(*lines), stderr, expects, CELL, CORNER)
+
+
+def failure(*lines, stderr="", expects=EXPECTS):
+    with pytest.raises(RunFailure) as caught:
+        parse_lines(*lines, stderr=stderr, expects=expects)
+    assert caught.value.cell == CELL and caught.value.corner == CORNER
+    return caught.value
+
+
+# ----------------------------------------------------------------------------
+# Parsing
+# ----------------------------------------------------------------------------
+def test_parse_clean_run():
+    records = parse_lines(S1, "delay = 9.9e-12 targ= 1e-9", S2, S3)
+
+    assert [record.point for record in records] == ["grid/s1", "grid/s2", "grid/s3"]
+    assert records[0].values == {"cload": 1e-14, "delay": 9.97524e-12}
+    assert records[1].missed == frozenset()
+    assert records[2].values["delay"] == 1.2e-11
+
+
+def test_failure_text_names_cell_corner_point():
+    text = str(RunFailure(CELL, CORNER, "grid/A_rise/s3_l5", "missing record"))
+
+    assert text == "th22 tt_025C_1v80 point grid/A_rise/s3_l5: missing record"
+    assert str(RunFailure(CELL, CORNER, None, "no output")) == "th22 tt_025C_1v80: no output"
+
+
+@pytest.mark.parametrize("echoed, passes", [
+    ("1.01E-14",   True),
+    ("1.0101E-14", False),
+    ("9.9E-15",    True),
+    ("9.899E-15",  False),
+])
+def test_echo_one_percent(echoed, passes):
+    line = f"@@ grid id=s1 cload={echoed} delay=9.97524E-12"
+    if passes:
+        assert parse_lines(line, S2, S3)[0].values["cload"] == float(echoed)
+    else:
+        caught = failure(line, S2, S3)
+        assert caught.point == "grid/s1" and "cload" in caught.message
+
+
+@pytest.mark.parametrize("echoed, passes", [("0", True), ("5E-19", True),
+                                            ("-1E-18", True), ("2E-18", False)])
+def test_echo_of_zero_is_absolute(echoed, passes):
+    expects = [Expect("sweep", "v0", ("vin",), echo={"vin": 0.0}, zero_tolerance=1e-18)]
+    line    = f"@@ sweep id=v0 vin={echoed}"
+    if passes:
+        assert parse_lines(line, expects=expects)[0].values["vin"] == float(echoed)
+    else:
+        assert failure(line, expects=expects).point == "sweep/v0"
+
+
+@pytest.mark.parametrize("lines, point, words", [
+    ((S1, S3),                 "grid/s2", "missing record"),
+    ((S1, S2),                 "grid/s3", "missing record"),
+    ((S1, S2, S3, "@@ grid id=s4 cload=1E-14 delay=1E-11"), "grid/s4", "extra record"),
+    ((S1, S1, S2, S3),         "grid/s1", "duplicate"),
+    ((S1, S3, S2),             "grid/s3", "out of order"),
+    ((S1, "@@ grid id=s2 cload=1E-14 late=4.1E-1x", S3), "grid/s2", "unparsed"),
+    ((S1, "@@ grid id=s2 cload=1E-14  late=1", S3),      "grid/s2", "unparsed"),
+    ((S1, "@@ grid id=s2 cload= late=1E-11", S3),        "grid/s2", "empty"),
+    ((S1, "@@ grid id=s2 cload=1E-14 late=", S3),        "grid/s2", "empty"),
+    ((S1, "@@ grid id=s2 cload=1E-14 late=nan", S3),     "grid/s2", "not finite"),
+    ((S1, "@@ grid id=s2 cload=1E-14 late=INF", S3),     "grid/s2", "not finite"),
+    ((S1, "@@ grid id=s2 cload=1E-14 late=-INF", S3),    "grid/s2", "not finite"),
+    ((S1, "@@ grid id=s2 cload=1E-14 late=1E999", S3),   "grid/s2", "not finite"),
+    ((S1, "@@ grid id=s2 cload=1E-14", S3),              "grid/s2", "missing field"),
+    ((S1, S2 + " extra=1", S3),                          "grid/s2", "unexpected field"),
+    ((S1, S2 + " late=1", S3),                           "grid/s2", "repeated"),
+    ((S1, "@@ grid id=s7 cload=1E-14 late=1", S3),       "grid/s7", "unexpected record"),
+])
+def test_malformed_output(lines, point, words):
+    caught = failure(*lines)
+
+    assert caught.point == point
+    assert words in caught.message
+    assert f"{CELL} {CORNER} point {point}:" in str(caught)
+
+
+def test_garbled_line_from_brief():
+    expects = [Expect("point", "3", ("d",))]
+    caught  = failure("@@ point id=3 d=4.1E-1x", expects=expects)
+
+    assert caught.point == "point/3" and "unparsed" in caught.message
+
+
+def test_missed_measure_on_may_miss_field():
+    records = parse_lines(S1, MISS_OUT, "@@ grid id=s2 cload=1E-14 late=0", S3,
+                          stderr=MISS_ERR + "\n")
+
+    assert records[1].missed == frozenset({"late"})
+    assert records[1].values == {"cload": 1e-14}
+    assert records[0].missed == frozenset() and records[2].missed == frozenset()
+
+
+def test_failed_measure_on_required_field():
+    line   = " meas tran delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 rise=1 failed!"
+    caught = failure(S1, S2, line, S3,
+                     stderr="Error: measure  delay  trig(TARG) : out of interval\n")
+
+    assert caught.point == "grid/s3" and "delay failed" in caught.message
+
+
+def test_failed_measure_that_fits_no_field():
+    line   = " meas tran slew trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1 failed!"
+    caught = failure(S1, line, S2, S3)
+
+    assert caught.point == "grid/s2" and "slew" in caught.message
+
+
+def test_failed_measure_after_last_record():
+    caught = failure(S1, S2, S3, MISS_OUT)
+
+    assert "followed by no record" in caught.message
+
+
+def test_interval_error_without_failed_measure():
+    caught = failure(S1, S2, S3, stderr=MISS_ERR + "\n")
+
+    assert "out of interval" in caught.message
+
+
+def test_unrelated_error_in_stderr():
+    caught = failure(S1, S2, S3, stderr="Error: &dy: no such variable.\n")
+
+    assert caught.point is None and "no such variable" in caught.message
+
+
+def test_error_line_in_stdout():
+    caught = failure(S1, "Simulation interrupted due to error!", S2, S3)
+
+    assert "interrupted" in caught.message
+
+
+def test_failure_survives_pickling():
+    original = RunFailure(CELL, CORNER, "grid/s1", "missing record")
+    copy     = pickle.loads(pickle.dumps(original))
+
+    assert str(copy) == str(original) and copy.point == "grid/s1"
+
+
+def test_expect_rejects_echo_outside_fields():
+    with pytest.raises(ValueError):
+        Expect("grid", "s1", ("delay",), echo={"cload": 1e-14})
+
+
+# ----------------------------------------------------------------------------
+# Real runs
+# ----------------------------------------------------------------------------
+RC_EXPECTS = [Expect("grid", "s1", ("cload", "delay", "slew"), echo={"cload": 10e-15}),
+              Expect("grid", "s2", ("cload", "late"), echo={"cload": 10e-15},
+                     may_miss=frozenset({"late"}))]
+
+
+def test_version_line():
+    assert ngspice_version().startswith("ngspice-")
+
+
+def test_run_rc_deck(tmp_path):
+    run_dir = tmp_path / "run"
+    records = run((CASES / "rc_pwl.sp").read_text(), run_dir, RC_EXPECTS, CELL, CORNER)
+
+    assert [record.point for record in records] == ["grid/s1", "grid/s2"]
+    assert 5e-12 < records[0].values["delay"] < 20e-12
+    assert records[0].values["slew"] > records[0].values["delay"]
+    assert records[1].missed == frozenset({"late"}) and "late" not in records[1].values
+
+    assert (run_dir / "stdout.txt").stat().st_size > 0
+    assert (run_dir / "stderr.txt").exists()
+    assert "set ngbehavior=hsa" in (run_dir / ".spiceinit").read_text()
+    assert not list(run_dir.glob("*.log"))
+
+
+def test_run_empties_folder(tmp_path):
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    (run_dir / "stale.txt").write_text("old")
+
+    run((CASES / "rc_pwl.sp").read_text(), run_dir, RC_EXPECTS, CELL, CORNER)
+
+    assert not (run_dir / "stale.txt").exists()
+
+
+@pytest.mark.parametrize("farads, passes", [("10.1f", True), ("10.102f", False),
+                                            ("9.9f", True), ("9.898f", False)])
+def test_run_echo_check(tmp_path, farads, passes):
+    deck = (CASES / "rc_pwl.sp").read_text().replace("C1 y 0 10f", f"C1 y 0 {farads}")
+    if passes:
+        run(deck, tmp_path / "run", RC_EXPECTS, CELL, CORNER)
+    else:
+        with pytest.raises(RunFailure, match="cload"):
+            run(deck, tmp_path / "run", RC_EXPECTS, CELL, CORNER)
+
+
+def test_run_missed_measure_not_allowed(tmp_path):
+    expects = [RC_EXPECTS[0], Expect("grid", "s2", ("cload", "late"))]
+
+    with pytest.raises(RunFailure, match="late failed") as caught:
+        run((CASES / "rc_pwl.sp").read_text(), tmp_path / "run", expects, CELL, CORNER)
+    assert caught.value.point == "grid/s2"
+
+
+def test_run_syntax_error(tmp_path):
+    with pytest.raises(RunFailure) as caught:
+        run((CASES / "syntax_error.sp").read_text(), tmp_path / "run",
+            [Expect("grid", "s1", ("cload",))], CELL, CORNER)
+
+    assert "no_such_cell" in str(caught.value) and str(caught.value).startswith("th22 ")
+
+
+def test_missing_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+
+    with pytest.raises(ToolMissing, match="ngspice not found on PATH"):
+        ngspice_version()
+    with pytest.raises(ToolMissing, match="ngspice not found on PATH") as caught:
+        run((CASES / "rc_pwl.sp").read_text(), tmp_path / "run", RC_EXPECTS, CELL, CORNER)
+    assert caught.value.cell == CELL

@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------------------
+# test_truth.py: hysteresis sweep verdicts and sweep runs
+# ----------------------------------------------------------------------------
+import pytest
+
+from conftest import CASES
+from tethra import decks, gates, truth
+from tethra.jobs import Job, run_jobs
+from tethra.ngspice import Record
+
+VDD = 1.8
+
+
+# ----------------------------------------------------------------------------
+# Rail band
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("expected, level, passed", [
+    (1, VDD - 0.18,         True),
+    (1, VDD - 0.18 - 1e-6,  False),
+    (0, 0.18,               True),
+    (0, 0.18 + 1e-6,        False),
+    (1, 0.0,                False),
+    (0, VDD,                False),
+])
+def test_rail_band_edges(expected, level, passed):
+    assert truth.on_rail(level, expected, VDD) is passed
+
+
+def _records(levels):
+    return [Record("truth", f"t{k}", {"level": v}) for k, v in enumerate(levels)]
+
+
+def test_judge_verdict_per_step():
+    walk = gates.gate("th22").covering_walk()
+    levels = [VDD * step.output for step in walk]
+    verdicts = truth.judge(_records(levels), walk, VDD)
+    assert len(verdicts) == len(walk) == 16
+    assert all(v.passed for v in verdicts)
+
+    levels[5] = VDD * (1 - walk[5].output)
+    verdicts = truth.judge(_records(levels), walk, VDD)
+    assert [v.step for v in verdicts if not v.passed] == [5]
+
+
+def test_judge_rejects_missing_and_garbled_steps():
+    walk = gates.gate("th22").covering_walk()
+    levels = [VDD * step.output for step in walk]
+    with pytest.raises(truth.SweepError):
+        truth.judge(_records(levels[:-1]), walk, VDD)
+    records = _records(levels)
+    records[3] = Record("truth", "t9", {"level": 0.0})
+    with pytest.raises(truth.SweepError):
+        truth.judge(records, walk, VDD)
+    records = _records(levels)
+    records[2] = Record("truth", "t2", {}, frozenset({"level"}))
+    with pytest.raises(truth.SweepError):
+        truth.judge(records, walk, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Sweeps in ngspice
+# ----------------------------------------------------------------------------
+def test_sweep_passes_on_th22_and_fails_on_parallel_set_block(typical, header, tmp_path):
+    good = decks.render("th22", typical, header, points=[])
+    bad = decks.render("th22", typical, header, CASES / "cells" / "th22_parallel.sp", points=[])
+    results = run_jobs([Job("th22", "tt_025C_1v80", good.deck, good.expects, "good"),
+                        Job("th22", "tt_025C_1v80", bad.deck, bad.expects, "parallel")],
+                       workers=2, cache_root=tmp_path / "cache", runs_root=tmp_path / "runs")
+
+    verdicts = truth.judge(results["good"], good.sweep, VDD)
+    assert len(verdicts) == 16 and all(v.passed for v in verdicts)
+
+    verdicts = truth.judge(results["parallel"], bad.sweep, VDD)
+    failed = [v for v in verdicts if not v.passed]
+    assert failed, "a th22 with A parallel B must fail the sweep"
+    assert all(v.expected == 0 for v in failed)

@@ -1,0 +1,391 @@
+# ----------------------------------------------------------------------------
+# gates.py: threshold model from the cell name
+# ----------------------------------------------------------------------------
+from __future__ import annotations
+
+import itertools
+import re
+from collections import deque
+from dataclasses import dataclass, field
+from typing import NamedTuple
+
+import numpy as np
+from scipy.optimize import linear_sum_assignment
+
+# ----------------------------------------------------------------------------
+# Constants
+# ----------------------------------------------------------------------------
+PINS           = ("A", "B", "C", "D")
+MIN_INPUTS     = 2
+MAX_INPUTS     = len(PINS)
+RISE           = "rise"
+FALL           = "fall"
+POSITIVE_UNATE = "positive_unate"
+NEGATIVE_UNATE = "negative_unate"
+THRESHOLD_NAME = re.compile(r"th([0-9])([0-9])(?:w([0-9]))?")
+
+Vector    = tuple[int, ...]
+SideState = tuple[tuple[str, int], ...]
+Row       = tuple[tuple[str, ...], str, str]
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+class State(NamedTuple):
+    vector: Vector
+    output: int
+
+
+class Step(NamedTuple):
+    pin:    str
+    vector: Vector
+    output: int
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin:          str
+    input_edge:   str
+    output_edge:  str
+    timing_sense: str
+    side_states:  tuple[SideState, ...]
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    arc:        Arc
+    side_state: SideState
+    vectors:    tuple[Vector, ...]
+    outputs:    tuple[int, ...]
+
+
+# ----------------------------------------------------------------------------
+# Gate model
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Gate:
+    name:       str
+    inputs:     tuple[str, ...]
+    output:     str
+    weights:    dict[str, int] = field(hash=False)
+    threshold:  int | None
+    hysteresis: bool
+
+    @classmethod
+    def from_name(cls, name: str) -> Gate:
+        return _parse(name)
+
+    @property
+    def is_threshold(self) -> bool:
+        return self.threshold is not None
+
+    @property
+    def null_vector(self) -> Vector:
+        return (0,) * len(self.inputs)
+
+    @property
+    def initial_state(self) -> State:
+        return State(self.null_vector, self.next_output(self.null_vector, 0))
+
+    # ------------------------------------------------------------------------
+    # Logic
+    # ------------------------------------------------------------------------
+    def weighted_sum(self, vector: Vector) -> int:
+        self._check(vector)
+        return sum(self.weights[pin] * bit for pin, bit in zip(self.inputs, vector))
+
+    def sets(self, vector: Vector) -> bool:
+        """True when the vector drives the output high."""
+        if not self.is_threshold:
+            self._check(vector)
+            return vector[0] == 0
+        return self.weighted_sum(vector) >= self.threshold
+
+    def is_null(self, vector: Vector) -> bool:
+        self._check(vector)
+        return not any(vector)
+
+    def next_output(self, vector: Vector, previous: int) -> int:
+        if not self.is_threshold:
+            return int(self.sets(vector))
+        if self.sets(vector):
+            return 1
+        if self.is_null(vector):
+            return 0
+        return previous
+
+    def transition(self, state: State, pin: str) -> State:
+        position = self.inputs.index(pin)
+        vector = list(state.vector)
+        vector[position] ^= 1
+        vector = tuple(vector)
+        return State(vector, self.next_output(vector, state.output))
+
+    def held_states(self) -> tuple[State, ...]:
+        reached = {self.initial_state}
+        queue = deque(reached)
+        while queue:
+            state = queue.popleft()
+            for pin in self.inputs:
+                following = self.transition(state, pin)
+                if following not in reached:
+                    reached.add(following)
+                    queue.append(following)
+        return tuple(sorted(reached))
+
+    def transitions(self) -> tuple[tuple[State, str, State], ...]:
+        return tuple((state, pin, self.transition(state, pin))
+                     for state in self.held_states() for pin in self.inputs)
+
+    # ------------------------------------------------------------------------
+    # Timing arcs
+    # ------------------------------------------------------------------------
+    def arcs(self) -> tuple[Arc, ...]:
+        sense = POSITIVE_UNATE if self.is_threshold else NEGATIVE_UNATE
+        arcs = []
+        for pin in self.inputs:
+            for input_edge in (RISE, FALL):
+                if sense == POSITIVE_UNATE:
+                    output_edge = input_edge
+                else:
+                    output_edge = FALL if input_edge == RISE else RISE
+                side_states = self._side_states(pin, input_edge, output_edge)
+                arcs.append(Arc(pin, input_edge, output_edge, sense, side_states))
+        return tuple(arcs)
+
+    def _side_states(self, pin: str, input_edge: str, output_edge: str) -> tuple[SideState, ...]:
+        position = self.inputs.index(pin)
+        pin_before = 0 if input_edge == RISE else 1
+        output_before = 0 if output_edge == RISE else 1
+        held = set(self.held_states())
+        others = [other for other in self.inputs if other != pin]
+
+        # Side values in ascending binary order, first pin most significant
+        side_states = []
+        for values in itertools.product((0, 1), repeat=len(others)):
+            vector = list(values)
+            vector.insert(position, pin_before)
+            start = State(tuple(vector), output_before)
+            if start in held and self.transition(start, pin).output != output_before:
+                side_states.append(tuple(zip(others, values)))
+        return tuple(side_states)
+
+    def stimulus(self, arc: Arc, side_state: SideState) -> Stimulus:
+        if side_state not in arc.side_states:
+            raise ValueError(f"cell {self.name!r}: {side_state} does not sensitise "
+                             f"{arc.pin} {arc.input_edge}")
+        side = dict(side_state)
+        position = self.inputs.index(arc.pin)
+        vector = list(self.null_vector)
+        vectors = [tuple(vector)]
+
+        def change(index: int, value: int) -> None:
+            vector[index] = value
+            vectors.append(tuple(vector))
+
+        # Rising arc from NULL
+        if arc.input_edge == RISE:
+            for index, pin in enumerate(self.inputs):
+                if index != position and side[pin]:
+                    change(index, 1)
+            change(position, 1)
+
+        # Falling arc through DATA
+        else:
+            for index in range(len(self.inputs)):
+                change(index, 1)
+            for index, pin in enumerate(self.inputs):
+                if index != position and not side[pin]:
+                    change(index, 0)
+            change(position, 0)
+
+        # Settled outputs
+        outputs = [self.initial_state.output]
+        for following in vectors[1:]:
+            outputs.append(self.next_output(following, outputs[-1]))
+
+        start_value = 0 if arc.output_edge == RISE else 1
+        if outputs[-2] != start_value or outputs[-1] == start_value:
+            raise RuntimeError(f"cell {self.name!r}: stimulus for {arc.pin} "
+                               f"{arc.input_edge} does not toggle the output")
+        return Stimulus(arc, side_state, tuple(vectors), tuple(outputs))
+
+    def stimuli(self) -> tuple[Stimulus, ...]:
+        return tuple(self.stimulus(arc, side_state)
+                     for arc in self.arcs() for side_state in arc.side_states)
+
+    # ------------------------------------------------------------------------
+    # Liberty views
+    # ------------------------------------------------------------------------
+    def statetable(self) -> tuple[Row, ...]:
+        if not self.hysteresis:
+            raise ValueError(f"cell {self.name!r} is combinational, use function()")
+        rows = []
+        for vector in itertools.product((0, 1), repeat=len(self.inputs)):
+            levels = tuple("H" if bit else "L" for bit in vector)
+            if self.sets(vector):
+                next_state = "H"
+            elif self.is_null(vector):
+                next_state = "L"
+            else:
+                next_state = "N"
+            rows.append((levels, "-", next_state))
+        return tuple(rows)
+
+    def function(self) -> str:
+        if not self.is_threshold:
+            return "!A"
+        if self.hysteresis:
+            raise ValueError(f"cell {self.name!r} holds state, use statetable()")
+
+        # Minimal set terms
+        terms = []
+        for size in range(1, len(self.inputs) + 1):
+            for pins in itertools.combinations(self.inputs, size):
+                weight = sum(self.weights[pin] for pin in pins)
+                covered = any(set(term) <= set(pins) for term in terms)
+                if weight >= self.threshold and not covered:
+                    terms.append(pins)
+
+        products = [" & ".join(pins) for pins in terms]
+        if len(products) > 1:
+            products = [f"({product})" if len(pins) > 1 else product
+                        for product, pins in zip(products, terms)]
+        return " | ".join(products)
+
+    # ------------------------------------------------------------------------
+    # Covering walk
+    # ------------------------------------------------------------------------
+    def covering_walk(self) -> list[Step]:
+        states = self.held_states()
+        index = {state: number for number, state in enumerate(states)}
+        start = index[self.initial_state]
+        successors = [[index[self.transition(state, pin)] for pin in self.inputs]
+                      for state in states]
+        distance, parent = _shortest_paths(successors)
+        if (distance < 0).any():
+            raise RuntimeError(f"cell {self.name!r}: state graph is not strongly connected")
+
+        # Degree surplus
+        fanin = np.zeros(len(states), dtype=int)
+        for row in successors:
+            for target in row:
+                fanin[target] += 1
+        surplus = fanin - len(self.inputs)
+
+        # Cheapest balancing over every end node
+        best = None
+        for end in range(len(states)):
+            balance = surplus.copy()
+            balance[start] += 1
+            balance[end] -= 1
+            sources = [node for node in range(len(states)) for _ in range(max(balance[node], 0))]
+            sinks = [node for node in range(len(states)) for _ in range(max(-balance[node], 0))]
+            pairs, cost = [], 0
+            if sources:
+                matrix = distance[np.ix_(sources, sinks)]
+                rows, columns = linear_sum_assignment(matrix)
+                cost = int(matrix[rows, columns].sum())
+                pairs = [(sources[r], sinks[c]) for r, c in zip(rows, columns)]
+            if best is None or cost < best[0]:
+                best = (cost, end, pairs)
+        cost, end, pairs = best
+
+        # Edge multiplicities
+        count = [[1] * len(self.inputs) for _ in states]
+        for source, sink in pairs:
+            node = sink
+            while node != source:
+                previous, pin = parent[source][node]
+                count[previous][pin] += 1
+                node = previous
+
+        # Hierholzer, lowest pin first
+        remaining = [deque(pin for pin in range(len(self.inputs)) for _ in range(count[node][pin]))
+                     for node in range(len(states))]
+        stack = [(start, -1)]
+        path = []
+        while stack:
+            node, _ = stack[-1]
+            if remaining[node]:
+                pin = remaining[node].popleft()
+                stack.append((successors[node][pin], pin))
+            else:
+                path.append(stack.pop())
+        path.reverse()
+
+        expected = len(states) * len(self.inputs) + cost
+        if len(path) - 1 != expected or path[-1][0] != end:
+            raise RuntimeError(f"cell {self.name!r}: Euler path construction failed")
+        return [Step(self.inputs[pin], states[node].vector, states[node].output)
+                for node, pin in path[1:]]
+
+    # ------------------------------------------------------------------------
+    # Checks
+    # ------------------------------------------------------------------------
+    def _check(self, vector: Vector) -> None:
+        if len(vector) != len(self.inputs) or any(bit not in (0, 1) for bit in vector):
+            raise ValueError(f"cell {self.name!r}: vector {vector!r} does not match "
+                             f"inputs {self.inputs}")
+
+
+def gate(name: str) -> Gate:
+    return Gate.from_name(name)
+
+
+# ----------------------------------------------------------------------------
+# Name parsing
+# ----------------------------------------------------------------------------
+def _parse(name: str) -> Gate:
+    if name == "inv":
+        return Gate(name="inv", inputs=("A",), output="Y", weights={"A": 1},
+                    threshold=None, hysteresis=False)
+
+    match = THRESHOLD_NAME.fullmatch(name) if isinstance(name, str) else None
+    if match is None:
+        raise ValueError(f"unknown cell {name!r}, expected inv, thMN or thMNwK")
+    threshold, count = int(match[1]), int(match[2])
+    weight = int(match[3]) if match[3] else 1
+
+    if not MIN_INPUTS <= count <= MAX_INPUTS:
+        raise ValueError(f"cell {name!r} has {count} inputs, expected "
+                         f"{MIN_INPUTS} to {MAX_INPUTS}")
+    if threshold < 1:
+        raise ValueError(f"cell {name!r} has threshold {threshold}, expected at least 1")
+    if match[3] is not None and not 2 <= weight <= threshold:
+        raise ValueError(f"cell {name!r} weighs A at {weight}, expected 2 to "
+                         f"the threshold {threshold}")
+    total = weight + count - 1
+    if threshold > total:
+        raise ValueError(f"cell {name!r} has threshold {threshold} above its "
+                         f"total weight {total}")
+
+    inputs = PINS[:count]
+    weights = {pin: (weight if pin == "A" else 1) for pin in inputs}
+    hysteresis = any(0 < sum(weights[pin] * bit for pin, bit in zip(inputs, vector)) < threshold
+                     for vector in itertools.product((0, 1), repeat=count))
+    return Gate(name=name, inputs=inputs, output="Z", weights=weights,
+                threshold=threshold, hysteresis=hysteresis)
+
+
+# ----------------------------------------------------------------------------
+# Graph search
+# ----------------------------------------------------------------------------
+def _shortest_paths(successors: list[list[int]]) -> tuple[np.ndarray, list[dict]]:
+    size = len(successors)
+    distance = np.full((size, size), -1, dtype=int)
+    parent: list[dict] = []
+    for source in range(size):
+        distance[source, source] = 0
+        tree = {}
+        queue = deque([source])
+        while queue:
+            node = queue.popleft()
+            for pin, target in enumerate(successors[node]):
+                if distance[source, target] < 0:
+                    distance[source, target] = distance[source, node] + 1
+                    tree[target] = (node, pin)
+                    queue.append(target)
+        parent.append(tree)
+    return distance, parent

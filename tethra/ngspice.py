@@ -1,0 +1,447 @@
+# ----------------------------------------------------------------------------
+# ngspice.py: ngspice runs and strict result parsing
+# ----------------------------------------------------------------------------
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+# ----------------------------------------------------------------------------
+# Constants
+# ----------------------------------------------------------------------------
+ECHO_TOLERANCE = 0.01
+
+# Slack of one part in 1e9 keeps an echo of exactly 1 % from failing on
+# binary rounding, far below the next step a deck can print.
+ECHO_SLACK     = 1e-9
+
+SPICEINIT      = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset nomoremode\n"
+DECK_NAME      = "deck.sp"
+STDOUT_NAME    = "stdout.txt"
+STDERR_NAME    = "stderr.txt"
+
+NAME           = r"[a-z_][a-z0-9_]*"
+RECORD_RE      = re.compile(rf"@@ (?P<kind>{NAME}) id=(?P<id>[^\s=]+)"
+                            rf"(?P<body>(?: {NAME}=\S*)+)")
+LOOSE_RE       = re.compile(r"@@\s+(\S+)\s+id=(\S+)")
+FIELD_RE       = re.compile(rf" ({NAME})=(\S*)")
+FLOAT_RE       = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+NONFINITE_RE   = re.compile(r"[+-]?(?:inf|infinity|nan)", re.IGNORECASE)
+FAILED_RE      = re.compile(r"\s*meas(?:ure)?\s+\S+\s+(\S+)\s.*\bfailed!\s*",
+                            re.IGNORECASE)
+INTERVAL_RE    = re.compile(r"\s*Error: measure\s+(\S+)\s+.*:\s*out of interval\s*")
+ERROR_RE       = re.compile(r"\berrors?\b", re.IGNORECASE)
+ID_RE          = re.compile(r"[^\s=]+")
+
+
+# ----------------------------------------------------------------------------
+# Errors
+# ----------------------------------------------------------------------------
+class RunFailure(Exception):
+    """A simulation whose output cannot be trusted as a whole."""
+
+    def __init__(self, cell, corner, point, message):
+        super().__init__(cell, corner, point, message)
+        self.cell    = cell
+        self.corner  = corner
+        self.point   = point
+        self.message = message
+
+    def __str__(self):
+        where = " ".join(part for part in (self.cell, self.corner) if part)
+        if self.point is not None:
+            where = f"{where} point {self.point}".strip()
+        return f"{where}: {self.message}" if where else self.message
+
+
+class ToolMissing(RunFailure):
+    """ngspice cannot be found or does not identify itself."""
+
+
+# ----------------------------------------------------------------------------
+# Expectations and records
+# ----------------------------------------------------------------------------
+@dataclass
+class Expect:
+    kind:           str
+    id:             str
+    fields:         tuple[str, ...]
+    echo:           dict[str, float]  = field(default_factory=dict)
+    may_miss:       frozenset[str]    = frozenset()
+    zero_tolerance: float             = 0.0
+
+    def __post_init__(self):
+        self.fields   = tuple(self.fields)
+        self.may_miss = frozenset(self.may_miss)
+        self.echo     = {name: float(value) for name, value in self.echo.items()}
+
+        if not re.fullmatch(NAME, self.kind):
+            raise ValueError(f"record kind {self.kind!r} is not a valid name")
+        if not ID_RE.fullmatch(self.id):
+            raise ValueError(f"record id {self.id!r} is empty or holds blanks or '='")
+        if not self.fields:
+            raise ValueError(f"{self.point}: no fields")
+        for name in self.fields:
+            if not re.fullmatch(NAME, name):
+                raise ValueError(f"{self.point}: field {name!r} is not a valid name")
+        if len(set(self.fields)) != len(self.fields):
+            raise ValueError(f"{self.point}: repeated field name")
+        if not set(self.echo) <= set(self.fields):
+            raise ValueError(f"{self.point}: echo names outside the fields")
+        if not self.may_miss <= set(self.fields):
+            raise ValueError(f"{self.point}: may_miss names outside the fields")
+        if self.may_miss & set(self.echo):
+            raise ValueError(f"{self.point}: an echo field cannot be a measure")
+        if not self.zero_tolerance >= 0.0:
+            raise ValueError(f"{self.point}: zero_tolerance must be non-negative")
+
+    @property
+    def point(self) -> str:
+        return f"{self.kind}/{self.id}"
+
+
+@dataclass
+class Record:
+    kind:   str
+    id:     str
+    values: dict[str, float]
+    missed: frozenset[str] = frozenset()
+
+    @property
+    def point(self) -> str:
+        return f"{self.kind}/{self.id}"
+
+
+# ----------------------------------------------------------------------------
+# Parsing
+# ----------------------------------------------------------------------------
+def echo_matches(requested: float, echoed: float, zero_tolerance: float) -> bool:
+    if requested == 0.0:
+        return abs(echoed) <= zero_tolerance
+    limit = ECHO_TOLERANCE * abs(requested) * (1.0 + ECHO_SLACK)
+    return abs(echoed - requested) <= limit
+
+
+def _value(text: str) -> float:
+    if text == "":
+        raise ValueError("is empty")
+    if NONFINITE_RE.fullmatch(text):
+        raise ValueError(f"is not finite ({text})")
+    if not FLOAT_RE.fullmatch(text):
+        raise ValueError(f"has an unparsed value {text!r}")
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"is not finite ({text})")
+    return value
+
+
+def _line_key(line: str):
+    match = LOOSE_RE.match(line)
+    return (match.group(1), match.group(2)) if match else None
+
+
+def parse(stdout: str, stderr: str, expects, cell: str, corner: str) -> list[Record]:
+    """Turn one run's output into records, or raise RunFailure."""
+    expects   = list(expects)
+    out_lines = stdout.splitlines()
+    err_lines = stderr.splitlines()
+    if len({expect.point for expect in expects}) != len(expects):
+        raise ValueError("expects name the same record twice")
+
+    def failure(point, message):
+        return RunFailure(cell, corner, point, message)
+
+    # error lines
+    interval_errors = []
+    for stream, lines in (("stderr", err_lines), ("stdout", out_lines)):
+        for line in lines:
+            if line.startswith("@@") or FAILED_RE.fullmatch(line):
+                continue
+            interval = INTERVAL_RE.fullmatch(line)
+            if interval:
+                interval_errors.append((interval.group(1).lower(), stream, line.strip()))
+            elif ERROR_RE.search(line):
+                raise failure(None, f"ngspice {stream}: {line.strip()}")
+
+    # records in order
+    expected_keys = [(expect.kind, expect.id) for expect in expects]
+    stream_keys   = [_line_key(line) for line in out_lines if line.startswith("@@")]
+    records       = []
+    seen          = set()
+    failed        = []
+    for line in out_lines:
+        measure = FAILED_RE.fullmatch(line)
+        if measure:
+            failed.append(measure.group(1).lower())
+            continue
+        if not line.startswith("@@"):
+            continue
+
+        position = len(records)
+        loose    = _line_key(line)
+        match    = RECORD_RE.fullmatch(line)
+        if match is None:
+            if loose is not None:
+                point = f"{loose[0]}/{loose[1]}"
+            elif position < len(expects):
+                point = expects[position].point
+            else:
+                point = None
+            raise failure(point, f"unparsed line {line!r}")
+
+        key   = (match["kind"], match["id"])
+        point = f"{key[0]}/{key[1]}"
+        if key in seen:
+            raise failure(point, "duplicate record")
+        if position >= len(expects):
+            raise failure(point, "extra record")
+        expect = expects[position]
+        if key != expected_keys[position]:
+            if key not in expected_keys:
+                raise failure(point, f"unexpected record (expected {expect.point})")
+            if expected_keys[position] in stream_keys:
+                raise failure(point, f"record out of order (expected {expect.point})")
+            raise failure(expect.point, "missing record")
+
+        # fields
+        pairs = FIELD_RE.findall(match["body"])
+        names = [name for name, _ in pairs]
+        repeated = sorted(name for name, count in Counter(names).items() if count > 1)
+        if repeated:
+            raise failure(point, f"field repeated: {', '.join(repeated)}")
+        absent = [name for name in expect.fields if name not in names]
+        if absent:
+            raise failure(point, f"missing field: {', '.join(absent)}")
+        extra = [name for name in names if name not in expect.fields]
+        if extra:
+            raise failure(point, f"unexpected field: {', '.join(extra)}")
+
+        # failed measures
+        missed = set()
+        for name in failed:
+            if name not in expect.fields:
+                raise failure(point, f"failed measure {name} matches no field of the record")
+            if name in missed:
+                raise failure(point, f"measure {name} failed twice")
+            if name not in expect.may_miss:
+                raise failure(point, f"measure {name} failed")
+            missed.add(name)
+        failed = []
+
+        # values
+        values = {}
+        for name, text in pairs:
+            try:
+                value = _value(text)
+            except ValueError as exc:
+                raise failure(point, f"field {name} {exc}") from None
+            if name not in missed:
+                values[name] = value
+
+        # echoes
+        for name, requested in expect.echo.items():
+            if not echo_matches(requested, values[name], expect.zero_tolerance):
+                raise failure(point, f"echo {name}={values[name]:.6g} differs from "
+                                     f"the requested {requested:.6g} by more than 1 %")
+
+        records.append(Record(key[0], key[1], values, frozenset(missed)))
+        seen.add(key)
+
+    if failed:
+        point = records[-1].point if records else None
+        raise failure(point, f"failed measure {failed[0]} is followed by no record")
+    if len(records) < len(expects):
+        raise failure(expects[len(records)].point, "missing record")
+
+    # interval errors of missed measures
+    available = Counter(name for record in records for name in record.missed)
+    for name, stream, line in interval_errors:
+        if available[name] == 0:
+            raise failure(None, f"ngspice {stream}: {line}")
+        available[name] -= 1
+
+    return records
+
+
+# ----------------------------------------------------------------------------
+# Tool
+# ----------------------------------------------------------------------------
+_versions: dict[str, str] = {}
+
+
+def _binary(cell=None, corner=None) -> str:
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise ToolMissing(cell, corner, None,
+                          "ngspice not found on PATH; install ngspice 45 or add it to PATH")
+    return binary
+
+
+def ngspice_version() -> str:
+    """The version line of the ngspice on PATH, e.g. 'ngspice-45 : Circuit ...'."""
+    binary = _binary()
+    if binary not in _versions:
+        try:
+            result = subprocess.run([binary, "-v"], capture_output=True, text=True,
+                                    errors="replace", stdin=subprocess.DEVNULL)
+        except OSError as exc:
+            raise ToolMissing(None, None, None, f"{binary} could not start: {exc}") from exc
+        for line in result.stdout.splitlines():
+            text = line.lstrip("*").strip()
+            if text.startswith("ngspice-"):
+                _versions[binary] = text
+                break
+        else:
+            raise ToolMissing(None, None, None, f"{binary} -v printed no version line")
+    return _versions[binary]
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+def _fresh(run_dir, deck_text):
+    run_dir = Path(run_dir)
+    if run_dir.is_dir() and not run_dir.is_symlink():
+        shutil.rmtree(run_dir)
+    elif run_dir.exists() or run_dir.is_symlink():
+        run_dir.unlink()
+    run_dir.mkdir(parents=True)
+    (run_dir / DECK_NAME).write_text(deck_text)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    return run_dir
+
+
+def run(deck_text: str, run_dir, expects, cell: str, corner: str) -> list[Record]:
+    """Run one deck in a fresh run_dir and parse its output."""
+    binary  = _binary(cell, corner)
+    run_dir = _fresh(run_dir, deck_text)
+
+    # simulation
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    stdout_path = run_dir / STDOUT_NAME
+    stderr_path = run_dir / STDERR_NAME
+    with open(stdout_path, "wb") as out, open(stderr_path, "wb") as err:
+        try:
+            status = subprocess.run([binary, "-b", DECK_NAME], cwd=run_dir, env=environment,
+                                    stdin=subprocess.DEVNULL, stdout=out,
+                                    stderr=err).returncode
+        except OSError as exc:
+            raise RunFailure(cell, corner, None, f"ngspice could not start: {exc}") from exc
+    stdout = stdout_path.read_text(errors="replace")
+    stderr = stderr_path.read_text(errors="replace")
+
+    if status != 0:
+        if status < 0:
+            message = f"ngspice killed by signal {-status}"
+        else:
+            message = f"ngspice exited with status {status}"
+        first = next((line.strip() for line in stderr.splitlines() + stdout.splitlines()
+                      if ERROR_RE.search(line)), None)
+        if first:
+            message = f"{message} ({first})"
+        raise RunFailure(cell, corner, None, message)
+
+    return parse(stdout, stderr, expects, cell, corner)
+
+
+# ----------------------------------------------------------------------------
+# Interactive sessions
+# ----------------------------------------------------------------------------
+SYNC = "@@sync"
+
+
+class Session:
+    """One ngspice process in pipe mode: the deck, then further control rounds.
+
+    The deck's control block must end without quit, so the models stay loaded
+    while later rounds are chosen from earlier results. The first sync line is
+    written at once: ngspice reads it after the deck's control block, or after
+    a deck that failed to load, so a broken deck never leaves the reader waiting.
+    """
+
+    def __init__(self, deck_text, run_dir, cell, corner):
+        self.cell, self.corner = cell, corner
+        self.binary  = _binary(cell, corner)
+        self.run_dir = _fresh(run_dir, deck_text)
+        self.round   = 0
+        self.offset  = 0
+        self.log     = open(self.run_dir / STDOUT_NAME, "w")
+        self.errors  = open(self.run_dir / STDERR_NAME, "wb")
+        environment  = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen(
+                [self.binary, "-p", DECK_NAME], cwd=self.run_dir, env=environment,
+                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=self.errors,
+                text=True, errors="replace", bufsize=1)
+        except OSError as exc:
+            self._shut()
+            raise RunFailure(cell, corner, None, f"ngspice could not start: {exc}") from exc
+        self.process.stdin.write(f'echo "{SYNC} 0"\n')
+        self.process.stdin.flush()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self._shut()
+
+    def _shut(self):
+        self.log.close()
+        self.errors.close()
+
+    def _stderr(self):
+        self.errors.flush()
+        with open(self.run_dir / STDERR_NAME, "rb") as stream:
+            stream.seek(self.offset)
+            data = stream.read()
+        self.offset += len(data)
+        return data.decode(errors="replace")
+
+    def _until_sync(self):
+        tag, lines = f"{SYNC} {self.round}", []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == tag:
+                return "".join(lines)
+            lines.append(line)
+        self.process.wait()
+        stderr = self._stderr()
+        first = next((l.strip() for l in stderr.splitlines() + lines if ERROR_RE.search(l)), None)
+        message = f"ngspice ended before round {self.round} finished"
+        raise RunFailure(self.cell, self.corner, None, f"{message} ({first})" if first else message)
+
+    def start(self, expects):
+        """Records of the deck's own control block."""
+        return parse(self._until_sync(), self._stderr(), expects, self.cell, self.corner)
+
+    def send(self, control_text, expects):
+        """Run more control lines in the same process and parse their records."""
+        if any(line.strip().lower().startswith((".lib", ".include", "source", "reset", "quit"))
+               for line in control_text.splitlines()):
+            raise ValueError("a later round may not load models, reset or quit")
+        self.round += 1
+        self.process.stdin.write(control_text.rstrip("\n") + f'\necho "{SYNC} {self.round}"\n')
+        self.process.stdin.flush()
+        return parse(self._until_sync(), self._stderr(), expects, self.cell, self.corner)
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        for line in self.process.stdout:
+            self.log.write(line)
+        status = self.process.wait()
+        stderr = self._stderr()
+        bad = next((l.strip() for l in stderr.splitlines() if ERROR_RE.search(l)), None)
+        if status != 0 or bad:
+            raise RunFailure(self.cell, self.corner, None,
+                             f"ngspice closed with status {status}" + (f" ({bad})" if bad else ""))
