@@ -8,7 +8,6 @@ import time
 from pathlib import Path
 
 from tethra import build, config, decks, gates, kit
-from tethra.jobs import Job
 from tethra.ngspice import Session, run
 
 LOAD_DECK = """* Tethra bench: model load alone

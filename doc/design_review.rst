@@ -167,7 +167,7 @@ built. The findings are listed in the table below.
      - A refinement session printed no corner witness.
      - minor
      - None needed. Refinement runs in the first session, which prints it.
-     - tests/test_decks.py (every deck has its witness record).
+     - tests/test_witness.py (the session's witness against a DC sweep).
    * - PR-8
      - Nothing checked that the start state had settled after the prepare steps.
      - minor

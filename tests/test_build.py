@@ -105,8 +105,8 @@ def _refined(delay):
     assert replayed == (slews, loads, added_slews, added_loads, rounds)
     misses = []
     for arc in gate.arcs():
-        table_set, winner = build.arc_tables(measured, arc, slews, loads, VDD)
-        misses += build.centre_misses(measured, arc, table_set, winner, slews, loads, VDD)
+        table_set, _ = build.arc_tables(measured, arc, slews, loads, VDD)
+        misses += build.centre_misses(measured, arc, table_set, slews, loads, VDD)
     return added_slews, added_loads, rounds, misses
 
 

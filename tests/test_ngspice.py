@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from tethra.ngspice import (Expect, Record, RunFailure, ToolMissing, ngspice_version,
+from tethra.ngspice import (Expect, RunFailure, ToolMissing, ngspice_version,
                             parse, run)
 
 

@@ -2,7 +2,6 @@
 # build.py: characterise cells into Liberty and Verilog views
 # ----------------------------------------------------------------------------
 import json
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,7 +18,6 @@ REFINE_SHARE   = 0.5
 MAX_ADDED      = 4
 SETTLE_BAND    = decks.SETTLE_BAND
 PENDING_MARK   = "# measured misses, rewritten by tethra build (tethra/build.py)"
-QUANTITIES     = (("delay", "cell"), ("slew", "transition"))
 
 
 @dataclass
@@ -120,7 +118,7 @@ def _ratio(error_ns, value_ns):
     return abs(error_ns) / allowance
 
 
-def centre_misses(measured, arc, table_set, winner_state, slews, loads, vdd):
+def centre_misses(measured, arc, table_set, slews, loads, vdd):
     """Cell centres whose interpolation misses by more than half the bound."""
     target = vdd if arc.output_edge == "rise" else 0.0
     misses = []
@@ -178,8 +176,8 @@ def refine(gate, slews, loads, measured, measure, vdd):
         misses = []
         for arc in gate.arcs():
             try:
-                table_set, winner = arc_tables(measured, arc, slews, loads, vdd)
-                misses += centre_misses(measured, arc, table_set, winner, slews, loads, vdd)
+                table_set, _ = arc_tables(measured, arc, slews, loads, vdd)
+                misses += centre_misses(measured, arc, table_set, slews, loads, vdd)
             except ArcMiss:
                 continue
         if not misses:
@@ -187,9 +185,9 @@ def refine(gate, slews, loads, measured, measure, vdd):
 
         # one-dimensional checks
         probes = {point_key(*p.key): p for m in misses for p in _edge_points(m, slews, loads)}
-        todo = [p for k, p in probes.items() if k not in measured]
-        if todo:
-            measured.update(measure(todo))
+        unmeasured = [p for k, p in probes.items() if k not in measured]
+        if unmeasured:
+            measured.update(measure(unmeasured))
         candidates = []
         for m in misses:
             along_slew, along_load = _edge_ratios(measured, m, slews, loads, vdd)
@@ -213,10 +211,10 @@ def refine(gate, slews, loads, measured, measure, vdd):
         slews = sorted(slews + new["slew"])
         loads = sorted(loads + new["load"])
         wanted = decks.grid_points(gate, slews, loads) + decks.centre_points(gate, slews, loads)
-        todo = [p for p in wanted if point_key(*p.key) not in measured]
+        unmeasured = [p for p in wanted if point_key(*p.key) not in measured]
         rounds += 1
-        if todo:
-            measured.update(measure(todo))
+        if unmeasured:
+            measured.update(measure(unmeasured))
     return slews, loads, added["slew"], added["load"], rounds
 
 
@@ -265,7 +263,7 @@ def _replay(measured):
 # ----------------------------------------------------------------------------
 # One cell
 # ----------------------------------------------------------------------------
-def _analyse(cell, cfg, header, netlist_path, session, records, options, lib_root, verilog_root):
+def _analyse(cell, cfg, header, netlist_path, session, records, lib_root, verilog_root):
     corner = cfg.corner
     result = CellResult(cell, corner.name)
     gate = session.gate
@@ -302,8 +300,8 @@ def _analyse(cell, cfg, header, netlist_path, session, records, options, lib_roo
         for arc in (a for a in gate.arcs() if a.pin == pin):
             arc_key = f"{cell}/{corner.name}/{pin}-{gate.output}/{arc.output_edge}"
             try:
-                table_set, winner = arc_tables(measured, arc, slews, loads, vdd)
-                misses = centre_misses(measured, arc, table_set, winner, slews, loads, vdd)
+                table_set, _ = arc_tables(measured, arc, slews, loads, vdd)
+                misses = centre_misses(measured, arc, table_set, slews, loads, vdd)
             except ArcMiss as miss:
                 result.misses.append(Miss(arc_key, str(miss)))
                 continue
@@ -334,7 +332,8 @@ def _analyse(cell, cfg, header, netlist_path, session, records, options, lib_roo
         pins[pin] = capacitance.pin_values(values["rise"], values["fall"])
     result.summary["capacitance_pf"] = pins
 
-    if any(m.key == cell_key for m in result.misses) or not timings:
+    if not timings:
+        result.misses.append(Miss(cell_key, "every arc of the cell is left out"))
         return result
 
     # views
@@ -410,7 +409,7 @@ def build(cells, config_name="signoff-typical", lib_root=None, verilog_root=None
             results[cell] = CellResult(cell, cfg.corner.name, failure=outcome)
             continue
         try:
-            results[cell] = _analyse(cell, cfg, header, path, session, outcome, options,
+            results[cell] = _analyse(cell, cfg, header, path, session, outcome,
                                      lib_root, verilog_root)
         except (RunFailure, WindowShort, truth.SweepError, capacitance.CapacitanceError) as error:
             results[cell] = CellResult(cell, cfg.corner.name, failure=error)

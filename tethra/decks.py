@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # decks.py: session deck rendering and its expected records
 # ----------------------------------------------------------------------------
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
@@ -58,7 +58,6 @@ class Session:
     sweep:   list
     gate:    gates.Gate
     netlist: Path = None
-    extra:   dict = field(default_factory=dict)
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,89 @@
+Tethra results, release step 1
+==============================
+
+This page records the figures of release step 1 (inv and th22 at
+tt_025C_1v80) and names the run that made each of them. Every run was made on
+this project's machine from commit "Method on inv and th22 at tt_025C_1v80"
+or the commit that adds this page, on two cores (``taskset -c 0,1``) unless a
+table says otherwise.
+
+1 Run time
+----------
+
+The run times of one session a cell are set beside the same points run with
+one deck a point in the table below. They were measured by
+``taskset -c 0,1 .venv/bin/python bench/session_cost.py --sample 4``. The
+one-deck-a-point time is the mean of four single-point decks spread over the
+session's points, times the session's number of points.
+
+=============================  ===========  ===========
+Figure                         inv          th22
+=============================  ===========  ===========
+Model load (one deck, op)      9.91 s       9.91 s
+Points in the session          300          340
+Session, whole                 32.3 s       92.8 s
+One grid point in a session    0.074 s      0.244 s
+One deck a point, mean         10.3 s       11.0 s
+One deck a point, all points   3092 s       3750 s
+Ratio to the session           95.9         40.4
+=============================  ===========  ===========
+
+A th22 point costs more than an inverter point because its arcs start with up
+to three prepare steps of 2 ns, simulated at the 3 ps maximum step. inv's
+session holds 49 grid points, 36 centres and the points of one refinement
+round for each of its two arcs, and th22's holds 85 points for each of its
+four arcs with no refinement.
+
+The run times of the continuous-integration run are listed below. They come
+from ``CI=true HOME=$(mktemp -d) /usr/bin/time -v taskset -c 0,1 bash .ci/run``
+on a clean clone, and ``signoff run signoff/tethra.toml`` timed alone in the
+same clone afterwards.
+
+=========================================  =========
+Step                                       Time
+=========================================  =========
+pytest, 363 tests                          74.6 s
+build of inv (session, two workers)        29.4 s
+build of th22 (session, two workers)       84.7 s
+signoff run, whole                         12.2 s
+.ci/run, whole, including the venv         248 s
+=========================================  =========
+
+The estimates of the plan (4.8 s of model load, 0.08 s an inverter point at a
+20 ps step, 10 min for signoff) do not hold here: the model load takes 9.9 s,
+and signoff takes 12 s because the library holds two cells.
+
+2 Accuracy against signoff
+--------------------------
+
+``signoff run signoff/tethra.toml`` in the clean-clone run above re-simulated
+24 delay and slew items (a grid point and a point between grid points for
+every table) and passed all of them. The worst relative error was 1.58 %
+(0.91 ps, inv fall transition between grid points at slew 167.3 ps and load
+5.55 fF), and the worst absolute error was 1.27 ps (0.42 %, inv rise
+transition at slew 380.5 ps and load 1.4 fF). The bound is 5 % or 2 ps. Its
+logic check passed both cells from the Liberty and the Verilog views, and its
+liberty check passed everything but the two corners that have no Liberty yet.
+
+3 Characterisation figures
+--------------------------
+
+The figures of the build are listed in reports/signoff-typical.md, which
+``make`` writes. The main ones are listed below.
+
+======================================  =======================================
+Figure                                  Value
+======================================  =======================================
+Truth sweep, th22                       16 of 16 steps pass
+Truth sweep, th22 with A parallel B     fails, and every failing step expects 0
+inv pin A capacitance (rise, fall)      2.063 fF, 2.062 fF
+th22 pin A capacitance (rise, fall)     2.972 fF, 3.021 fF
+th22 pin B capacitance (rise, fall)     2.995 fF, 2.831 fF
+th22 pin A, second method (rise, fall)  3.015 fF, 3.105 fF (1.4 %, 2.8 % off)
+Witness NMOS, PMOS (W = 1 um)           476.9 uA, 133.7 uA
+Slews added to inv's axis               0.10335, 0.1985 and 0.3805 ns
+Values added to th22's axes             none
+======================================  =======================================
+
+The second-method figures come from tests/test_capacitance.py in a run of the
+test suite, and the parallel-set-block verdict from tests/test_truth.py.
