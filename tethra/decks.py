@@ -45,7 +45,8 @@ class Point:
 
     @property
     def id(self):
-        return f"{self.arc.pin}.{self.arc.input_edge}.{side_label(self.side)}.s{self.slew:g}.l{self.load:g}"
+        return (f"{self.arc.pin}.{self.arc.input_edge}.{side_label(self.side)}"
+                f".s{self.slew:.9g}.l{self.load:.9g}")
 
 
 @dataclass
