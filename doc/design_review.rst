@@ -174,6 +174,15 @@ built. The findings are listed in the table below.
      - The output level just before the measured edge is echoed, and an
        output off its start rail is a measured miss of the arc.
      - tests/test_build.py::test_missing_crossing_and_unsettled_output_are_told_apart.
+   * - PR-9
+     - A refinement round longer than the pipe buffers (600 RC points, 85 kB)
+       hung the session: ngspice blocked on its full output pipe while the
+       bench blocked writing the round. Found by a test of this release, not
+       by the review.
+     - serious
+     - The round is written from a thread of its own while the output is read.
+     - tests/test_ngspice_session.py::test_a_round_longer_than_the_pipe_buffers
+       (it timed out after 30 s before the fix and passes after it).
 
 3 Findings of the second review of the plan
 -------------------------------------------

@@ -68,3 +68,19 @@ def test_a_process_that_quits_early_fails(tmp_path):
     with pytest.raises(RunFailure, match="ended before round 0"):
         with Session(early, tmp_path / "run", "rc", "tt") as session:
             session.start([_expect("first", 1e-12)])
+
+
+def test_a_round_longer_than_the_pipe_buffers(tmp_path):
+    rounds = []
+    expects = []
+    for k in range(600):
+        load = (1 + k % 7) * 1e-12
+        rounds.append(ROUND.replace("2p", f"{load * 1e12:g}p").replace("id=second", f"id=r{k}"))
+        expects.append(_expect(f"r{k}", load))
+    text = "\n".join(rounds)
+    assert len(text) > 65536
+    with Session(DECK, tmp_path / "run", "rc", "tt") as session:
+        session.start([_expect("first", 1e-12)])
+        records = session.send(text, expects)
+        session.close()
+    assert len(records) == 600

@@ -8,6 +8,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -430,9 +431,23 @@ class Session:
                for line in control_text.splitlines()):
             raise ValueError("a later round may not load models, reset or quit")
         self.round += 1
-        self.process.stdin.write(control_text.rstrip("\n") + f'\necho "{SYNC} {self.round}"\n')
-        self.process.stdin.flush()
-        return parse(self._until_sync(), self._stderr(), expects, self.cell, self.corner)
+        text = control_text.rstrip("\n") + f'\necho "{SYNC} {self.round}"\n'
+
+        # A round can hold more text than the pipe buffers, and ngspice prints
+        # while it reads, so the lines are written from a thread of their own.
+        def feed():
+            try:
+                self.process.stdin.write(text)
+                self.process.stdin.flush()
+            except (BrokenPipeError, ValueError):
+                pass
+        writer = threading.Thread(target=feed, daemon=True)
+        writer.start()
+        try:
+            output = self._until_sync()
+        finally:
+            writer.join(timeout=0 if self.process.poll() is not None else None)
+        return parse(output, self._stderr(), expects, self.cell, self.corner)
 
     def close(self):
         self.process.stdin.write("quit\n")
