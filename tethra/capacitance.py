@@ -73,7 +73,7 @@ def second_method_deck(cell, pin, cfg, header, netlist=None, driver=None, models
         stop = edge_time + decks.WINDOW_BASE + decks.WINDOW_PER_F * load + ramp
         edges.append({
             "name":   arc.input_edge,
-            "drive":  _inverted_pwl(inverted, vdd),
+            "drive":  decks._pwl(inverted, vdd, level=1),
             "others": {o: decks._pwl(changes[o], vdd) for o in others},
             "source": "vd" if arc.input_edge == "rise" else "vs",
             "start":  decks._ns(edge_time - 0.001),
@@ -93,18 +93,6 @@ def second_method_deck(cell, pin, cfg, header, netlist=None, driver=None, models
         load=f"{decks._fmt(load)}f", edges=edges, tstep=decks._ns(decks.TSTEP),
         tmax=decks._ns(decks.TMAX))
     return deck, expects
-
-
-def _inverted_pwl(changes, vdd):
-    level = 1
-    parts = [f"0 {vdd:.6g}"]
-    for start, ramp, new in changes:
-        if new == level:
-            continue
-        parts.append(f"{start:.6g}n {level * vdd:.6g}")
-        parts.append(f"{start + ramp:.6g}n {new * vdd:.6g}")
-        level = new
-    return " ".join(parts)
 
 
 def second_method(records, vdd):

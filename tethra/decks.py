@@ -72,10 +72,9 @@ def _ns(value):
     return f"{value:.6g}n"
 
 
-def _pwl(changes, vdd):
+def _pwl(changes, vdd, level=0):
     """PWL text from (time_ns, ramp_ns, level) changes of one input."""
-    level = 0
-    parts = ["0 0"]
+    parts = [f"0 {_fmt(level * vdd)}"]
     for start, ramp, new in changes:
         if new == level:
             continue
