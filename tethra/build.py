@@ -66,7 +66,7 @@ def _check_point(record, arc, vdd, where):
                           f"({record.values['vend']:.3f} V)")
 
 
-def _values(measured, arc, side, slews, loads, field_name, vdd, target):
+def _values(measured, arc, side, slews, loads, field_name, vdd):
     grid = np.zeros((len(slews), len(loads)))
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
@@ -81,12 +81,11 @@ def _values(measured, arc, side, slews, loads, field_name, vdd, target):
 
 def arc_tables(measured, arc, slews, loads, vdd):
     """Slowest-state delay table and the transition of the same state, in ns."""
-    target = vdd if arc.output_edge == "rise" else 0.0
     loads_pf = [load / 1000 for load in loads]
     delays = {side: tables.Table(slews, loads_pf,
-                                 _values(measured, arc, side, slews, loads, "delay", vdd, target))
+                                 _values(measured, arc, side, slews, loads, "delay", vdd))
               for side in arc.side_states}
-    slews_by_side = {side: _values(measured, arc, side, slews, loads, "slew", vdd, target)
+    slews_by_side = {side: _values(measured, arc, side, slews, loads, "slew", vdd)
                      for side in arc.side_states}
     delay, winner = tables.slowest(delays)
     transition = np.array([[slews_by_side[winner[(i, j)]][i, j] for j in range(len(loads))]
@@ -120,13 +119,10 @@ def _ratio(error_ns, value_ns):
 
 def centre_misses(measured, arc, table_set, slews, loads, vdd):
     """Cell centres whose interpolation misses by more than half the bound."""
-    target = vdd if arc.output_edge == "rise" else 0.0
     misses = []
     for i, j, slew, load in tables.cell_centres(slews, loads):
-        per_side = _slowest_at(measured, arc, slew, load, vdd)
-        side = max(per_side, key=lambda s: per_side[s].values["delay"])
         for name, table in table_set.items():
-            measured_ns = per_side[side].values[name] * 1e9
+            measured_ns = _value_at(measured, arc, slew, load, name, vdd)
             error_abs, error_rel = tables.centre_error(table, i, j, measured_ns)
             ratio = _ratio(error_abs, measured_ns)
             if ratio > 1:
