@@ -205,3 +205,17 @@ def test_corrupt_cache_entry_is_named_and_left_alone(tmp_path):
     assert "inv" in str(failure) and "tt_025C_1v80" in str(failure) and entries[0].name in str(failure)
     assert entries[0].read_text() == damaged
     assert (tmp_path / "lib" / "tt_025C_1v80" / "inv.lib").is_file()
+
+
+# ----------------------------------------------------------------------------
+# Refinement threshold
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("error_ns, value_ns, misses", [
+    (0.0025,        0.100, False),   # 2.5 % of 100 ps, on the half bound
+    (0.0025 + 1e-7, 0.100, True),
+    (0.0010,        0.010, False),   # 1 ps, the half bound below 40 ps
+    (0.0010 + 1e-7, 0.010, True),
+    (-0.0025,       0.100, False),   # either sign
+])
+def test_half_bound_of_the_centre_check(error_ns, value_ns, misses):
+    assert (build._ratio(error_ns, value_ns) > 1) is misses
