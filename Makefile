@@ -1,31 +1,41 @@
 # ----------------------------------------------------------------------------
 # Makefile: characterise, test and sign off the Tethra library
 # ----------------------------------------------------------------------------
-PYTHON  ?= .venv/bin/python
-CELLS   ?= inv th22
-CONFIG  ?= signoff-typical
-JOBS    ?= $(shell nproc)
-SIGNOFF ?= signoff
+VENV          ?= .venv
+SYSTEM_PYTHON ?= python3.11
+PYTHON        ?= $(VENV)/bin/python
+CELLS         ?= inv th22
+CONFIG        ?= signoff-typical
+JOBS          ?=
+SIGNOFF       ?= signoff
+
+# An empty JOBS passes no --jobs, so tethra's own default worker count applies.
+JOBS_OPTION := $(if $(strip $(JOBS)),--jobs $(JOBS))
+
+# The venv is made only for its own interpreter. A caller that names another
+# PYTHON brings its own packages.
+VENV_STAMP := $(VENV)/tethra.stamp
+SETUP      := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV_STAMP))
 
 .PHONY: all lib check test build-check pending-check signoff clean
 
 # characterise at signoff-typical into lib/, verilog/ and reports/
 all: lib
 
-lib:
-	$(PYTHON) -m tethra build $(CELLS) --config $(CONFIG) --jobs $(JOBS) \
+lib: $(SETUP)
+	$(PYTHON) -m tethra build $(CELLS) --config $(CONFIG) $(JOBS_OPTION) \
 	    --lib lib --verilog verilog --pending signoff/pending \
 	    --summary build/summary/$(CONFIG).json --report reports/$(CONFIG).md
 
 # tests, a fresh uncached build into build/lib, and sign-off as a whole
 check: test build-check pending-check signoff
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q
 
-build-check:
+build-check: $(SETUP)
 	rm -rf build/lib build/cache build/runs
-	$(PYTHON) -m tethra build $(CELLS) --config $(CONFIG) --jobs $(JOBS) --no-cache \
+	$(PYTHON) -m tethra build $(CELLS) --config $(CONFIG) $(JOBS_OPTION) --no-cache \
 	    --lib build/lib --verilog verilog --pending signoff/pending \
 	    --summary build/summary/$(CONFIG).json --report build/reports/$(CONFIG).md
 
@@ -35,6 +45,12 @@ pending-check:
 
 signoff:
 	$(SIGNOFF) run signoff/tethra.toml
+
+# venv with the pinned packages, remade when pyproject.toml changes
+$(VENV_STAMP): pyproject.toml
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --disable-pip-version-check -e .
+	touch $@
 
 clean:
 	rm -rf build

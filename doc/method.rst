@@ -1,9 +1,30 @@
 Tethra characterisation method
 ==============================
 
-This page describes how Tethra measures a cell at one corner and turns the
-measurements into Liberty and Verilog views. It covers the release-1 flow as
-built: the reference inverter and th22 at tt_025C_1v80.
+Tethra measures each cell at each corner in one ngspice session and turns the
+parsed measurements into NLDM Liberty and a Verilog view. A build reads a named
+configuration, renders one session deck a cell, runs the sessions in parallel
+under a lock on build/, and hands their records to the stages in the table
+below. tethra/build.py only orchestrates, and no stage imports it or uses
+another stage's private names. The release-1 flow covers the reference
+inverter and th22 at tt_025C_1v80.
+
+The stages and their modules are listed in the table below.
+
+==============  ==========================================================
+Stage           Modules
+==============  ==========================================================
+Configuration   tethra/config.py, tethra/kit.py
+Cells           tethra/cells.py (netlist path, port map, gate model), tethra/netlist.py
+Gate model      tethra/gates.py, tethra/walk.py
+Decks           tethra/decks.py, tethra/templates.py (one Jinja environment)
+Simulation      tethra/ngspice.py, tethra/cache.py, tethra/jobs.py
+Function        tethra/truth.py
+Tables          tethra/tables.py, tethra/refine.py, tethra/capacitance.py
+Views           tethra/liberty.py, tethra/verilog.py
+Pending         tethra/pending.py
+Reports         tethra/report.py
+==============  ==========================================================
 
 1 Cells
 -------
@@ -32,6 +53,15 @@ th22          output inverter              as inv      g compares like with like
 
 The keeper of th22 is chosen by reasoning, not by the DC hold and flip
 bisection, which is not built yet and stands in signoff/pending.
+
+tethra/cells.py holds every cell's netlist path, port map and gate model, and
+checks that the ``.subckt`` ports are exactly the gate model's pins and the
+four supplies. tethra/netlist.py reads the cell's ``.subckt`` and refuses, with
+the file and line named, every line that it does not understand: an M
+element, a continuation line, a multiplier (``m``, ``nf``, ``mult``), a model
+outside the three devices of the library, an unknown card or a missing
+``.ends``. The Liberty area is the sum of W x L over the devices it reads, so
+a dropped line would shrink the area without notice.
 
 2 Gate model
 ------------
@@ -65,10 +95,12 @@ that is parsed with a strict pattern. The load's capacitance and the measured
 20 to 80 % input slew are echoed, and a point whose echo differs from the
 request by more than 1 % fails the run.
 
-The maximum step of 3 ps was set by measurement. On inv at tt_025C_1v80 over
-30 points (slews 0.01 to 0.5 ns, loads 1.4, 1.97 and 50 fF), delays and slews
-moved against a 1 ps step by the amounts in the table below (run: a probe of
-this issue with tethra/decks.py, TMAX set per run).
+The maximum step of 3 ps was set by measurement with
+``bench/max_step.py inv --config signoff-typical --jobs 2``, which runs the
+same points at several maximum steps in one session each and compares every
+delay and slew with a 1 ps step. Its 30 points are both arcs of inv at slews
+0.01, 0.0368, 0.05375, 0.0707 and 0.5 ns and loads 1.4, 1.97 and 50 fF. The
+worst changes it printed are listed in the table below.
 
 ==========  ====================  ===================
 Max step    Worst delay change    Worst slew change
@@ -79,16 +111,21 @@ Max step    Worst delay change    Worst slew change
 20 ps       1.517 ps              9.119 ps
 ==========  ====================  ===================
 
-The 0.3 ps criterion is met at 3 ps on the typical corner. The fastest edges
-come at ff_n40C_1v95, where the step must be measured again before that corner
-is characterised.
+The criterion is the largest step that moves no delay or slew by more than
+0.3 ps, which is 3 ps on the typical corner. A denser set of 78 points (every
+grid slew and cell-centre slew, run with the script's ``--slews`` option) gave
+a worst slew change of 0.269 ps at 3 ps, so the choice holds with less margin.
+The fastest edges come at ff_n40C_1v95, where the step must be measured again
+with the same script before that corner is characterised.
 
 4 Stimulus and thresholds
 -------------------------
 
 Thresholds, slew derate and units are read with liberty-parser from the header
 of the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (only the text before the first
-cell group) and written back unchanged. Each measured input edge is a straight
+cell group) and written back unchanged. The tables are written in ns and pF, so a
+header whose time_unit is not 1ns or whose capacitive_load_unit is not
+(1, pf) is refused. Each measured input edge is a straight
 ramp lasting slew x derate / (0.8 - 0.2), which is slew / 0.6 with the kit's
 header. Delay runs from 50 % of the input to 50 % of the output. A hysteresis
 gate is first driven from NULL through the gate model's sequence to the arc's
@@ -122,11 +159,14 @@ slew 0.0707 ns and load 8.37 fF, for every side state that makes the output
 switch. rise_capacitance and fall_capacitance take the largest value over the
 side states, and capacitance is their mean.
 
-The same charge is measured a second way on th22 pin A
-(templates/spice/capcheck.sp.j2): two reference inverters see the same input
-ramp, one drives the pin and one drives nothing, and the difference of their
-supply charges (VPWR for a rising pin, VGND for a falling pin) is the pin's
-charge. The two methods must agree within 5 % (tests/test_capacitance.py).
+The same charge is measured by a second method
+(templates/spice/second_method.sp.j2): two reference inverters see the same
+input ramp, one drives the pin and one drives nothing, and the difference of
+their supply charges (VPWR for a rising pin, VGND for a falling pin) is the
+pin's charge. ``tethra capacitance CELL PIN`` runs both methods on one pin at
+the charge point and prints the two values and their difference per edge. It
+exits 1 when an edge differs by more than 5 %, and tests/test_capacitance.py
+runs it on th22 pin A.
 
 7 Delay and slew tables
 -----------------------
@@ -151,29 +191,68 @@ its error. One table axis pair is shared by every timing group of a cell.
 8 Failures and misses
 ---------------------
 
-A run failure is an ngspice error, a missing, extra or unparsed line, a
-non-finite value, an echo off by more than 1 %, a failed measure of a field
-that must not fail, or a window that ended before the output settled. It
-fails the cell's job with the cell, corner and point named, nothing is cached,
-and ``tethra build`` exits non-zero after writing the other cells.
+A run failure is a result that the bench cannot trust. It is any of the
+following: an ngspice error line, a failed analysis ("Timestep too small",
+a singular matrix, "simulation(s) aborted", which ngspice does not print as
+errors), a missing, extra or unparsed record, a non-finite value, an echo off
+by more than 1 %, a failed measure of a field that must not fail, or an output
+that ends a point's window between its rails or past its target rail, whether
+or not its measures succeeded. ngspice's stderr is written into the same
+stream as its records (``ngspice -b -o`` for a batch deck, one pipe for a
+session), so a failed analysis keeps its place among the records, and a
+failed measure after it is never read as a missing crossing. The failure names
+the cell, the corner, the point or sweep step that was running, the run
+folder and the ngspice line. An error of the form "Error on line N or its
+substitute" is given with its cause, which ngspice prints two lines later.
+Nothing of a failed session is cached.
 
 A measured miss is a correct run whose result breaks the gate model or a
-bound: a sweep step off its rail, no output crossing where the gate model
-expects one, a start state not reached, or a table that still misses after
-refinement. The cell or arc is left out, its row is written to the block at
-the end of signoff/pending in key order, and the build goes on. ``make check``
-fails when the rebuilt block differs from the committed one.
+bound: a sweep step off its rail, an output that never left its start rail
+(or was pushed past it, away from its target), an output that crossed and
+came back, a start state not reached, or a table that still misses after
+refinement. The arc or cell is left out of the views and the build goes on.
 
-9 Cache
--------
+An input error is a cell netlist that does not fit the project's reader or
+the gate model's pins (section 1). It is found before any session runs.
+
+For each of the three, the views stage deletes every view of the cells that it
+was asked to build and did not write in this build (lib/CORNER/CELL.lib and
+verilog/CELL.v), so that no earlier file survives. A left-out arc gets a row
+under ``CELL/CORNER/PIN-OUTPUT/EDGE``, and a left-out cell a row under
+``tethra:liberty:CELL/CORNER/present`` that says whether it was a measured
+miss, a run failure or an input error. The rows are rewritten in key order in
+the block at the end of signoff/pending, and ``make check`` fails when the
+rebuilt block differs from the committed one. The Verilog view of a written
+cell holds a specify path for every pin whose rise and fall arcs both stand in
+its Liberty.
+
+``tethra build`` exits 0 when every cell ran, 1 after a run failure and 2
+after an input error, in each case after finishing the other cells. A user
+error that concerns the whole build (an unknown cell, configuration, corner
+or simulator option, a PDK_ROOT without sky130A, ngspice missing, or a second
+build in the same tree) ends in one line and exit 2 before any file is
+touched.
+
+9 Cache and jobs
+----------------
 
 The cache key is the SHA-256 of the session deck's text, of every file that
 the deck reads through ``.lib`` (only the loaded section, 119 files for tt)
 and ``.include``, followed recursively, and of ngspice's version line. The
-deck names the refinement rule, so a change of the rule changes the key.
-Values are the parsed records of the whole session, written atomically under
-build/cache. A corrupt entry fails the job with the entry named, and is left in
-place.
+deck names the refinement rule, so a change of the rule changes the key. An
+entry holds the parsed records of the whole session and a SHA-256 of those
+records, and is written under a temporary name and renamed. An entry whose
+checksum or structure is wrong, or whose records do not fit the deck's
+expected records, is moved to build/cache/corrupt/ with a line naming it and
+the reason, and its session runs again once.
+
+A build holds an exclusive lock on build/.lock for its whole run, and a
+second build in the same tree stops with one line naming the holder's pid.
+The kernel drops the lock when its holder exits, so a crashed build leaves no
+stale lock. The default number of workers is the size of the process's CPU
+affinity set (two under ``taskset -c 0,1``, whatever the machine's core
+count), and the build prints it at start. Sessions are submitted longest
+first, by their count of expected records.
 
 10 Rules for parts not built yet
 --------------------------------

@@ -1,221 +1,176 @@
 # ----------------------------------------------------------------------------
-# test_build.py: tables, refinement, misses and bad input of the build
+# test_build.py: whole builds on the two-by-two grid
 # ----------------------------------------------------------------------------
-import json
-import math
+import shutil
 
 import pytest
 
 from conftest import CASES
-from tethra import build, decks, gates
-from tethra.ngspice import Record
+from tethra import build, jobs, tables
+from tethra.ngspice import RunFailure
 
-VDD    = 1.8
-SLEWS  = (0.01, 0.0192, 0.0368, 0.0707, 0.136, 0.261, 0.5)
-LOADS  = (1.4, 2.54, 4.61, 8.37, 15.2, 27.6, 50.0)
+CORNER = "tt_025C_1v80"
 
 
-def _record(arc, side, slew, load, delay_ns, slew_ns, missed=()):
-    values = {"delay": delay_ns * 1e-9, "slew": slew_ns * 1e-9, "sin": slew * 1e-9,
-              "cl": load * 1e-15, "vstart": 0.0 if arc.output_edge == "rise" else VDD,
-              "vend": VDD if arc.output_edge == "rise" else 0.0}
-    for name in missed:
-        values.pop(name)
-    return Record("point", "x", values, frozenset(missed))
-
-
-def _measure(gate, delay, transition):
-    def measure(points, round_number=0):
-        return {build.point_key(*p.key): _record(p.arc, p.side, p.slew, p.load,
-                                                 delay(p.side, p.slew, p.load),
-                                                 transition(p.side, p.slew, p.load))
-                for p in points}
-    return measure
-
-
-# ----------------------------------------------------------------------------
-# Slowest side state
-# ----------------------------------------------------------------------------
-@pytest.mark.parametrize("slow_first", [True, False])
-def test_slowest_state_wins_pointwise_in_both_orders(slow_first):
-    gate = gates.gate("th23")
-    arc = next(a for a in gate.arcs() if a.pin == "A" and a.input_edge == "rise")
-    first, second = arc.side_states
-    slow, fast = (first, second) if slow_first else (second, first)
-
-    def delay(side, slew, load):
-        base = 0.02 + 0.004 * load + 0.3 * slew
-        # the fast state overtakes the slow one at the largest load only
-        if side == slow:
-            return base + (0.01 if load < 50 else -0.01)
-        return base
-
-    def transition(side, slew, load):
-        return 0.5 if side == slow else 0.25
-
-    measured = _measure(gate, delay, transition)(decks.grid_points(gate, SLEWS, LOADS))
-    table_set, winner = build.arc_tables(measured, arc, SLEWS, LOADS, VDD)
-    for i, slew in enumerate(SLEWS):
-        for j, load in enumerate(LOADS):
-            expected = slow if load < 50 else fast
-            assert winner[(i, j)] == expected
-            assert table_set["delay"].values[i, j] == pytest.approx(delay(expected, slew, load))
-            assert table_set["slew"].values[i, j] == pytest.approx(transition(expected, slew, load))
-
-
-def test_missing_crossing_and_unsettled_output_are_told_apart():
-    gate = gates.gate("th22")
-    arc = gate.arcs()[0]
-    side = arc.side_states[0]
-    measured = _measure(gate, lambda *a: 0.1, lambda *a: 0.05)(decks.grid_points(gate, SLEWS, LOADS))
-    key = build.point_key(arc.pin, arc.input_edge, side, SLEWS[2], LOADS[4])
-
-    measured[key] = _record(arc, side, SLEWS[2], LOADS[4], 0.1, 0.05, missed=("delay",))
-    with pytest.raises(build.ArcMiss, match="no output rise crossing"):
-        build.arc_tables(measured, arc, SLEWS, LOADS, VDD)
-
-    # the bench's own window was too short: a run failure, not a miss
-    measured[key] = _record(arc, side, SLEWS[2], LOADS[4], 0.1, 0.05)
-    measured[key].values["vend"] = VDD * (1 - build.SETTLE_BAND) - 1e-3
-    with pytest.raises(build.WindowShort, match="not settled"):
-        build.arc_tables(measured, arc, SLEWS, LOADS, VDD)
-    measured[key].values["vend"] = VDD * (1 - build.SETTLE_BAND) + 1e-6
-    build.arc_tables(measured, arc, SLEWS, LOADS, VDD)
-
-    # the gate did not reach the arc's start state
-    measured[key].values["vstart"] = VDD * build.SETTLE_BAND + 1e-3
-    with pytest.raises(build.ArcMiss, match="start rail"):
-        build.arc_tables(measured, arc, SLEWS, LOADS, VDD)
-    measured[key].values["vstart"] = VDD * build.SETTLE_BAND - 1e-6
-    build.arc_tables(measured, arc, SLEWS, LOADS, VDD)
-
-
-# ----------------------------------------------------------------------------
-# Refinement
-# ----------------------------------------------------------------------------
-def _refined(delay):
-    gate = gates.gate("inv")
-    measure = _measure(gate, lambda side, s, l: delay(s, l), lambda side, s, l: delay(s, l))
-    measured = measure(decks.grid_points(gate, SLEWS, LOADS) + decks.centre_points(gate, SLEWS, LOADS))
-    slews, loads, added_slews, added_loads, rounds = build.refine(gate, SLEWS, LOADS, measured,
-                                                                  measure, VDD)
-
-    # the same records replayed give the same axes
-    replayed = build.refine(gate, SLEWS, LOADS, dict(measured), build._replay(measured), VDD)
-    assert replayed == (slews, loads, added_slews, added_loads, rounds)
-    misses = []
-    for arc in gate.arcs():
-        table_set, _ = build.arc_tables(measured, arc, slews, loads, VDD)
-        misses += build.centre_misses(measured, arc, table_set, slews, loads, VDD)
-    return added_slews, added_loads, rounds, misses
-
-
-def test_bilinear_data_needs_no_refinement():
-    added_slews, added_loads, rounds, misses = _refined(lambda s, l: 0.01 + 0.3 * s + 0.004 * l)
-    assert (added_slews, added_loads, rounds, misses) == ([], [], 0, [])
-
-
-def test_curved_data_is_met_by_added_values():
-    added_slews, added_loads, rounds, misses = _refined(lambda s, l: 0.01 + 0.004 * l + 0.5 * s * s)
-    assert added_slews and rounds >= 1
-    # the curvature is along slew only, so no load value is added
-    assert added_loads == []
-    assert len(added_slews) <= build.MAX_ADDED and len(added_loads) <= build.MAX_ADDED
-    assert misses == []
-
-
-def test_table_that_four_values_cannot_meet_still_misses():
-    # a corner in the slew response at 0.03 ns and a ripple along load that no
-    # bilinear table of four added values an axis can follow
-    added_slews, added_loads, rounds, misses = _refined(
-        lambda s, l: 0.02 + 0.004 * l + 2.0 * abs(s - 0.03) * (1 + 0.1 * math.sin(40 * l)))
-    assert len(added_slews) <= build.MAX_ADDED and len(added_loads) <= build.MAX_ADDED
-    assert build.MAX_ADDED in (len(added_slews), len(added_loads))
-    assert misses
-
-
-# ----------------------------------------------------------------------------
-# Pending rows
-# ----------------------------------------------------------------------------
-def test_pending_block_replaces_only_the_built_cells(tmp_path):
-    path = tmp_path / "pending"
-    path.write_text("plan:cell:th12  th12 is not built yet\n")
-    build.write_pending(path, [build.Miss("tethra:liberty:th22/tt_025C_1v80/present", "truth sweep fails")],
-                        ["th22"], "tt_025C_1v80")
-    build.write_pending(path, [build.Miss("inv/tt_025C_1v80/A-Y/fall", "slew misses a centre")],
-                        ["inv"], "tt_025C_1v80")
-    text = path.read_text()
-    assert "plan:cell:th12" in text
-    assert "tethra:liberty:th22/tt_025C_1v80/present  measured miss: truth sweep fails" in text
-    assert "inv/tt_025C_1v80/A-Y/fall  measured miss: slew misses a centre" in text
-
-    build.write_pending(path, [], ["th22", "inv"], "tt_025C_1v80")
-    assert path.read_text() == "plan:cell:th12  th12 is not built yet\n"
-
-
-# ----------------------------------------------------------------------------
-# Whole builds on the two-by-two grid
-# ----------------------------------------------------------------------------
-def _build(tmp_path, netlists, **options):
-    return build.build(["inv", "th22"], "tiny", lib_root=tmp_path / "lib",
-                       verilog_root=tmp_path / "verilog", pending=tmp_path / "pending",
+def run(tmp_path, cells=("inv", "th22"), netlists=None, **options):
+    return build.build(list(cells), "tiny", lib_root=tmp_path / "lib",
+                       verilog_root=tmp_path / "verilog", pending_path=tmp_path / "pending",
                        netlists=netlists, build_root=tmp_path / "build", config_root=CASES,
                        workers=2, **options)
 
 
+def stale_views(tmp_path, cell):
+    """Views of an earlier build that this one must replace or remove."""
+    lib = tmp_path / "lib" / CORNER / f"{cell}.lib"
+    verilog = tmp_path / "verilog" / f"{cell}.v"
+    for path in (lib, verilog):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("stale\n")
+    return lib, verilog
+
+
+def live_entries(tmp_path):
+    return sorted((tmp_path / "build" / "cache").glob("*.json"))
+
+
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    """One clean build of both cells, whose cache later builds start from."""
+    root = tmp_path_factory.mktemp("clean")
+    results = run(root)
+    assert all(r.written and r.failure is None for r in results.values())
+    return root
+
+
+def from_clean(clean, tmp_path):
+    shutil.copytree(clean / "build" / "cache", tmp_path / "build" / "cache")
+
+
+# ----------------------------------------------------------------------------
+# Misses and run failures
+# ----------------------------------------------------------------------------
 def test_cell_with_no_crossing_is_left_out_and_the_other_written(tmp_path):
-    stale = tmp_path / "lib" / "tt_025C_1v80" / "th22.lib"
-    stale.parent.mkdir(parents=True)
-    stale.write_text("stale\n")
-    results = _build(tmp_path, {"th22": CASES / "cells" / "th22_stuck.sp"})
+    lib, verilog = stale_views(tmp_path, "th22")
+    results = run(tmp_path, netlists={"th22": CASES / "cells" / "th22_stuck.sp"})
 
     assert results["inv"].written and results["inv"].misses == []
     assert len(list((tmp_path / "build" / "runs").iterdir())) == 2
-    assert (tmp_path / "lib" / "tt_025C_1v80" / "inv.lib").is_file()
+    assert (tmp_path / "lib" / CORNER / "inv.lib").is_file()
+    assert (tmp_path / "verilog" / "inv.v").is_file()
     assert not results["th22"].written
-    assert not stale.exists()
+    assert not lib.exists() and not verilog.exists()
     pending = (tmp_path / "pending").read_text()
-    assert "tethra:liberty:th22/tt_025C_1v80/present  measured miss:" in pending
+    assert f"tethra:liberty:th22/{CORNER}/present  measured miss:" in pending
 
 
-def test_garbled_netlist_is_a_run_failure_that_keeps_the_other_cell(tmp_path):
-    results = _build(tmp_path, {"th22": CASES / "cells" / "th22_garbled.sp"})
+def test_run_failure_removes_the_old_views_and_writes_a_row(tmp_path):
+    lib, verilog = stale_views(tmp_path, "th22")
+    results = run(tmp_path, netlists={"th22": CASES / "cells" / "th22_unbinned.sp"})
     failure = results["th22"].failure
-    assert failure is not None
-    assert "th22" in str(failure) and "tt_025C_1v80" in str(failure)
+    assert isinstance(failure, RunFailure)
+    assert "th22" in str(failure) and CORNER in str(failure)
+    assert "could not find a valid modelname" in str(failure)
     assert results["inv"].written
-    entries = list((tmp_path / "build" / "cache").rglob("*.json"))
-    stored = [json.loads(e.read_text()) for e in entries]
-    assert all("th22" not in json.dumps(s.get("meta", {})) for s in stored)
+    assert not lib.exists() and not verilog.exists()
+    assert f"tethra:liberty:th22/{CORNER}/present  run failure: " in (tmp_path / "pending").read_text()
+    assert all('"cell": "th22"' not in entry.read_text() for entry in live_entries(tmp_path))
 
 
-def test_corrupt_cache_entry_is_named_and_left_alone(tmp_path):
-    first = build.build(["inv"], "tiny", lib_root=tmp_path / "lib", build_root=tmp_path / "build",
-                        config_root=CASES, workers=1)
-    assert first["inv"].written
-    entries = list((tmp_path / "build" / "cache").rglob("*.json"))
-    assert len(entries) == 1
-    entries[0].write_text(entries[0].read_text()[:40])
-    damaged = entries[0].read_text()
+def test_garbled_netlist_is_an_input_error_that_keeps_the_other_cell(tmp_path):
+    lib, verilog = stale_views(tmp_path, "th22")
+    results = run(tmp_path, netlists={"th22": CASES / "cells" / "th22_garbled.sp"})
+    failure = results["th22"].failure
+    assert isinstance(failure, build.INPUT_ERRORS)
+    assert "th22_garbled.sp line 28" in str(failure)
+    assert results["inv"].written
+    assert not lib.exists() and not verilog.exists()
+    assert f"tethra:liberty:th22/{CORNER}/present  input error: " in (tmp_path / "pending").read_text()
 
-    again = build.build(["inv"], "tiny", lib_root=tmp_path / "lib", build_root=tmp_path / "build",
-                        config_root=CASES, workers=1)
-    failure = again["inv"].failure
-    assert failure is not None
-    assert "inv" in str(failure) and "tt_025C_1v80" in str(failure) and entries[0].name in str(failure)
-    assert entries[0].read_text() == damaged
-    assert (tmp_path / "lib" / "tt_025C_1v80" / "inv.lib").is_file()
+
+def test_netlist_without_ends_removes_the_old_views_and_writes_a_row(tmp_path):
+    broken = tmp_path / "th22_no_ends.sp"
+    text = (CASES.parent.parent / "cells" / "th22.sp").read_text()
+    broken.write_text(text.replace(".ends th22", ""))
+    lib, verilog = stale_views(tmp_path, "th22")
+
+    results = run(tmp_path, netlists={"th22": broken})
+    assert results["th22"].failure is not None
+    assert "th22_no_ends.sp" in str(results["th22"].failure)
+    assert results["inv"].written
+    assert not lib.exists() and not verilog.exists()
+    row = next(line for line in (tmp_path / "pending").read_text().splitlines()
+               if line.startswith(f"tethra:liberty:th22/{CORNER}/present"))
+    assert "th22_no_ends.sp" in row
+
+
+def test_arc_left_out_keeps_the_cell_and_its_other_arcs(clean, tmp_path, monkeypatch):
+    from_clean(clean, tmp_path)
+    arc_tables = tables.arc_tables
+
+    def missing_b_fall(measured, arc, *rest):
+        if arc.pin == "B" and arc.input_edge == "fall":
+            raise tables.ArcMiss("no output fall crossing (delay) at a planted point")
+        return arc_tables(measured, arc, *rest)
+
+    monkeypatch.setattr(tables, "arc_tables", missing_b_fall)
+    results = run(tmp_path, cells=("th22",))
+    assert results["th22"].written
+    assert [m.key for m in results["th22"].misses] == [f"th22/{CORNER}/B-Z/fall"]
+    lib = (tmp_path / "lib" / CORNER / "th22.lib").read_text()
+    assert lib.count("cell_fall") == 1 and lib.count("cell_rise") == 2
+
+    # the Verilog view is rewritten with a path for every pin whose two arcs remain
+    verilog = (tmp_path / "verilog" / "th22.v").read_text()
+    assert "(A => Z)" in verilog and "(B => Z)" not in verilog
+    assert f"th22/{CORNER}/B-Z/fall  measured miss:" in (tmp_path / "pending").read_text()
 
 
 # ----------------------------------------------------------------------------
-# Refinement threshold
+# Cache entries
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("error_ns, value_ns, misses", [
-    (0.0025,        0.100, False),   # 2.5 % of 100 ps, on the half bound
-    (0.0025 + 1e-7, 0.100, True),
-    (0.0010,        0.010, False),   # 1 ps, the half bound below 40 ps
-    (0.0010 + 1e-7, 0.010, True),
-    (-0.0025,       0.100, False),   # either sign
-])
-def test_half_bound_of_the_centre_check(error_ns, value_ns, misses):
-    assert (build._ratio(error_ns, value_ns) > 1) is misses
+def test_one_digit_edit_of_a_cached_value_is_caught_and_run_again(clean, tmp_path, capfd):
+    from_clean(clean, tmp_path)
+    entry = next(e for e in live_entries(tmp_path) if '"cell": "inv"' in e.read_text())
+    text = entry.read_text()
+    position = text.index('"delay": ') + len('"delay": ') + 2
+    digit = text[position]
+    assert digit.isdigit()
+    entry.write_text(text[:position] + str((int(digit) + 1) % 10) + text[position + 1:])
+
+    results = run(tmp_path, cells=("inv",))
+    assert results["inv"].written and results["inv"].failure is None
+    assert (tmp_path / "build" / "cache" / "corrupt" / entry.name).is_file()
+    assert "checksum" in capfd.readouterr().err
+    assert (tmp_path / "lib" / CORNER / "inv.lib").read_text() == \
+        (clean / "lib" / CORNER / "inv.lib").read_text()
+
+
+def test_truncated_entry_is_run_again(clean, tmp_path):
+    from_clean(clean, tmp_path)
+    entry = next(e for e in live_entries(tmp_path) if '"cell": "inv"' in e.read_text())
+    entry.write_text(entry.read_text()[:40])
+
+    results = run(tmp_path, cells=("inv",))
+    assert results["inv"].written and results["inv"].failure is None
+    assert (tmp_path / "build" / "cache" / "corrupt" / entry.name).read_text() == \
+        (clean / "build" / "cache" / entry.name).read_text()[:40]
+    assert (tmp_path / "lib" / CORNER / "inv.lib").read_text() == \
+        (clean / "lib" / CORNER / "inv.lib").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Lock and workers
+# ----------------------------------------------------------------------------
+def test_second_build_in_the_same_tree_stops_on_the_lock(tmp_path):
+    with jobs.build_lock(tmp_path / "build"):
+        with pytest.raises(jobs.BuildLocked, match="held by another tethra build"):
+            run(tmp_path, cells=("inv",))
+    assert not (tmp_path / "lib").exists()
+
+
+def test_build_prints_its_worker_count(clean, tmp_path, capfd):
+    from_clean(clean, tmp_path)
+    build.build(["inv"], "tiny", lib_root=tmp_path / "lib", build_root=tmp_path / "build",
+                config_root=CASES)
+    assert f"{len(__import__('os').sched_getaffinity(0))} workers (the CPU affinity set)" \
+        in capfd.readouterr().out

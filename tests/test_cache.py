@@ -1,12 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_cache.py: cache keys and atomic entries
 # ----------------------------------------------------------------------------
+import hashlib
 import json
 import os
 
 import pytest
 
-from tethra.cache import Cache, CacheCorrupt, ModelFileMissing, ModelSectionMissing, key
+from tethra.cache import SCHEMA, Cache, CacheCorrupt, ModelFileMissing, ModelSectionMissing, key
 from tethra.ngspice import Record
 
 
@@ -138,7 +139,7 @@ def test_round_trip(tmp_path):
     store.put(ENTRY_KEY, RECORDS, META)
 
     assert store.get(ENTRY_KEY) == RECORDS
-    assert Cache(tmp_path / "cache").get(ENTRY_KEY)[1].missed == frozenset({"late"})
+    assert Cache(tmp_path / "cache").get(ENTRY_KEY)[1].failed == frozenset({"late"})
     assert sorted(os.listdir(tmp_path / "cache")) == [f"{ENTRY_KEY}.json"]
 
 
@@ -168,7 +169,7 @@ def test_key_mismatch_entry(tmp_path):
 @pytest.mark.parametrize("edit", [
     lambda document: document.pop("records"),
     lambda document: document["records"][0]["values"].update(delay="fast"),
-    lambda document: document["records"][1].update(missed=["cload"]),
+    lambda document: document["records"][1].update(failed=["cload"]),
     lambda document: document.update(schema=99),
 ])
 def test_wrong_schema_entry(tmp_path, edit):
@@ -188,7 +189,7 @@ def test_put_is_atomic(tmp_path, monkeypatch):
     before = path.read_bytes()
 
     def broken_dump(document, handle, **options):
-        handle.write('{"schema": 1, "key"')
+        handle.write('{"schema": 2, "key"')
         raise OSError("disk full")
 
     monkeypatch.setattr(json, "dump", broken_dump)
@@ -203,3 +204,112 @@ def test_bad_key_refused(tmp_path):
     with pytest.raises(ValueError):
         Cache(tmp_path).get("../escape")
 
+
+
+# ----------------------------------------------------------------------------
+# Records checksum
+# ----------------------------------------------------------------------------
+def canonical_digest(records):
+    text = json.dumps(records, sort_keys=True, separators=(",", ":"), allow_nan=False)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def test_entry_carries_checksum_of_its_records(tmp_path):
+    path     = Cache(tmp_path).put(ENTRY_KEY, RECORDS, META)
+    document = json.loads(path.read_text())
+
+    assert document["schema"] == SCHEMA == 2
+    assert document["records_sha256"] == canonical_digest(document["records"])
+
+
+def test_one_digit_edit_fails_checksum(tmp_path):
+    store = Cache(tmp_path)
+    path  = store.put(ENTRY_KEY, RECORDS, META)
+    text  = path.read_text()
+    path.write_text(text.replace("9.97524e-12", "9.97534e-12", 1))
+    assert path.read_text() != text
+
+    with pytest.raises(CacheCorrupt) as caught:
+        store.get(ENTRY_KEY)
+    assert "checksum" in caught.value.reason
+    assert str(path) in str(caught.value) and "th22 tt_025C_1v80" in str(caught.value)
+
+
+def test_layout_of_entry_does_not_matter(tmp_path):
+    store = Cache(tmp_path)
+    path  = store.put(ENTRY_KEY, RECORDS, META)
+    path.write_text(json.dumps(json.loads(path.read_text()), indent=4))
+
+    assert store.get(ENTRY_KEY) == RECORDS
+
+
+@pytest.mark.parametrize("edit", [
+    lambda document: document.pop("records_sha256"),
+    lambda document: document.update(records_sha256="0" * 64),
+    lambda document: document.update(records_sha256=document["records_sha256"].upper()),
+    lambda document: document.update(records_sha256=12345),
+    lambda document: document.update(records_sha256=None),
+])
+def test_wrong_or_missing_checksum_fails(tmp_path, edit):
+    store    = Cache(tmp_path)
+    path     = store.put(ENTRY_KEY, RECORDS, META)
+    document = json.loads(path.read_text())
+    edit(document)
+    path.write_text(json.dumps(document))
+
+    with pytest.raises(CacheCorrupt) as caught:
+        store.get(ENTRY_KEY)
+    assert "checksum" in caught.value.reason
+    assert str(path) in str(caught.value)
+
+
+def test_old_schema_without_checksum_fails(tmp_path):
+    store    = Cache(tmp_path)
+    path     = store.put(ENTRY_KEY, RECORDS, META)
+    document = json.loads(path.read_text())
+    document.pop("records_sha256")
+    document["schema"] = 1
+    path.write_text(json.dumps(document))
+
+    with pytest.raises(CacheCorrupt):
+        store.get(ENTRY_KEY)
+
+
+# ----------------------------------------------------------------------------
+# Quarantine
+# ----------------------------------------------------------------------------
+def test_quarantine_moves_entry_aside(tmp_path):
+    store = Cache(tmp_path / "cache")
+    path  = store.put(ENTRY_KEY, RECORDS, META)
+    path.write_text(path.read_text()[:40])
+    damaged = path.read_text()
+
+    moved = store.quarantine(ENTRY_KEY)
+
+    assert moved == tmp_path / "cache" / "corrupt" / f"{ENTRY_KEY}.json"
+    assert moved.read_text() == damaged
+    assert not path.exists()
+    assert store.get(ENTRY_KEY) is None
+
+
+def test_quarantine_never_overwrites(tmp_path):
+    store  = Cache(tmp_path)
+    aside = tmp_path / "corrupt"
+    aside.mkdir()
+    (aside / f"{ENTRY_KEY}.json").write_text("first")
+    (aside / f"{ENTRY_KEY}.1.json").write_text("second")
+    path = store.put(ENTRY_KEY, RECORDS, META)
+    path.write_text("third")
+
+    moved = store.quarantine(ENTRY_KEY)
+
+    assert moved == aside / f"{ENTRY_KEY}.2.json"
+    assert [(aside / name).read_text() for name in
+            (f"{ENTRY_KEY}.json", f"{ENTRY_KEY}.1.json", f"{ENTRY_KEY}.2.json")] \
+        == ["first", "second", "third"]
+    assert not path.exists()
+
+
+def test_quarantine_of_absent_entry_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        Cache(tmp_path).quarantine(ENTRY_KEY)

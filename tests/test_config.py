@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_config.py: corners, named configurations and kit paths
 # ----------------------------------------------------------------------------
+from pathlib import Path
+
 import pytest
 
 from tethra import config
@@ -18,6 +20,7 @@ options = ""
 slews_ns = {slews}
 loads_ff = {loads}
 """
+CASES = Path(__file__).resolve().parent / "cases"
 SLEWS = "[0.01, 0.0707, 0.5]"
 LOADS = "[1.4, 8.37, 50.0]"
 
@@ -33,6 +36,12 @@ def write_config(root, name, text):
 
 def grid_config(root, name, slews=SLEWS, loads=LOADS):
     write_config(root, name, GOOD.format(name=name, slews=slews, loads=loads))
+
+
+def options_config(root, name, value):
+    """Configuration whose options line is the TOML value text given."""
+    text = GOOD.format(name=name, slews=SLEWS, loads=LOADS)
+    write_config(root, name, text.replace('options = ""', f"options = {value}"))
 
 
 # ----------------------------------------------------------------------------
@@ -115,19 +124,140 @@ def test_config_unknown_corner(tmp_path):
     grid_config(tmp_path, "nocorner")
     path = tmp_path / "configs" / "nocorner.toml"
     path.write_text(path.read_text().replace("tt_025C_1v80", "nokit"))
-    with pytest.raises(ConfigError, match="nokit"):
+    with pytest.raises(ConfigError, match="nokit") as error:
         config.load("nocorner", root=tmp_path)
+    assert "nocorner.toml" in str(error.value)
+
+
+@pytest.mark.parametrize("key, line", [
+    ("name",          'name    = "noname"\n'),
+    ("corner",        'corner  = "tt_025C_1v80"\n'),
+    ("grid.slews_ns", "slews_ns = [0.01, 0.0707, 0.5]\n"),
+])
+def test_config_missing_key(tmp_path, key, line):
+    grid_config(tmp_path, "noname")
+    path = tmp_path / "configs" / "noname.toml"
+    assert line in path.read_text()
+    path.write_text(path.read_text().replace(line, ""))
+    with pytest.raises(ConfigError, match=f"noname.toml: missing {key}$"):
+        config.load("noname", root=tmp_path)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ('name    = "wrongtype"',          "name    = 3",
+     "name is not a string"),
+    ('corner  = "tt_025C_1v80"',       "corner  = 3",
+     "corner is not a string"),
+    ("slews_ns = [0.01, 0.0707, 0.5]", "slews_ns = [0.01, true]",
+     "grid.slews_ns holds true, not a number"),
+    ("loads_ff = [1.4, 8.37, 50.0]",   "loads_ff = 8.37",
+     "grid.loads_ff needs at least two values"),
+])
+def test_config_wrong_type(tmp_path, old, new, reason):
+    grid_config(tmp_path, "wrongtype")
+    path = tmp_path / "configs" / "wrongtype.toml"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(ConfigError) as error:
+        config.load("wrongtype", root=tmp_path)
+    assert "wrongtype.toml" in str(error.value)
+    assert reason in str(error.value)
 
 
 def test_missing_config(tmp_path):
     (tmp_path / "configs").mkdir()
-    with pytest.raises(ConfigError, match="absent"):
+    with pytest.raises(ConfigError, match="absent.toml"):
         config.load("absent", root=tmp_path)
 
 
 def test_missing_configs_folder(tmp_path):
     with pytest.raises(ConfigError, match="absent"):
         config.load("absent", root=tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Simulator options
+# ----------------------------------------------------------------------------
+def test_fast_sim_options():
+    cfg = config.load("fast_options", root=CASES)
+    assert cfg.options == "reltol=1e-2 method=trap"
+
+
+@pytest.mark.parametrize("options", [
+    "",
+    "   ",
+    "reltol=1e-2 method=trap",
+    "  reltol=1e-2   method=trap  ",
+    "reltol=0.999999",
+    "reltol=1m abstol=1p vntol=1u chgtol=10f trtol=7 gmin=1e-12 itl1=100 itl4=10",
+    "RELTOL=1e-3 Method=Gear maxord=6",
+    "method=gear maxord=1",
+    "method=trap maxord=2",
+    "maxord=6 method=gear",
+    "itl1=1.1k",
+    "maxord=2",
+    "itl1=1 itl4=1",
+    "itl1=1k",
+    "abstol=1e-300 gmin=.5e-12 vntol=+1e-6",
+    "trtol=1meg",
+])
+def test_options_accepted(tmp_path, options):
+    options_config(tmp_path, "good", f"'{options}'")
+    assert config.load("good", root=tmp_path).options == " ".join(options.split())
+
+
+@pytest.mark.parametrize("value, reason", [
+    # unknown or repeated names
+    ("'temp=125'",                   "unknown option temp"),
+    ("'nokit=1'",                    "unknown option nokit"),
+    ("'reltol=1e-2 reltol=1e-3'",    "reltol given twice"),
+    ("'reltol=1e-2 RELTOL=1e-3'",    "RELTOL given twice"),
+    # malformed pairs and stray text
+    ("'reltol='",                    "reltol has no value"),
+    ("'reltol'",                     "'reltol' is not a name=value pair"),
+    ("'=1e-2'",                      "'=1e-2' is not a name=value pair"),
+    ("'reltol = 1e-2'",              "'reltol' is not a name=value pair"),
+    ("'reltol=1e-2 fast'",           "'fast' is not a name=value pair"),
+    ("'reltol=1e-2=3'",              "reltol=1e-2=3"),
+    ('"reltol=1e-2\\nmethod=trap"',   "control character"),
+    ('"reltol=1e-2\\tmethod=trap"',   "control character"),
+    ("3",                            "options is not a string"),
+    # wrong type
+    ("'reltol=abc'",                 "reltol=abc is not a number"),
+    ("'reltol=1e-2x'",               "reltol=1e-2x is not a number"),
+    ("'reltol=nan'",                 "reltol=nan is not a number"),
+    ("'reltol=1e999'",               "reltol=1e999 is not finite"),
+    ("'itl4=2.5'",                   "itl4=2.5 is not a whole number"),
+    ("'itl1=10m'",                   "itl1=10m is not a whole number"),
+    ("'method=foo'",                 "method=foo is not trap or gear"),
+    ("'method=1'",                   "method=1 is not trap or gear"),
+    ("'maxord=two'",                 "maxord=two is not a number"),
+    # just past each limit
+    ("'reltol=1'",                   "reltol=1 is not below 1"),
+    ("'reltol=0'",                   "reltol=0 is not positive"),
+    ("'abstol=0'",                   "abstol=0 is not positive"),
+    ("'abstol=-1e-12'",              "abstol=-1e-12 is not positive"),
+    ("'abstol=1e-400'",              "abstol=1e-400 is not positive"),
+    ("'vntol=0'",                    "vntol=0 is not positive"),
+    ("'chgtol=0'",                   "chgtol=0 is not positive"),
+    ("'trtol=0'",                    "trtol=0 is not positive"),
+    ("'gmin=0'",                     "gmin=0 is not positive"),
+    ("'itl1=0'",                     "itl1=0 is below 1"),
+    ("'itl4=0'",                     "itl4=0 is below 1"),
+    ("'maxord=0'",                   "maxord=0 is below 1"),
+    ("'method=gear maxord=0'",       "maxord=0 is below 1"),
+    ("'method=gear maxord=7'",       "maxord=7 is above 6 with method gear"),
+    ("'method=trap maxord=3'",       "maxord=3 is above 2 with method trap"),
+    ("'maxord=3'",                   "maxord=3 is above 2 with method trap"),
+])
+def test_options_refused(tmp_path, value, reason):
+    options_config(tmp_path, "badopt", value)
+    with pytest.raises(ConfigError) as error:
+        config.load("badopt", root=tmp_path)
+    message = str(error.value)
+    assert message.startswith("configs/badopt.toml: "), message
+    assert reason in message
+    assert "\n" not in message
 
 
 # ----------------------------------------------------------------------------
@@ -146,11 +276,30 @@ def test_pdk_root_empty_value(monkeypatch):
 
 
 def test_model_library_missing(monkeypatch, tmp_path):
+    (tmp_path / "sky130A" / "libs.tech").mkdir(parents=True)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(ConfigError) as error:
         config.model_library()
-    expected = tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert str(expected) in str(error.value)
+    assert str(error.value) == (f"PDK_ROOT {tmp_path}: sky130A has no "
+                                "libs.tech/combined/sky130.lib.spice")
+
+
+def test_pdk_root_without_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ConfigError) as error:
+        config.model_library()
+    assert str(error.value) == f"PDK_ROOT {tmp_path} holds no sky130A"
+
+
+@pytest.mark.parametrize("kind", ["absent", "file"])
+def test_pdk_root_not_a_directory(monkeypatch, tmp_path, kind):
+    root = tmp_path / kind
+    if kind == "file":
+        root.write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    with pytest.raises(ConfigError) as error:
+        config.model_library()
+    assert str(error.value) == f"PDK_ROOT {root} is not a directory"
 
 
 def test_model_library_unknown_kit():

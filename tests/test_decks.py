@@ -6,7 +6,7 @@ import re
 import pytest
 
 from conftest import CASES
-from tethra import decks, gates
+from tethra import cells, decks, gates
 
 
 @pytest.mark.parametrize("cell", ["inv", "th22"])
@@ -34,7 +34,7 @@ def test_points_echo_what_was_applied(typical, header):
         slew = float(re.search(r"\.s([0-9.e-]+)\.l", expect.id).group(1))
         load = float(re.search(r"\.l([0-9.e-]+)$", expect.id).group(1))
         assert expect.echo == {"sin": pytest.approx(slew * 1e-9), "cl": pytest.approx(load * 1e-15)}
-        assert expect.may_miss == {"delay", "slew"}
+        assert expect.may_fail == {"delay", "slew"}
 
 
 def test_measured_ramp_lasts_slew_over_point_six(typical, header):
@@ -66,9 +66,9 @@ def test_hysteresis_arc_is_driven_through_its_start_state(typical, header):
 def test_wrong_ports_missing_netlist_and_missing_models_fail(typical, header, tmp_path):
     netlist = tmp_path / "th22.sp"
     netlist.write_text(".subckt th22 A B C VGND VNB VPB VPWR Z\n.ends\n")
-    with pytest.raises(ValueError, match="th22"):
+    with pytest.raises(cells.CellError, match="ports A B C .* of th22 do not match"):
         decks.render("th22", typical, header, netlist)
-    with pytest.raises(FileNotFoundError, match="th22 tt_025C_1v80"):
+    with pytest.raises(cells.CellError, match="absent.sp: netlist of th22 not found"):
         decks.render("th22", typical, header, tmp_path / "absent.sp")
     with pytest.raises(FileNotFoundError, match="th22 tt_025C_1v80.*model file"):
         decks.render("th22", typical, header, models=tmp_path / "nokit.lib.spice")
@@ -76,5 +76,50 @@ def test_wrong_ports_missing_netlist_and_missing_models_fail(typical, header, tm
 
 def test_case_netlists_keep_the_cell_name():
     for case in ("th22_parallel", "th22_stuck", "th22_garbled"):
-        text = (CASES / "cells" / f"{case}.sp").read_text()
-        assert decks.ports(text, "th22") == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Z"]
+        ports = cells.subckt_ports(CASES / "cells" / f"{case}.sp", "th22")
+        assert ports == ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Z")
+
+
+def test_deck_with_no_subckt_fails():
+    with pytest.raises(cells.CellError, match=r"no_subckt.sp: no .subckt th22"):
+        cells.subckt_ports(CASES / "views" / "no_subckt.sp", "th22")
+
+
+def test_unknown_cell_is_named():
+    with pytest.raises(cells.UnknownCell, match="unknown cell 'th99'; cells with a netlist: inv, th22"):
+        cells.cell("th99")
+
+
+def test_transients_use_the_one_and_three_picosecond_steps(typical, header):
+    deck = decks.render("inv", typical, header).deck
+    trans = [line.split() for line in deck.splitlines() if line.startswith("tran ")]
+    assert trans and all(t[1] == "1p" and t[3] == "0" and t[4] == "3p" for t in trans)
+
+
+# ----------------------------------------------------------------------------
+# Point ids
+# ----------------------------------------------------------------------------
+def test_point_id_round_trip():
+    gate = gates.gate("th22")
+    arc = next(a for a in gate.arcs() if a.pin == "B" and a.input_edge == "fall")
+    point = decks.Point(arc, arc.side_states[0], 0.0192, 27.6)
+    assert decks.point_from_id(gate, point.id).key == point.key
+
+
+@pytest.mark.parametrize("identifier", [
+    "A.rise.B1.s0.0192",              # no load
+    "A.rise.B1.s0.0192.l",            # empty load
+    "A.up.B1.s0.0192.l2.54",          # no such edge
+    "A.rise.B1.s0.01.92.l2.54",       # two points in the slew
+    "A.rise.B1.sx.l2.54",             # slew not a number
+    "A.rise.B1.s0.0192.l2.54 ",       # trailing blank
+    "",
+])
+def test_garbled_point_ids_fail(identifier):
+    with pytest.raises(ValueError, match="th22: record id"):
+        decks.point_from_id(gates.gate("th22"), identifier)
+
+
+def test_point_id_of_no_arc_fails():
+    with pytest.raises(ValueError, match="names no arc and side state"):
+        decks.point_from_id(gates.gate("th22"), "C.rise.B1.s0.0192.l2.54")

@@ -7,7 +7,9 @@ import numpy as np
 import pytest
 from scipy.optimize import linprog
 
+from tethra import liberty
 from tethra.gates import Gate, State, gate
+from tethra.walk import covering_walk
 
 RELEASE      = ("inv", "th12", "th22", "th23", "th33", "th34w2")
 BAD_NAMES    = ("nokit", "th32", "th05", "th34w9", "th15", "th11", "th34w1",
@@ -239,7 +241,7 @@ def test_every_stimulus_toggles(name):
 # Liberty views
 # ----------------------------------------------------------------------------
 def test_statetable_th22():
-    assert gate("th22").statetable() == (
+    assert liberty.statetable(gate("th22")) == (
         (("L", "L"), "-", "L"),
         (("L", "H"), "-", "N"),
         (("H", "L"), "-", "N"),
@@ -247,12 +249,12 @@ def test_statetable_th22():
 
 
 def test_functions():
-    assert gate("inv").function() == "!A"
-    assert gate("th12").function() == "A | B"
+    assert liberty.function(gate("inv")) == "!A"
+    assert liberty.function(gate("th12")) == "A | B"
     with pytest.raises(ValueError):
-        gate("th22").function()
+        liberty.function(gate("th22"))
     with pytest.raises(ValueError):
-        gate("th12").statetable()
+        liberty.statetable(gate("th12"))
 
 
 # ----------------------------------------------------------------------------
@@ -260,13 +262,13 @@ def test_functions():
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("name, length", sorted(WALK_LENGTHS.items()))
 def test_walk_length(name, length):
-    assert len(gate(name).covering_walk()) == length
+    assert len(covering_walk(gate(name))) == length
 
 
 @pytest.mark.parametrize("name", RELEASE)
 def test_walk_covers_every_edge(name):
     cell = gate(name)
-    walk = cell.covering_walk()
+    walk = covering_walk(cell)
     state = cell.initial_state
     assert state.vector == cell.null_vector
 
@@ -283,13 +285,13 @@ def test_walk_covers_every_edge(name):
 
 @pytest.mark.parametrize("name", RELEASE)
 def test_walk_meets_lp_bound(name):
-    assert len(gate(name).covering_walk()) == lp_minimum_length(gate(name))
+    assert len(covering_walk(gate(name))) == lp_minimum_length(gate(name))
 
 
 @pytest.mark.parametrize("name", ("inv", "th12", "th22"))
 def test_walk_matches_brute_force(name):
-    assert len(gate(name).covering_walk()) == brute_force_length(gate(name))
+    assert len(covering_walk(gate(name))) == brute_force_length(gate(name))
 
 
 def test_walk_is_deterministic():
-    assert gate("th34w2").covering_walk() == gate("th34w2").covering_walk()
+    assert covering_walk(gate("th34w2")) == covering_walk(gate("th34w2"))

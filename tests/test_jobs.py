@@ -1,14 +1,18 @@
 # ----------------------------------------------------------------------------
 # test_jobs.py: parallel jobs, caching and progress
 # ----------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from tethra import jobs as jobs_module
 from tethra.cache import Cache, key
-from tethra.jobs import Job, run_jobs
-from tethra.ngspice import Expect, RunFailure, ngspice_version
+from tethra.jobs import BuildLocked, Job, build_lock, conforms, default_workers, run_jobs
+from tethra.ngspice import Expect, Record, RunFailure, ngspice_version
 
 
 # ----------------------------------------------------------------------------
@@ -19,12 +23,12 @@ CORNER = "tt_025C_1v80"
 
 RC_EXPECTS = [Expect("grid", "s1", ("cload", "delay", "slew"), echo={"cload": 10e-15}),
               Expect("grid", "s2", ("cload", "late"), echo={"cload": 10e-15},
-                     may_miss=frozenset({"late"}))]
+                     may_fail=frozenset({"late"}))]
 
 
-def good_job(label, note=""):
+def good_job(label, note="", weight=0):
     deck = (CASES / "rc_pwl.sp").read_text() + note
-    return Job("th22", CORNER, deck, RC_EXPECTS, label)
+    return Job("th22", CORNER, deck, RC_EXPECTS, label, weight=weight)
 
 
 def bad_job(label):
@@ -38,6 +42,16 @@ def job_key(job):
 
 def progress(captured):
     return [line for line in captured.err.splitlines() if line.startswith("[")]
+
+
+def notices(captured):
+    return [line for line in captured.err.splitlines() if not line.startswith("[")]
+
+
+def fresh_run(tmp_path, job):
+    """Records of an uncached run, and the cache entry it left."""
+    results = run_jobs([job], 1, tmp_path / "cache", tmp_path / "fresh")
+    return results[job.label], Cache(tmp_path / "cache").path(job_key(job))
 
 
 # ----------------------------------------------------------------------------
@@ -77,7 +91,7 @@ def test_use_cache_off_runs_again(tmp_path):
     results = run_jobs([good], 1, tmp_path / "cache", tmp_path / "runs2", use_cache=False)
 
     assert (tmp_path / "runs2" / job_key(good) / "stdout.txt").exists()
-    assert results["good"][1].missed == frozenset({"late"})
+    assert results["good"][1].failed == frozenset({"late"})
 
 
 def test_jobs_sharing_a_key_run_once(tmp_path, capsys):
@@ -90,22 +104,108 @@ def test_jobs_sharing_a_key_run_once(tmp_path, capsys):
     assert sum(line.endswith(" cached") for line in lines) == 1
 
 
-def test_corrupt_entry_fails_job_and_stays(tmp_path):
-    good  = good_job("good")
-    store = Cache(tmp_path / "cache")
-    path  = store.put(job_key(good), [], {"cell": "th22", "corner": CORNER})
-    path.write_text('{"schema": 1, "key": ')
-    before = path.read_bytes()
+def test_edited_value_is_moved_and_run_again(tmp_path, capsys):
+    good        = good_job("good")
+    fresh, path = fresh_run(tmp_path, good)
+    text        = path.read_text()
+    edited      = text.replace("9.97524e-12", "9.97534e-12", 1)
+    assert edited != text
+    path.write_text(edited)
+    capsys.readouterr()
 
-    results = run_jobs([good, good_job("other", "* other\n")], 2, tmp_path / "cache",
-                       tmp_path / "runs")
+    results = run_jobs([good], 1, tmp_path / "cache", tmp_path / "runs")
 
-    assert isinstance(results["good"], RunFailure)
-    assert results["good"].cell == "th22" and results["good"].corner == CORNER
-    assert str(path) in str(results["good"])
-    assert path.read_bytes() == before
-    assert not (tmp_path / "runs" / job_key(good)).exists()
-    assert not isinstance(results["other"], RunFailure)
+    moved = tmp_path / "cache" / "corrupt" / path.name
+    assert results["good"] == fresh
+    assert moved.read_text() == edited
+    assert Cache(tmp_path / "cache").get(job_key(good)) == fresh
+    assert (tmp_path / "runs" / job_key(good) / "stdout.txt").exists()
+    captured = capsys.readouterr()
+    [notice] = notices(captured)
+    assert "th22 tt_025C_1v80" in notice and str(path) in notice and str(moved) in notice
+    assert "checksum" in notice
+    assert progress(captured)[0].endswith(" s")
+
+
+def test_truncated_entry_is_moved_once_and_run_again(tmp_path, capsys):
+    good        = good_job("good")
+    fresh, path = fresh_run(tmp_path, good)
+    other       = good_job("other", "* other\n")
+    path.write_text(path.read_text()[:40])
+
+    first = run_jobs([good, other], 2, tmp_path / "cache", tmp_path / "runs1")
+
+    assert first["good"] == fresh
+    assert not isinstance(first["other"], RunFailure)
+    assert (tmp_path / "cache" / "corrupt" / path.name).exists()
+    assert len(notices(capsys.readouterr())) == 1
+
+    second = run_jobs([good], 1, tmp_path / "cache", tmp_path / "runs2")
+
+    assert second["good"] == fresh
+    assert not (tmp_path / "runs2").exists()
+    captured = capsys.readouterr()
+    assert notices(captured) == [] and progress(captured)[0].endswith(" cached")
+    assert len(list((tmp_path / "cache" / "corrupt").iterdir())) == 1
+
+
+def test_nonconforming_entry_is_moved_and_run_again(tmp_path, capsys):
+    good        = good_job("good")
+    fresh, path = fresh_run(tmp_path, good)
+    wrong       = [fresh[0], Record("grid", "s9", fresh[1].values, fresh[1].failed)]
+    Cache(tmp_path / "cache").put(job_key(good), wrong, {"cell": "th22", "corner": CORNER})
+    written = path.read_text()
+    capsys.readouterr()
+
+    results = run_jobs([good], 1, tmp_path / "cache", tmp_path / "runs")
+
+    assert results["good"] == fresh
+    moved = tmp_path / "cache" / "corrupt" / path.name
+    assert moved.read_text() == written
+    [notice] = notices(capsys.readouterr())
+    assert str(path) in notice and str(moved) in notice and "grid/s9" in notice
+
+
+# ----------------------------------------------------------------------------
+# Conformance of stored records
+# ----------------------------------------------------------------------------
+STORED = [Record("grid", "s1", {"cload": 10e-15, "delay": 1e-11, "slew": 6e-11}),
+          Record("grid", "s2", {"cload": 10e-15}, frozenset({"late"}))]
+
+
+def replace_first(**changes):
+    first  = STORED[0]
+    fields = {"kind": first.kind, "id": first.id, "values": first.values,
+              "failed": first.failed, **changes}
+    return [Record(**fields)] + STORED[1:]
+
+
+def test_conforming_records_pass():
+    assert conforms(STORED, RC_EXPECTS)
+    assert conforms(STORED + [Record("follow", "r1", {"delay": 1.0})], RC_EXPECTS, prefix=True)
+
+
+@pytest.mark.parametrize("records", [
+    replace_first(kind="tran"),
+    replace_first(id="s3"),
+    replace_first(values={"cload": 10e-15, "delay": 1e-11}),
+    replace_first(values={"cload": 10e-15, "delay": 1e-11, "slew": 6e-11, "extra": 1.0}),
+    replace_first(values={"cload": 10e-15, "delay": 1e-11}, failed=frozenset({"slew"})),
+    replace_first(values={"cload": 10.11e-15, "delay": 1e-11, "slew": 6e-11}),
+    replace_first(values={"cload": 9.89e-15, "delay": 1e-11, "slew": 6e-11}),
+    replace_first(values={"delay": 1e-11, "slew": 6e-11}, failed=frozenset({"cload"})),
+    STORED[:1],
+    STORED[::-1],
+    STORED + [Record("follow", "r1", {"delay": 1.0})],
+])
+def test_nonconforming_records_refused(records):
+    assert not conforms(records, RC_EXPECTS)
+    assert jobs_module.mismatch(records, RC_EXPECTS) is not None
+
+
+def test_echo_just_inside_tolerance_conforms():
+    assert conforms(replace_first(values={"cload": 10.09e-15, "delay": 1e-11, "slew": 6e-11}),
+                    RC_EXPECTS)
 
 
 def test_missing_include_fails_only_that_job(tmp_path):
@@ -134,3 +234,158 @@ def test_interrupt_cancels_pending(tmp_path, monkeypatch):
 def test_repeated_labels_refused(tmp_path):
     with pytest.raises(ValueError, match="repeated"):
         run_jobs([good_job("a"), good_job("a")], 1, tmp_path / "cache", tmp_path / "runs")
+
+
+# ----------------------------------------------------------------------------
+# Workers and submission order
+# ----------------------------------------------------------------------------
+AFFINITY_PROBE = ("import os, sys\n"
+                  "os.sched_setaffinity(0, {int(cpu) for cpu in sys.argv[1:]})\n"
+                  "from tethra.jobs import default_workers\n"
+                  "print(default_workers())\n")
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_default_workers_follow_affinity(count):
+    cpus = sorted(os.sched_getaffinity(0))[:count]
+    assert len(cpus) == count, f"this machine offers {len(cpus)} CPU(s), the test needs {count}"
+
+    answer = subprocess.run([sys.executable, "-c", AFFINITY_PROBE, *map(str, cpus)],
+                            capture_output=True, text=True, check=True)
+
+    assert answer.stdout.strip() == str(count)
+
+
+def test_default_workers_without_affinity(monkeypatch):
+    monkeypatch.delattr(os, "sched_getaffinity")
+    monkeypatch.setattr(os, "cpu_count", lambda: 3)
+
+    assert default_workers() == 3
+
+
+class RecordingPool(ProcessPoolExecutor):
+    sizes     = []
+    submitted = []
+
+    def __init__(self, max_workers=None, **options):
+        RecordingPool.sizes.append(max_workers)
+        super().__init__(max_workers=max_workers, **options)
+
+    def submit(self, function, job, *arguments, **options):
+        RecordingPool.submitted.append(job.label)
+        return super().submit(function, job, *arguments, **options)
+
+
+@pytest.fixture
+def pool(monkeypatch):
+    RecordingPool.sizes     = []
+    RecordingPool.submitted = []
+    monkeypatch.setattr(jobs_module, "ProcessPoolExecutor", RecordingPool)
+    return RecordingPool
+
+
+def test_run_jobs_defaults_to_affinity_size(tmp_path, pool, monkeypatch):
+    monkeypatch.setattr(jobs_module, "default_workers", lambda: 1)
+    monkeypatch.setattr(os, "cpu_count", lambda: 64)
+
+    run_jobs([good_job("a", "* a\n"), good_job("b", "* b\n")], None, tmp_path / "cache",
+             tmp_path / "runs")
+
+    assert pool.sizes == [1]
+
+
+def test_zero_workers_refused(tmp_path):
+    with pytest.raises(ValueError, match="at least 1"):
+        run_jobs([good_job("a")], 0, tmp_path / "cache", tmp_path / "runs")
+
+
+@pytest.mark.parametrize("weights", [(3, 40), (40, 3)])
+def test_heavier_job_submitted_first(tmp_path, capsys, pool, weights):
+    pending = [good_job(f"w{weight}", f"* {weight}\n", weight) for weight in weights]
+    heavy   = f"w{max(weights)}"
+
+    results = run_jobs(pending, 1, tmp_path / "cache", tmp_path / "runs")
+
+    assert pool.submitted[0] == heavy
+    assert f" {heavy} " in progress(capsys.readouterr())[0]
+    assert list(results) == [job.label for job in pending]
+
+
+@pytest.mark.parametrize("weight", [-1, "40", 2.5, True, None])
+def test_garbled_weight_refused(tmp_path, weight):
+    with pytest.raises(ValueError, match="th22 tt_025C_1v80 a: weight"):
+        run_jobs([good_job("a", weight=weight)], 1, tmp_path / "cache", tmp_path / "runs")
+    assert not (tmp_path / "runs").exists()
+
+
+def test_equal_weights_keep_callers_order(tmp_path, pool):
+    pending = [good_job(label, f"* {label}\n", weight)
+               for label, weight in (("a", 1), ("b", 2), ("c", 1), ("d", 2))]
+
+    results = run_jobs(pending, 2, tmp_path / "cache", tmp_path / "runs")
+
+    assert pool.submitted == ["b", "d", "a", "c"]
+    assert list(results) == ["a", "b", "c", "d"]
+
+
+# ----------------------------------------------------------------------------
+# Build lock
+# ----------------------------------------------------------------------------
+LOCK_PROBE = ("import sys\n"
+              "from tethra.jobs import BuildLocked, build_lock\n"
+              "try:\n"
+              "    with build_lock(sys.argv[1]):\n"
+              "        print('taken')\n"
+              "except BuildLocked as exc:\n"
+              "    print(exc)\n")
+
+LOCK_HOLDER = ("import sys\n"
+               "from tethra.jobs import build_lock\n"
+               "with build_lock(sys.argv[1]):\n"
+               "    print('held', flush=True)\n"
+               "    sys.stdin.read()\n")
+
+
+def probe(root):
+    answer = subprocess.run([sys.executable, "-c", LOCK_PROBE, str(root)],
+                            capture_output=True, text=True, check=True)
+    return answer.stdout.splitlines()
+
+
+def test_second_build_stops_with_message(tmp_path):
+    root = tmp_path / "build"
+
+    with build_lock(root):
+        assert probe(root) == [f"{root / '.lock'} is held by another tethra build "
+                               f"(pid {os.getpid()}); wait for it to finish"]
+
+    assert probe(root) == ["taken"]
+
+
+def test_lock_of_a_killed_build_does_not_block(tmp_path):
+    root   = tmp_path / "build"
+    holder = subprocess.Popen([sys.executable, "-c", LOCK_HOLDER, str(root)],
+                              stdin=subprocess.PIPE, stdout=subprocess.PIPE, text=True)
+    assert holder.stdout.readline() == "held\n"
+    with pytest.raises(BuildLocked, match=f"pid {holder.pid}"):
+        with build_lock(root):
+            pass
+
+    holder.kill()
+    holder.wait()
+    holder.stdin.close()
+    holder.stdout.close()
+    assert (root / ".lock").read_text().strip() == str(holder.pid)
+
+    with build_lock(root):
+        assert (root / ".lock").read_text().strip() == str(os.getpid())
+
+
+def test_pid_left_in_lock_file_does_not_block(tmp_path):
+    root = tmp_path / "build"
+    root.mkdir()
+    (root / ".lock").write_text("999999999\n")
+
+    with build_lock(root):
+        assert probe(root)[0].startswith(f"{root / '.lock'} is held")
+    assert probe(root) == ["taken"]

@@ -94,6 +94,31 @@ def test_pdk_root_not_a_directory(tmp_path):
         kit_liberty(pdk_root=root)
 
 
+def test_pdk_root_without_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError) as error:
+        kit_liberty()
+    assert str(error.value) == f"PDK_ROOT {tmp_path} holds no sky130A"
+
+
+def test_pdk_root_variable_not_a_directory(monkeypatch, tmp_path):
+    root = tmp_path / "absent"
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    with pytest.raises(KitError) as error:
+        kit_liberty()
+    assert str(error.value) == f"PDK_ROOT {root} is not a directory"
+
+
+def test_pdk_root_without_library(monkeypatch, tmp_path):
+    (tmp_path / "sky130A" / "libs.ref").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError) as error:
+        kit_liberty()
+    message = str(error.value)
+    assert message.startswith(f"PDK_ROOT {tmp_path}: sky130A has no library "
+                              "sky130_fd_sc_hd"), message
+
+
 def test_pdk_root_argument(tmp_path):
     library_dir = tmp_path / "nokit" / "libs.ref" / "probe_lib" / "lib"
     library_dir.mkdir(parents=True)
@@ -201,6 +226,20 @@ def test_threshold_past_limit(tmp_path, value):
         read_header(path)
 
 
+@pytest.mark.parametrize("name, value", [
+    ("derate_least.lib",     0.000001),
+    ("derate_below_one.lib", 0.999999),
+])
+def test_derate_just_inside(name, value):
+    assert read_header(CASES / name).slew_derate_from_library == value
+
+
+@pytest.mark.parametrize("name", ["derate_zero.lib", "derate_past_one.lib"])
+def test_derate_just_past(name):
+    with pytest.raises(KitError, match=f"{name}: slew_derate_from_library"):
+        read_header(CASES / name)
+
+
 def test_derate_at_limit(tmp_path):
     path = rewrite(tmp_path, DERATE_LINE, "slew_derate_from_library : 1;")
     assert read_header(path).slew_derate_from_library == 1.0
@@ -225,6 +264,31 @@ def test_slew_window_just_open(tmp_path):
     path = rewrite(tmp_path, "slew_lower_threshold_pct_fall : 20.000000000;",
                    "slew_lower_threshold_pct_fall : 79.999999;")
     assert read_header(path).slew_lower_threshold_pct_fall == 79.999999
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("cap_unit_unclosed.lib", "does not parse"),
+    ("cap_unit_word.lib",     "capacitive_load_unit scale is not a positive number (one)"),
+    ("cap_unit_unknown.lib",  "capacitive_load_unit unit nf is not ff or pf"),
+    ("cap_unit_zero.lib",     "capacitive_load_unit scale is not a positive number (0)"),
+    ("cap_unit_negative.lib", "capacitive_load_unit scale is not a positive number (-1)"),
+])
+def test_capacitive_unit_refused(name, reason):
+    with pytest.raises(KitError) as error:
+        read_header(CASES / name)
+    message = str(error.value)
+    assert message.startswith(f"{CASES / name}: "), message
+    assert reason in message
+    assert "\n" not in message
+
+
+def test_units_other_than_the_tables_are_refused(tmp_path):
+    with pytest.raises(KitError, match=r"cap_unit_ff.lib: capacitive_load_unit is \(1, ff\), "
+                                       r"but the tables are written in \(1, pf\)"):
+        read_header(CASES / "cap_unit_ff.lib")
+    path = rewrite(tmp_path, 'time_unit : "1ns";', 'time_unit : "1ps";')
+    with pytest.raises(KitError, match="edited.lib: time_unit is 1ps, but the tables are written in 1ns"):
+        read_header(path)
 
 
 # ----------------------------------------------------------------------------

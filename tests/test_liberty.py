@@ -109,7 +109,7 @@ def test_th22_statetable(th22_library):
     assert len(rows) == 4
     assert set(rows) == TH22_ROWS
     model = {f"{' '.join(levels)} : {current} : {nxt}"
-             for levels, current, nxt in gate("th22").statetable()}
+             for levels, current, nxt in liberty.statetable(gate("th22"))}
     assert set(rows) == model
 
 

@@ -1,9 +1,14 @@
 # ----------------------------------------------------------------------------
 # test_ngspice_session.py: pipe-mode sessions and their rounds
 # ----------------------------------------------------------------------------
+import os
+from pathlib import Path
+
 import pytest
 
 from tethra.ngspice import Expect, RunFailure, Session
+
+CASES = Path(__file__).resolve().parent / "cases" / "ngspice"
 
 DECK = """* session test deck
 VA a 0 pwl(0 0 1n 0 1.1n 1.8)
@@ -84,3 +89,87 @@ def test_a_round_longer_than_the_pipe_buffers(tmp_path):
         records = session.send(text, expects)
         session.close()
     assert len(records) == 600
+
+
+# ----------------------------------------------------------------------------
+# Rounds whose analysis fails
+# ----------------------------------------------------------------------------
+ABORT_EXPECTS = [Expect("grid", f"p{k}", ("rise", "fall"), may_fail=frozenset({"fall"}))
+                 for k in (1, 2, 3)]
+OP_EXPECTS    = [Expect("witness", "op", ("level",)), Expect("truth", "t0", ("level",))]
+
+
+def _split(name, marker):
+    """A case deck cut at a comment line: the deck before it, and the rest as a round."""
+    deck = (CASES / name).read_text()
+    head, rest = deck.split(marker, 1)
+    return head + ".endc\n.end\n", marker + rest.split(".endc", 1)[0]
+
+
+def _failure(caught, run_dir):
+    assert caught.value.cell == "rc" and caught.value.corner == "tt"
+    assert caught.value.run_dir == run_dir
+    assert f"run folder {run_dir}" in str(caught.value)
+    return caught.value
+
+
+def test_timestep_too_small_in_the_deck(tmp_path):
+    deck = (CASES / "timestep_abort.sp").read_text()
+    with Session(deck, tmp_path / "run", "rc", "tt") as session:
+        with pytest.raises(RunFailure) as caught:
+            session.start(ABORT_EXPECTS)
+    failure = _failure(caught, tmp_path / "run")
+
+    assert failure.point == "grid/p2" and "Timestep too small" in failure.message
+
+
+def test_timestep_too_small_in_a_round(tmp_path):
+    deck, round_text = _split("timestep_abort.sp", "* point p2")
+    with Session(deck, tmp_path / "run", "rc", "tt") as session:
+        assert [r.point for r in session.start(ABORT_EXPECTS[:1])] == ["grid/p1"]
+        with pytest.raises(RunFailure) as caught:
+            session.send(round_text, ABORT_EXPECTS[1:])
+    failure = _failure(caught, tmp_path / "run")
+
+    assert failure.point == "grid/p2" and "Timestep too small" in failure.message
+
+
+def test_singular_matrix_in_the_deck(tmp_path):
+    deck = (CASES / "singular_matrix.sp").read_text()
+    with Session(deck, tmp_path / "run", "rc", "tt") as session:
+        with pytest.raises(RunFailure) as caught:
+            session.start(OP_EXPECTS)
+    failure = _failure(caught, tmp_path / "run")
+
+    assert failure.point == "witness/op" and "singular matrix" in failure.message
+
+
+def test_singular_matrix_in_a_round(tmp_path):
+    deck, round_text = _split("singular_matrix.sp", "* witness")
+    with Session(deck, tmp_path / "run", "rc", "tt") as session:
+        assert session.start([]) == []
+        with pytest.raises(RunFailure) as caught:
+            session.send(round_text, OP_EXPECTS)
+    failure = _failure(caught, tmp_path / "run")
+
+    assert failure.point == "witness/op" and "singular matrix" in failure.message
+
+
+def test_failed_round_names_the_run_folder(tmp_path):
+    with Session(DECK, tmp_path / "run", "rc", "tt") as session:
+        session.start([_expect("first", 1e-12)])
+        with pytest.raises(RunFailure) as caught:
+            session.send(ROUND, [_expect("second", 2.021e-12)])
+    assert caught.value.run_dir == tmp_path / "run"
+
+
+def test_sync_after_a_message_without_newline(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nread line\nprintf 'Note: cut short' >&2\necho '@@sync 0'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+
+    with Session(DECK, tmp_path / "run", "rc", "tt") as session:
+        assert session.start([]) == []
+    assert "Note: cut short@@sync 0" in (tmp_path / "run" / "stdout.txt").read_text()

@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_report.py: characterisation report of one build
 # ----------------------------------------------------------------------------
-from types import SimpleNamespace
+import json
 
 import pytest
 
 from tethra import report
+from tethra.pending import Miss
+from tethra.report import CellResult, Grid, Sweep, Witness
 
 CONFIG = "signoff-typical"
 
@@ -14,27 +16,20 @@ CONFIG = "signoff-typical"
 # Fake build results
 # ----------------------------------------------------------------------------
 def th22_result():
-    summary = {
-        "witness":        {"id_n_uA": 412.345, "id_p_uA": 187.66},
-        "sweep":          {"steps": 24, "failed": 0},
-        "grid":           {"slews_ns": [], "loads_ff": [], "added_slews": [0.10335],
-                           "added_loads": [], "refinement_rounds": 1},
-        "capacitance_pf": {
-            "A": {"rise_capacitance": 0.00297162, "fall_capacitance": 0.00302122,
-                  "capacitance": 0.00299642},
-            "B": {"rise_capacitance": 0.0031, "fall_capacitance": 0.0033,
-                  "capacitance": 0.0032},
-        },
+    capacitance = {
+        "A": {"rise_capacitance": 0.00297162, "fall_capacitance": 0.00302122,
+              "capacitance": 0.00299642},
+        "B": {"rise_capacitance": 0.0031, "fall_capacitance": 0.0033, "capacitance": 0.0032},
     }
-    miss = SimpleNamespace(key="tethra:liberty:th22/tt_025C_1v80/A-Z/rise",
-                           reason="no output rise crossing (delay) at side B=1")
-    return SimpleNamespace(corner="tt_025C_1v80", written=True, summary=summary,
-                           misses=[miss], failure=None)
+    miss = Miss("tethra:liberty:th22/tt_025C_1v80/A-Z/rise",
+                "no output rise crossing (delay) at side B=1")
+    return CellResult("th22", "tt_025C_1v80", written=True, misses=[miss],
+                      witness=Witness(412.345, 187.66), sweep=Sweep(24, 0),
+                      grid=Grid((), (), (0.10335,), (), 1), capacitance_pf=capacitance)
 
 
 def inv_result():
-    return SimpleNamespace(corner="tt_025C_1v80", written=False, summary={}, misses=[],
-                           failure=RuntimeError("ngspice exited with status 1"))
+    return CellResult("inv", "tt_025C_1v80", failure=RuntimeError("ngspice exited with status 1"))
 
 
 @pytest.fixture
@@ -103,3 +98,15 @@ def test_write(tmp_path):
     results = {"th22": th22_result(), "inv": inv_result()}
     report.write(path, results, CONFIG)
     assert path.read_text() == report.render(results, CONFIG)
+
+
+def test_summary_holds_the_typed_fields(tmp_path):
+    path = tmp_path / "summary" / "signoff-typical.json"
+    report.write_summary(path, {"th22": th22_result(), "inv": inv_result()})
+    summary = json.loads(path.read_text())
+    assert summary["th22"]["witness"] == {"id_n_uA": 412.345, "id_p_uA": 187.66}
+    assert summary["th22"]["sweep"] == {"steps": 24, "failed": 0}
+    assert summary["th22"]["grid"]["added_slews"] == [0.10335]
+    assert summary["th22"]["misses"][0]["key"] == "tethra:liberty:th22/tt_025C_1v80/A-Z/rise"
+    assert summary["inv"]["failure"] == "ngspice exited with status 1"
+    assert summary["inv"]["witness"] is None

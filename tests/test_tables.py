@@ -1,13 +1,14 @@
 # ----------------------------------------------------------------------------
-# test_tables.py: NLDM lookup, envelope and centre checks
+# test_tables.py: NLDM lookup, point checks and centre checks
 # ----------------------------------------------------------------------------
 import math
 
 import numpy as np
 import pytest
 
-from tethra.tables import (Table, cell_centres, centre_error, interpolate,
-                           slowest, within)
+from tethra import decks, gates, tables
+from tethra.ngspice import Record
+from tethra.tables import Table, cell_centres, centre_error, interpolate, slowest
 
 # ----------------------------------------------------------------------------
 # Reference table
@@ -263,41 +264,198 @@ def test_centre_error_outside(table, i, j):
 
 
 # ----------------------------------------------------------------------------
-# Acceptance limits
+# Measured points
 # ----------------------------------------------------------------------------
-TINY = 1e-12
+VDD    = 1.8
+SLEWS  = (0.01, 0.0192, 0.0368, 0.0707, 0.136, 0.261, 0.5)
+LOADS  = (1.4, 2.54, 4.61, 8.37, 15.2, 27.6, 50.0)
+BAND   = tables.SETTLE_BAND * VDD
 
 
-def test_within_exactly_at_limits():
-    assert within(0.002, 0.50, 5, 2)
-    assert within(0.500, 0.05, 5, 2)
-    assert within(0.002, 0.05, 5, 2)
+def record(arc, slew, load, delay_ns, slew_ns, failed=()):
+    values = {"delay": delay_ns * 1e-9, "slew": slew_ns * 1e-9, "sin": slew * 1e-9,
+              "cl": load * 1e-15, "vstart": 0.0 if arc.output_edge == "rise" else VDD,
+              "vend": VDD if arc.output_edge == "rise" else 0.0}
+    for name in failed:
+        values.pop(name)
+    return Record("point", "x", values, frozenset(failed))
 
 
-def test_within_past_percent_only():
-    assert within(0.002, 0.05 + TINY, 5, 2)
-    assert not within(0.002 + TINY, 0.05 + TINY, 5, 2)
+def measured_grid(gate, delay, transition):
+    return {tables.point_key(*p.key): record(p.arc, p.slew, p.load,
+                                             delay(p.side, p.slew, p.load),
+                                             transition(p.side, p.slew, p.load))
+            for p in decks.grid_points(gate, SLEWS, LOADS)}
 
 
-def test_within_past_picoseconds_only():
-    assert within(0.002 + TINY, 0.05, 5, 2)
-    assert not within(0.002 + TINY, 0.05 + TINY, 5, 2)
+def th22_arc(edge="rise"):
+    gate = gates.gate("th22")
+    return gate, next(a for a in gate.arcs() if a.pin == "A" and a.input_edge == edge)
 
 
-def test_within_larger_allowance_wins():
-    # 100 ps delay: 5 % is 5 ps, so 4 ps passes on percent
-    assert within(0.004, 0.04, 5, 2)
-    # 20 ps delay: 2 ps beats 5 % (1 ps), so 1.5 ps passes on picoseconds
-    assert within(0.0015, 0.075, 5, 2)
-    assert not within(0.0021, 0.105, 5, 2)
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_slowest_state_wins_pointwise_in_both_orders(slow_first):
+    gate = gates.gate("th23")
+    arc = next(a for a in gate.arcs() if a.pin == "A" and a.input_edge == "rise")
+    first, second = arc.side_states
+    slow, fast = (first, second) if slow_first else (second, first)
+
+    def delay(side, slew, load):
+        base = 0.02 + 0.004 * load + 0.3 * slew
+        # the fast state overtakes the slow one at the largest load only
+        if side == slow:
+            return base + (0.01 if load < 50 else -0.01)
+        return base
+
+    def transition(side, slew, load):
+        return 0.5 if side == slow else 0.25
+
+    measured = measured_grid(gate, delay, transition)
+    table_set, winner = tables.arc_tables(measured, arc, SLEWS, LOADS, VDD)
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            expected = slow if load < 50 else fast
+            assert winner[(i, j)] == expected
+            assert table_set["delay"].values[i, j] == pytest.approx(delay(expected, slew, load))
+            assert table_set["slew"].values[i, j] == pytest.approx(transition(expected, slew, load))
 
 
-def test_within_not_a_number():
-    assert not within(math.nan, math.nan, 5, 2)
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_value_lookup_takes_the_slowest_state_in_both_orders(slow_first):
+    gate = gates.gate("th23")
+    arc = next(a for a in gate.arcs() if a.pin == "A" and a.input_edge == "rise")
+    first, second = arc.side_states
+    slow = first if slow_first else second
+    measured = measured_grid(gate, lambda side, s, l: 0.08 if side == slow else 0.05,
+                             lambda side, s, l: 0.03 if side == slow else 0.09)
+    # the slow state's transition is returned, though the other state's is larger
+    assert tables.value_at(measured, arc, SLEWS[1], LOADS[2], "delay", VDD) == pytest.approx(0.08)
+    assert tables.value_at(measured, arc, SLEWS[1], LOADS[2], "slew", VDD) == pytest.approx(0.03)
 
 
-def test_within_negative_input():
+def test_missing_crossing_is_a_miss_and_unsettled_output_a_run_failure():
+    gate, arc = th22_arc()
+    side = arc.side_states[0]
+    measured = measured_grid(gate, lambda *a: 0.1, lambda *a: 0.05)
+    key = tables.point_key(arc.pin, arc.input_edge, side, SLEWS[2], LOADS[4])
+
+    # output never left its start rail
+    measured[key] = record(arc, SLEWS[2], LOADS[4], 0.1, 0.05, failed=("delay",))
+    measured[key].values["vend"] = 0.0
+    with pytest.raises(tables.ArcMiss, match="no output rise crossing"):
+        tables.arc_tables(measured, arc, SLEWS, LOADS, VDD)
+
+    # measure failed and the output stuck between the rails: a run failure
+    measured[key].values["vend"] = VDD / 2
+    with pytest.raises(tables.PointFailure, match="not settled"):
+        tables.arc_tables(measured, arc, SLEWS, LOADS, VDD)
+
+    # output driven past its start rail, away from the target: no crossing
+    measured[key].values["vend"] = -0.2
+    with pytest.raises(tables.ArcMiss, match="no output rise crossing"):
+        tables.arc_tables(measured, arc, SLEWS, LOADS, VDD)
+
+    # output past its target rail by more than the band: still moving
+    measured[key] = record(arc, SLEWS[2], LOADS[4], 0.1, 0.05)
+    measured[key].values["vend"] = VDD + BAND + 1e-3
+    with pytest.raises(tables.PointFailure, match="not settled"):
+        tables.arc_tables(measured, arc, SLEWS, LOADS, VDD)
+
+    # measures succeeded but the window ended too early
+    measured[key] = record(arc, SLEWS[2], LOADS[4], 0.1, 0.05)
+    measured[key].values["vend"] = VDD - BAND - 1e-3
+    with pytest.raises(tables.PointFailure, match="not settled"):
+        tables.arc_tables(measured, arc, SLEWS, LOADS, VDD)
+    measured[key].values["vend"] = VDD - BAND + 1e-6
+    tables.arc_tables(measured, arc, SLEWS, LOADS, VDD)
+
+    # the gate did not reach the arc's start state
+    measured[key].values["vstart"] = BAND + 1e-3
+    with pytest.raises(tables.ArcMiss, match="start rail"):
+        tables.arc_tables(measured, arc, SLEWS, LOADS, VDD)
+    measured[key].values["vstart"] = BAND - 1e-6
+    tables.arc_tables(measured, arc, SLEWS, LOADS, VDD)
+
+
+def test_settle_band_of_a_falling_output():
+    gate, arc = th22_arc("fall")
+    side = arc.side_states[0]
+    measured = measured_grid(gate, lambda *a: 0.1, lambda *a: 0.05)
+    key = tables.point_key(arc.pin, arc.input_edge, side, SLEWS[0], LOADS[0])
+
+    measured[key].values["vend"] = BAND - 1e-6
+    tables.arc_tables(measured, arc, SLEWS, LOADS, VDD)
+    measured[key].values["vend"] = BAND + 1e-6
+    with pytest.raises(tables.PointFailure, match="not settled"):
+        tables.arc_tables(measured, arc, SLEWS, LOADS, VDD)
+
+    measured[key].values["vend"] = 0.0
+    measured[key].values["vstart"] = VDD - BAND + 1e-6
+    tables.arc_tables(measured, arc, SLEWS, LOADS, VDD)
+    measured[key].values["vstart"] = VDD - BAND - 1e-6
+    with pytest.raises(tables.ArcMiss, match="start rail"):
+        tables.arc_tables(measured, arc, SLEWS, LOADS, VDD)
+
+
+def test_output_back_at_its_start_rail_is_a_miss():
+    gate, arc = th22_arc()
+    measured = measured_grid(gate, lambda *a: 0.1, lambda *a: 0.05)
+    key = tables.point_key(arc.pin, arc.input_edge, arc.side_states[0], SLEWS[0], LOADS[0])
+    measured[key].values["vend"] = 0.0
+    with pytest.raises(tables.ArcMiss, match="returned to its start rail"):
+        tables.arc_tables(measured, arc, SLEWS, LOADS, VDD)
+
+
+def test_failed_measure_with_the_output_on_its_rail_is_a_run_failure():
+    gate, arc = th22_arc()
+    measured = measured_grid(gate, lambda *a: 0.1, lambda *a: 0.05)
+    key = tables.point_key(arc.pin, arc.input_edge, arc.side_states[0], SLEWS[0], LOADS[0])
+    measured[key] = record(arc, SLEWS[0], LOADS[0], 0.1, 0.05, failed=("slew",))
+    with pytest.raises(tables.PointFailure, match="measure slew failed"):
+        tables.arc_tables(measured, arc, SLEWS, LOADS, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Half bound of the centre check
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("error_ns, value_ns, misfit", [
+    (0.0025,        0.100, False),   # 2.5 % of 100 ps, on the half bound
+    (0.0025 + 1e-7, 0.100, True),
+    (0.0010,        0.010, False),   # 1 ps, the half bound below 40 ps
+    (0.0010 + 1e-7, 0.010, True),
+    (-0.0025,       0.100, False),   # either sign
+])
+def test_half_bound_of_the_centre_check(error_ns, value_ns, misfit):
+    assert (tables.ratio(error_ns, value_ns) > 1) is misfit
+
+
+def test_centre_misfits_name_the_table_and_its_error():
+    gate = gates.gate("inv")
+    arc = gate.arcs()[0]
+    slews, loads = SLEWS[:2], LOADS[:2]
+    curve = lambda s, l: 0.01 + 0.004 * l + 400 * s * s
+    measured = {tables.point_key(*p.key): record(p.arc, p.slew, p.load, curve(p.slew, p.load),
+                                                 0.05)
+                for p in decks.grid_points(gate, slews, loads) + decks.centre_points(gate, slews, loads)}
+    table_set, _ = tables.arc_tables(measured, arc, slews, loads, VDD)
+    found = tables.centre_misfits(measured, arc, table_set, slews, loads, VDD)
+    assert [m.table for m in found] == ["delay"]
+    centre = (SLEWS[0] + SLEWS[1]) / 2
+    table_value = curve(SLEWS[0], 1.97) / 2 + curve(SLEWS[1], 1.97) / 2
+    error = table_value - curve(centre, 1.97)
+    assert found[0].error_ps == pytest.approx(1000 * error)
+    assert found[0].error_pct == pytest.approx(100 * error / curve(centre, 1.97))
+
+
+def misfit(ratio):
+    return tables.Misfit(None, 0, 0, 0.1, 1.0, "delay", ratio, 1.0, 1.0)
+
+
+@pytest.mark.parametrize("order", [(1.5, 3.0), (3.0, 1.5)])
+def test_worst_misfit_in_both_orders(order):
+    assert tables.worst([misfit(r) for r in order]).ratio == 3.0
+
+
+def test_worst_of_no_misfit_fails():
     with pytest.raises(ValueError):
-        within(0.001, 0.01, -5, 2)
-    with pytest.raises(ValueError):
-        within(-0.001, 0.01, 5, 2)
+        tables.worst([])

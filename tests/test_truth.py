@@ -7,6 +7,7 @@ from conftest import CASES
 from tethra import decks, gates, truth
 from tethra.jobs import Job, run_jobs
 from tethra.ngspice import Record
+from tethra.walk import covering_walk
 
 VDD = 1.8
 
@@ -31,30 +32,30 @@ def _records(levels):
 
 
 def test_judge_verdict_per_step():
-    walk = gates.gate("th22").covering_walk()
-    levels = [VDD * step.output for step in walk]
-    verdicts = truth.judge(_records(levels), walk, VDD)
-    assert len(verdicts) == len(walk) == 16
+    steps = covering_walk(gates.gate("th22"))
+    levels = [VDD * step.output for step in steps]
+    verdicts = truth.judge(_records(levels), steps, VDD)
+    assert len(verdicts) == len(steps) == 16
     assert all(v.passed for v in verdicts)
 
-    levels[5] = VDD * (1 - walk[5].output)
-    verdicts = truth.judge(_records(levels), walk, VDD)
+    levels[5] = VDD * (1 - steps[5].output)
+    verdicts = truth.judge(_records(levels), steps, VDD)
     assert [v.step for v in verdicts if not v.passed] == [5]
 
 
 def test_judge_rejects_missing_and_garbled_steps():
-    walk = gates.gate("th22").covering_walk()
-    levels = [VDD * step.output for step in walk]
+    steps = covering_walk(gates.gate("th22"))
+    levels = [VDD * step.output for step in steps]
     with pytest.raises(truth.SweepError):
-        truth.judge(_records(levels[:-1]), walk, VDD)
+        truth.judge(_records(levels[:-1]), steps, VDD)
     records = _records(levels)
     records[3] = Record("truth", "t9", {"level": 0.0})
     with pytest.raises(truth.SweepError):
-        truth.judge(records, walk, VDD)
+        truth.judge(records, steps, VDD)
     records = _records(levels)
     records[2] = Record("truth", "t2", {}, frozenset({"level"}))
     with pytest.raises(truth.SweepError):
-        truth.judge(records, walk, VDD)
+        truth.judge(records, steps, VDD)
 
 
 # ----------------------------------------------------------------------------

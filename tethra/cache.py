@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import hashlib
+import itertools
 import json
 import math
 import os
@@ -17,7 +18,8 @@ from tethra.ngspice import Record
 # ----------------------------------------------------------------------------
 # Constants
 # ----------------------------------------------------------------------------
-SCHEMA       = 1
+SCHEMA       = 2
+FIELDS       = frozenset({"schema", "key", "meta", "records", "records_sha256"})
 KEY_RE       = re.compile(r"[0-9a-f]{64}")
 DIRECTIVE_RE = re.compile(r"\s*\.(inc\w*|lib\w*|endl\w*)(?:\s+(.*))?", re.IGNORECASE)
 TOKEN_RE     = re.compile(r"\"([^\"]*)\"|'([^']*)'|(\S+)")
@@ -166,27 +168,33 @@ def _encode(record: Record) -> dict:
     return {"kind":   record.kind,
             "id":     record.id,
             "values": dict(record.values),
-            "missed": sorted(record.missed)}
+            "failed": sorted(record.failed)}
 
 
 def _decode(item) -> Record:
-    if not isinstance(item, dict) or set(item) != {"kind", "id", "values", "missed"}:
-        raise ValueError("record is not an object with kind, id, values, missed")
-    kind, ident, values, missed = item["kind"], item["id"], item["values"], item["missed"]
+    if not isinstance(item, dict) or set(item) != {"kind", "id", "values", "failed"}:
+        raise ValueError("record is not an object with kind, id, values, failed")
+    kind, ident, values, failed = item["kind"], item["id"], item["values"], item["failed"]
     if not isinstance(kind, str) or not isinstance(ident, str):
         raise ValueError("record kind or id is not a string")
-    if not isinstance(values, dict) or not isinstance(missed, list):
-        raise ValueError(f"record {kind}/{ident} has malformed values or missed")
+    if not isinstance(values, dict) or not isinstance(failed, list):
+        raise ValueError(f"record {kind}/{ident} has malformed values or failed")
     for name, value in values.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) \
                 or not math.isfinite(value):
             raise ValueError(f"record {kind}/{ident} value {name} is not a finite number")
-    if not all(isinstance(name, str) for name in missed) or len(set(missed)) != len(missed):
-        raise ValueError(f"record {kind}/{ident} has a malformed missed list")
-    if set(missed) & set(values):
-        raise ValueError(f"record {kind}/{ident} has a value for a missed field")
+    if not all(isinstance(name, str) for name in failed) or len(set(failed)) != len(failed):
+        raise ValueError(f"record {kind}/{ident} has a malformed failed list")
+    if set(failed) & set(values):
+        raise ValueError(f"record {kind}/{ident} has a value for a failed field")
     return Record(kind, ident, {name: float(value) for name, value in values.items()},
-                  frozenset(missed))
+                  frozenset(failed))
+
+
+def _digest(items) -> str:
+    """SHA-256 of the encoded records in canonical JSON, whatever the file's layout."""
+    text = json.dumps(items, sort_keys=True, separators=(",", ":"), allow_nan=False)
+    return hashlib.sha256(text.encode()).hexdigest()
 
 
 # ----------------------------------------------------------------------------
@@ -223,17 +231,37 @@ class Cache:
         cell   = cell if isinstance(cell, str) else None
         corner = corner if isinstance(corner, str) else None
 
-        if not isinstance(document, dict) \
-                or set(document) != {"schema", "key", "meta", "records"}:
-            raise CacheCorrupt(path, "wrong schema", cell, corner)
-        if document["schema"] != SCHEMA:
+        if not isinstance(document, dict):
+            raise CacheCorrupt(path, "not a JSON object")
+        if "schema" in document and document["schema"] != SCHEMA:
             raise CacheCorrupt(path, f"schema {document['schema']!r}, expected {SCHEMA}",
+                               cell, corner)
+        if "records_sha256" not in document:
+            raise CacheCorrupt(path, "no records checksum", cell, corner)
+        if set(document) != FIELDS:
+            missing = ", ".join(sorted(FIELDS - set(document))) or "none"
+            extra   = ", ".join(sorted(set(document) - FIELDS)) or "none"
+            raise CacheCorrupt(path, f"wrong fields (missing {missing}, extra {extra})",
                                cell, corner)
         if document["key"] != key:
             raise CacheCorrupt(path, f"stored key {document['key']!r} differs from the name",
                                cell, corner)
         if not isinstance(document["records"], list):
             raise CacheCorrupt(path, "records is not a list", cell, corner)
+
+        # checksum before decoding, so an edited value is named as such
+        stored = document["records_sha256"]
+        if not isinstance(stored, str) or not KEY_RE.fullmatch(stored):
+            raise CacheCorrupt(path, f"records checksum {stored!r} is not a SHA-256 hex digest",
+                               cell, corner)
+        try:
+            actual = _digest(document["records"])
+        except ValueError as exc:
+            raise CacheCorrupt(path, f"records cannot be checksummed ({exc})",
+                               cell, corner) from exc
+        if actual != stored:
+            raise CacheCorrupt(path, f"records checksum {actual} differs from the stored "
+                               f"{stored}", cell, corner)
         try:
             return [_decode(item) for item in document["records"]]
         except ValueError as exc:
@@ -241,10 +269,12 @@ class Cache:
 
     def put(self, key: str, records, meta: dict) -> Path:
         path     = self.path(key)
-        document = {"schema":  SCHEMA,
-                    "key":     key,
-                    "meta":    dict(meta),
-                    "records": [_encode(record) for record in records]}
+        items    = [_encode(record) for record in records]
+        document = {"schema":         SCHEMA,
+                    "key":            key,
+                    "meta":           dict(meta),
+                    "records":        items,
+                    "records_sha256": _digest(items)}
         self.root.mkdir(parents=True, exist_ok=True)
 
         handle = tempfile.NamedTemporaryFile("w", dir=self.root, prefix=f".{key}.",
@@ -262,3 +292,20 @@ class Cache:
                 pass
             raise
         return path
+
+    def quarantine(self, key: str) -> Path:
+        """Move an entry to root/corrupt/ under a name not yet taken there; returns the new path."""
+        path   = self.path(key)
+        folder = self.root / "corrupt"
+        folder.mkdir(parents=True, exist_ok=True)
+
+        # A hard link fails on an existing name, where a rename would replace it.
+        for count in itertools.count():
+            name   = path.name if count == 0 else f"{key}.{count}.json"
+            target = folder / name
+            try:
+                os.link(path, target)
+            except FileExistsError:
+                continue
+            os.unlink(path)
+            return target

@@ -5,20 +5,28 @@ import argparse
 import sys
 from pathlib import Path
 
-from tethra import build, config, report
+from tethra import build, capacitance, cells, config, decks, jobs, kit, netlist, report
+from tethra.ngspice import RunFailure, ToolMissing
+
+# A user error ends in one line and exit 2, before any view is touched.
+USER_ERRORS = (config.ConfigError, kit.KitError, cells.CellError, netlist.NetlistError,
+               ToolMissing, jobs.BuildLocked)
 
 
 def _build(args):
     results = build.build(args.cells, args.config, lib_root=args.lib, verilog_root=args.verilog,
-                          pending=args.pending, use_cache=not args.no_cache, workers=args.jobs,
-                          build_root=args.build, summary_path=args.summary)
+                          pending_path=args.pending, use_cache=not args.no_cache,
+                          workers=args.jobs, build_root=args.build, summary_path=args.summary)
     if args.report is not None:
         report.write(args.report, results, args.config)
     status = 0
     for cell, result in results.items():
-        if result.failure is not None:
+        if isinstance(result.failure, build.INPUT_ERRORS):
+            print(f"tethra: input error: {result.failure}", file=sys.stderr)
+            status = 2
+        elif result.failure is not None:
             print(f"tethra: run failure: {result.failure}", file=sys.stderr)
-            status = 1
+            status = max(status, 1)
         elif result.written:
             print(f"tethra: {cell} {result.corner} written")
         else:
@@ -26,6 +34,43 @@ def _build(args):
         for miss in result.misses:
             print(f"tethra:   {miss.key}  {miss.reason}")
     return status
+
+
+def _capacitance(args):
+    cfg = config.load(args.config)
+    header = kit.read_header(kit.kit_liberty())
+    try:
+        with jobs.build_lock(args.build):
+            found = capacitance.compare_methods(args.cell, args.pin, cfg, header,
+                                                cache_root=args.build / "cache",
+                                                runs_root=args.build / "runs", workers=args.jobs)
+    except capacitance.CapacitanceError as error:
+        print(f"tethra: {error}", file=sys.stderr)
+        return 2
+    except ToolMissing:
+        raise
+    except RunFailure as failure:
+        print(f"tethra: run failure: {failure}", file=sys.stderr)
+        return 1
+
+    # figures
+    slew, load = decks.charge_point(cfg)
+    print(f"{args.cell} pin {args.pin} at {cfg.corner.name} ({cfg.name}), "
+          f"slew {slew:g} ns, load {load:g} fF")
+    print(f"{'Edge':6s}  {'First method':>12s}  {'Second method':>13s}  {'Difference':>10s}")
+    for agreement in found.values():
+        print(f"{agreement.edge:6s}  {agreement.first * 1000:9.3f} fF  "
+              f"{agreement.second * 1000:10.3f} fF  {agreement.difference * 100:+8.2f} %")
+
+    past = capacitance.past_limit(found)
+    for agreement in past:
+        print(f"tethra: {args.cell} pin {args.pin} {agreement.edge}: second method "
+              f"{agreement.difference * 100:+.2f} % off the first, past "
+              f"{capacitance.AGREEMENT_PCT:g} %", file=sys.stderr)
+    if past:
+        return 1
+    print(f"Both edges agree within {capacitance.AGREEMENT_PCT:g} %.")
+    return 0
 
 
 def main(argv=None):
@@ -45,8 +90,23 @@ def main(argv=None):
     run.add_argument("--no-cache", action="store_true")
     run.set_defaults(handler=_build)
 
+    check = commands.add_parser("capacitance",
+                                help="pin capacitance of one pin by both methods")
+    check.add_argument("cell")
+    check.add_argument("pin")
+    check.add_argument("--config", default="signoff-typical")
+    check.add_argument("--build",  type=Path, default=config.ROOT / "build")
+    check.add_argument("--jobs",   type=int, default=None)
+    check.set_defaults(handler=_capacitance)
+
     args = parser.parse_args(argv)
-    return args.handler(args)
+    if getattr(args, "jobs", None) is not None and args.jobs < 1:
+        parser.error(f"--jobs must be at least 1, not {args.jobs}")
+    try:
+        return args.handler(args)
+    except USER_ERRORS as error:
+        print(f"tethra: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

@@ -3,11 +3,14 @@
 # ----------------------------------------------------------------------------
 import math
 import os
+import re
 import tomllib
 from dataclasses import dataclass, field
+from decimal import Decimal
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT          = Path(__file__).resolve().parent.parent
+MODEL_LIBRARY = "libs.tech/combined/sky130.lib.spice"
 
 
 class ConfigError(Exception):
@@ -35,8 +38,108 @@ CORNERS = {
 def corner(name):
     try:
         return CORNERS[name]
-    except KeyError:
-        raise ConfigError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}") from None
+    except (KeyError, TypeError):
+        raise ConfigError(f"unknown corner {name!r} (known: {', '.join(CORNERS)})") from None
+
+
+# ----------------------------------------------------------------------------
+# Simulator options
+# ----------------------------------------------------------------------------
+# ngspice 45 reads every option below from a `.option` line. It also takes
+# trailing letters, unknown methods and fractional counts without a word, so
+# each value is checked here instead. A relative tolerance of one or more
+# leaves nothing to converge on, so reltol must stay below 1.
+REALS = {
+    "reltol": 1.0,
+    "abstol": None,
+    "vntol":  None,
+    "chgtol": None,
+    "trtol":  None,
+    "gmin":   None,
+}
+WHOLES = {
+    "itl1":   1,
+    "itl4":   1,
+    "maxord": 1,
+}
+METHODS = ("trap", "gear")
+MAXORD  = {"trap": 2, "gear": 6}
+OPTIONS = (*REALS, *WHOLES, "method")
+
+SCALES = {
+    "t":   Decimal("1e12"),  "g": Decimal("1e9"),   "meg": Decimal("1e6"),
+    "k":   Decimal("1e3"),   "m": Decimal("1e-3"),  "u":   Decimal("1e-6"),
+    "n":   Decimal("1e-9"),  "p": Decimal("1e-12"), "f":   Decimal("1e-15"),
+    "a":   Decimal("1e-18"), "mil": Decimal("25.4e-6"),
+}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?",
+                    re.IGNORECASE | re.ASCII)
+
+
+def _number(name, text):
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise ConfigError(f"option {name}={text} is not a number")
+    scale = SCALES[match.group(2).lower()] if match.group(2) else Decimal(1)
+    return Decimal(match.group(1)) * scale
+
+
+def _option(name, text):
+    if name == "method":
+        if text.lower() not in METHODS:
+            raise ConfigError(f"option {name}={text} is not {' or '.join(METHODS)}")
+        return text.lower()
+
+    # whole numbers
+    exact = _number(name, text)
+    if name in WHOLES:
+        if exact != exact.to_integral_value():
+            raise ConfigError(f"option {name}={text} is not a whole number")
+        if exact < WHOLES[name]:
+            raise ConfigError(f"option {name}={text} is below {WHOLES[name]}")
+        return int(exact)
+
+    # tolerances and conductance
+    value = float(exact)
+    if not math.isfinite(value):
+        raise ConfigError(f"option {name}={text} is not finite")
+    if value <= 0:
+        raise ConfigError(f"option {name}={text} is not positive")
+    if REALS[name] is not None and value >= REALS[name]:
+        raise ConfigError(f"option {name}={text} is not below {REALS[name]:g}")
+    return value
+
+
+def parse_options(text):
+    """Checked `.option` settings by lower-case name; '' means ngspice defaults."""
+    if not isinstance(text, str):
+        raise ConfigError(f"options is not a string ({text!r})")
+    if any(ord(char) < 32 or ord(char) == 127 for char in text):
+        raise ConfigError("options hold a control character, write them on one line")
+
+    # name=value pairs
+    values, given = {}, {}
+    for pair in text.split():
+        name, equals, value = pair.partition("=")
+        if not equals or not name:
+            raise ConfigError(f"options: {pair!r} is not a name=value pair")
+        key = name.lower()
+        if key not in OPTIONS:
+            raise ConfigError(f"unknown option {name} (known: {', '.join(OPTIONS)})")
+        if key in values:
+            raise ConfigError(f"option {name} given twice")
+        if not value:
+            raise ConfigError(f"option {name} has no value")
+        values[key], given[key] = _option(key, value), value
+
+    # maximum order by method
+    # ngspice takes maxord above 2 with trap and integrates at order 2 all the
+    # same, so such a setting would only move the cache key.
+    method = values.get("method", "trap")
+    if values.get("maxord", 0) > MAXORD[method]:
+        raise ConfigError(f"option maxord={given['maxord']} is above "
+                          f"{MAXORD[method]} with method {method}")
+    return values
 
 
 # ----------------------------------------------------------------------------
@@ -51,33 +154,56 @@ class Config:
     loads_ff: tuple = field(default_factory=tuple)
 
 
-def _axis(values, label, path):
+def _required(table, key, label):
+    if key not in table:
+        raise ConfigError(f"missing {label}")
+    return table[key]
+
+
+def _text(table, key):
+    value = _required(table, key, key)
+    if not isinstance(value, str):
+        raise ConfigError(f"{key} is not a string ({value!r})")
+    return value
+
+
+def _axis(grid, label):
+    values = _required(grid, label, f"grid.{label}")
     if not isinstance(values, list) or len(values) < 2:
-        raise ConfigError(f"{path}: grid.{label} needs at least two values")
+        raise ConfigError(f"grid.{label} needs at least two values")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            shown = str(value).lower() if isinstance(value, bool) else repr(value)
+            raise ConfigError(f"grid.{label} holds {shown}, not a number")
     axis = tuple(float(v) for v in values)
     if not all(math.isfinite(v) for v in axis):
-        raise ConfigError(f"{path}: grid.{label} holds a value that is not finite")
+        raise ConfigError(f"grid.{label} holds a value that is not finite")
     if any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] <= 0:
-        raise ConfigError(f"{path}: grid.{label} must be positive and increasing")
+        raise ConfigError(f"grid.{label} must be positive and increasing")
     return axis
 
 
 def load(name, root=ROOT):
-    path = Path(root) / "configs" / f"{name}.toml"
+    path  = Path(root) / "configs" / f"{name}.toml"
+    label = f"configs/{path.name}"
     if not path.is_file():
-        raise ConfigError(f"no configuration {name!r} ({path.name} not found in configs/)")
+        raise ConfigError(f"no configuration {name!r} ({label} not found)")
     try:
         data = tomllib.loads(path.read_text())
-        grid = data["grid"]
+        grid = _required(data, "grid", "grid")
+        if not isinstance(grid, dict):
+            raise ConfigError("grid is not a table")
+        options = data.get("options", "")
+        parse_options(options)
         return Config(
-            name     = data["name"],
-            corner   = corner(data["corner"]),
-            options  = data.get("options", ""),
-            slews_ns = _axis(grid["slews_ns"], "slews_ns", path.name),
-            loads_ff = _axis(grid["loads_ff"], "loads_ff", path.name),
+            name     = _text(data, "name"),
+            corner   = corner(_text(data, "corner")),
+            options  = " ".join(options.split()),
+            slews_ns = _axis(grid, "slews_ns"),
+            loads_ff = _axis(grid, "loads_ff"),
         )
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as err:
-        raise ConfigError(f"{path.name}: {err}") from None
+    except (ConfigError, OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+        raise ConfigError(f"{label}: {err}") from None
 
 
 # ----------------------------------------------------------------------------
@@ -87,11 +213,17 @@ def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise ConfigError("PDK_ROOT is not set")
-    return Path(root)
+    path = Path(root)
+    if not path.is_dir():
+        raise ConfigError(f"PDK_ROOT {path} is not a directory")
+    return path
 
 
 def model_library(kit="sky130A"):
-    path = pdk_root() / kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    root = pdk_root()
+    if not (root / kit).is_dir():
+        raise ConfigError(f"PDK_ROOT {root} holds no {kit}")
+    path = root / kit / MODEL_LIBRARY
     if not path.is_file():
-        raise ConfigError(f"model library not found for kit {kit!r}: {path}")
+        raise ConfigError(f"PDK_ROOT {root}: {kit} has no {MODEL_LIBRARY}")
     return path

@@ -1,21 +1,18 @@
 # ----------------------------------------------------------------------------
 # decks.py: session deck rendering and its expected records
 # ----------------------------------------------------------------------------
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
-from tethra import config, gates
+from tethra import cells, config, gates, templates, walk
 from tethra.ngspice import Expect
-
-TEMPLATES = config.ROOT / "templates" / "spice"
 
 # ----------------------------------------------------------------------------
 # Stimulus timing
 # ----------------------------------------------------------------------------
-# All times in ns. A prepare step lasts long enough for a 50 fF load to settle
-# at the slowest corner; the measured window after the edge is checked by the
+# Times in ns. A prepare step lasts long enough for a 50 fF load to settle at
+# the slowest corner; the window after the measured edge is judged by the
 # settled end value of every point rather than trusted.
 T_START      = 0.2
 PREP_RAMP    = 0.05
@@ -25,10 +22,14 @@ SWEEP_RAMP   = 0.05
 SWEEP_LOAD   = 8.37
 WINDOW_BASE  = 2.0
 WINDOW_PER_F = 0.04
-TSTEP        = 0.001
-TMAX         = 0.003
+TSTEP_PS     = 1
+TMAX_PS      = 3
 SETTLE_BAND  = 0.02
 ECHO_ZERO    = 0.01
+
+FLOAT   = r"[0-9.eE+-]+"
+POINT_ID = re.compile(rf"(?P<pin>[A-Z])\.(?P<edge>rise|fall)\.(?P<side>[A-Za-z0-9]+)"
+                      rf"\.s(?P<slew>{FLOAT})\.l(?P<load>{FLOAT})")
 
 
 @dataclass(frozen=True)
@@ -50,48 +51,55 @@ class Point:
 
 
 @dataclass
-class Session:
-    cell:    str
+class SessionDeck:
+    cell:    cells.Cell
     corner:  config.Corner
     deck:    str
     expects: list
     points:  list
     sweep:   list
-    gate:    gates.Gate
-    netlist: Path = None
+
+    @property
+    def gate(self):
+        return self.cell.gate
 
 
 # ----------------------------------------------------------------------------
-# Helpers
+# Text helpers
 # ----------------------------------------------------------------------------
-def _fmt(value):
+def fmt(value):
     return f"{value:.6g}"
 
 
-def _ns(value):
+def ns(value):
     return f"{value:.6g}n"
 
 
-def _pwl(changes, vdd, level=0):
+def step_text(tmax_ps=None):
+    """Step and maximum step of every transient (tran 1p STOP 0 3p)."""
+    return f"{TSTEP_PS}p", f"{tmax_ps or TMAX_PS:g}p"
+
+
+def pwl(changes, vdd, level=0):
     """PWL text from (time_ns, ramp_ns, level) changes of one input."""
-    parts = [f"0 {_fmt(level * vdd)}"]
+    parts = [f"0 {fmt(level * vdd)}"]
     for start, ramp, new in changes:
         if new == level:
             continue
-        parts.append(f"{_ns(start)} {_fmt(level * vdd)}")
-        parts.append(f"{_ns(start + ramp)} {_fmt(new * vdd)}")
+        parts.append(f"{ns(start)} {fmt(level * vdd)}")
+        parts.append(f"{ns(start + ramp)} {fmt(new * vdd)}")
         level = new
     return " ".join(parts)
 
 
-def _changes(pins, vectors, times, ramps):
+def changes(pins, vectors, times, ramps):
     """Per-pin change list from consecutive vectors (first vector is NULL)."""
-    changes = {pin: [] for pin in pins}
+    found = {pin: [] for pin in pins}
     for k in range(1, len(vectors)):
         for p, pin in enumerate(pins):
             if vectors[k][p] != vectors[k - 1][p]:
-                changes[pin].append((times[k - 1], ramps[k - 1], vectors[k][p]))
-    return changes
+                found[pin].append((times[k - 1], ramps[k - 1], vectors[k][p]))
+    return found
 
 
 def side_label(side):
@@ -100,26 +108,37 @@ def side_label(side):
     return "".join(f"{pin}{value}" for pin, value in side)
 
 
-def ports(netlist_text, cell):
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [w for w in words[2:] if "=" not in w]
-    raise ValueError(f"{cell}: no .subckt {cell} in its netlist")
+# ----------------------------------------------------------------------------
+# Measured edge
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Edge:
+    changes: dict
+    time:    float
+    ramp:    float
+    stop:    float
+
+
+def edge(gate, arc, side, slew, load, header):
+    """Prepare steps to the arc's start state, then the measured ramp and its window."""
+    stimulus = gate.stimulus(arc, side)
+    n = len(stimulus.vectors) - 1
+    ramp = header.ramp_time(slew)
+    times = [T_START + k * PREP_STEP for k in range(n)]
+    ramps = [PREP_RAMP] * (n - 1) + [ramp]
+    at = times[-1]
+    stop = at + WINDOW_BASE + WINDOW_PER_F * load + ramp
+    return Edge(changes(list(gate.inputs), stimulus.vectors, times, ramps), at, ramp, stop)
 
 
 # ----------------------------------------------------------------------------
-# Session
+# Points
 # ----------------------------------------------------------------------------
 def grid_points(gate, slews, loads, charge_at=None):
     """Every arc, side state and grid point; charge is measured at charge_at."""
-    points = []
-    for arc in gate.arcs():
-        for side in arc.side_states:
-            for slew in slews:
-                for load in loads:
-                    points.append(Point(arc, side, slew, load, (slew, load) == charge_at))
-    return points
+    return [Point(arc, side, slew, load, (slew, load) == charge_at)
+            for arc in gate.arcs() for side in arc.side_states
+            for slew in slews for load in loads]
 
 
 def centres(slews, loads):
@@ -144,50 +163,60 @@ def first_points(gate, cfg):
         centre_points(gate, cfg.slews_ns, cfg.loads_ff)
 
 
+def point_from_id(gate, identifier):
+    """The Point that a record id names (PIN.EDGE.SIDE.sSLEW.lLOAD)."""
+    match = POINT_ID.fullmatch(identifier) if isinstance(identifier, str) else None
+    if match is None:
+        raise ValueError(f"{gate.name}: record id {identifier!r} is not PIN.EDGE.SIDE.sSLEW.lLOAD")
+    try:
+        slew, load = float(match["slew"]), float(match["load"])
+    except ValueError:
+        raise ValueError(f"{gate.name}: record id {identifier!r} has an unreadable slew or load") \
+            from None
+    for arc in gate.arcs():
+        if arc.pin == match["pin"] and arc.input_edge == match["edge"]:
+            for side in arc.side_states:
+                if side_label(side) == match["side"]:
+                    return Point(arc, side, slew, load)
+    raise ValueError(f"{gate.name}: record id {identifier} names no arc and side state")
+
+
+# ----------------------------------------------------------------------------
+# Session deck
+# ----------------------------------------------------------------------------
 def render(cell, cfg, header, netlist=None, points=None, models=None, with_sweep=True,
-           method="no refinement"):
-    gate = gates.gate(cell)
+           method="no refinement", tmax_ps=None):
+    """Session deck of one cell at the configuration's corner, and its expects."""
+    if not isinstance(cell, cells.Cell):
+        cell = cells.cell(cell, netlist)
+    gate = cell.gate
     corner = cfg.corner
     vdd = corner.vdd
-    netlist = Path(netlist).resolve() if netlist else config.ROOT / "cells" / f"{cell}.sp"
-    if not netlist.is_file():
-        raise FileNotFoundError(f"{cell} {corner.name}: netlist {netlist} not found")
     models = Path(models).resolve() if models else config.model_library()
     if not models.is_file():
-        raise FileNotFoundError(f"{cell} {corner.name}: model file {models} not found")
-
-    # port map: inputs, supplies and the output by name
-    names = ports(netlist.read_text(), cell)
-    nets = {pin: f"in_{pin}" for pin in gate.inputs}
-    nets.update({gate.output: "out", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"})
-    unknown = [n for n in names if n not in nets]
-    if unknown or sorted(names) != sorted(nets):
-        raise ValueError(f"{cell}: ports {names} do not match the gate model's pins {sorted(nets)}")
+        raise FileNotFoundError(f"{cell.name} {corner.name}: model file {models} not found")
 
     pins = list(gate.inputs)
-    expects = []
-
-    # witness
-    expects.append(Expect("witness", "op", ("id_n", "id_p", "supply"), {"supply": vdd}, frozenset()))
+    expects = [Expect("witness", "op", ("id_n", "id_p", "supply"), {"supply": vdd}, frozenset())]
 
     # truth sweep on the covering walk
-    walk = gate.covering_walk() if with_sweep else []
+    steps = walk.covering_walk(gate) if with_sweep else []
     sweep = None
-    if walk:
-        vectors = [gate.initial_state.vector] + [step.vector for step in walk]
-        times = [T_START + k * SWEEP_STEP for k in range(len(walk))]
-        changes = _changes(pins, vectors, times, [SWEEP_RAMP] * len(walk))
+    if steps:
+        vectors = [gate.initial_state.vector] + [step.vector for step in steps]
+        times = [T_START + k * SWEEP_STEP for k in range(len(steps))]
+        found = changes(pins, vectors, times, [SWEEP_RAMP] * len(steps))
         sweep_steps = []
-        for k, step in enumerate(walk):
+        for k, step in enumerate(steps):
             at = T_START + (k + 1) * SWEEP_STEP - 0.01
-            sweep_steps.append({"id": f"t{k}", "at": _ns(at), "step": step})
+            sweep_steps.append({"id": f"t{k}", "at": ns(at), "step": step})
             echo = {f"drive_{pin.lower()}": step.vector[p] * vdd for p, pin in enumerate(pins)}
             expects.append(Expect("truth", f"t{k}", ("level",) + tuple(echo), echo, frozenset(),
                                   zero_tolerance=ECHO_ZERO * vdd))
         sweep = {
-            "pwl":   {pin: _pwl(changes[pin], vdd) for pin in pins},
+            "pwl":   {pin: pwl(found[pin], vdd) for pin in pins},
             "load":  f"{SWEEP_LOAD}f",
-            "stop":  _ns(T_START + len(walk) * SWEEP_STEP + 0.1),
+            "stop":  ns(T_START + len(steps) * SWEEP_STEP + 0.1),
             "steps": sweep_steps,
         }
 
@@ -197,32 +226,20 @@ def render(cell, cfg, header, netlist=None, points=None, models=None, with_sweep
     rendered = [_point(point, gate, header, vdd) for point in points]
     expects += [_point_expect(point) for point in points]
 
-    deck = _environment().get_template("session.sp.j2").render(
-        cell=cell, corner=corner, models=models, netlist=netlist, options=cfg.options,
-        vdd=_fmt(vdd), pins=pins, ports=" ".join(nets[n] for n in names),
-        first_load=f"{_fmt(cfg.loads_ff[0])}f", sweep=sweep, points=rendered,
-        tstep=_ns(TSTEP), tmax=_ns(TMAX), method=method,
+    tstep, tmax = step_text(tmax_ps)
+    deck = templates.render(
+        "spice/session.sp.j2",
+        cell=cell.name, corner=corner, models=models, netlist=cell.netlist, options=cfg.options,
+        vdd=fmt(vdd), pins=pins, ports=cell.connection(),
+        first_load=f"{fmt(cfg.loads_ff[0])}f", sweep=sweep, points=rendered,
+        tstep=tstep, tmax=tmax, method=method,
     )
-    return Session(cell, corner, deck, expects, points, walk, gate, netlist)
-
-
-def _environment():
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), trim_blocks=True,
-                              lstrip_blocks=True, undefined=jinja2.StrictUndefined,
-                              keep_trailing_newline=True)
+    return SessionDeck(cell, corner, deck, expects, points, steps)
 
 
 def _point(point, gate, header, vdd):
     """Template values of one point: stimulus, window and thresholds."""
-    pins = list(gate.inputs)
-    stim = gate.stimulus(point.arc, point.side)
-    n = len(stim.vectors) - 1
-    ramp = header.ramp_time(point.slew)
-    times = [T_START + k * PREP_STEP for k in range(n)]
-    ramps = [PREP_RAMP] * (n - 1) + [ramp]
-    edge = times[-1]
-    stop = edge + WINDOW_BASE + WINDOW_PER_F * point.load + ramp
-    changes = _changes(pins, stim.vectors, times, ramps)
+    drive = edge(gate, point.arc, point.side, point.slew, point.load, header)
     rising_in = point.arc.input_edge == gates.RISE
     rising_out = point.arc.output_edge == gates.RISE
     low = header.slew_lower_threshold_pct_rise / 100
@@ -232,19 +249,19 @@ def _point(point, gate, header, vdd):
     return {
         "id":           point.id,
         "pin":          point.arc.pin,
-        "pwl":          {pin: _pwl(changes[pin], vdd) for pin in pins},
-        "load":         f"{_fmt(point.load)}f",
-        "stop":         _ns(stop),
-        "end":          _ns(stop - 0.001),
-        "td":           _ns(edge - 0.001),
+        "pwl":          {pin: pwl(drive.changes[pin], vdd) for pin in gate.inputs},
+        "load":         f"{fmt(point.load)}f",
+        "stop":         ns(drive.stop),
+        "end":          ns(drive.stop - 0.001),
+        "td":           ns(drive.time - 0.001),
         "in_edge":      "rise" if rising_in else "fall",
         "out_edge":     "rise" if rising_out else "fall",
-        "v_in":         _fmt(vdd * in_pct / 100),
-        "v_out":        _fmt(vdd * out_pct / 100),
-        "v_in_first":   _fmt(vdd * (low if rising_in else high)),
-        "v_in_last":    _fmt(vdd * (high if rising_in else low)),
-        "v_slew_first": _fmt(vdd * (low if rising_out else high)),
-        "v_slew_last":  _fmt(vdd * (high if rising_out else low)),
+        "v_in":         fmt(vdd * in_pct / 100),
+        "v_out":        fmt(vdd * out_pct / 100),
+        "v_in_first":   fmt(vdd * (low if rising_in else high)),
+        "v_in_last":    fmt(vdd * (high if rising_in else low)),
+        "v_slew_first": fmt(vdd * (low if rising_out else high)),
+        "v_slew_last":  fmt(vdd * (high if rising_out else low)),
         "charge":       point.charge,
     }
 
@@ -255,23 +272,9 @@ def _point_expect(point):
     return Expect("point", point.id, fields, echo, frozenset({"delay", "slew"}))
 
 
-def render_points(cell, header, vdd, points):
+def render_points(gate, header, vdd, points):
     """Control lines and expects of a later round in an open session."""
-    gate = gates.gate(cell)
-    template = _environment().get_template("points.sp.j2").module
-    text = "\n".join(str(template.measure(_point(p, gate, header, vdd), _ns(TSTEP), _ns(TMAX)))
-                     for p in points)
+    measure = templates.macro_module("spice/points.sp.j2").measure
+    tstep, tmax = step_text()
+    text = "\n".join(str(measure(_point(p, gate, header, vdd), tstep, tmax)) for p in points)
     return text, [_point_expect(p) for p in points]
-
-
-def point_from_id(gate, identifier):
-    """The Point that a record id names (pin.edge.side.sSLEW.lLOAD)."""
-    pin, edge, rest = identifier.split(".", 2)
-    side_text, values = rest.split(".s", 1)
-    slew_text, load_text = values.split(".l", 1)
-    for arc in gate.arcs():
-        if arc.pin == pin and arc.input_edge == edge:
-            for side in arc.side_states:
-                if side_label(side) == side_text:
-                    return Point(arc, side, float(slew_text), float(load_text))
-    raise ValueError(f"{gate.name}: record id {identifier} names no arc and side state")

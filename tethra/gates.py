@@ -9,8 +9,6 @@ from collections import deque
 from dataclasses import dataclass, field
 from typing import NamedTuple
 
-import numpy as np
-from scipy.optimize import linear_sum_assignment
 
 # ----------------------------------------------------------------------------
 # Constants
@@ -26,7 +24,6 @@ THRESHOLD_NAME = re.compile(r"th([0-9])([0-9])(?:w([0-9]))?")
 
 Vector    = tuple[int, ...]
 SideState = tuple[tuple[str, int], ...]
-Row       = tuple[tuple[str, ...], str, str]
 
 
 # ----------------------------------------------------------------------------
@@ -216,112 +213,6 @@ class Gate:
                      for arc in self.arcs() for side_state in arc.side_states)
 
     # ------------------------------------------------------------------------
-    # Liberty views
-    # ------------------------------------------------------------------------
-    def statetable(self) -> tuple[Row, ...]:
-        if not self.hysteresis:
-            raise ValueError(f"cell {self.name!r} is combinational, use function()")
-        rows = []
-        for vector in itertools.product((0, 1), repeat=len(self.inputs)):
-            levels = tuple("H" if bit else "L" for bit in vector)
-            if self.sets(vector):
-                next_state = "H"
-            elif self.is_null(vector):
-                next_state = "L"
-            else:
-                next_state = "N"
-            rows.append((levels, "-", next_state))
-        return tuple(rows)
-
-    def function(self) -> str:
-        if not self.is_threshold:
-            return "!A"
-        if self.hysteresis:
-            raise ValueError(f"cell {self.name!r} holds state, use statetable()")
-
-        # Minimal set terms
-        terms = []
-        for size in range(1, len(self.inputs) + 1):
-            for pins in itertools.combinations(self.inputs, size):
-                weight = sum(self.weights[pin] for pin in pins)
-                covered = any(set(term) <= set(pins) for term in terms)
-                if weight >= self.threshold and not covered:
-                    terms.append(pins)
-
-        products = [" & ".join(pins) for pins in terms]
-        if len(products) > 1:
-            products = [f"({product})" if len(pins) > 1 else product
-                        for product, pins in zip(products, terms)]
-        return " | ".join(products)
-
-    # ------------------------------------------------------------------------
-    # Covering walk
-    # ------------------------------------------------------------------------
-    def covering_walk(self) -> list[Step]:
-        states = self.held_states()
-        index = {state: number for number, state in enumerate(states)}
-        start = index[self.initial_state]
-        successors = [[index[self.transition(state, pin)] for pin in self.inputs]
-                      for state in states]
-        distance, parent = _shortest_paths(successors)
-        if (distance < 0).any():
-            raise RuntimeError(f"cell {self.name!r}: state graph is not strongly connected")
-
-        # Degree surplus
-        fanin = np.zeros(len(states), dtype=int)
-        for row in successors:
-            for target in row:
-                fanin[target] += 1
-        surplus = fanin - len(self.inputs)
-
-        # Cheapest balancing over every end node
-        best = None
-        for end in range(len(states)):
-            balance = surplus.copy()
-            balance[start] += 1
-            balance[end] -= 1
-            sources = [node for node in range(len(states)) for _ in range(max(balance[node], 0))]
-            sinks = [node for node in range(len(states)) for _ in range(max(-balance[node], 0))]
-            pairs, cost = [], 0
-            if sources:
-                matrix = distance[np.ix_(sources, sinks)]
-                rows, columns = linear_sum_assignment(matrix)
-                cost = int(matrix[rows, columns].sum())
-                pairs = [(sources[r], sinks[c]) for r, c in zip(rows, columns)]
-            if best is None or cost < best[0]:
-                best = (cost, end, pairs)
-        cost, end, pairs = best
-
-        # Edge multiplicities
-        count = [[1] * len(self.inputs) for _ in states]
-        for source, sink in pairs:
-            node = sink
-            while node != source:
-                previous, pin = parent[source][node]
-                count[previous][pin] += 1
-                node = previous
-
-        # Hierholzer, lowest pin first
-        remaining = [deque(pin for pin in range(len(self.inputs)) for _ in range(count[node][pin]))
-                     for node in range(len(states))]
-        stack = [(start, -1)]
-        path = []
-        while stack:
-            node, _ = stack[-1]
-            if remaining[node]:
-                pin = remaining[node].popleft()
-                stack.append((successors[node][pin], pin))
-            else:
-                path.append(stack.pop())
-        path.reverse()
-
-        expected = len(states) * len(self.inputs) + cost
-        if len(path) - 1 != expected or path[-1][0] != end:
-            raise RuntimeError(f"cell {self.name!r}: Euler path construction failed")
-        return [Step(self.inputs[pin], states[node].vector, states[node].output)
-                for node, pin in path[1:]]
-
-    # ------------------------------------------------------------------------
     # Checks
     # ------------------------------------------------------------------------
     def _check(self, vector: Vector) -> None:
@@ -367,25 +258,3 @@ def _parse(name: str) -> Gate:
                      for vector in itertools.product((0, 1), repeat=count))
     return Gate(name=name, inputs=inputs, output="Z", weights=weights,
                 threshold=threshold, hysteresis=hysteresis)
-
-
-# ----------------------------------------------------------------------------
-# Graph search
-# ----------------------------------------------------------------------------
-def _shortest_paths(successors: list[list[int]]) -> tuple[np.ndarray, list[dict]]:
-    size = len(successors)
-    distance = np.full((size, size), -1, dtype=int)
-    parent: list[dict] = []
-    for source in range(size):
-        distance[source, source] = 0
-        tree = {}
-        queue = deque([source])
-        while queue:
-            node = queue.popleft()
-            for pin, target in enumerate(successors[node]):
-                if distance[source, target] < 0:
-                    distance[source, target] = distance[source, node] + 1
-                    tree[target] = (node, pin)
-                    queue.append(target)
-        parent.append(tree)
-    return distance, parent

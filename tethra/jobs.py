@@ -3,18 +3,20 @@
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
+import fcntl
 import os
 import sys
 import time
 from collections import defaultdict, deque
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from concurrent.futures.process import BrokenProcessPool
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
 from tethra.cache import Cache, CacheCorrupt, IncludeError, key as cache_key
 from tethra.ngspice import (Expect, Record, RunFailure, Session, echo_matches, ngspice_version,
-                            run)
+                            run, shown)
 
 
 # ----------------------------------------------------------------------------
@@ -30,28 +32,86 @@ class Job:
     # Run in the worker after the deck's own records, with the open Session;
     # returns the records of its later rounds. The deck then runs in pipe mode.
     follow:    object = None
+    # The session's count of points and sweep steps; heavier jobs start first.
+    weight:    int    = 0
 
 
-def conforms(records: list[Record], expects: list[Expect], prefix=False) -> bool:
-    """True when stored records could have come from parsing with these expects.
+def mismatch(records: list[Record], expects: list[Expect], prefix=False) -> str | None:
+    """Why stored records could not have come from parsing with these expects, or None.
 
     With prefix, later records (of follow rounds) may come after the expected ones.
     """
     if len(records) < len(expects) or (not prefix and len(records) != len(expects)):
-        return False
+        return f"{len(records)} records where {len(expects)} are expected"
     for record, expect in zip(records, expects):
         if (record.kind, record.id) != (expect.kind, expect.id):
-            return False
-        if record.missed & set(record.values):
-            return False
-        if set(record.values) | record.missed != set(expect.fields):
-            return False
-        if not record.missed <= expect.may_miss:
-            return False
+            return f"record {record.point} where {expect.point} is expected"
+        if record.failed & set(record.values):
+            return f"record {record.point} has a value for a failed measure"
+        held = set(record.values) | record.failed
+        if held != set(expect.fields):
+            return (f"record {record.point} holds {', '.join(sorted(held))} "
+                    f"where {', '.join(sorted(expect.fields))} are expected")
+        if not record.failed <= expect.may_fail:
+            unexpected = ", ".join(sorted(record.failed - expect.may_fail))
+            return f"record {record.point} misses {unexpected}"
         for name, requested in expect.echo.items():
+            if name not in record.values:
+                return f"record {record.point} has no echo {name}"
             if not echo_matches(requested, record.values[name], expect.zero_tolerance):
-                return False
-    return True
+                return (f"record {record.point} echoes {name}={record.values[name]:g} "
+                        f"for {requested:g}")
+    return None
+
+
+def conforms(records: list[Record], expects: list[Expect], prefix=False) -> bool:
+    """True when stored records could have come from parsing with these expects."""
+    return mismatch(records, expects, prefix) is None
+
+
+def default_workers() -> int:
+    """Size of this process's CPU affinity set, which taskset and cgroups narrow."""
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0))
+    return os.cpu_count() or 1
+
+
+# ----------------------------------------------------------------------------
+# Build lock
+# ----------------------------------------------------------------------------
+class BuildLocked(Exception):
+    """Another build holds the lock on the same build folder."""
+
+
+@contextmanager
+def build_lock(root):
+    """Hold an exclusive lock on root/.lock for the duration of a build.
+
+    The kernel drops the lock when its holder exits, however it exits, so a
+    pid left in the file by a crashed build never blocks the next one.
+    """
+    root = Path(root)
+    root.mkdir(parents=True, exist_ok=True)
+    path       = root / ".lock"
+    descriptor = os.open(path, os.O_RDWR | os.O_CREAT, 0o644)
+    try:
+        try:
+            fcntl.flock(descriptor, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            holder = os.pread(descriptor, 64, 0).decode(errors="replace").strip()
+            holder = holder if holder.isdigit() else "unknown"
+            raise BuildLocked(f"{path} is held by another tethra build (pid {holder}); "
+                              "wait for it to finish") from None
+
+        os.ftruncate(descriptor, 0)
+        os.pwrite(descriptor, f"{os.getpid()}\n".encode(), 0)
+        try:
+            yield path
+        finally:
+            os.ftruncate(descriptor, 0)
+            fcntl.flock(descriptor, fcntl.LOCK_UN)
+    finally:
+        os.close(descriptor)
 
 
 # ----------------------------------------------------------------------------
@@ -94,9 +154,10 @@ def _progress(line: str):
 
 
 def _reason(failure: RunFailure) -> str:
-    if failure.point is not None:
-        return f"point {failure.point}: {failure.message}"
-    return failure.message
+    where = f"point {failure.point} " if failure.point is not None else ""
+    if failure.run_dir is not None:
+        where += f"run folder {shown(failure.run_dir)} "
+    return f"{where.strip()}: {failure.message}" if where else failure.message
 
 
 # ----------------------------------------------------------------------------
@@ -116,7 +177,12 @@ def run_jobs(jobs, workers=None, cache_root=None, runs_root=None,
     repeated = sorted({label for label in labels if labels.count(label) > 1})
     if repeated:
         raise ValueError(f"job labels repeated: {', '.join(repeated)}")
-    workers = workers or os.cpu_count() or 1
+    for job in jobs:
+        if isinstance(job.weight, bool) or not isinstance(job.weight, int) or job.weight < 0:
+            raise ValueError(f"{job.cell} {job.corner} {job.label}: weight {job.weight!r} "
+                             "is not a count of points and steps")
+    if workers is None:
+        workers = default_workers()
     if workers < 1:
         raise ValueError(f"workers must be at least 1, not {workers}")
     if not jobs:
@@ -137,9 +203,17 @@ def run_jobs(jobs, workers=None, cache_root=None, runs_root=None,
     def fail(job, failure):
         settle(job, failure, f"FAILED: {_reason(failure)}")
 
-    # keys
+    def set_aside(job, job_key, corrupt):
+        try:
+            moved = f"moved to {store.quarantine(job_key)}"
+        except OSError as exc:
+            moved = f"could not be moved ({exc})"
+        _progress(f"{job.cell} {job.corner} {job.label}: cache entry {corrupt.path} is corrupt "
+                  f"({corrupt.reason}); {moved}; running again")
+
+    # keys, heaviest first
     waiting = deque()
-    for job in jobs:
+    for job in sorted(jobs, key=lambda job: -job.weight):
         try:
             waiting.append((job, cache_key(job.deck_text, version)))
         except IncludeError as exc:
@@ -159,13 +233,20 @@ def run_jobs(jobs, workers=None, cache_root=None, runs_root=None,
                 blocked[job_key].append((job, job_key))
                 continue
 
+            # A damaged entry is set aside once and its job runs as if
+            # uncached. Under a key that covers the deck text, records that
+            # do not fit the deck's expects can only be damage.
             if use_cache:
                 try:
                     records = store.get(job_key)
+                    reason  = None if records is None else \
+                        mismatch(records, job.expects, job.follow is not None)
+                    if reason is not None:
+                        raise CacheCorrupt(store.path(job_key), reason, job.cell, job.corner)
                 except CacheCorrupt as exc:
-                    fail(job, RunFailure(job.cell, job.corner, None, str(exc)))
-                    continue
-                if records is not None and conforms(records, job.expects, job.follow is not None):
+                    set_aside(job, job_key, exc)
+                    records = None
+                if records is not None:
                     settle(job, records, "cached")
                     continue
 
@@ -173,7 +254,8 @@ def run_jobs(jobs, workers=None, cache_root=None, runs_root=None,
                 future = executor.submit(_execute, job, job_key, str(cache_root),
                                          str(runs_root), version)
             except BrokenProcessPool as exc:
-                fail(job, RunFailure(job.cell, job.corner, None, f"worker pool broken: {exc}"))
+                fail(job, RunFailure(job.cell, job.corner, None, f"worker pool broken: {exc}",
+                                     run_dir=Path(runs_root) / job_key))
                 continue
             in_flight[future] = (job, job_key)
             busy.add(job_key)
@@ -190,7 +272,8 @@ def run_jobs(jobs, workers=None, cache_root=None, runs_root=None,
                     outcome, elapsed, note = future.result()
                 except Exception as exc:
                     fail(job, RunFailure(job.cell, job.corner, None,
-                                         f"worker error: {type(exc).__name__}: {exc}"))
+                                         f"worker error: {type(exc).__name__}: {exc}",
+                                         run_dir=Path(runs_root) / job_key))
                     continue
                 if isinstance(outcome, RunFailure):
                     fail(job, outcome)

@@ -33,11 +33,16 @@ UNITS = (
     "leakage_power_unit",
     "pulling_resistance_unit",
 )
-CAPACITIVE_UNIT = "capacitive_load_unit"
+CAPACITIVE_UNIT  = "capacitive_load_unit"
+CAPACITIVE_NAMES = ("ff", "pf")
 
 PCT_MIN    = 0.0
 PCT_MAX    = 100.0
 DERATE_MAX = 1.0
+
+# Tables are written in ns and pF, so the copied header must name exactly these.
+TABLE_TIME_UNIT = "1ns"
+TABLE_CAP_UNIT  = (1.0, "pf")
 
 CELL_GROUP = re.compile(r"^\s*cell\s*\(")
 
@@ -54,27 +59,28 @@ def kit_liberty(kit: str = "sky130A",
                 corner: str = "tt_025C_1v80",
                 pdk_root: str | os.PathLike | None = None) -> Path:
     """Path of the kit Liberty for one library and corner."""
+    label = "PDK root"
     if pdk_root is None:
-        pdk_root = os.environ.get("PDK_ROOT")
+        label, pdk_root = "PDK_ROOT", os.environ.get("PDK_ROOT")
         if not pdk_root:
             raise KitError("PDK_ROOT is not set, so the kit cannot be found")
     root = Path(pdk_root)
     if not root.is_dir():
-        raise KitError(f"PDK root {root} is not a directory")
+        raise KitError(f"{label} {root} is not a directory")
 
     kit_dir = root / kit
     if not kit_dir.is_dir():
-        raise KitError(f"kit {kit!r} not found under PDK root {root}")
+        raise KitError(f"{label} {root} holds no {kit}")
 
     library_dir = kit_dir / "libs.ref" / library / "lib"
     if not library_dir.is_dir():
-        raise KitError(f"library {library!r} not found in kit {kit!r} "
+        raise KitError(f"{label} {root}: {kit} has no library {library} "
                        f"({library_dir})")
 
     path = library_dir / f"{library}__{corner}.lib"
     if not path.is_file():
-        raise KitError(f"corner {corner!r} of library {library!r} has no "
-                       f"Liberty file {path}")
+        raise KitError(f"{label} {root}: corner {corner} of library {library} "
+                       f"has no Liberty file {path.name}")
     return path
 
 
@@ -150,6 +156,9 @@ def _capacitive_unit(library, path: Path) -> tuple[float, str]:
     if not isinstance(name, str) or not name.strip():
         raise KitError(f"{path}: {CAPACITIVE_UNIT} unit is not a name "
                        f"({name})")
+    if name.strip().lower() not in CAPACITIVE_NAMES:
+        raise KitError(f"{path}: {CAPACITIVE_UNIT} unit {name.strip()} is not "
+                       f"{' or '.join(CAPACITIVE_NAMES)}")
     return float(scale), name.strip()
 
 
@@ -237,6 +246,13 @@ def read_header(path: str | os.PathLike) -> KitHeader:
             raise KitError(f"{path}: slew_lower_threshold_pct_{edge} "
                            f"({lower}) is not below "
                            f"slew_upper_threshold_pct_{edge} ({upper})")
+    if fields["time_unit"] != TABLE_TIME_UNIT:
+        raise KitError(f"{path}: time_unit is {fields['time_unit']}, but the tables are "
+                       f"written in {TABLE_TIME_UNIT}")
+    scale, unit = fields[CAPACITIVE_UNIT]
+    if (scale, unit.lower()) != TABLE_CAP_UNIT:
+        raise KitError(f"{path}: {CAPACITIVE_UNIT} is ({scale:g}, {unit}), but the tables are "
+                       f"written in ({TABLE_CAP_UNIT[0]:g}, {TABLE_CAP_UNIT[1]})")
     if not 0.0 < fields[DERATE] <= DERATE_MAX:
         raise KitError(f"{path}: {DERATE} is {fields[DERATE]}, outside "
                        f"0 (excluded) to {DERATE_MAX:g}")

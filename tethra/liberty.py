@@ -1,13 +1,11 @@
 # ----------------------------------------------------------------------------
 # liberty.py: Liberty view of one cell at one corner
 # ----------------------------------------------------------------------------
+import itertools
 from dataclasses import dataclass, field
 
-import jinja2
+from tethra import config, templates
 
-from tethra import config
-
-TEMPLATES = config.ROOT / "templates" / "liberty"
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
@@ -31,17 +29,60 @@ class CellView:
     run:             str = "tethra build"
 
 
-def num(value):
-    text = f"{float(value):.6g}"
-    return "0" if text == "-0" else text
+num = templates.number
 
 
-def _statetable(gate):
+# ----------------------------------------------------------------------------
+# Function and statetable
+# ----------------------------------------------------------------------------
+def statetable(gate):
+    """Rows (input levels, current IQ, next IQ) of a hysteresis gate."""
+    if not gate.hysteresis:
+        raise ValueError(f"cell {gate.name!r} is combinational, use function()")
     rows = []
-    for levels, current, nxt in gate.statetable():
-        rows.append(f"{' '.join(levels)} : {current} : {nxt}")
-    return ", ".join(rows)
+    for vector in itertools.product((0, 1), repeat=len(gate.inputs)):
+        levels = tuple("H" if bit else "L" for bit in vector)
+        if gate.sets(vector):
+            next_state = "H"
+        elif gate.is_null(vector):
+            next_state = "L"
+        else:
+            next_state = "N"
+        rows.append((levels, "-", next_state))
+    return tuple(rows)
 
+
+def function(gate):
+    """Boolean function text of a combinational gate."""
+    if not gate.is_threshold:
+        return "!A"
+    if gate.hysteresis:
+        raise ValueError(f"cell {gate.name!r} holds state, use statetable()")
+
+    # minimal set terms
+    terms = []
+    for size in range(1, len(gate.inputs) + 1):
+        for pins in itertools.combinations(gate.inputs, size):
+            weight = sum(gate.weights[pin] for pin in pins)
+            covered = any(set(term) <= set(pins) for term in terms)
+            if weight >= gate.threshold and not covered:
+                terms.append(pins)
+
+    products = [" & ".join(pins) for pins in terms]
+    if len(products) > 1:
+        products = [f"({product})" if len(pins) > 1 else product
+                    for product, pins in zip(products, terms)]
+    return " | ".join(products)
+
+
+def _statetable_text(gate):
+    return ", ".join(f"{' '.join(levels)} : {current} : {nxt}"
+                     for levels, current, nxt in statetable(gate))
+
+
+# ----------------------------------------------------------------------------
+# Rendering
+# ----------------------------------------------------------------------------
 
 def render(view, header_lines):
     gate = view.gate
@@ -64,16 +105,13 @@ def render(view, header_lines):
             })
         timings.append({"pin": timing.pin, "sense": timing.sense, "tables": tables})
 
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), trim_blocks=True,
-                             lstrip_blocks=True, undefined=jinja2.StrictUndefined,
-                             keep_trailing_newline=True)
-    env.filters["num"] = num
-    return env.get_template("cell.lib.j2").render(
+    return templates.render(
+        "liberty/cell.lib.j2",
         cell=view.cell, corner=view.corner, run=view.run, header=header_lines,
         templates=[{"name": template_name, "index_1": index_1, "index_2": index_2}],
         area=view.area, inputs=gate.inputs, output=gate.output,
-        statetable=_statetable(gate) if gate.hysteresis else None,
-        function=None if gate.hysteresis else gate.function(),
+        statetable=_statetable_text(gate) if gate.hysteresis else None,
+        function=None if gate.hysteresis else function(gate),
         pins=[{"name": pin, **view.pins[pin]} for pin in gate.inputs],
         max_capacitance=view.loads_pf[-1], max_transition=view.slews_ns[-1],
         timings=timings,

@@ -1,13 +1,21 @@
 # ----------------------------------------------------------------------------
 # netlist.py: device sizes of a cell netlist
 # ----------------------------------------------------------------------------
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-PARAM   = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
-ASSIGN  = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
-DEVICE  = re.compile(r"^\s*(X\w+)\s+(.*?)\s+(sky130_fd_pr__\w+)(?:\s+(.*))?$", re.IGNORECASE)
+MODELS    = ("sky130_fd_pr__nfet_01v8",
+             "sky130_fd_pr__pfet_01v8",
+             "sky130_fd_pr__pfet_01v8_hvt")
+TERMINALS = 4
+SIZES     = ("w", "l")
+
+NAME      = re.compile(r"[A-Za-z_]\w*", re.ASCII)
+NUMBER    = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?", re.ASCII)
+ASSIGN    = re.compile(r"\s*(\w+)\s*=\s*(\{[^{}]*\}|[^\s{}=]+)", re.ASCII)
+FIRST_KEY = re.compile(r"\s\w+\s*=", re.ASCII)
 
 
 class NetlistError(Exception):
@@ -22,52 +30,177 @@ class Device:
     length: float
 
 
-def _value(text, params, cell, device):
-    text = text.strip()
-    if text.startswith("{") and text.endswith("}"):
+class _LineError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Values and parameter lists
+# ----------------------------------------------------------------------------
+def _value(text, params, owner):
+    if text.startswith("{"):
         name = text[1:-1].strip()
-        if name not in params:
-            raise NetlistError(f"{cell}: device {device} uses undefined parameter {name}")
-        return params[name]
-    try:
-        return float(text)
-    except ValueError:
-        raise NetlistError(f"{cell}: device {device} has unreadable size {text!r}") from None
+        if not NAME.fullmatch(name):
+            raise _LineError(f"{owner}: expression {text} is not read, only one "
+                             "parameter name in braces")
+        if name.lower() not in params:
+            raise _LineError(f"{owner} uses undefined parameter {name}")
+        return params[name.lower()]
+    if not NUMBER.fullmatch(text):
+        raise _LineError(f"{owner} has unreadable size {text!r}")
+    value = float(text)
+    if not math.isfinite(value):
+        raise _LineError(f"{owner} has unreadable size {text!r}")
+    return value
 
 
+def _assignments(text, owner):
+    pairs, position = [], 0
+    while text[position:].strip():
+        match = ASSIGN.match(text, position)
+        if not match:
+            stray = text[position:].split()[0]
+            raise _LineError(f"{owner}: stray text {stray!r}, not a name=value pair")
+        pairs.append((match.group(1).lower(), match.group(2)))
+        position = match.end()
+    return pairs
+
+
+# ----------------------------------------------------------------------------
+# Lines inside the cell
+# ----------------------------------------------------------------------------
+def _param(text, params):
+    pairs = _assignments(text[len(text.split()[0]):], ".param")
+    if not pairs:
+        raise _LineError(".param gives no parameter")
+    for name, value in pairs:
+        if name in params:
+            raise _LineError(f".param: parameter {name} given twice")
+        params[name] = _value(value, params, f".param {name}")
+
+
+def _device(text, params, names):
+    split = FIRST_KEY.search(text)
+    head  = text[:split.start()] if split else text
+    words = head.split()
+    name  = words[0]
+    if len(words) < 2:
+        raise _LineError(f"device {name} has no model")
+
+    # model and terminals
+    model, nodes = words[-1].lower(), words[1:-1]
+    if model not in MODELS:
+        raise _LineError(f"device {name} has model {words[-1]}, which is not one "
+                         f"of the library's devices ({', '.join(MODELS)})")
+    if len(nodes) != TERMINALS:
+        raise _LineError(f"device {name} has {len(nodes)} nodes, its model "
+                         f"takes {TERMINALS}")
+    if name.lower() in names:
+        raise _LineError(f"device {name} given twice")
+
+    # sizes
+    # Any other parameter is refused rather than skipped, because m, mult and
+    # nf change the drawn area that is summed from w and l alone.
+    sizes = {}
+    for key, value in _assignments(text[len(head):], f"device {name}"):
+        if key not in SIZES:
+            raise _LineError(f"device {name}: parameter {key}={value} is not "
+                             "read, only w and l")
+        if key in sizes:
+            raise _LineError(f"device {name} gives {key} twice")
+        sizes[key] = value
+    if set(sizes) != set(SIZES):
+        raise _LineError(f"device {name} lacks w or l")
+    width, length = (_value(sizes[key], params, f"device {name} {key}") for key in SIZES)
+    for key, size in zip(SIZES, (width, length)):
+        if size <= 0:
+            raise _LineError(f"device {name} {key}={sizes[key]} is not positive")
+    names.add(name.lower())
+    return Device(name, model, width, length)
+
+
+def _continuation(lines, number):
+    # A '+' line continues the last line that was not blank or a comment, so
+    # it is looked for before that line is read on its own.
+    if lines[number - 1].strip().startswith("+"):
+        return number
+    for follower in range(number + 1, len(lines) + 1):
+        text = lines[follower - 1].strip()
+        if text and not text.startswith("*"):
+            return follower if text.startswith("+") else None
+    return None
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
 def devices(path, cell):
     """Devices of .subckt cell, with .param defaults resolved (sizes in um)."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{cell}: netlist {path} not found")
-    inside, params, found = False, {}, []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or line.lstrip().startswith("*"):
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{cell}: netlist {path} cannot be read ({error})") from None
+
+    def fail(number, reason):
+        return NetlistError(f"{cell}: {path} line {number}: {reason}")
+
+    opened, closed, params, names, found = None, False, {}, set(), []
+    for number, line in enumerate(lines, 1):
+        text  = line.strip()
+        words = text.split()
+
+        # outside the cell
+        if opened is None or closed:
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+                if opened is not None:
+                    raise fail(number, f"second .subckt {cell}, the first opens on "
+                                       f"line {opened}")
+                if any("=" in word or word.lower() == "params:" for word in words[2:]):
+                    raise fail(number, "parameters on the .subckt line are not read, "
+                                       "give them on a .param line")
+                opened = number
             continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = True
+
+        # inside the cell
+        # Continuations and inline comments are refused rather than joined or
+        # cut, so that every device and its sizes stand on one plain line.
+        if not text or text.startswith("*"):
             continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        match = PARAM.match(line)
-        if match:
-            for name, text in ASSIGN.findall(match.group(1)):
-                params[name] = _value(text, params, cell, ".param")
-            continue
-        match = DEVICE.match(line)
-        if match:
-            sizes = dict(ASSIGN.findall(match.group(4) or ""))
-            if "w" not in sizes or "l" not in sizes:
-                raise NetlistError(f"{cell}: device {match.group(1)} lacks w or l")
-            found.append(Device(match.group(1), match.group(3),
-                                _value(sizes["w"], params, cell, match.group(1)),
-                                _value(sizes["l"], params, cell, match.group(1))))
+        follower = _continuation(lines, number)
+        if follower:
+            raise fail(follower, "continuation line is not read, write each device "
+                                 "on one line")
+        if "$" in text or ";" in text:
+            raise fail(number, "inline comment is not read, put comments on "
+                               "lines of their own starting with '*'")
+        keyword = words[0].lower()
+        try:
+            if keyword == ".ends":
+                if words[1:] not in ([], [cell]):
+                    raise _LineError(f"{text} does not close .subckt {cell}")
+                closed = True
+            elif keyword == ".param":
+                _param(text, params)
+            elif keyword.startswith("."):
+                raise _LineError(f"card {words[0]} is not read inside .subckt {cell}")
+            elif not keyword.startswith("x"):
+                raise _LineError(f"element {words[0]} is not read, only X devices "
+                                 "of sky130_fd_pr")
+            else:
+                found.append(_device(text, params, names))
+        except _LineError as error:
+            raise fail(number, str(error)) from None
+
+    # end of file
+    if opened is None:
+        raise NetlistError(f"{cell}: no .subckt {cell} in {path}")
+    if not closed:
+        raise fail(opened, f".subckt {cell} is never closed by .ends")
     if not found:
-        raise NetlistError(f"{cell}: no devices in .subckt {cell} of {path.name}")
+        raise fail(opened, f"no devices in .subckt {cell}")
     return found
 
 

@@ -25,6 +25,7 @@ ECHO_SLACK     = 1e-9
 
 SPICEINIT      = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset nomoremode\n"
 DECK_NAME      = "deck.sp"
+OUTPUT_NAME    = "output.txt"
 STDOUT_NAME    = "stdout.txt"
 STDERR_NAME    = "stderr.txt"
 
@@ -39,7 +40,17 @@ FAILED_RE      = re.compile(r"\s*meas(?:ure)?\s+\S+\s+(\S+)\s.*\bfailed!\s*",
                             re.IGNORECASE)
 INTERVAL_RE    = re.compile(r"\s*Error: measure\s+(\S+)\s+.*:\s*out of interval\s*")
 ERROR_RE       = re.compile(r"\berrors?\b", re.IGNORECASE)
+SUBSTITUTE_RE  = re.compile(r"Error on line \d+ or its substitute:\s*$")
 ID_RE          = re.compile(r"[^\s=]+")
+
+# Lines of a failed analysis, which ngspice mostly prints without the word
+# error. A singular matrix fails the run even when gmin stepping or the
+# transient op recovers from it, because it comes from a floating node or a
+# loop of sources, a netlist fault rather than a hard operating point.
+ABORT_RE       = re.compile(r"timestep too small|singular matrix|simulation\(s\) aborted"
+                            r"|iteration limit reached|no convergence|^\s*doAnalyses:",
+                            re.IGNORECASE)
+ANALYSIS_RE    = re.compile(r"\s*doAnalyses:")
 
 
 # ----------------------------------------------------------------------------
@@ -48,18 +59,31 @@ ID_RE          = re.compile(r"[^\s=]+")
 class RunFailure(Exception):
     """A simulation whose output cannot be trusted as a whole."""
 
-    def __init__(self, cell, corner, point, message):
-        super().__init__(cell, corner, point, message)
+    def __init__(self, cell, corner, point, message, run_dir=None):
+        super().__init__(cell, corner, point, message, run_dir)
         self.cell    = cell
         self.corner  = corner
         self.point   = point
         self.message = message
+        self.run_dir = run_dir
 
     def __str__(self):
         where = " ".join(part for part in (self.cell, self.corner) if part)
         if self.point is not None:
             where = f"{where} point {self.point}".strip()
-        return f"{where}: {self.message}" if where else self.message
+        if self.run_dir is not None:
+            where = f"{where} run folder {shown(self.run_dir)}".strip()
+        message = " ".join(line.strip() for line in str(self.message).splitlines())
+        return f"{where}: {message}" if where else message
+
+
+def shown(path) -> str:
+    """A path relative to the working folder where it lies inside it."""
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(Path.cwd().resolve()))
+    except (ValueError, OSError):
+        return str(path)
 
 
 class ToolMissing(RunFailure):
@@ -75,12 +99,12 @@ class Expect:
     id:             str
     fields:         tuple[str, ...]
     echo:           dict[str, float]  = field(default_factory=dict)
-    may_miss:       frozenset[str]    = frozenset()
+    may_fail:       frozenset[str]    = frozenset()
     zero_tolerance: float             = 0.0
 
     def __post_init__(self):
         self.fields   = tuple(self.fields)
-        self.may_miss = frozenset(self.may_miss)
+        self.may_fail = frozenset(self.may_fail)
         self.echo     = {name: float(value) for name, value in self.echo.items()}
 
         if not re.fullmatch(NAME, self.kind):
@@ -96,9 +120,9 @@ class Expect:
             raise ValueError(f"{self.point}: repeated field name")
         if not set(self.echo) <= set(self.fields):
             raise ValueError(f"{self.point}: echo names outside the fields")
-        if not self.may_miss <= set(self.fields):
-            raise ValueError(f"{self.point}: may_miss names outside the fields")
-        if self.may_miss & set(self.echo):
+        if not self.may_fail <= set(self.fields):
+            raise ValueError(f"{self.point}: may_fail names outside the fields")
+        if self.may_fail & set(self.echo):
             raise ValueError(f"{self.point}: an echo field cannot be a measure")
         if not self.zero_tolerance >= 0.0:
             raise ValueError(f"{self.point}: zero_tolerance must be non-negative")
@@ -113,7 +137,7 @@ class Record:
     kind:   str
     id:     str
     values: dict[str, float]
-    missed: frozenset[str] = frozenset()
+    failed: frozenset[str] = frozenset()
 
     @property
     def point(self) -> str:
@@ -148,39 +172,152 @@ def _line_key(line: str):
     return (match.group(1), match.group(2)) if match else None
 
 
-def parse(stdout: str, stderr: str, expects, cell: str, corner: str) -> list[Record]:
-    """Turn one run's output into records, or raise RunFailure."""
+def _intact(line: str, expect: Expect) -> bool:
+    match = RECORD_RE.fullmatch(line)
+    if match is None or (match["kind"], match["id"]) != (expect.kind, expect.id):
+        return False
+    pairs = FIELD_RE.findall(match["body"])
+    if sorted(name for name, _ in pairs) != sorted(expect.fields):
+        return False
+    try:
+        values = {name: _value(text) for name, text in pairs}
+    except ValueError:
+        return False
+    return all(echo_matches(requested, values[name], expect.zero_tolerance)
+               for name, requested in expect.echo.items())
+
+
+def _first_broken(lines, expects, position):
+    """The first expected record from position on that is missing or not intact.
+
+    A record is broken when a failed measure or an error line comes before it,
+    even if its values parse. Returns the broken point, or None, and the point
+    of the first record found.
+    """
+    first, trouble = None, False
+    for line in lines:
+        if line.startswith("@@"):
+            if position >= len(expects):
+                return None, first
+            expect = expects[position]
+            first  = first or expect.point
+            if trouble or not _intact(line, expect):
+                return expect.point, first
+            position += 1
+            trouble   = False
+        elif FAILED_RE.fullmatch(line) or ERROR_RE.search(line):
+            trouble = True
+    if position < len(expects):
+        return expects[position].point, first
+    return None, first
+
+
+def _error_text(lines, k) -> str:
+    """Error line k, with its cause where ngspice prints that two lines later.
+
+    "Error on line N or its substitute:" is followed by the expanded device
+    line and then the cause ("could not find a valid modelname"), which is
+    what names the fault.
+    """
+    line = lines[k].strip()
+    if SUBSTITUTE_RE.search(line) and k + 2 < len(lines):
+        words = lines[k + 1].split()
+        cause = lines[k + 2].strip()
+        if words and cause:
+            return f"{line} {words[0]}: {cause}"
+    return line
+
+
+def first_error(lines):
+    """Text of the first error or failed-analysis line, or None."""
+    for k, line in enumerate(lines):
+        if ERROR_RE.search(line) or _aborts(line):
+            return _error_text(lines, k)
+    return None
+
+
+def _aborts(line: str) -> bool:
+    if line.startswith("@@") or line.startswith("Circuit:"):
+        return False
+    return ABORT_RE.search(line) is not None
+
+
+def _abort(out_lines, err_lines, expects):
+    """Point and message of the first failed analysis, or None.
+
+    In the output stream the records that arrived before the abort are good,
+    and the point is the first expected record after it that did not arrive
+    intact, else the first record after it. An abort seen only on a separate
+    stderr has lost its place, so the point is then the first broken record.
+    """
+    at = next((k for k, line in enumerate(out_lines) if _aborts(line)), None)
+    if at is not None:
+        lines    = out_lines
+        position = sum(1 for line in out_lines[:at] if line.startswith("@@"))
+        broken, first = _first_broken(out_lines[at + 1:], expects, position)
+        point    = broken or first
+    else:
+        at = next((k for k, line in enumerate(err_lines) if _aborts(line)), None)
+        if at is None:
+            return None
+        lines = err_lines
+        point, _ = _first_broken(out_lines, expects, 0)
+
+    # cause, then the analysis that it stopped
+    cause   = lines[at].strip()
+    message = f"ngspice analysis failed: {cause}"
+    for line in lines[at + 1:]:
+        if line.startswith("@@"):
+            break
+        if ANALYSIS_RE.match(line) and not ANALYSIS_RE.match(cause):
+            message = f"{message}; {line.strip()}"
+            break
+    return point, message
+
+
+def parse(output: str, stderr: str, expects, cell: str, corner: str,
+          run_dir=None) -> list[Record]:
+    """Turn one run's output into records, or raise RunFailure.
+
+    output is ngspice's stdout, or stdout and stderr in one stream in the
+    order they were written; stderr is whatever arrived apart from it.
+    """
     expects   = list(expects)
-    out_lines = stdout.splitlines()
+    out_lines = output.splitlines()
     err_lines = stderr.splitlines()
     if len({expect.point for expect in expects}) != len(expects):
         raise ValueError("expects name the same record twice")
 
     def failure(point, message):
-        return RunFailure(cell, corner, point, message)
+        return RunFailure(cell, corner, point, message, run_dir=run_dir)
+
+    # failed analyses, before any measure is read
+    aborted = _abort(out_lines, err_lines, expects)
+    if aborted is not None:
+        raise failure(*aborted)
 
     # error lines
     interval_errors = []
-    for stream, lines in (("stderr", err_lines), ("stdout", out_lines)):
-        for line in lines:
+    for stream, lines in (("stderr", err_lines), ("output", out_lines)):
+        for k, line in enumerate(lines):
             if line.startswith("@@") or FAILED_RE.fullmatch(line):
                 continue
             interval = INTERVAL_RE.fullmatch(line)
             if interval:
                 interval_errors.append((interval.group(1).lower(), stream, line.strip()))
             elif ERROR_RE.search(line):
-                raise failure(None, f"ngspice {stream}: {line.strip()}")
+                raise failure(None, f"ngspice {stream}: {_error_text(lines, k)}")
 
     # records in order
     expected_keys = [(expect.kind, expect.id) for expect in expects]
     stream_keys   = [_line_key(line) for line in out_lines if line.startswith("@@")]
     records       = []
     seen          = set()
-    failed        = []
+    announced        = []
     for line in out_lines:
         measure = FAILED_RE.fullmatch(line)
         if measure:
-            failed.append(measure.group(1).lower())
+            announced.append(measure.group(1).lower())
             continue
         if not line.startswith("@@"):
             continue
@@ -225,16 +362,16 @@ def parse(stdout: str, stderr: str, expects, cell: str, corner: str) -> list[Rec
             raise failure(point, f"unexpected field: {', '.join(extra)}")
 
         # failed measures
-        missed = set()
-        for name in failed:
+        failed_here = set()
+        for name in announced:
             if name not in expect.fields:
                 raise failure(point, f"failed measure {name} matches no field of the record")
-            if name in missed:
+            if name in failed_here:
                 raise failure(point, f"measure {name} failed twice")
-            if name not in expect.may_miss:
+            if name not in expect.may_fail:
                 raise failure(point, f"measure {name} failed")
-            missed.add(name)
-        failed = []
+            failed_here.add(name)
+        announced = []
 
         # values
         values = {}
@@ -243,7 +380,7 @@ def parse(stdout: str, stderr: str, expects, cell: str, corner: str) -> list[Rec
                 value = _value(text)
             except ValueError as exc:
                 raise failure(point, f"field {name} {exc}") from None
-            if name not in missed:
+            if name not in failed_here:
                 values[name] = value
 
         # echoes
@@ -252,17 +389,17 @@ def parse(stdout: str, stderr: str, expects, cell: str, corner: str) -> list[Rec
                 raise failure(point, f"echo {name}={values[name]:.6g} differs from "
                                      f"the requested {requested:.6g} by more than 1 %")
 
-        records.append(Record(key[0], key[1], values, frozenset(missed)))
+        records.append(Record(key[0], key[1], values, frozenset(failed_here)))
         seen.add(key)
 
-    if failed:
+    if announced:
         point = records[-1].point if records else None
-        raise failure(point, f"failed measure {failed[0]} is followed by no record")
+        raise failure(point, f"failed measure {announced[0]} is followed by no record")
     if len(records) < len(expects):
         raise failure(expects[len(records)].point, "missing record")
 
-    # interval errors of missed measures
-    available = Counter(name for record in records for name in record.missed)
+    # interval errors of failed measures
+    available = Counter(name for record in records for name in record.failed)
     for name, stream, line in interval_errors:
         if available[name] == 0:
             raise failure(None, f"ngspice {stream}: {line}")
@@ -325,31 +462,39 @@ def run(deck_text: str, run_dir, expects, cell: str, corner: str) -> list[Record
     run_dir = _fresh(run_dir, deck_text)
 
     # simulation
+    # With -o, ngspice writes stdout and stderr to one line-buffered file, so
+    # an abort message keeps its place among the records it interrupts.
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    output_path = run_dir / OUTPUT_NAME
     stdout_path = run_dir / STDOUT_NAME
     stderr_path = run_dir / STDERR_NAME
     with open(stdout_path, "wb") as out, open(stderr_path, "wb") as err:
         try:
-            status = subprocess.run([binary, "-b", DECK_NAME], cwd=run_dir, env=environment,
-                                    stdin=subprocess.DEVNULL, stdout=out,
+            status = subprocess.run([binary, "-b", "-o", OUTPUT_NAME, DECK_NAME], cwd=run_dir,
+                                    env=environment, stdin=subprocess.DEVNULL, stdout=out,
                                     stderr=err).returncode
         except OSError as exc:
-            raise RunFailure(cell, corner, None, f"ngspice could not start: {exc}") from exc
-    stdout = stdout_path.read_text(errors="replace")
+            raise RunFailure(cell, corner, None, f"ngspice could not start: {exc}",
+                             run_dir=run_dir) from exc
+    output = output_path.read_text(errors="replace") if output_path.is_file() else ""
     stderr = stderr_path.read_text(errors="replace")
 
+    # ngspice -b exits with status 1 when its last analysis failed, so the
+    # abort is looked for before the status is reported.
     if status != 0:
+        aborted = _abort(output.splitlines(), stderr.splitlines(), list(expects))
+        if aborted is not None:
+            raise RunFailure(cell, corner, *aborted, run_dir=run_dir)
         if status < 0:
             message = f"ngspice killed by signal {-status}"
         else:
             message = f"ngspice exited with status {status}"
-        first = next((line.strip() for line in stderr.splitlines() + stdout.splitlines()
-                      if ERROR_RE.search(line)), None)
+        first = first_error(stderr.splitlines() + output.splitlines())
         if first:
             message = f"{message} ({first})"
-        raise RunFailure(cell, corner, None, message)
+        raise RunFailure(cell, corner, None, message, run_dir=run_dir)
 
-    return parse(stdout, stderr, expects, cell, corner)
+    return parse(output, stderr, expects, cell, corner, run_dir=run_dir)
 
 
 # ----------------------------------------------------------------------------
@@ -372,18 +517,19 @@ class Session:
         self.binary  = _binary(cell, corner)
         self.run_dir = _fresh(run_dir, deck_text)
         self.round   = 0
-        self.offset  = 0
         self.log     = open(self.run_dir / STDOUT_NAME, "w")
-        self.errors  = open(self.run_dir / STDERR_NAME, "wb")
         environment  = dict(os.environ, OMP_NUM_THREADS="1")
+
+        # stderr shares the stdout pipe. Pipe mode line-buffers stdout, so an
+        # abort message arrives between the records that it interrupts.
         try:
             self.process = subprocess.Popen(
                 [self.binary, "-p", DECK_NAME], cwd=self.run_dir, env=environment,
-                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=self.errors,
+                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                 text=True, errors="replace", bufsize=1)
         except OSError as exc:
-            self._shut()
-            raise RunFailure(cell, corner, None, f"ngspice could not start: {exc}") from exc
+            self.log.close()
+            raise self._failure(None, f"ngspice could not start: {exc}") from exc
         self.process.stdin.write(f'echo "{SYNC} 0"\n')
         self.process.stdin.flush()
 
@@ -394,36 +540,32 @@ class Session:
         if self.process.poll() is None:
             self.process.kill()
             self.process.wait()
-        self._shut()
-
-    def _shut(self):
         self.log.close()
-        self.errors.close()
 
-    def _stderr(self):
-        self.errors.flush()
-        with open(self.run_dir / STDERR_NAME, "rb") as stream:
-            stream.seek(self.offset)
-            data = stream.read()
-        self.offset += len(data)
-        return data.decode(errors="replace")
+    def _failure(self, point, message):
+        return RunFailure(self.cell, self.corner, point, message, run_dir=self.run_dir)
 
     def _until_sync(self):
+        # A stderr message left without its newline can precede the tag on
+        # its line, so the tag is matched at the end of the line.
         tag, lines = f"{SYNC} {self.round}", []
         for line in self.process.stdout:
             self.log.write(line)
-            if line.strip() == tag:
+            text = line.rstrip()
+            if text.endswith(tag):
+                if text[:-len(tag)].strip():
+                    lines.append(text[:-len(tag)] + "\n")
                 return "".join(lines)
             lines.append(line)
         self.process.wait()
-        stderr = self._stderr()
-        first = next((l.strip() for l in stderr.splitlines() + lines if ERROR_RE.search(l)), None)
+        first = first_error(lines)
         message = f"ngspice ended before round {self.round} finished"
-        raise RunFailure(self.cell, self.corner, None, f"{message} ({first})" if first else message)
+        raise self._failure(None, f"{message} ({first})" if first else message)
 
     def start(self, expects):
         """Records of the deck's own control block."""
-        return parse(self._until_sync(), self._stderr(), expects, self.cell, self.corner)
+        return parse(self._until_sync(), "", expects, self.cell, self.corner,
+                     run_dir=self.run_dir)
 
     def send(self, control_text, expects):
         """Run more control lines in the same process and parse their records."""
@@ -447,16 +589,17 @@ class Session:
             output = self._until_sync()
         finally:
             writer.join(timeout=0 if self.process.poll() is not None else None)
-        return parse(output, self._stderr(), expects, self.cell, self.corner)
+        return parse(output, "", expects, self.cell, self.corner, run_dir=self.run_dir)
 
     def close(self):
         self.process.stdin.write("quit\n")
         self.process.stdin.close()
+        lines = []
         for line in self.process.stdout:
             self.log.write(line)
+            lines.append(line)
         status = self.process.wait()
-        stderr = self._stderr()
-        bad = next((l.strip() for l in stderr.splitlines() if ERROR_RE.search(l)), None)
+        bad = first_error(lines)
         if status != 0 or bad:
-            raise RunFailure(self.cell, self.corner, None,
-                             f"ngspice closed with status {status}" + (f" ({bad})" if bad else ""))
+            raise self._failure(None, f"ngspice closed with status {status}"
+                                      + (f" ({bad})" if bad else ""))

@@ -1,9 +1,68 @@
 # ----------------------------------------------------------------------------
-# report.py: short characterisation report of one build
+# report.py: build results and their short report
 # ----------------------------------------------------------------------------
+import json
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from tethra.pending import Miss
 
+
+# ----------------------------------------------------------------------------
+# Results of one cell at one corner
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Witness:
+    id_n_uA: float
+    id_p_uA: float
+
+
+@dataclass(frozen=True)
+class Sweep:
+    steps:  int
+    failed: int
+
+
+@dataclass(frozen=True)
+class Grid:
+    slews_ns:          tuple
+    loads_ff:          tuple
+    added_slews:       tuple
+    added_loads:       tuple
+    refinement_rounds: int
+
+
+@dataclass
+class CellResult:
+    cell:           str
+    corner:         str
+    written:        bool            = False
+    misses:         list[Miss]      = field(default_factory=list)
+    failure:        Exception       = None
+    witness:        Witness         = None
+    sweep:          Sweep           = None
+    grid:           Grid            = None
+    capacitance_pf: dict            = field(default_factory=dict)
+
+    def as_dict(self):
+        return {"written":        self.written,
+                "witness":        asdict(self.witness) if self.witness else None,
+                "sweep":          asdict(self.sweep) if self.sweep else None,
+                "grid":           asdict(self.grid) if self.grid else None,
+                "capacitance_pf": self.capacitance_pf,
+                "misses":         [asdict(m) for m in self.misses],
+                "failure":        str(self.failure) if self.failure else None}
+
+
+def write_summary(path, results):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({c: r.as_dict() for c, r in results.items()}, indent=1))
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
 def _row(cells):
     return "| " + " | ".join(cells) + " |"
 
@@ -24,23 +83,20 @@ def render(results, config_name):
         _row(["---"] * 7),
     ]
     for cell, result in results.items():
-        summary = result.summary
-        witness = summary.get("witness", {})
-        sweep = summary.get("sweep", {})
-        grid = summary.get("grid", {})
+        witness, sweep, grid = result.witness, result.sweep, result.grid
         lines.append(_row([
             cell, result.corner, "yes" if result.written else "no",
-            f"{sweep.get('failed', '-')} of {sweep.get('steps', '-')}",
-            f"{witness['id_n_uA']:.1f}" if witness else "-",
-            f"{witness['id_p_uA']:.1f}" if witness else "-",
-            str(grid.get("refinement_rounds", "-")),
+            f"{sweep.failed} of {sweep.steps}" if sweep else "- of -",
+            f"{witness.id_n_uA:.1f}" if witness else "-",
+            f"{witness.id_p_uA:.1f}" if witness else "-",
+            str(grid.refinement_rounds) if grid else "-",
         ]))
 
     lines += ["", "## 2 Pin capacitance", "",
               "Pin capacitance is the integrated input-source charge over VDD, in fF.", "",
               _row(["Cell", "Pin", "Rise", "Fall", "Mean"]), _row(["---"] * 5)]
     for cell, result in results.items():
-        for pin, values in result.summary.get("capacitance_pf", {}).items():
+        for pin, values in result.capacitance_pf.items():
             lines.append(_row([cell, pin] + [f"{1000 * values[k]:.3f}" for k in
                                              ("rise_capacitance", "fall_capacitance", "capacitance")]))
 
@@ -48,9 +104,10 @@ def render(results, config_name):
               "Values added to the thesis grid by cell-centre refinement are listed below.", "",
               _row(["Cell", "Added slews (ns)", "Added loads (fF)"]), _row(["---"] * 3)]
     for cell, result in results.items():
-        grid = result.summary.get("grid", {})
-        lines.append(_row([cell, ", ".join(f"{v:g}" for v in grid.get("added_slews", [])) or "none",
-                           ", ".join(f"{v:g}" for v in grid.get("added_loads", [])) or "none"]))
+        grid = result.grid
+        slews = ", ".join(f"{v:g}" for v in grid.added_slews) if grid else ""
+        loads = ", ".join(f"{v:g}" for v in grid.added_loads) if grid else ""
+        lines.append(_row([cell, slews or "none", loads or "none"]))
 
     misses = [m for r in results.values() for m in r.misses]
     failures = [(c, r.failure) for c, r in results.items() if r.failure is not None]

@@ -1,13 +1,21 @@
 # ----------------------------------------------------------------------------
-# tables.py: NLDM table lookup, envelope and centre checks
+# tables.py: NLDM tables from measured points, centre checks
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
 import math
 from bisect import bisect_right
+from dataclasses import dataclass
 from typing import Hashable, Mapping, Sequence
 
 import numpy as np
+
+from tethra import decks
+
+BOUND_PCT   = 5.0
+BOUND_PS    = 2.0
+HALF_BOUND  = 0.5
+SETTLE_BAND = decks.SETTLE_BAND
 
 
 # ----------------------------------------------------------------------------
@@ -164,15 +172,141 @@ def centre_error(table: Table, i: int, j: int, measured: float
     return error, relative
 
 
-def within(error_abs_ns: float, error_rel: float, pct: float, ps: float
-           ) -> bool:
-    """True when the error meets either the percent or the picosecond limit."""
-    if pct < 0 or ps < 0:
-        raise ValueError(f"limits must not be negative ({pct} %, {ps} ps)")
-    if error_abs_ns < 0 or error_rel < 0:
-        raise ValueError(f"errors are magnitudes, not ({error_abs_ns} ns, "
-                         f"{error_rel})")
+# ----------------------------------------------------------------------------
+# Measured points
+# ----------------------------------------------------------------------------
+class ArcMiss(Exception):
+    """A correct run whose result breaks the gate model: a measured miss of the arc."""
 
-    # Compare in the units of the error so a value written exactly at the
-    # limit (0.05 against 5 %) is not lost to rounding in a product.
-    return error_rel <= pct / 100 or error_abs_ns <= ps / 1000
+
+class PointFailure(Exception):
+    """A point whose output was still moving at the end of its window: a run failure."""
+
+
+def rounded(x):
+    return float(f"{x:.9g}")
+
+
+def point_key(pin, edge, side, slew, load):
+    return (pin, edge, side, rounded(slew), rounded(load))
+
+
+def where(side, slew, load):
+    return f"side {decks.side_label(side)}, slew {slew:g} ns, load {load:g} fF"
+
+
+def check_point(record, arc, vdd, place):
+    """Start rail, end of window and crossings of one point.
+
+    An output that never left its start rail (or moved away from its target)
+    is a measured miss. An output that ends between the rails, or past its
+    target rail, whether or not its measures succeeded, is a run failure,
+    because a window too short for the cell is a fault of the bench and not a
+    figure of the cell.
+    """
+    target = vdd if arc.output_edge == "rise" else 0.0
+    start = vdd - target
+    band = SETTLE_BAND * vdd
+    vstart, vend = record.values["vstart"], record.values["vend"]
+    failed = sorted(record.failed & {"delay", "slew"})
+
+    if abs(vstart - start) > band:
+        raise ArcMiss(f"output not at its start rail before the edge at {place} ({vstart:.3f} V)")
+    if abs(vend - target) <= band:
+        if failed:
+            raise PointFailure(f"measure {failed[0]} failed although the output reached its rail "
+                               f"at {place} ({vend:.3f} V)")
+        return
+    if (vend - start) / (target - start) <= SETTLE_BAND:
+        if failed:
+            raise ArcMiss(f"no output {arc.output_edge} crossing ({failed[0]}) at {place}")
+        raise ArcMiss(f"output {arc.output_edge} crossed and returned to its start rail at {place}")
+    raise PointFailure(f"output not settled at the end of the window at {place} ({vend:.3f} V, "
+                       f"off its rail)")
+
+
+def _grid(measured, arc, side, slews, loads, name, vdd):
+    grid = np.zeros((len(slews), len(loads)))
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            record = measured[point_key(arc.pin, arc.input_edge, side, slew, load)]
+            check_point(record, arc, vdd, where(side, slew, load))
+            grid[i, j] = record.values[name] * 1e9
+    return grid
+
+
+def arc_tables(measured, arc, slews, loads, vdd):
+    """Slowest-state delay table and the transition of the same state, in ns and pF."""
+    loads_pf = [load / 1000 for load in loads]
+    delays = {side: Table(slews, loads_pf, _grid(measured, arc, side, slews, loads, "delay", vdd))
+              for side in arc.side_states}
+    transitions = {side: _grid(measured, arc, side, slews, loads, "slew", vdd)
+                   for side in arc.side_states}
+    delay, winner = slowest(delays)
+    transition = np.array([[transitions[winner[(i, j)]][i, j] for j in range(len(loads))]
+                           for i in range(len(slews))])
+    return {"delay": delay, "slew": Table(slews, loads_pf, transition)}, winner
+
+
+def slowest_record(measured, arc, slew, load, vdd):
+    """Record of the side state with the largest delay at one point (ties to the first)."""
+    best = None
+    for side in arc.side_states:
+        record = measured[point_key(arc.pin, arc.input_edge, side, slew, load)]
+        check_point(record, arc, vdd, where(side, slew, load))
+        if best is None or record.values["delay"] > best.values["delay"]:
+            best = record
+    return best
+
+
+def value_at(measured, arc, slew, load, name, vdd):
+    """Slowest-state delay, or the transition of that state, in ns."""
+    return slowest_record(measured, arc, slew, load, vdd).values[name] * 1e9
+
+
+# ----------------------------------------------------------------------------
+# Centre check
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Misfit:
+    """A cell centre that the table misses by more than half the bound."""
+    arc:       object
+    i:         int
+    j:         int
+    slew:      float
+    load:      float
+    table:     str
+    ratio:     float
+    error_pct: float
+    error_ps:  float
+
+
+def ratio(error_ns, value_ns):
+    """Error over half of max(5 %, 2 ps); above 1 the centre is a misfit."""
+    allowance = max(BOUND_PCT / 100 * abs(value_ns), BOUND_PS / 1000) * HALF_BOUND
+    return abs(error_ns) / allowance
+
+
+def centre_misfits(measured, arc, table_set, slews, loads, vdd):
+    """Cell centres whose interpolation misses by more than half the bound."""
+    found = []
+    for i, j, slew, load in cell_centres(slews, loads):
+        for name, table in table_set.items():
+            measured_ns = value_at(measured, arc, slew, load, name, vdd)
+            error_abs, error_rel = centre_error(table, i, j, measured_ns)
+            share = ratio(error_abs, measured_ns)
+            if share > 1:
+                found.append(Misfit(arc, i, j, slew, load, name, share, 100 * error_rel,
+                                    1000 * error_abs))
+    return found
+
+
+def worst(misfits):
+    """The misfit of the largest ratio (ties to the first)."""
+    if not misfits:
+        raise ValueError("no misfit to pick from")
+    best = misfits[0]
+    for misfit in misfits[1:]:
+        if misfit.ratio > best.ratio:
+            best = misfit
+    return best

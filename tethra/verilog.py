@@ -1,11 +1,7 @@
 # ----------------------------------------------------------------------------
 # verilog.py: behavioural Verilog view from the gate model
 # ----------------------------------------------------------------------------
-import jinja2
-
-from tethra import config
-
-TEMPLATES = config.ROOT / "templates" / "verilog"
+from tethra import liberty, templates
 
 
 def _set_condition(gate):
@@ -15,14 +11,12 @@ def _set_condition(gate):
 
 def render(gate, corner_name, paths):
     """paths: list of dicts pin, rise, fall (ns) taken from the cell's own tables."""
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), trim_blocks=True,
-                             lstrip_blocks=True, undefined=jinja2.StrictUndefined,
-                             keep_trailing_newline=True)
-    return env.get_template("cell.v.j2").render(
+    return templates.render(
+        "verilog/cell.v.j2",
         cell=gate.name, corner=corner_name, ports=list(gate.inputs) + [gate.output],
         inputs=gate.inputs, output=gate.output, hysteresis=gate.hysteresis,
         set_condition=_set_condition(gate) if gate.hysteresis else "",
         null_condition=" & ".join(f"!{pin}" for pin in gate.inputs) if gate.hysteresis else "",
-        function=None if gate.hysteresis else gate.function(),
+        function=None if gate.hysteresis else liberty.function(gate),
         paths=[{"pin": p["pin"], "rise": f"{p['rise']:.3f}", "fall": f"{p['fall']:.3f}"} for p in paths],
     )

@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------------
 * Rendered by tethra/decks.py; the rendered deck is generated, do not edit it.
 * The session stays open after the last line, in ngspice's pipe mode, so that
-* tethra/build.py can measure added table points without loading the models
+* tethra/refine.py can measure added table points without loading the models
 * again ({{ method }}).
 
 .lib "{{ models }}" {{ corner.process }}
@@ -33,7 +33,7 @@ XWN wit_n wit_n 0 0 sky130_fd_pr__nfet_01v8     w=1.00 l=0.15
 VWP wit_p 0 {{ vdd }}
 XWP 0 0 wit_p wit_p sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
 
-{% from "points.sp.j2" import measure %}
+{% from "spice/points.sp.j2" import measure %}
 .control
 set num_threads=1
 

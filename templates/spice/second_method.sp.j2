@@ -1,6 +1,6 @@
-* Tethra capacitance cross-check: {{ cell }} pin {{ pin }} at {{ corner.name }}
+* Tethra capacitance, second method: {{ cell }} pin {{ pin }} at {{ corner.name }}
 * ----------------------------------------------------------------------------
-* capcheck.sp.j2: pin charge from a real driver's supply
+* second_method.sp.j2: pin charge from a real driver's supply
 * ----------------------------------------------------------------------------
 * Rendered by tethra/capacitance.py; the rendered deck is generated, do not edit it.
 * Two reference inverters see the same input. The first drives the pin, the
@@ -27,8 +27,8 @@ V{{ other }} in_{{ other }} 0 pwl(0 0 1n 0)
 {% endfor %}
 
 * loaded and bare drivers
-XDL drive drv_vss_loaded drv_vss_loaded drv_vdd_loaded drv_vdd_loaded in_{{ pin }} inv
-XDB drive drv_vss_bare   drv_vss_bare   drv_vdd_bare   drv_vdd_bare   bare   inv
+XDL {{ loaded }} inv
+XDB {{ bare }} inv
 
 * cell and load
 XDUT {{ ports }} {{ cell }}
@@ -47,7 +47,7 @@ tran {{ tstep }} {{ edge.stop }} 0 {{ tmax }}
 meas tran q_loaded integ i({{ edge.source }}l) from={{ edge.start }} to={{ edge.stop }}
 meas tran q_bare integ i({{ edge.source }}b) from={{ edge.start }} to={{ edge.stop }}
 meas tran swing find v(in_{{ pin }}) at={{ edge.end }}
-echo "@@ second id={{ edge.name }} q_loaded=$&q_loaded q_bare=$&q_bare swing=$&swing"
+echo "@@ second_method id={{ edge.name }} q_loaded=$&q_loaded q_bare=$&q_bare swing=$&swing"
 {% endfor %}
 quit
 .endc

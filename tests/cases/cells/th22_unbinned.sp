@@ -1,0 +1,30 @@
+* ----------------------------------------------------------------------------
+* th22_unbinned.sp: th22 whose output NMOS lies below every model bin
+* ----------------------------------------------------------------------------
+* Device sizes and their reasons
+*   XSA XSB    nfet 1.00/0.15  set stack of two, each wider than the inverter NMOS to beat the keeper PMOS
+*   XGA XGB    pfet_01v8_hvt 1.50/0.15  go-to-null stack of two, wide because hvt PMOS is weak and in series
+*   XKP        pfet_01v8_hvt keeper_wp/keeper_lp  weak hold of n high; long channel so the set stack wins
+*   XKN        nfet keeper_wn/keeper_ln  weak hold of n low; long channel so the go-to-null stack wins
+*   XON XOP    nfet 0.65/0.15, pfet_01v8_hvt 1.00/0.15  output inverter equal to the reference inverter
+* Keeper sizes are parameters so that a bisection can move them with alterparam and reset.
+
+.subckt th22 A B VGND VNB VPB VPWR Z
+.param keeper_wp=0.42 keeper_lp=1.00 keeper_wn=0.42 keeper_ln=1.00
+
+* set block, A series B
+XSA n  A sa   VNB sky130_fd_pr__nfet_01v8     w=1.00 l=0.15
+XSB sa B VGND VNB sky130_fd_pr__nfet_01v8     w=1.00 l=0.15
+
+* go-to-null block, A series B
+XGA ga A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.50 l=0.15
+XGB n  B ga   VPB sky130_fd_pr__pfet_01v8_hvt w=1.50 l=0.15
+
+* keeper inverter, Z back to n
+XKP n Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={keeper_wp} l={keeper_lp}
+XKN n Z VGND VNB sky130_fd_pr__nfet_01v8     w={keeper_wn} l={keeper_ln}
+
+* output inverter
+XON Z n VGND VNB sky130_fd_pr__nfet_01v8     w=0.05 l=0.15
+XOP Z n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+.ends th22

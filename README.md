@@ -9,29 +9,44 @@ built yet stand in signoff/pending.
 
 ## 1 Commands
 
-The two commands of the project are listed below.
+The two commands of the project are listed below. They are also its whole set-up, because `make` creates the venv in .venv on first use (`python3.11 -m venv .venv`, then `.venv/bin/pip install -e .`) and creates it again whenever pyproject.toml is newer than the venv.
 
 | Command | Effect |
 |---|---|
-| `make` | characterises the library at signoff-typical and writes lib/, verilog/ and reports/ |
-| `make check` | runs the tests, builds both cells afresh into build/lib with no cache, compares the rebuilt pending rows and Verilog with the committed ones, and runs `signoff run signoff/tethra.toml` whole |
+| `make` | creates the venv when it is missing, characterises the library at signoff-typical and writes lib/, verilog/ and reports/ |
+| `make check` | creates the venv when it is missing, runs the tests, builds both cells afresh into build/lib with no cache, compares the rebuilt pending rows and Verilog with the committed ones, and runs `signoff run signoff/tethra.toml` whole |
 
-`make` and `make check` expect a venv in .venv (`python3.11 -m venv .venv && .venv/bin/pip install -e .`).
-`.ci/run` makes that venv, checks the tools and runs `make check` on a clean clone.
+The variables that change the set-up are listed below. Each can be given on the command line (`make check JOBS=2`).
+
+| Variable | Default | Use |
+|---|---|---|
+| SYSTEM_PYTHON | python3.11 | interpreter that creates the venv |
+| PYTHON | .venv/bin/python | interpreter that runs tethra and pytest (any other value skips the venv) |
+| JOBS | empty | worker count passed as `--jobs` (when empty, no `--jobs` is passed and tethra sizes its pool by its CPU affinity set) |
+
+`.ci/run` installs what is missing (section 2) and runs `make check` on a clean clone. It prints signoff/pending and its own run time, and it exits non-zero when any step fails.
 `signoff run signoff/tethra.toml -D libdir=lib` judges the committed libraries in place of build/lib.
+
+Two further commands print figures that the documents quote. `.venv/bin/python -m tethra capacitance CELL PIN` measures one pin's capacitance by both methods and exits 1 when they differ by more than 5 %. `.venv/bin/python bench/max_step.py CELL --config NAME` compares delays and slews at several maximum transient steps with a 1 ps step. `tethra build` exits 0 when every cell ran, 1 after a run failure, and 2 after an input error or a user error such as an unknown cell or configuration.
 
 ## 2 Tools
 
-The tools the project needs are listed below. None is installed by the project except the Python packages.
+The tools the project needs are listed below with where each comes from. signoff is one of them, and only a last line of SIGNOFF PASS is signed off.
 
-| Tool | Use |
-|---|---|
-| ngspice 45 | every measurement, one session per cell and corner |
-| signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
-| OpenSTA (`sta`) and Yosys | read the Liberty inside signoff's liberty check |
-| Icarus Verilog | runs the Verilog views in the tests |
-| sky130A in `$PDK_ROOT` | device models (libs.tech/combined) and the kit Liberty header |
-| Python 3.11 | numpy, scipy, lmfit, liberty-parser, jinja2, matplotlib and pytest, pinned in pyproject.toml |
+| Tool | Source | Use |
+|---|---|---|
+| ngspice 45 | the machine | every measurement, one session per cell and corner |
+| signoff | the machine | the project's sign-off |
+| OpenSTA (`sta`) and Yosys | the machine | read the Liberty inside signoff's liberty check |
+| sky130A in `$PDK_ROOT` | the machine | device models (libs.tech/combined) and the kit Liberty header |
+| GNU Make and Git | Debian (make, git) | the commands of section 1 and the comparison with the committed views |
+| Icarus Verilog | Debian (iverilog) | runs the Verilog views in the tests |
+| Python 3.11 with its venv module | Debian (python3.11, python3.11-venv) | creates the venv |
+| numpy, scipy, lmfit, liberty-parser, jinja2, matplotlib and pytest | PyPI, pinned in pyproject.toml | installed into the venv by `make` |
+
+`.ci/run` installs through apt-get every Debian package of the table that is missing, after one `apt-get update`. It stops with one line naming the tool when ngspice 45, sta, yosys, signoff or `$PDK_ROOT/sky130A` is absent, because those come with the machine and not from Debian. The run reads nothing from HOME, so an empty HOME is enough.
+
+Debian 13 serves no python3.11 (its own Python is 3.13), and pyproject.toml requires 3.11. `.ci/run` therefore uses the Debian 12 build of python3.11 and python3.11-venv that the machine image carries in /usr/bin, and falls back to the first python3.11 on PATH that has the venv module. apt-get is asked for python3.11 only when neither is found, and on Debian 13 the run then stops with one line saying that Debian does not serve it.
 
 Every Python package named for the project is served by PyPI here, so none was replaced.
 
