@@ -2,8 +2,12 @@ Tethra design review table
 ==========================
 
 This table follows every finding made on review of the Tethra plan, under the
-identifiers of the plan's own review (DR), of the review of this release's
-changes to the simulation flow (PR) and of the second review of the plan (SR).
+identifiers of the plan's own review (DR), of the review of the release-1
+changes to the simulation flow (PR), of the second review of the plan (SR), of
+the review of what release step 1 landed (RR), of the review of the plan's
+changes after release step 1 (CR), and of the faults found while the RR
+repairs were built (RF). In this table "the method" is the Tethra
+characterisation method and "the results page" is Tethra results.
 Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. A row whose part comes in a later release
 says so, and its item stands in signoff/pending.
@@ -68,11 +72,11 @@ The findings of the plan's review are listed in the table below.
    * - DR-8
      - The table budget came from an inverter, and th34w2 alone ran 20 min a corner.
      - serious
-     - Step 1 records the session times in doc/results.rst. The maximum step
-       had to be 3 ps, not 20 ps (see PR-4 and doc/method.rst section 3), so
+     - Step 1 records the session times in the results page. The maximum step
+       had to be 3 ps, not 20 ps (see PR-4 and the method, section 3), so
        a point costs more than the plan assumed. Side-state screening is not
        built.
-     - doc/results.rst; row plan:tables:side-state-screening.
+     - Results page, section 1; row plan:tables:side-state-screening.
    * - DR-9
      - Two capacitance methods that measure different things differ by 15 to 22 %.
      - serious
@@ -206,7 +210,7 @@ the parts are not built. The findings are listed in the table below.
        exits 0.
      - serious
      - Drift is unexplained whenever anything outside the three classes also
-       changed, and the row names every difference (doc/method.rst section 10).
+       changed, and the row names every difference (the method, section 10).
      - Not built. Row plan:drift:report; the th33 fault must also run with a
        changed model hash.
    * - SR-2
@@ -214,14 +218,14 @@ the parts are not built. The findings are listed in the table below.
        reason is written, so an 8 % miss would pass.
      - serious
      - No class bound. Every arc is held to 5 % or 2 ps, and one that misses is
-       left out and listed (doc/method.rst section 10).
+       left out and listed (the method, section 10).
      - Not built. Row plan:effort:no-class-bound.
    * - SR-3
      - A CI sample without th12, th33 and nor2_1 leaves the timed paths and a
        fault without their cells, and stale Liberty could ship.
      - serious
      - The sample must hold those cells and a release needs a full build
-       (doc/method.rst section 10). CI builds every cell today.
+       (the method, section 10). CI builds every cell today.
      - Not built. Row plan:ci:sample-cells.
 
 4 Where the plan was found wrong
@@ -230,9 +234,9 @@ the parts are not built. The findings are listed in the table below.
 The plan's figures and rules that measurement in this release contradicted are
 listed below.
 
-* Model load takes 10 s here, not 4.8 s (doc/results.rst).
+* Model load takes 10 s here, not 4.8 s (the results page, section 1).
 * A 20 ps maximum step moved an inverter output slew by 9.1 ps against a 1 ps
-  step, so it cannot be the step of the tables (doc/method.rst section 3).
+  step, so it cannot be the step of the tables (the method, section 3).
 * "The centre's index value is added to its axis" leaves the axis open. The
   axis is chosen by a one-dimensional check (PR-3).
 * Refinement needs rounds chosen from results, which a single batch deck
@@ -240,3 +244,272 @@ listed below.
 * A left-out arc cannot stand under a ``tethra:arcs:`` key, because signoff
   refuses a row under which nothing fails. It stands under a key without the
   configuration's name (PR-6).
+
+5 Findings of the review of release step 1
+------------------------------------------
+
+What release step 1 landed was reviewed as a new user would meet it: a clean
+clone run with an empty HOME, bad inputs tried one at a time, and the tests and
+documents read against the project's rules. Each finding was repaired with a
+test written first. Where the old code could still run the test, it was run
+there and failed as the table says. The findings are listed in the table below
+in the review's order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - RR-1
+     - build.py (427 lines) held table building, refinement, pending rows,
+       capacitance reduction and the summary. The capacitance deck used
+       private helpers of decks.py and its own Jinja environment, four places
+       hard-coded netlist paths and port maps, two classes were named Session,
+       and "miss" also named refinement centres and failed measures.
+     - minor
+     - Split by stage (tables, refine, pending, capacitance, report, walk,
+       liberty, cells, templates). build.py only orchestrates (193 lines). A
+       miss is only a measured miss; a centre over half the bound is a misfit
+       and a measure that ngspice could not take is a failed measure. The
+       second method has that one name in its module, template and records.
+     - tests/test_structure.py (build.py under 200 lines, only the command
+       line imports build, no private name of another module used, in the
+       package, bench/ and tests/); a rebuild of inv and th22 after the split
+       gave Liberty, Verilog and report byte-identical to the committed ones.
+   * - RR-2
+     - A one-digit edit of a cached value passed into lib/ with exit 0. A
+       truncated entry failed the cell on every run until deleted by hand.
+     - serious
+     - Entries carry a SHA-256 of their records. A corrupt or non-conforming
+       entry is moved to build/cache/corrupt/ with a line naming it and the
+       reason, and its session runs again once.
+     - tests/test_cache.py::test_one_digit_edit_fails_checksum,
+       tests/test_jobs.py::test_edited_value_is_moved_and_run_again and
+       ::test_truncated_entry_is_moved_once_and_run_again (on the old code the
+       edited value was served and the truncated entry gave a run failure),
+       tests/test_build.py::test_one_digit_edit_of_a_cached_value_is_caught_and_run_again
+       and ::test_truncated_entry_is_run_again.
+   * - RR-3
+     - ``.ends`` removed from cells/th22.sp failed the cell but kept the old
+       lib/tt_025C_1v80/th22.lib and verilog/th22.v, which signoff then judged,
+       and wrote no pending row (run again on the old code with a copy of the
+       netlist: both views left, pending empty). Verilog was silently not
+       rewritten when a pin lacked a path.
+     - serious
+     - The views stage deletes every view of the cells it was asked to build
+       and did not write, for run failures, input errors and measured misses
+       (CR-1). Every such cell gets a pending row. A written cell's Verilog
+       holds a path for every pin whose two arcs remain.
+     - tests/test_build.py::test_netlist_without_ends_removes_the_old_views_and_writes_a_row,
+       ::test_run_failure_removes_the_old_views_and_writes_a_row,
+       ::test_cell_with_no_crossing_is_left_out_and_the_other_written,
+       ::test_arc_left_out_keeps_the_cell_and_its_other_arcs.
+   * - RR-4
+     - A transient that aborted with "Timestep too small" surfaced as "Error:
+       &level: no such variable", or, inside a point, was stored as a missing
+       crossing, which the build would have listed as a measured miss.
+     - serious
+     - Lines of a failed analysis (timestep too small, singular matrix,
+       simulation(s) aborted) are run failures, found before any measure is
+       read. ngspice's stderr goes into the record stream (``-b -o`` for
+       batch decks, one pipe for sessions), so the failure names the point or
+       sweep step, the run folder and the ngspice line. "Error on line N or its
+       substitute" is given with the cause printed two lines later.
+     - tests/test_ngspice.py::test_run_timestep_too_small,
+       ::test_run_abort_inside_a_sweep, ::test_run_singular_matrix,
+       ::test_run_dc_sweep_abort, ::test_substitute_error_names_its_cause;
+       tests/test_ngspice_session.py::test_timestep_too_small_in_the_deck and
+       ::test_timestep_too_small_in_a_round (on the old code none raised, and
+       the aborted point came back as a failed measure).
+   * - RR-5
+     - A point whose delay measure failed skipped the window check, so an
+       output stuck between the rails at the end of its window became a
+       measured miss.
+     - serious
+     - The window check runs whatever the measures did. An output that ends
+       between its rails or past its target rail is a run failure. An output
+       that never moved toward its target is a measured miss.
+     - tests/test_tables.py::test_missing_crossing_is_a_miss_and_unsettled_output_a_run_failure
+       (end voltage VDD / 2 with a failed delay measure),
+       ::test_settle_band_of_a_falling_output.
+   * - RR-6
+     - Two builds in the same tree both ran every session, each twice as
+       slowly. Under ``taskset -c 0,1`` the pool started one worker per core
+       of the machine (eight here).
+     - minor
+     - A build holds an exclusive lock on build/.lock and a second one stops
+       with one line naming the holder. The default worker count is the size
+       of the CPU affinity set, printed at start (CR-5). Sessions start
+       longest first.
+     - tests/test_jobs.py::test_second_build_stops_with_message,
+       ::test_lock_of_a_killed_build_does_not_block,
+       ::test_default_workers_follow_affinity,
+       ::test_heavier_job_submitted_first; tests/test_cli.py::test_second_build_stops_on_the_lock.
+   * - RR-7
+     - An unknown cell, configuration or corner, a PDK_ROOT without sky130A,
+       a missing ngspice or a netlist that does not parse ended in a
+       traceback. An options line was not checked, and ngspice 45 silently
+       takes ``reltol=1e-2x`` and ``method=foo``.
+     - minor
+     - Each ends in one line naming the file and exit 2. The options line is
+       checked against the accepted ngspice options and their value types.
+     - tests/test_cli.py (all eight cases failed with a traceback on the old
+       code), tests/test_config.py.
+   * - RR-8
+     - ``make`` needed a venv made by hand, and .ci/run failed when
+       python3.11 or iverilog was missing.
+     - minor
+     - ``make`` creates the venv when it is missing or older than
+       pyproject.toml. .ci/run installs make, git, iverilog, python3.11 and
+       its venv module through apt-get. Debian 13 serves no python3.11, so
+       .ci/run first takes the Debian 12 build that the machine image carries.
+     - .ci/run on a clean clone (the results page, section 1).
+   * - RR-9
+     - Tests that the rules ask for were missing: both orders of the
+       slowest-state pick, the edge-midpoint ratios, the axis choice, the
+       candidate ranking and the worst reported miss; cases just past the
+       zero-echo limit, just inside a zero derate, a garbled or non-positive
+       capacitive_load_unit, a tiny positive charge, the settle band of a
+       falling output and the cap on added values; garbled point ids, a deck
+       with no .subckt, a non-conforming cache entry, ngspice with no version
+       line, a missing capacitance file and a garbled vector. tables.within
+       was unused, and one test checked its own arithmetic.
+     - minor
+     - The tests were written. tables.within was removed. The second-method
+       test asserts on the output of capacitance.compare_methods.
+     - tests/test_tables.py, tests/test_refine.py, tests/test_kit.py,
+       tests/test_ngspice.py, tests/test_capacitance.py, tests/test_decks.py,
+       tests/test_jobs.py, tests/test_gates.py::test_garbled_vector_fails.
+   * - RR-10
+     - netlist.py dropped every line inside a .subckt that it did not
+       understand, so an M element or a multiplier shrank the Liberty area
+       without notice.
+     - serious
+     - Every line that is not understood is refused with the file and line:
+       M elements, continuation lines, multipliers, unknown models and cards,
+       a missing ``.ends``.
+     - tests/test_netlist.py (22 refusal cases, and an accepted netlist whose
+       area is worked out in the test).
+   * - RR-11
+     - The results page gave the loads of its two worst signoff errors wrongly
+       (5.55 fF and 1.4 fF where signoff's report gives 6.49 fF and 27.6 fF).
+       The maximum-step table and the second-method figures named no run that
+       could be repeated. Both pages began with what they describe, and the
+       decks wrote ``tran 0.001n ... 0.003n``.
+     - minor
+     - The figures come from bench/max_step.py and ``tethra capacitance``,
+       and the signoff figures from the report of this step's CI run. Both
+       pages begin with the design. Decks write ``tran 1p STOP 0 3p``.
+     - tests/test_decks.py::test_transients_use_the_one_and_three_picosecond_steps,
+       tests/test_max_step.py.
+
+6 Findings on the plan's changes after release step 1
+-----------------------------------------------------
+
+The plan's own review table holds these findings (CR-1 to CR-5), made on the
+changes after release step 1. Their state in this project is listed in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - CR-1
+     - A measured miss left the cell's earlier Liberty in place, so a fault
+       that makes the cell miss would not be caught by signoff.
+     - serious
+     - Built with RR-3: the views stage deletes every view of the cells it was
+       asked to build and did not write in this build.
+     - tests/test_build.py::test_cell_with_no_crossing_is_left_out_and_the_other_written.
+       The widened-keeper fault that signoff must catch comes with the keeper
+       bisection (row plan:fault:keeper-widened).
+   * - CR-2
+     - Keeper probes as full sweeps overrun th34w2's budget.
+     - serious
+     - A flip probe drives only the transitions that fight the device. Built
+       with the keeper bisection, not in this step.
+     - Not built. Row plan:keeper:bisection.
+   * - CR-3
+     - Keeper probes judged as misses and run failures would remove th22's
+       views during the bisection.
+     - serious
+     - A probe has its own outcome. Built with the keeper bisection, not in
+       this step.
+     - Not built. Row plan:keeper:bisection.
+   * - CR-4
+     - After the bisection the tables were measured at a near-failing probe
+       width.
+     - serious
+     - The committed width is restored and echoed by every later point. Built
+       with the keeper bisection, not in this step.
+     - Not built. Row plan:keeper:bisection.
+   * - CR-5
+     - Under ``taskset -c 0,1`` on an eight-core machine the default pool
+       started eight sessions on two CPUs.
+     - minor
+     - Built with RR-6: the default is the size of the CPU affinity set, and
+       the build prints it at start.
+     - tests/test_jobs.py::test_default_workers_follow_affinity,
+       tests/test_build.py::test_build_prints_its_worker_count.
+
+7 Faults found while building the repairs
+-----------------------------------------
+
+The faults below were found while the RR repairs were built and tested. They
+are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - RF-1
+     - Tables are written in ns and pF but the kit header's units are copied
+       unchanged, so a header with time_unit 1ps or capacitive_load_unit
+       (1, ff) would have scaled every table by 1000. Found by reading.
+     - serious
+     - A header whose units are not 1ns and (1, pf) is refused.
+     - tests/test_kit.py::test_units_other_than_the_tables_are_refused.
+   * - RF-2
+     - The first form of the RR-5 rule called th22 with no output pull-up a
+       run failure, because its floating output was pushed to -0.18 V, off
+       the start rail and not between the rails. Found by
+       tests/test_build.py.
+     - minor
+     - Progress is measured toward the target rail. An output that never
+       moved toward it, even one pushed past its start rail, is a measured
+       miss.
+     - tests/test_tables.py::test_missing_crossing_is_a_miss_and_unsettled_output_a_run_failure
+       (end voltage -0.2 V), tests/test_build.py::test_cell_with_no_crossing_is_left_out_and_the_other_written.
+   * - RF-3
+     - A deck on which ngspice never returns leaves its session waiting for
+       ever. While abort decks were sought, a self-switching ideal-switch
+       circuit held ngspice 45 in "Transient op started" until the process was
+       killed after 60 s.
+     - minor
+     - None in this step. Limits are counts, not seconds, and no count bounds
+       a single analysis that does not return. The cells are transistor
+       netlists that ngspice has always finished so far.
+     - None. Named as an open weakness.
+   * - RF-4
+     - ngspice's "Error on line N or its substitute" names no cause, so a
+       device width below every model bin failed with that line alone.
+     - minor
+     - The cause two lines later is added to the message.
+     - tests/test_ngspice.py::test_substitute_error_names_its_cause,
+       tests/test_build.py::test_run_failure_removes_the_old_views_and_writes_a_row
+       (th22 with an output NMOS of 0.05 um).
+

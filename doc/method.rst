@@ -112,9 +112,12 @@ Max step    Worst delay change    Worst slew change
 ==========  ====================  ===================
 
 The criterion is the largest step that moves no delay or slew by more than
-0.3 ps, which is 3 ps on the typical corner. A denser set of 78 points (every
-grid slew and cell-centre slew, run with the script's ``--slews`` option) gave
-a worst slew change of 0.269 ps at 3 ps, so the choice holds with less margin.
+0.3 ps, which is 3 ps on the typical corner. A denser set of 78 points, every
+grid slew and cell-centre slew at the same loads (``bench/max_step.py inv
+--steps 3 20 --slews 0.01 0.0146 0.0192 0.028 0.0368 0.05375 0.0707 0.10335
+0.136 0.1985 0.261 0.3805 0.5 --jobs 2``), gave a worst slew change of 0.269 ps
+at 3 ps (slew 0.0192 ns, load 1.97 fF) and 9.119 ps at 20 ps, so the choice
+holds with less margin.
 The fastest edges come at ff_n40C_1v95, where the step must be measured again
 with the same script before that corner is characterised.
 

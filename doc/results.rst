@@ -1,11 +1,13 @@
 Tethra results, release step 1
 ==============================
 
-This page records the figures of release step 1 (inv and th22 at
-tt_025C_1v80) and names the run that made each of them. Every run was made on
-this project's machine from commit "Method on inv and th22 at tt_025C_1v80"
-or the commit that adds this page, on two cores (``taskset -c 0,1``) unless a
-table says otherwise.
+Release step 1 characterises the reference inverter (inv) and th22 at
+tt_025C_1v80. Each cell runs in one ngspice session that loads the models
+once, its tables are refined at cell centres in the same session, and the
+written Liberty is judged by ``signoff run signoff/tethra.toml``, which
+re-simulates it. Each figure below names the run that made it. Runs were made
+on this project's machine on two cores (``taskset -c 0,1``) unless a table
+says otherwise.
 
 1 Run time
 ----------
@@ -79,11 +81,13 @@ Truth sweep, th22 with A parallel B     fails, and every failing step expects 0
 inv pin A capacitance (rise, fall)      2.063 fF, 2.062 fF
 th22 pin A capacitance (rise, fall)     2.972 fF, 3.021 fF
 th22 pin B capacitance (rise, fall)     2.995 fF, 2.831 fF
-th22 pin A, second method (rise, fall)  3.015 fF, 3.105 fF (1.4 %, 2.8 % off)
+th22 pin A, second method (rise, fall)  3.015 fF, 3.105 fF (1.45 %, 2.77 % off)
 Witness NMOS, PMOS (W = 1 um)           476.9 uA, 133.7 uA
 Slews added to inv's axis               0.10335, 0.1985 and 0.3805 ns
 Values added to th22's axes             none
 ======================================  =======================================
 
-The second-method figures come from tests/test_capacitance.py in a run of the
-test suite, and the parallel-set-block verdict from tests/test_truth.py.
+The second-method figures come from ``.venv/bin/python -m tethra capacitance
+th22 A --jobs 2``, which prints both methods and their difference per edge.
+The maximum-step figures are in the method, section 3, with the command that
+made them. The parallel-set-block verdict comes from tests/test_truth.py.

@@ -295,3 +295,15 @@ def test_walk_matches_brute_force(name):
 
 def test_walk_is_deterministic():
     assert covering_walk(gate("th34w2")) == covering_walk(gate("th34w2"))
+
+
+# ----------------------------------------------------------------------------
+# Garbled vectors
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("vector", [(0, 2), (1,), (0, 0, 0), (0, -1), ("1", 0), ()])
+def test_garbled_vector_fails(vector):
+    cell = gate("th22")
+    with pytest.raises(ValueError, match=r"cell 'th22': vector .* does not match inputs"):
+        cell.next_output(vector, 0)
+    with pytest.raises(ValueError, match=r"cell 'th22': vector .* does not match inputs"):
+        cell.weighted_sum(vector)

@@ -40,6 +40,8 @@ def _capacitance(args):
     cfg = config.load(args.config)
     header = kit.read_header(kit.kit_liberty())
     try:
+        # cell, pin and files are checked before the lock creates the build folder
+        capacitance.second_method_deck(args.cell, args.pin, cfg, header)
         with jobs.build_lock(args.build):
             found = capacitance.compare_methods(args.cell, args.pin, cfg, header,
                                                 cache_root=args.build / "cache",
