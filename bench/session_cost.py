@@ -7,8 +7,8 @@ import tempfile
 import time
 from pathlib import Path
 
-from tethra import build, config, decks, gates, kit
-from tethra.ngspice import Session, run
+from tethra import cells, config, decks, kit, refine
+from tethra.ngspice import Expect, Session, run
 
 LOAD_DECK = """* Tethra bench: model load alone
 .lib "{models}" tt
@@ -38,7 +38,6 @@ def main():
     cfg = config.load("signoff-typical")
     header = kit.read_header(kit.kit_liberty())
     work = Path(tempfile.mkdtemp(prefix="tethra-bench-"))
-    from tethra.ngspice import Expect
 
     # model load
     deck = LOAD_DECK.format(models=config.model_library())
@@ -47,9 +46,10 @@ def main():
     print(f"model load                         {load_s:8.2f} s")
 
     for cell in args.cells:
-        gate = gates.gate(cell)
-        session = decks.render(cell, cfg, header, method=build.METHOD)
-        follow = build.Refinement(cell, cfg, header)
+        record = cells.cell(cell)
+        gate = record.gate
+        session = decks.render(record, cfg, header, method=refine.METHOD)
+        follow = refine.SessionRefinement(record, cfg, header)
 
         def whole():
             with Session(session.deck, work / cell, cell, cfg.corner.name) as open_session:
@@ -67,7 +67,7 @@ def main():
         sample = plan[:: max(1, len(plan) // args.sample)][: args.sample]
         singles = []
         for k, point in enumerate(sample):
-            single = decks.render(cell, cfg, header, points=[point], with_sweep=False)
+            single = decks.render(record, cfg, header, points=[point], with_sweep=False)
             seconds, _ = _timed(lambda: run(single.deck.replace(".endc", "quit\n.endc"),
                                             work / f"{cell}-single{k}", single.expects,
                                             cell, cfg.corner.name))

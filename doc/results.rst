@@ -13,7 +13,8 @@ says otherwise.
 ----------
 
 The run times of one session a cell are set beside the same points run with
-one deck a point in the table below. They were measured by
+one deck a point in the table below. They were measured in release step 1, at
+the commit "Method on inv and th22 at tt_025C_1v80", by
 ``taskset -c 0,1 .venv/bin/python bench/session_cost.py --sample 4``. The
 one-deck-a-point time is the mean of four single-point decks spread over the
 session's points, times the session's number of points.
@@ -38,22 +39,26 @@ four arcs with no refinement.
 
 The run times of the continuous-integration run are listed below. They come
 from ``CI=true HOME=$(mktemp -d) /usr/bin/time -v taskset -c 0,1 bash .ci/run``
-on a clean clone, and ``signoff run signoff/tethra.toml`` timed alone in the
-same clone afterwards.
+on a clean clone of the commit "Capacitance command checks its cell and pin
+before taking the build lock", and ``signoff run signoff/tethra.toml`` timed alone under the same
+``taskset`` in that clone afterwards. The two cells' sessions ran side by
+side on the two workers, so the build took as long as th22's session.
 
 =========================================  =========
 Step                                       Time
 =========================================  =========
-pytest, 363 tests                          74.6 s
-build of inv (session, two workers)        29.4 s
-build of th22 (session, two workers)       84.7 s
-signoff run, whole                         12.2 s
-.ci/run, whole, including the venv         248 s
+pytest, 718 tests                          134.7 s
+session of inv (two workers)               27.5 s
+session of th22 (two workers)              84.2 s
+signoff run, whole                         7.9 s
+.ci/run, whole, including the venv         284 s
 =========================================  =========
 
-The estimates of the plan (4.8 s of model load, 0.08 s an inverter point at a
-20 ps step, 10 min for signoff) do not hold here: the model load takes 9.9 s,
-and signoff takes 12 s because the library holds two cells.
+The test suite doubled in length in this step (363 to 718 tests), which
+accounts for the extra minute over release step 1 (248 s). The estimates of
+the plan (4.8 s of model load, 0.08 s an inverter point at a 20 ps step,
+10 min for signoff) do not hold here: the model load takes 9.9 s, and signoff
+takes under 10 s because the library holds two cells.
 
 2 Accuracy against signoff
 --------------------------
@@ -62,10 +67,12 @@ and signoff takes 12 s because the library holds two cells.
 24 delay and slew items (a grid point and a point between grid points for
 every table) and passed all of them. The worst relative error was 1.58 %
 (0.91 ps, inv fall transition between grid points at slew 167.3 ps and load
-5.55 fF), and the worst absolute error was 1.27 ps (0.42 %, inv rise
-transition at slew 380.5 ps and load 1.4 fF). The bound is 5 % or 2 ps. Its
-logic check passed both cells from the Liberty and the Verilog views, and its
-liberty check passed everything but the two corners that have no Liberty yet.
+6.49 fF), and the worst absolute error was 1.27 ps (0.42 %, inv rise
+transition at slew 380.5 ps and load 27.6 fF). Both figures and their points
+were read from build/signoff/tethra/report.json of that run. The bound is 5 %
+or 2 ps. Its logic check passed both cells from the Liberty and the Verilog
+views, and its liberty check passed everything but the two corners that have
+no Liberty yet.
 
 3 Characterisation figures
 --------------------------

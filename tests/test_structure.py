@@ -98,3 +98,13 @@ def test_import_lists_of_the_stages():
     assert graph["walk"] == ["gates"]
     assert "build" in graph["cli"]
     assert [name for name, modules in graph.items() if "build" in modules] == ["cli"]
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "bench").glob("*.py")), ids=lambda p: p.name)
+def test_bench_scripts_name_only_what_the_package_has(path):
+    """Every tethra.MODULE.NAME a bench script uses exists, so a split cannot strand it."""
+    import importlib
+    _, names = imports(path.read_text())
+    absent = [f"{module}.{name}" for module, name in names
+              if not hasattr(importlib.import_module(f"tethra.{module}"), name)]
+    assert absent == [], f"{path.name} uses {', '.join(absent)}"

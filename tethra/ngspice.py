@@ -313,7 +313,7 @@ def parse(output: str, stderr: str, expects, cell: str, corner: str,
     stream_keys   = [_line_key(line) for line in out_lines if line.startswith("@@")]
     records       = []
     seen          = set()
-    announced        = []
+    announced     = []
     for line in out_lines:
         measure = FAILED_RE.fullmatch(line)
         if measure:
