@@ -87,9 +87,12 @@ The findings of the plan's review are listed in the table below.
      - A table still missing after refinement stayed in the Liberty.
      - minor
      - An arc that still misses is left out and listed with its error.
-     - tests/test_build.py::test_table_that_four_values_cannot_meet_still_misses
-       (refinement level). The leaving out is not run by a test on real data,
-       because no real table of inv or th22 misses after refinement.
+     - tests/test_refine.py::test_table_that_four_values_cannot_meet_still_misfits
+       (refinement level); tests/test_build.py::test_arc_left_out_keeps_the_cell_and_its_other_arcs
+       (a whole th22 build on real session records, with one arc's table made
+       to miss by the test). No real table of inv or th22 misses after
+       refinement, so the leaving out has not run on a miss that the cell
+       itself produced.
    * - DR-11
      - One session per job kind loads the models four times a cell and corner.
      - minor
@@ -133,8 +136,8 @@ built. The findings are listed in the table below.
      - An output not settled at the end of the bench's own window became a
        measured miss, so a time-out could stand as a pending row.
      - serious
-     - It is a run failure (WindowShort), and the build exits non-zero.
-     - tests/test_build.py::test_missing_crossing_and_unsettled_output_are_told_apart
+     - It is a run failure (tables.PointFailure), and the build exits non-zero.
+     - tests/test_tables.py::test_missing_crossing_is_a_miss_and_unsettled_output_a_run_failure
        (table level). A whole build with a short window is not run by a test.
    * - PR-3
      - Adding both the slew and the load value of a missing centre spent the
@@ -142,7 +145,7 @@ built. The findings are listed in the table below.
      - minor
      - The axis is chosen by a one-dimensional check at the cell's edge
        midpoints. Candidates are ranked by their miss over half the bound.
-     - tests/test_build.py::test_curved_data_is_met_by_added_values; the build
+     - tests/test_refine.py::test_curved_data_is_met_by_added_slews_only; the build
        of this release added three slews and no load to inv.
    * - PR-4
      - The 3 ps step was chosen at tt. At ff_n40C_1v95 on a 1.4 fF load the
@@ -166,7 +169,7 @@ built. The findings are listed in the table below.
        and the output edge (``inv/tt_025C_1v80/A-Y/fall``). A run of signoff in
        this release accepted such a row and refused a ``tethra:arcs:`` row
        under which nothing failed.
-     - tests/test_build.py::test_pending_block_replaces_only_the_built_cells.
+     - tests/test_pending.py::test_block_replaces_only_the_built_cells.
    * - PR-7
      - A refinement session printed no corner witness.
      - minor
@@ -177,7 +180,7 @@ built. The findings are listed in the table below.
      - minor
      - The output level just before the measured edge is echoed, and an
        output off its start rail is a measured miss of the arc.
-     - tests/test_build.py::test_missing_crossing_and_unsettled_output_are_told_apart.
+     - tests/test_tables.py::test_missing_crossing_is_a_miss_and_unsettled_output_a_run_failure.
    * - PR-9
      - A refinement round longer than the pipe buffers (600 RC points, 85 kB)
        hung the session: ngspice blocked on its full output pipe while the

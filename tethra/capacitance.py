@@ -74,6 +74,16 @@ def pins(gate, charge_records, vdd):
 # ----------------------------------------------------------------------------
 # Second method: a real driver's supply charge
 # ----------------------------------------------------------------------------
+def _pin_cell(cell, pin, corner_name, netlist):
+    try:
+        target = cells.cell(cell, netlist)
+    except cells.CellError as error:
+        raise CapacitanceError(f"{cell} {corner_name}: {error}") from None
+    if pin not in target.gate.inputs:
+        raise CapacitanceError(f"{cell}: no input pin {pin}")
+    return target
+
+
 def second_method_deck(cell, pin, cfg, header, netlist=None, driver=None, models=None):
     """Deck and expects of the driver-charge measurement of one pin at the charge point."""
     corner = cfg.corner
@@ -81,14 +91,12 @@ def second_method_deck(cell, pin, cfg, header, netlist=None, driver=None, models
     models = Path(models or config.model_library())
     if not models.is_file():
         raise CapacitanceError(f"{cell} {corner.name}: model file {models} not found")
+    target = _pin_cell(cell, pin, corner.name, netlist)
     try:
-        target = cells.cell(cell, netlist)
         drive = cells.cell("inv", driver)
     except cells.CellError as error:
         raise CapacitanceError(f"{cell} {corner.name}: {error}") from None
     gate = target.gate
-    if pin not in gate.inputs:
-        raise CapacitanceError(f"{cell}: no input pin {pin}")
     slew, load = decks.charge_point(cfg)
     others = [p for p in gate.inputs if p != pin]
 
@@ -174,13 +182,8 @@ def past_limit(found):
 
 def first_method_deck(cell, pin, cfg, header, netlist=None, models=None):
     """Session deck of the charge points of one pin's arcs, without the sweep."""
-    try:
-        target = cells.cell(cell, netlist)
-    except cells.CellError as error:
-        raise CapacitanceError(f"{cell} {cfg.corner.name}: {error}") from None
+    target = _pin_cell(cell, pin, cfg.corner.name, netlist)
     gate = target.gate
-    if pin not in gate.inputs:
-        raise CapacitanceError(f"{cell}: no input pin {pin}")
     slew, load = decks.charge_point(cfg)
     points = [decks.Point(arc, arc.side_states[0], slew, load, True)
               for arc in gate.arcs() if arc.pin == pin]
