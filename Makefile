@@ -5,9 +5,14 @@ VENV          ?= .venv
 SYSTEM_PYTHON ?= python3.11
 PYTHON        ?= $(VENV)/bin/python
 CELLS         ?= inv th22
-CONFIG        ?= signoff-typical
+CONFIGS       ?= signoff-typical slow-sign-off keeper-flip
+CROSS         ?= cross-sf-hot cross-fs-hot cross-sf-cold cross-fs-cold
 JOBS          ?=
 SIGNOFF       ?= signoff
+
+# every configuration goes into one build, so that the keeper widths of the
+# three sign-off corners are combined and checked against the netlists
+CONFIG_OPTIONS := $(foreach name,$(CONFIGS) $(CROSS),--config $(name))
 
 # An empty JOBS passes no --jobs, so tethra's own default worker count applies.
 JOBS_OPTION := $(if $(strip $(JOBS)),--jobs $(JOBS))
@@ -17,15 +22,15 @@ JOBS_OPTION := $(if $(strip $(JOBS)),--jobs $(JOBS))
 VENV_STAMP := $(VENV)/tethra.stamp
 SETUP      := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV_STAMP))
 
-.PHONY: all lib check test build-check pending-check signoff clean
+.PHONY: all lib check test build-check pending-check signoff fault-lib clean
 
-# characterise at signoff-typical into lib/, verilog/ and reports/
+# characterise at the three sign-off corners into lib/, verilog/ and reports/
 all: lib
 
 lib: $(SETUP)
-	$(PYTHON) -m tethra build $(CELLS) --config $(CONFIG) $(JOBS_OPTION) \
+	$(PYTHON) -m tethra build $(CELLS) $(CONFIG_OPTIONS) $(JOBS_OPTION) \
 	    --lib lib --verilog verilog --pending signoff/pending \
-	    --summary build/summary/$(CONFIG).json --report reports/$(CONFIG).md
+	    --summary build/summary --reports reports
 
 # tests, a fresh uncached build into build/lib, and sign-off as a whole
 check: test build-check pending-check signoff
@@ -35,9 +40,9 @@ test: $(SETUP)
 
 build-check: $(SETUP)
 	rm -rf build/lib build/cache build/runs
-	$(PYTHON) -m tethra build $(CELLS) --config $(CONFIG) $(JOBS_OPTION) --no-cache \
+	$(PYTHON) -m tethra build $(CELLS) $(CONFIG_OPTIONS) $(JOBS_OPTION) --no-cache \
 	    --lib build/lib --verilog verilog --pending signoff/pending \
-	    --summary build/summary/$(CONFIG).json --report build/reports/$(CONFIG).md
+	    --summary build/summary --reports build/reports
 
 # the rebuilt pending rows and Verilog views must equal the committed ones
 pending-check:
@@ -45,6 +50,12 @@ pending-check:
 
 signoff:
 	$(SIGNOFF) run signoff/tethra.toml
+
+# rebuild of a planted fault in signoff's copy: views of the named cells and
+# configurations only, into build/lib, leaving the other corners' files alone
+fault-lib: $(SETUP)
+	$(PYTHON) -m tethra build $(CELLS) $(CONFIG_OPTIONS) $(JOBS_OPTION) \
+	    --lib build/lib --build build/fault
 
 # venv with the pinned packages, remade when pyproject.toml changes
 $(VENV_STAMP): pyproject.toml

@@ -30,9 +30,13 @@ The findings of the plan's review are listed in the table below.
      - A hold test by transient cannot fail. A th22 with no keeper held clean
        levels after 50 ns while its DC point in A=1, B=0 puts Z at 1.58 V.
      - serious
-     - Hold is to be judged by a DC point in every held state with ``.nodeset``
-       of n at each rail. Keeper sizing comes in release step 2 and is not built.
-     - Not built. Rows plan:keeper:bisection and plan:keeper:no-keeper-case.
+     - Hold is judged by one ``op`` in every held state with ``.nodeset`` of n
+       at the rail it holds, set through a parameter with ``alterparam`` and
+       ``reset`` (the method, section 10).
+     - tests/test_keeper_runs.py::test_no_keeper_fails_dc_hold_where_a_microsecond_holds
+       (the th22 with no keeper fails in both Z = 0 states at ss_125C_1v60
+       while a 1 us transient in A=1, B=0 keeps Z within its band) and
+       ::test_drawn_keeper_holds_every_state; reports/keeper.md.
    * - DR-2
      - The drift command exits 0 on a changed netlist or ngspice version.
      - serious
@@ -74,9 +78,12 @@ The findings of the plan's review are listed in the table below.
      - serious
      - Step 1 records the session times in the results page. The maximum step
        had to be 3 ps, not 20 ps (see PR-4 and the method, section 3), so
-       a point costs more than the plan assumed. Side-state screening is not
+       a point costs more than the plan assumed. It was measured again at the
+       keeper corners on th22 and is 5 ps at ss_125C_1v60 and 3 ps at
+       ff_n40C_1v95, used per configuration. Side-state screening is not
        built.
-     - Results page, section 1; row plan:tables:side-state-screening.
+     - Results page, sections 1 and 2 (session seconds per cell and corner,
+       .ci/run on two cores); row plan:tables:side-state-screening.
    * - DR-9
      - Two capacitance methods that measure different things differ by 15 to 22 %.
      - serious
@@ -213,7 +220,7 @@ the parts are not built. The findings are listed in the table below.
        exits 0.
      - serious
      - Drift is unexplained whenever anything outside the three classes also
-       changed, and the row names every difference (the method, section 10).
+       changed, and the row names every difference (the method, section 12).
      - Not built. Row plan:drift:report; the th33 fault must also run with a
        changed model hash.
    * - SR-2
@@ -221,14 +228,14 @@ the parts are not built. The findings are listed in the table below.
        reason is written, so an 8 % miss would pass.
      - serious
      - No class bound. Every arc is held to 5 % or 2 ps, and one that misses is
-       left out and listed (the method, section 10).
+       left out and listed (the method, section 12).
      - Not built. Row plan:effort:no-class-bound.
    * - SR-3
      - A CI sample without th12, th33 and nor2_1 leaves the timed paths and a
        fault without their cells, and stale Liberty could ship.
      - serious
      - The sample must hold those cells and a release needs a full build
-       (the method, section 10). CI builds every cell today.
+       (the method, section 12). CI builds every cell today.
      - Not built. Row plan:ci:sample-cells.
 
 4 Where the plan was found wrong
@@ -432,29 +439,33 @@ table below.
      - serious
      - Built with RR-3: the views stage deletes every view of the cells it was
        asked to build and did not write in this build.
-     - tests/test_build.py::test_cell_with_no_crossing_is_left_out_and_the_other_written.
-       The widened-keeper fault that signoff must catch comes with the keeper
-       bisection (row plan:fault:keeper-widened).
+     - tests/test_build.py::test_cell_with_no_crossing_is_left_out_and_the_other_written;
+       the widened-keeper [[fault]] of signoff/tethra.toml
+       (tests/faults/keeper_widened.patch), caught by ``signoff run`` in CI.
    * - CR-2
      - Keeper probes as full sweeps overrun th34w2's budget.
      - serious
-     - A flip probe drives only the transitions that fight the device. Built
-       with the keeper bisection, not in this step.
-     - Not built. Row plan:keeper:bisection.
+     - A flip probe drives only the transitions that fight the device, in one
+       transient; the whole sweep runs once, at the committed width.
+     - reports/keeper.md, section 2 (probes and seconds per corner); the
+       results page, section 2.
    * - CR-3
      - Keeper probes judged as misses and run failures would remove th22's
        views during the bisection.
      - serious
-     - A probe has its own outcome. Built with the keeper bisection, not in
-       this step.
-     - Not built. Row plan:keeper:bisection.
+     - A probe has its own outcome (the method, section 10).
+     - tests/test_build.py::test_probes_that_cross_the_flip_limit_end_in_a_written_cell.
    * - CR-4
      - After the bisection the tables were measured at a near-failing probe
        width.
      - serious
-     - The committed width is restored and echoed by every later point. Built
-       with the keeper bisection, not in this step.
-     - Not built. Row plan:keeper:bisection.
+     - The committed width is restored and echoed by every later point, and
+       the chosen width is checked against the netlist after the three
+       sessions of the build.
+     - tests/test_build.py::test_every_table_point_after_the_probes_echoes_the_committed_width;
+       tests/test_keeper_fault.py::test_probe_width_left_in_place_stops_the_table_points
+       (planted patch tests/faults/keeper_not_restored.patch);
+       tests/test_keeper.py::test_netlist_check_just_past_the_hundredth.
    * - CR-5
      - Under ``taskset -c 0,1`` on an eight-core machine the default pool
        started eight sessions on two CPUs.
@@ -516,3 +527,130 @@ are listed in the table below.
        tests/test_build.py::test_run_failure_removes_the_old_views_and_writes_a_row
        (th22 with an output NMOS of 0.05 um).
 
+
+8 Findings on the keeper plan
+-----------------------------
+
+Before the keeper bisection and the two keeper corners were built, one reviewer
+who had no part in the plan was given the requirements and the plan. It ran
+hand decks of th22 with many copies a transient (about 20 CPU minutes of
+ngspice) and read the committed code. Its findings are listed in the table
+below, with their state after the build. Rows marked "run" rest on its decks,
+the others on reasoning.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - KR-1
+     - (reasoning) ``make check`` built one configuration into build/lib, so
+       the ss and ff libraries that signoff judges would be empty and the
+       keeper check would never run in CI.
+     - serious
+     - build-check runs the same build as ``make``: every sign-off and
+       cross-check configuration in one build, with no cache. Summaries and
+       reports are written one file a configuration.
+     - .ci/run (``make check``); the results page, section 2.
+   * - KR-2
+     - (reasoning) Every corner wrote verilog/CELL.v, so the last corner's
+       delays stood in it, and a miss at any corner removed it.
+     - serious
+     - Only the typical corner writes or removes the Verilog view.
+     - tests/test_build.py::test_only_the_typical_corner_writes_the_verilog_view.
+   * - KR-3
+     - (reasoning) The plan had no item for the ss and ff [[corner]] rows, so
+       the widened-keeper fault had no item to fail.
+     - serious
+     - signoff/tethra.toml names a lib for all three corners, and the four
+       corner rows left signoff/pending with the committed libraries.
+     - ``signoff run signoff/tethra.toml`` in .ci/run.
+   * - KR-4
+     - (run) The th22 with no keeper got no DC hold check, so it passed at
+       ss_125C_1v60, and an ``alterparam`` of a keeper parameter that the
+       netlist lacks crashed ngspice 45 (exit 139).
+     - serious
+     - The committed hold check runs at ss_125C_1v60 for every hysteresis
+       gate, and ``alterparam`` is sent only for keeper parameters found in
+       the netlist.
+     - tests/test_keeper_runs.py::test_no_keeper_fails_dc_hold_where_a_microsecond_holds.
+   * - KR-5
+     - (run) The NMOS probes reached their start states through a set edge
+       that the committed keeper PMOS fights, so a PMOS drawn at 19.7 um left
+       the NMOS with no bracket, and ``tethra keeper --write`` could not
+       repair the netlist.
+     - minor
+     - Each probe sets the other keeper device to its minimum width, the
+       harder case for the probed device.
+     - tests/test_keeper.py::test_probe_holds_the_other_keeper_at_its_minimum.
+   * - KR-6
+     - (reasoning) The probe text and the bisection constants were outside
+       the cache key, and ids made of the width alone collide at 0.42 um.
+     - minor
+     - The key covers the probe template's text, and the deck names the
+       keeper rule with its constants. Records are keyed by kind and id
+       (flip, hold), so a flip and a hold probe at one width never collide.
+     - tests/test_keeper.py::test_replay_refuses_a_probe_recorded_twice;
+       the method, section 9.
+   * - KR-7
+     - (reasoning) A later round could not hold ``reset``.
+     - minor
+     - A later round may reset, which re-reads the deck held in memory (the
+       reviewer measured about 0.14 s a reset). It still may not load models
+       or quit. Every probe sets its sources and load again after the reset.
+     - tests/test_ngspice_session.py::test_a_later_round_may_not_load_models_or_quit.
+   * - KR-8
+     - (reasoning) Keeper rows and cross-check rows would never be removed,
+       and a cross-check miss under signoff's key names an item signoff does
+       not judge.
+     - minor
+     - Keeper rows (``keeper:CELL/PARAMETER``) are rewritten by every build
+       that combines the three corners, and cross-check rows have their own
+       key (``cross-check:CELL/CORNER``).
+     - tests/test_pending.py::test_keeper_rows_are_rewritten_apart_from_corner_rows,
+       ::test_cross_check_corner_has_the_projects_own_key.
+   * - KR-9
+     - (reasoning) A sign-off build of one configuration, such as
+       ``tethra build th22 --config slow-sign-off``, makes no keeper check,
+       so a keeper drawn at 5 um would pass it.
+     - minor
+     - No fix. The chosen width needs all three corners, so such a build
+       prints that the keeper widths were not combined or checked. ``make``
+       and ``make check`` always build all three.
+     - None beyond the printed line. Named as an open weakness.
+   * - KR-10
+     - (run) The hand check did not say at which width the keeper current per
+       um is read. Read on a 1 um and a 10 um device the hand width differs
+       by 13 %, and away from the binding corner the ratio fell to 0.56.
+     - minor
+     - The test reads the keeper current on a device of the bisected width at
+       the binding corner (ss_125C_1v60 for the keeper PMOS).
+     - tests/test_keeper_runs.py::test_flip_limit_of_the_keeper_pmos_within_a_factor_of_the_hand_width.
+   * - KR-11
+     - (reasoning) The maximum step was measured on th22 only and used for
+       inv too.
+     - minor
+     - Measured on both cells at both keeper corners. inv moves 0.448 ps at
+       5 ps at ss_125C_1v60, so every sign-off corner runs at 3 ps.
+     - The method, section 3.
+   * - KR-12
+     - (reasoning) The plan had no item for the results page or the review
+       rows.
+     - minor
+     - Added: the results page gives session and probe seconds per cell and
+       corner, and the rows for DR-1, DR-8 and CR-1 to CR-4 point at their
+       tests and runs.
+     - The results page, section 2; sections 1 and 6 of this table.
+
+The reviewer also found sound, by its runs: the flip probe and the truth sweep
+agree on every width tested (within 0.1 mV of end level for the keeper PMOS at
+the band edge), the probes are monotone in width from 0.42 to 53.76 um, the
+doubling and stop rules bracket every limit within 12 steps, the nodeset
+parameter lands each held state on the intended branch, the width echo follows
+``alterparam`` and ``reset``, the sweep fails at twice the keeper PMOS flip limit
+and passes just under it, and the drawn th22 passes its sweep at the four
+skewed corners.

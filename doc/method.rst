@@ -2,12 +2,13 @@ Tethra characterisation method
 ==============================
 
 Tethra measures each cell at each corner in one ngspice session and turns the
-parsed measurements into NLDM Liberty and a Verilog view. A build reads a named
-configuration, renders one session deck a cell, runs the sessions in parallel
-under a lock on build/, and hands their records to the stages in the table
-below. tethra/build.py only orchestrates, and no stage imports it or uses
-another stage's private names. The release-1 flow covers the reference
-inverter and th22 at tt_025C_1v80.
+parsed measurements into NLDM Liberty and a Verilog view. A build reads one or
+more named configurations, renders one session deck a cell and corner, runs
+every session of the build in one pool under a lock on build/, and hands their
+records to the stages in the table below. tethra/build.py only orchestrates,
+and no stage imports it or uses another stage's private names. The flow covers
+the reference inverter and th22 at tt_025C_1v80, ss_125C_1v60 and
+ff_n40C_1v95, with th22's keeper sized by bisection over the three corners.
 
 The stages and their modules are listed in the table below.
 
@@ -18,8 +19,10 @@ Configuration   tethra/config.py, tethra/kit.py
 Cells           tethra/cells.py (netlist path, port map, gate model), tethra/netlist.py
 Gate model      tethra/gates.py, tethra/walk.py
 Decks           tethra/decks.py, tethra/templates.py (one Jinja environment)
-Simulation      tethra/ngspice.py, tethra/cache.py, tethra/jobs.py
+Simulation      tethra/ngspice.py, tethra/cache.py, tethra/jobs.py, tethra/session.py (later rounds)
 Function        tethra/truth.py
+Keeper          tethra/keeper.py
+Analysis        tethra/analysis.py (one session's records into results and views)
 Tables          tethra/tables.py, tethra/refine.py, tethra/capacitance.py
 Views           tethra/liberty.py, tethra/verilog.py
 Pending         tethra/pending.py
@@ -47,12 +50,10 @@ inv           nfet                         0.65/0.15   kit drive-1 pull-down
 inv           pfet_01v8_hvt                1.00/0.15   kit drive-1 pull-up
 th22          set stack, 2 x nfet          1.00/0.15   wider than the inverter NMOS to beat the keeper PMOS
 th22          go-to-null stack, 2 x pfet   1.50/0.15   hvt PMOS in series are weak
-th22          keeper pfet and nfet         0.42/1.00   minimum width, long channel, so both blocks win
+th22          keeper pfet                  0.42/0.15   width by bisection, length for speed (section 10)
+th22          keeper nfet                  0.42/1.00   width by bisection, length for a flip at ff (section 10)
 th22          output inverter              as inv      g compares like with like
 ============  ===========================  ==========  =========================================
-
-The keeper of th22 is chosen by reasoning, not by the DC hold and flip
-bisection, which is not built yet and stands in signoff/pending.
 
 tethra/cells.py holds every cell's netlist path, port map and gate model, and
 checks that the ``.subckt`` ports are exactly the gate model's pins and the
@@ -80,20 +81,25 @@ open directed Chinese-postman problem, solved exactly. Its lengths are 2 (inv),
 
 One ngspice process runs each cell at each corner, in its own run folder under
 build/runs, with one thread. The session deck (templates/spice/session.sp.j2)
-loads ``libs.tech/combined/sky130.lib.spice`` once, sets ``.temp``, and runs in
-order: the corner witness, the truth sweep, and every delay, slew and charge
-point. The deck ends without ``quit`` and runs in ngspice's pipe mode
-(``ngspice -p``), so that the table refinement of section 7 sends further
-control lines to the same process and the models are never loaded twice. A
-later round may not load models, reset or quit, and tethra/ngspice.py refuses
-one that tries.
+loads ``libs.tech/combined/sky130.lib.spice`` once, sets ``.temp``, and runs
+the corner witness and the truth sweep. The deck ends without ``quit`` and
+runs in ngspice's pipe mode (``ngspice -p``), so that later rounds go to the
+same process and the models are never loaded twice. For a hysteresis gate the
+later rounds are, in order: the keeper probes of section 10, a round that
+restores the committed keeper widths, every delay, slew and charge point, and
+the table refinement of section 7. For the inverter the points stand in the
+deck itself. A later round may not load models or quit, and
+tethra/ngspice.py refuses one that tries. It may ``reset``, which re-reads
+the deck held in memory in about 0.1 s and not the model files.
 
 Each point changes the input sources with ``alter @VX[pwl]`` and the load with
-``alter cl capacitance``, runs ``tran 1p STOP 0 3p`` and measures with
-``meas``. Every point prints one line of named values (``@@ point id=...``)
-that is parsed with a strict pattern. The load's capacitance and the measured
-20 to 80 % input slew are echoed, and a point whose echo differs from the
-request by more than 1 % fails the run.
+``alter cl capacitance``, runs ``tran 1p STOP 0 MAX`` with the configuration's
+maximum step and measures with ``meas``. Every point prints one line of named
+values (``@@ point id=...``) that is parsed with a strict pattern. The load's
+capacitance, the measured 20 to 80 % input slew and the width of every keeper
+device (read from the device instance, ``@m.xdut.xkp.msky130_fd_pr__pfet_01v8_hvt[w]``)
+are echoed, and a point whose echo differs from the request by more than 1 %
+fails the run. The witness echoes the keeper widths too.
 
 The maximum step of 3 ps was set by measurement with
 ``bench/max_step.py inv --config signoff-typical --jobs 2``, which runs the
@@ -118,8 +124,30 @@ grid slew and cell-centre slew at the same loads (``bench/max_step.py inv
 0.136 0.1985 0.261 0.3805 0.5 --jobs 2``), gave a worst slew change of 0.269 ps
 at 3 ps (slew 0.0192 ns, load 1.97 fF) and 9.119 ps at 20 ps, so the choice
 holds with less margin.
-The fastest edges come at ff_n40C_1v95, where the step must be measured again
-with the same script before that corner is characterised.
+
+The step was measured again on both cells at the two keeper corners
+(``bench/max_step.py CELL --config slow-sign-off --jobs 2`` and ``--config
+keeper-flip``, every arc at the same five slews and three loads, 60 points for
+th22 and 30 for inv). The worst changes are listed in the table below.
+
+==========  ==========  ==================  ==================  ==================  ==================
+Cell        Max step    ss delay change     ss slew change      ff delay change     ff slew change
+==========  ==========  ==================  ==================  ==================  ==================
+th22        2 ps        0.043 ps            0.022 ps            0.043 ps            0.024 ps
+th22        3 ps        0.099 ps            0.048 ps            0.117 ps            0.059 ps
+th22        5 ps        0.284 ps            0.140 ps            0.324 ps            0.194 ps
+th22        20 ps       1.456 ps            2.121 ps            3.227 ps            3.414 ps
+inv         2 ps        0.040 ps            0.072 ps            0.027 ps            0.073 ps
+inv         3 ps        0.111 ps            0.146 ps            0.064 ps            0.298 ps
+inv         5 ps        0.306 ps            0.448 ps            0.195 ps            0.751 ps
+inv         20 ps       1.284 ps            4.102 ps            1.883 ps            6.684 ps
+==========  ==========  ==================  ==================  ==================  ==================
+
+Each configuration carries its own step (``max_step_ps``), the smaller of the
+two cells' largest steps. th22 alone would allow 5 ps at ss_125C_1v60, but the
+inverter's faster rising edge moves by 0.448 ps there, so every sign-off
+corner runs at 3 ps. The sweep and the
+keeper probes use the same step as the tables.
 
 4 Stimulus and thresholds
 -------------------------
@@ -241,8 +269,12 @@ touched.
 
 The cache key is the SHA-256 of the session deck's text, of every file that
 the deck reads through ``.lib`` (only the loaded section, 119 files for tt)
-and ``.include``, followed recursively, and of ngspice's version line. The
-deck names the refinement rule, so a change of the rule changes the key. An
+and ``.include``, followed recursively, of ngspice's version line, and of the
+later rounds fixed before the run (the table points of a hysteresis gate and
+the text of the keeper probe template). The deck names the refinement and
+keeper rules, so a change of either rule changes the key. A rebuild from
+cached records replays the refinement and the keeper bisection, and fails
+when a point or probe that they ask for is not among the records. An
 entry holds the parsed records of the whole session and a SHA-256 of those
 records, and is written under a temporary name and renamed. An entry whose
 checksum or structure is wrong, or whose records do not fit the deck's
@@ -255,9 +287,113 @@ The kernel drops the lock when its holder exits, so a crashed build leaves no
 stale lock. The default number of workers is the size of the process's CPU
 affinity set (two under ``taskset -c 0,1``, whatever the machine's core
 count), and the build prints it at start. Sessions are submitted longest
-first, by their count of expected records.
+first, by their count of expected records, with 60 more for each keeper
+device (a th22 device needs 10 to 14 probes of about four sweep steps each).
 
-10 Rules for parts not built yet
+10 Keeper sizing
+----------------
+
+Each keeper device is sized against the block that it fights. The keeper PMOS
+holds n high, so Z = 0, against the set block, and the keeper NMOS holds n low,
+so Z = 1, against the go-to-null block. tethra/cells.py finds them in the
+netlist as the devices whose width is a ``keeper_w*`` parameter, whose gate is
+the output and which drive n. For each device, at its fixed length, the
+session of each sign-off corner runs two kinds of probe.
+
+* Hold probe (ss_125C_1v60 only). The deck carries ``.nodeset v(xdut.n)`` set
+  from a parameter, which the probe moves to the rail that n holds
+  (``alterparam tethra_nodeset_n=...`` and ``reset``). One ``op`` is solved in
+  every held state of the device's level, the states that neither the set nor
+  the go-to-null condition drives, with the inputs at DC. The width holds when
+  Z lies within 10 % of VDD of the held rail in every one of them.
+* Flip probe (tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95). One transient
+  walks from NULL to every held state of the device's level and applies each
+  single-input change that completes the set condition (keeper PMOS) or the
+  go-to-null condition (keeper NMOS), returning to NULL between them. Steps
+  last 2 ns with 50 ps ramps into 8.37 fF, as in the sweep. The width flips
+  when Z lies on its held rail before every such change and within 10 % of VDD
+  of the other rail 10 ps before the end of its step. Every such change is
+  driven, so the slowest one is among them. A start state that is not reached
+  ends that device's bisection as a measured miss.
+
+A probe has its own outcome. A probe that does not flip or hold only moves the
+bisection, and the rules of section 8 apply to the sweep and the points at the
+committed width, not to the probes. ngspice errors in a probe are run
+failures, as anywhere else. Each probe sets the probed device to its probe
+width and the other keeper device to its minimum width, with
+``alterparam th22 keeper_wp=...`` and ``reset``, never with ``alter`` on a
+binned device, and echoes both widths, so a width that was not applied fails
+the run. The other device only helps the opposing block once Z has moved, so
+its minimum is the harder case, and no probe depends on the other device's
+committed width (a keeper PMOS drawn too wide would otherwise keep the NMOS
+probes from their start states). Probe widths are rounded to 0.0001 um and name the probe's record.
+
+The hold width is bisected upward from the kit's minimum drawn width
+(0.42 um for all three device models). Where the minimum holds, the width is
+the minimum. Otherwise the width doubles until a width holds (at most seven
+doublings) and is bisected between the last width that failed and the first
+that held. The flip limit is found the same way at each corner: the minimum
+first (a minimum that does not flip leaves an empty bracket), then doubling
+until a width stops the flip, then bisection. Bisection stops after 12 steps
+or when the bracket is 0.01 um wide, whichever comes first.
+
+After the probes, the committed widths and the NULL nodeset are restored
+(``alterparam`` and ``reset``) and echoed, and at ss_125C_1v60 every held
+state of both levels is solved once more at the committed widths. A held
+state whose Z leaves the 10 % band there is a measured miss of the cell at
+that corner. The table points follow and echo the committed widths.
+
+The chosen width combines the three corners, so it is formed after the three
+sessions of the cell, in the build that ran them. It is the hold width rounded
+up to 0.01 um, provided that it does not exceed the largest width that flipped
+at any of the three corners. The binding corner is the corner of the lowest
+flip limit, and the margin is that limit less the chosen width. An empty
+bracket stands in signoff/pending under ``keeper:CELL/PARAMETER``. In a build
+that holds all three sign-off configurations (``sign_off = true``), a chosen
+width that differs from the netlist's ``.param`` by more than 0.01 um is also
+written under that key and makes the build exit 1. ``tethra keeper CELL``
+prints the widths, and ``tethra keeper CELL --write`` writes them into the
+netlist. reports/keeper.md gives every device's hold width, its flip limit at
+each corner, the binding corner, the chosen width and its margin, and the
+probe count and seconds of each session.
+
+The length is chosen before the width, by ``bench/keeper_length.py``, which
+bisects both devices at every pair of candidate lengths at the three corners
+and measures th22's slowest rise and fall at tt_025C_1v80, 0.0707 ns and
+1.4 fF. The chosen pair is the one of least mean delay whose brackets are not
+empty at all three corners (reports/keeper_length.md). The keeper gates load
+Z, so a shorter keeper PMOS speeds the rise, and at 0.6 um the keeper NMOS
+already stops the go-to-null flip at the minimum width at ff_n40C_1v95. The
+chosen lengths are 0.15 um for the keeper PMOS and 1.00 um for the keeper NMOS.
+
+11 Corners and configurations
+-----------------------------
+
+The configurations are listed in the table below. The three sign-off
+configurations write Liberty. The four cross-check configurations run the
+corner witness and the sweep at the committed keeper widths and write no view,
+because a ratioed pair is weakest at the skewed corners, and a sweep step off
+its rail there stands in signoff/pending under ``cross-check:CELL/CORNER``
+with its figure. They are not used to size the keepers.
+
+=================  ==============  ===============  =========================
+Configuration      Corner          Maximum step     Use
+=================  ==============  ===============  =========================
+signoff-typical    tt_025C_1v80    3 ps             Liberty, keeper flip limit
+slow-sign-off      ss_125C_1v60    3 ps             Liberty, keeper hold and flip limit
+keeper-flip        ff_n40C_1v95    3 ps             Liberty, keeper flip limit
+cross-sf-hot       sf_125C_1v60    3 ps             sweep cross-check
+cross-fs-hot       fs_125C_1v60    3 ps             sweep cross-check
+cross-sf-cold      sf_n40C_1v95    3 ps             sweep cross-check
+cross-fs-cold      fs_n40C_1v95    3 ps             sweep cross-check
+=================  ==============  ===============  =========================
+
+The maximum step of the cross-check corners was not measured. They take the
+3 ps of the sign-off corners. ``make`` runs every configuration
+of the table in one build, so that the keeper widths are combined and checked
+on every run.
+
+12 Rules for parts not built yet
 --------------------------------
 
 The rules below were found on review of the plan and bind the parts of later

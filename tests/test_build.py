@@ -7,6 +7,7 @@ import pytest
 
 from conftest import CASES
 from tethra import build, jobs, tables
+from tethra.cache import Cache
 from tethra.ngspice import RunFailure
 
 CORNER = "tt_025C_1v80"
@@ -16,7 +17,16 @@ def run(tmp_path, cells=("inv", "th22"), netlists=None, **options):
     return build.build(list(cells), "tiny", lib_root=tmp_path / "lib",
                        verilog_root=tmp_path / "verilog", pending_path=tmp_path / "pending",
                        netlists=netlists, build_root=tmp_path / "build", config_root=CASES,
-                       workers=2, **options)
+                       workers=2, **options).results["tiny"]
+
+
+def session_records(root, cell):
+    """Records of the cell's cached session under root/build/cache."""
+    store = Cache(root / "build" / "cache")
+    for path in sorted((root / "build" / "cache").glob("*.json")):
+        if f'"cell": "{cell}"' in path.read_text():
+            return store.get(path.stem)
+    raise AssertionError(f"no cached session of {cell}")
 
 
 def stale_views(tmp_path, cell):
@@ -40,6 +50,34 @@ def clean(tmp_path_factory):
     results = run(root)
     assert all(r.written and r.failure is None for r in results.values())
     return root
+
+
+# ----------------------------------------------------------------------------
+# Keeper probes in the session
+# ----------------------------------------------------------------------------
+def test_probes_that_cross_the_flip_limit_end_in_a_written_cell(clean, tmp_path):
+    from_clean(clean, tmp_path)
+    result = run(tmp_path, cells=("th22",))["th22"]
+    assert result.written and result.misses == [] and result.failure is None
+    for device in result.keeper.devices:
+        assert device.limit.low is not None and device.limit.high is not None
+    records = session_records(clean, "th22")
+    verdicts = {r.values["e0"] > 0.9 * 1.8 for r in records
+                if r.kind == "flip" and r.id.startswith("keeper_wp")}
+    assert verdicts == {True, False}
+
+
+def test_every_table_point_after_the_probes_echoes_the_committed_width(clean):
+    records = session_records(clean, "th22")
+    kinds = [r.kind for r in records]
+    restored = kinds.index("keeper")
+    last_probe = max(k for k, kind in enumerate(kinds) if kind in ("flip", "hold"))
+    points = [k for k, kind in enumerate(kinds) if kind == "point"]
+    assert last_probe < restored < min(points)
+    for k in points:
+        assert records[k].values["w_xkp"] == pytest.approx(0.42e-6, rel=1e-9)
+        assert records[k].values["w_xkn"] == pytest.approx(0.42e-6, rel=1e-9)
+    assert {records[k].values["w_xkp"] for k, kind in enumerate(kinds) if kind == "flip"} != {0.42e-6}
 
 
 def from_clean(clean, tmp_path):
@@ -174,3 +212,20 @@ def test_build_prints_its_worker_count(clean, tmp_path, capfd):
                 config_root=CASES)
     assert f"{len(__import__('os').sched_getaffinity(0))} workers (the CPU affinity set)" \
         in capfd.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Verilog view
+# ----------------------------------------------------------------------------
+def test_only_the_typical_corner_writes_the_verilog_view(clean, tmp_path):
+    from_clean(clean, tmp_path)
+    lib, verilog = stale_views(tmp_path, "inv")
+    built = build.build(["inv"], "tiny_ss", lib_root=tmp_path / "lib",
+                        verilog_root=tmp_path / "verilog", build_root=tmp_path / "build",
+                        config_root=CASES, workers=1)
+    assert built.results["tiny_ss"]["inv"].written
+    assert (tmp_path / "lib" / "ss_125C_1v60" / "inv.lib").is_file()
+    assert verilog.read_text() == "stale\n"
+
+    run(tmp_path, cells=("inv",))
+    assert "lib/tt_025C_1v80/inv.lib" in verilog.read_text()

@@ -77,3 +77,15 @@ def test_second_build_stops_on_the_lock(capsys, paths, tmp_path):
     with jobs.build_lock(tmp_path / "build"):
         one_line_exit_2(capsys, ["build", "inv"] + paths, "held by another tethra build")
     assert not (tmp_path / "lib").exists()
+
+
+def test_keeper_of_an_unknown_cell(capsys, tmp_path):
+    one_line_exit_2(capsys, ["keeper", "th99", "--build", str(tmp_path / "build")],
+                    "unknown cell 'th99'")
+    assert not (tmp_path / "build").exists()
+
+
+def test_keeper_of_a_cell_without_keeper(capsys, tmp_path):
+    one_line_exit_2(capsys, ["keeper", "inv", "--build", str(tmp_path / "build")],
+                    "inv has no keeper device")
+    assert not (tmp_path / "build").exists()

@@ -312,3 +312,56 @@ def test_model_library_found():
     assert path.is_file()
     assert path.parts[-3:] == ("libs.tech", "combined", "sky130.lib.spice")
     assert path.parent.parent.parent == config.pdk_root() / "sky130A"
+
+
+# ----------------------------------------------------------------------------
+# Sign-off and cross-check configurations
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("name, corner, temp, vdd", [
+    ("signoff-typical", "tt_025C_1v80", 25.0, 1.80),
+    ("slow-sign-off", "ss_125C_1v60", 125.0, 1.60),
+    ("keeper-flip", "ff_n40C_1v95", -40.0, 1.95)])
+def test_sign_off_configurations(name, corner, temp, vdd):
+    cfg = config.load(name)
+    assert (cfg.corner.name, cfg.corner.temp, cfg.corner.vdd) == (corner, temp, vdd)
+    assert cfg.sign_off and cfg.views and cfg.max_step_ps == 3.0
+    assert cfg.slews_ns == THESIS_SLEWS_NS and cfg.loads_ff == THESIS_LOADS_FF
+
+
+@pytest.mark.parametrize("name, process, temp", [
+    ("cross-sf-hot", "sf", 125.0), ("cross-fs-hot", "fs", 125.0),
+    ("cross-sf-cold", "sf", -40.0), ("cross-fs-cold", "fs", -40.0)])
+def test_cross_check_configurations_write_no_view(name, process, temp):
+    cfg = config.load(name)
+    assert (cfg.corner.process, cfg.corner.temp) == (process, temp)
+    assert not cfg.views and not cfg.sign_off
+
+
+def with_line(tmp_path, name, line):
+    text = GOOD.format(name=name, slews=SLEWS, loads=LOADS)
+    write_config(tmp_path, name, text.replace('options = ""', f'options = ""\n{line}'))
+
+
+@pytest.mark.parametrize("line, accepted", [
+    ("max_step_ps = 1", 1.0), ("max_step_ps = 0.999", None), ("max_step_ps = 20", 20.0),
+    ('max_step_ps = "3"', None), ("max_step_ps = true", None), ("max_step_ps = nan", None)])
+def test_max_step_just_below_the_one_picosecond_step(tmp_path, line, accepted):
+    with_line(tmp_path, "step", line)
+    if accepted is None:
+        with pytest.raises(ConfigError, match="configs/step.toml: max_step_ps"):
+            config.load("step", root=tmp_path)
+    else:
+        assert config.load("step", root=tmp_path).max_step_ps == accepted
+
+
+@pytest.mark.parametrize("line", ['sign_off = "yes"', "views = 1", "sign_off = 0"])
+def test_flags_must_be_true_or_false(tmp_path, line):
+    with_line(tmp_path, "flag", line)
+    with pytest.raises(ConfigError, match="is not true or false"):
+        config.load("flag", root=tmp_path)
+
+
+def test_unknown_key_is_refused(tmp_path):
+    with_line(tmp_path, "extra", "max_step = 3")
+    with pytest.raises(ConfigError, match="configs/extra.toml: unknown key max_step"):
+        config.load("extra", root=tmp_path)

@@ -17,7 +17,7 @@ TH22_SIZES = {
     "XSB": ("sky130_fd_pr__nfet_01v8",     1.00, 0.15),
     "XGA": ("sky130_fd_pr__pfet_01v8_hvt", 1.50, 0.15),
     "XGB": ("sky130_fd_pr__pfet_01v8_hvt", 1.50, 0.15),
-    "XKP": ("sky130_fd_pr__pfet_01v8_hvt", 0.42, 1.00),
+    "XKP": ("sky130_fd_pr__pfet_01v8_hvt", 0.42, 0.15),
     "XKN": ("sky130_fd_pr__nfet_01v8",     0.42, 1.00),
     "XON": ("sky130_fd_pr__nfet_01v8",     0.65, 0.15),
     "XOP": ("sky130_fd_pr__pfet_01v8_hvt", 1.00, 0.15),
@@ -37,13 +37,13 @@ def test_th22_devices():
 
 def test_th22_keeper_from_params():
     found = {d.name: d for d in devices(CELLS / "th22.sp", "th22")}
-    assert (found["XKP"].width, found["XKP"].length) == (0.42, 1.00)
+    assert (found["XKP"].width, found["XKP"].length) == (0.42, 0.15)
     assert (found["XKN"].width, found["XKN"].length) == (0.42, 1.00)
 
 
 def test_th22_area():
     by_hand = sum(width * length for _, width, length in TH22_SIZES.values())
-    assert by_hand == pytest.approx(1.8375)
+    assert by_hand == pytest.approx(1.4805)
     assert area(CELLS / "th22.sp", "th22") == pytest.approx(by_hand, rel=1e-12)
 
 
@@ -140,3 +140,29 @@ def test_refused_line(name, line, reason):
 def test_refused_area():
     with pytest.raises(NetlistError, match=r"^th22: .*multiplier_m\.sp line 7: "):
         area(CASES / "multiplier_m.sp", "th22")
+
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+def test_params_of_th22():
+    from tethra.netlist import params
+    assert params(CELLS / "th22.sp", "th22") == {
+        "keeper_wp": 0.42, "keeper_lp": 0.15, "keeper_wn": 0.42, "keeper_ln": 1.00}
+
+
+def test_write_params_refuses_a_name_the_cell_lacks(tmp_path):
+    from tethra.netlist import write_params
+    path = tmp_path / "th22.sp"
+    path.write_text((CELLS / "th22.sp").read_text())
+    with pytest.raises(NetlistError, match="has no .param keeper_wq"):
+        write_params(path, "th22", {"keeper_wq": 0.5})
+    assert path.read_text() == (CELLS / "th22.sp").read_text()
+
+
+def test_write_params_refuses_a_garbled_netlist(tmp_path):
+    from tethra.netlist import write_params
+    path = tmp_path / "th22.sp"
+    path.write_text((CELLS / "th22.sp").read_text().replace(".ends th22", ""))
+    with pytest.raises(NetlistError, match="never closed"):
+        write_params(path, "th22", {"keeper_wp": 0.5})

@@ -46,8 +46,8 @@ def test_rounds_run_in_one_process(tmp_path):
 
 
 @pytest.mark.parametrize("line", [".lib models.spice tt", ".include other.sp", "source deck.sp",
-                                  "reset", "quit"])
-def test_a_later_round_may_not_load_models_reset_or_quit(tmp_path, line):
+                                  "quit"])
+def test_a_later_round_may_not_load_models_or_quit(tmp_path, line):
     with Session(DECK, tmp_path / "run", "rc", "tt") as session:
         session.start([_expect("first", 1e-12)])
         with pytest.raises(ValueError):

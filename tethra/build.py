@@ -1,99 +1,32 @@
 # ----------------------------------------------------------------------------
 # build.py: one build, from sessions to views and pending rows
 # ----------------------------------------------------------------------------
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from tethra import (capacitance, cells, config, decks, kit, liberty, netlist, pending, refine,
-                    tables, truth, verilog)
+from tethra import (analysis, capacitance, cells, config, decks, keeper, kit, netlist, pending,
+                    refine, report, session, tables, truth)
 from tethra.jobs import Job, build_lock, default_workers, run_jobs
 from tethra.ngspice import RunFailure, ngspice_version
 from tethra.pending import Miss
-from tethra.report import CellResult, Grid, Sweep, Witness, write_summary
+from tethra.report import CellResult
 
 INPUT_ERRORS = (cells.CellError, netlist.NetlistError)
 ANALYSIS_ERRORS = (RunFailure, tables.PointFailure, truth.SweepError,
-                   capacitance.CapacitanceError)
+                   capacitance.CapacitanceError, keeper.KeeperError)
+METHOD = f"{refine.METHOD}; {keeper.METHOD}"
+VERILOG_CORNER = "tt_025C_1v80"
 
 
-# ----------------------------------------------------------------------------
-# Timing groups
-# ----------------------------------------------------------------------------
-def _timings(cell, corner, measured, slews, loads, vdd, charge):
-    """Timing groups, Verilog paths at the charge point, and arc misses."""
-    gate = cell.gate
-    timings, paths, misses = [], [], []
-    for pin in gate.inputs:
-        arcs = [a for a in gate.arcs() if a.pin == pin]
-        timing = liberty.Timing(pin, arcs[0].timing_sense)
-        path = {"pin": pin}
-        for arc in arcs:
-            edge = arc.output_edge
-            key = pending.arc_key(cell.name, corner, pin, gate.output, edge)
-            try:
-                table_set, _ = tables.arc_tables(measured, arc, slews, loads, vdd)
-                misfits = tables.centre_misfits(measured, arc, table_set, slews, loads, vdd)
-            except tables.ArcMiss as miss:
-                misses.append(Miss(key, str(miss)))
-                continue
-            if misfits:
-                m = tables.worst(misfits)
-                misses.append(Miss(key, (
-                    f"{m.table} misses the centre at slew {m.slew:g} ns load {m.load:g} fF by "
-                    f"{m.error_pct:.2f} % ({m.error_ps:.2f} ps) after refinement")))
-                continue
-            timing.tables[f"cell_{edge}"] = table_set["delay"]
-            timing.tables[f"{edge}_transition"] = table_set["slew"]
-            path[edge] = tables.interpolate(table_set["delay"], charge[0], charge[1] / 1000)
-        if timing.tables:
-            timings.append(timing)
-        if "rise" in path and "fall" in path:
-            paths.append(path)
-    return timings, paths, misses
-
-
-# ----------------------------------------------------------------------------
-# One cell
-# ----------------------------------------------------------------------------
-def _analyse(deck, cfg, header, records, area):
-    """Result of one cell, and its Liberty and Verilog text (None when left out)."""
-    cell, corner, vdd = deck.cell, cfg.corner.name, cfg.corner.vdd
-    gate = cell.gate
-    result = CellResult(cell.name, corner)
-    cell_key = pending.cell_key(cell.name, corner)
-
-    # witness and sweep
-    witness = next(r for r in records if r.kind == "witness")
-    result.witness = Witness(witness.values["id_n"] * 1e6, witness.values["id_p"] * 1e6)
-    verdicts = truth.judge(records, deck.sweep, vdd)
-    failed = [v for v in verdicts if not v.passed]
-    result.sweep = Sweep(len(verdicts), len(failed))
-    if failed:
-        result.misses.append(Miss(cell_key, f"truth sweep fails {len(failed)} of {len(verdicts)} "
-                                            f"steps, first {failed[0].describe()}"))
-        return result, None
-
-    # refinement that the session ran, replayed from its records
-    measured = refine.measured_from(gate, records)
-    slews, loads, added_slews, added_loads, rounds = refine.refine(
-        gate, cfg.slews_ns, cfg.loads_ff, measured, refine.replay(measured), vdd)
-    result.grid = Grid(tuple(slews), tuple(loads), tuple(added_slews), tuple(added_loads), rounds)
-
-    # tables and capacitance
-    charge = decks.charge_point(cfg)
-    timings, paths, misses = _timings(cell, corner, measured, slews, loads, vdd, charge)
-    result.misses += misses
-    charge_records = {(p.arc.pin, p.arc.input_edge, p.side): measured[tables.point_key(*p.key)]
-                      for p in deck.points if p.charge}
-    result.capacitance_pf = capacitance.pins(gate, charge_records, vdd)
-    if not timings:
-        result.misses.append(Miss(cell_key, "every arc of the cell is left out"))
-        return result, None
-
-    view = liberty.CellView(cell.name, cfg.corner, gate, area, result.capacitance_pf, timings,
-                            tuple(slews), tuple(load / 1000 for load in loads),
-                            run=f"tethra build, configuration {cfg.name}")
-    return result, (liberty.render(view, header.liberty_lines()),
-                    verilog.render(gate, corner, paths))
+@dataclass
+class Built:
+    results: dict = field(default_factory=dict)   # configuration -> cell -> CellResult
+    keepers: dict = field(default_factory=dict)   # cell -> [keeper.Choice]
+    rows:    dict = field(default_factory=dict)   # cell -> keeper rows (key, text)
+    checks:  list = field(default_factory=list)   # keeper widths that differ from the netlist
+    notes:   list = field(default_factory=list)   # checks that this build could not make
+    seconds: dict = field(default_factory=dict)   # session label -> seconds, sessions run
+    workers: int  = 0
 
 
 # ----------------------------------------------------------------------------
@@ -107,10 +40,14 @@ def _write(path, text):
 
 
 def _views(results, views, corner, lib_root, verilog_root):
-    """Write the views of this build and remove every view of these cells it did not write."""
+    """Write the views of this build and remove every view of these cells it did not write.
+
+    The Verilog view carries typical delays, so only the typical corner writes
+    or removes it; another corner's miss leaves it to that corner's Liberty.
+    """
     for name, result in results.items():
         targets = [Path(lib_root) / corner / f"{name}.lib"]
-        if verilog_root is not None:
+        if verilog_root is not None and corner == VERILOG_CORNER:
             targets.append(Path(verilog_root) / f"{name}.v")
         texts = views.get(name)
         for number, path in enumerate(targets):
@@ -121,73 +58,131 @@ def _views(results, views, corner, lib_root, verilog_root):
         result.written = texts is not None
 
 
-def _rows(results):
+def _rows(results, views=True):
     rows = []
     for name, result in results.items():
         rows += [(m.key, f"measured miss: {m.reason}") for m in result.misses]
         if result.failure is not None:
             kind = "input error" if isinstance(result.failure, INPUT_ERRORS) else "run failure"
-            rows.append((pending.cell_key(name, result.corner), f"{kind}: {result.failure}"))
+            rows.append((pending.cell_key(name, result.corner, views), f"{kind}: {result.failure}"))
     return rows
+
+
+# ----------------------------------------------------------------------------
+# Keeper widths over the three corners
+# ----------------------------------------------------------------------------
+def _keepers(built, cfgs, netlists):
+    by_corner = {cfg.corner.name: (cfg, built.results[cfg.name]) for cfg in cfgs}
+    absent = [corner for corner in keeper.LIMIT_CORNERS if corner not in by_corner]
+    if absent:
+        if any(by_corner[c][0].sign_off for c in keeper.LIMIT_CORNERS if c in by_corner):
+            built.notes.append(f"keeper widths not combined or checked: the build lacks "
+                               f"{', '.join(absent)}")
+        return
+    names = {name for _, results in by_corner.values() for name in results}
+    for name in sorted(names):
+        found = {c: by_corner[c][1].get(name) for c in keeper.LIMIT_CORNERS}
+        if any(r is None or r.keeper is None or not r.keeper.devices for r in found.values()):
+            continue
+        cell = cells.cell(name, netlists.get(name))
+        choices = keeper.combine(cell, {c: r.keeper for c, r in found.items()})
+        built.keepers[name] = choices
+        rows = [(pending.keeper_key(name, c.keeper.param), f"measured miss: {c.miss}")
+                for c in choices if c.miss]
+        if all(by_corner[c][0].sign_off for c in keeper.LIMIT_CORNERS):
+            for choice in keeper.mismatches(choices):
+                built.checks.append((name, choice))
+                rows.append((pending.keeper_key(name, choice.keeper.param), (
+                    f"keeper check: bisection gives {choice.chosen:.2f} um, the netlist "
+                    f"{choice.keeper.width:.2f} um; run tethra keeper {name} --write")))
+        built.rows[name] = rows
 
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-def build(names, config_name="signoff-typical", lib_root=None, verilog_root=None,
+def build(names, configs=("signoff-typical",), lib_root=None, verilog_root=None,
           pending_path=None, use_cache=True, workers=None, netlists=None, build_root=None,
-          config_root=None, summary_path=None):
-    """Characterise cells at one configuration; returns {cell: CellResult}."""
+          config_root=None, summary_root=None, report_root=None):
+    """Characterise cells at one or more configurations; returns a Built."""
     for name in names:
         cells.check_name(name)
-    cfg = config.load(config_name, config_root or config.ROOT)
-    corner = cfg.corner.name
+    configs = [configs] if isinstance(configs, str) else list(configs)
+    cfgs = [config.load(name, config_root or config.ROOT) for name in configs]
     header = kit.read_header(kit.kit_liberty())
     ngspice_version()
     build_root = Path(build_root or config.ROOT / "build")
     lib_root = Path(lib_root or config.ROOT / "lib")
     netlists = netlists or {}
     chosen = workers or default_workers()
+    built = Built()
 
     with build_lock(build_root):
         source = "--jobs" if workers else "the CPU affinity set"
-        print(f"tethra: {cfg.name} at {corner}, {chosen} workers ({source})", flush=True)
+        corners = ", ".join(f"{cfg.name} at {cfg.corner.name}" for cfg in cfgs)
+        print(f"tethra: {corners}, {chosen} workers ({source})", flush=True)
 
-        # decks
-        results, sessions, jobs = {}, {}, []
-        for name in names:
-            try:
-                cell = cells.cell(name, netlists.get(name))
-                area = netlist.area(cell.netlist, name)
-                deck = decks.render(cell, cfg, header, method=refine.METHOD)
-            except INPUT_ERRORS as error:
-                results[name] = CellResult(name, corner, failure=error)
-                continue
-            sessions[name] = (deck, area)
-            jobs.append(Job(name, corner, deck.deck, deck.expects, name,
-                            refine.SessionRefinement(cell, cfg, header), weight=len(deck.expects)))
+        # decks of every cell at every corner
+        sessions, jobs = {}, []
+        for cfg in cfgs:
+            built.results[cfg.name] = results = {}
+            for name in names:
+                try:
+                    cell = cells.cell(name, netlists.get(name))
+                    area = netlist.area(cell.netlist, name)
+                    deck = decks.render(cell, cfg, header, method=METHOD, probes=cfg.views,
+                                        points=None if cfg.views else [])
+                except INPUT_ERRORS as error:
+                    results[name] = CellResult(name, cfg.corner.name, failure=error)
+                    continue
+                label = f"{name}@{cfg.name}"
+                sessions[label] = (cfg, deck, area)
+                jobs.append(Job(name, cfg.corner.name, deck.deck, deck.expects, label,
+                                session.Rounds(deck, cfg, header) if cfg.views else None,
+                                weight=keeper.weight(deck),
+                                later=deck.later[0] + keeper.template_text() if deck.later
+                                else ""))
 
         # sessions and analysis
+        built.workers = chosen
         outcomes = run_jobs(jobs, workers=chosen, cache_root=build_root / "cache",
-                            runs_root=build_root / "runs", use_cache=use_cache)
-        views = {}
-        for name, (deck, area) in sessions.items():
-            outcome = outcomes[name]
+                            runs_root=build_root / "runs", use_cache=use_cache,
+                            seconds=built.seconds)
+        views = {cfg.name: {} for cfg in cfgs}
+        for label, (cfg, deck, area) in sessions.items():
+            name, corner, outcome = deck.cell.name, cfg.corner.name, outcomes[label]
+            results = built.results[cfg.name]
             if isinstance(outcome, RunFailure):
                 results[name] = CellResult(name, corner, failure=outcome)
                 continue
             try:
-                results[name], views[name] = _analyse(deck, cfg, header, outcome, area)
+                results[name], views[cfg.name][name] = analysis.analyse(
+                    deck, cfg, header, outcome, area)
             except ANALYSIS_ERRORS as error:
                 failure = error if isinstance(error, RunFailure) else \
                     RunFailure(name, corner, None, str(error))
                 results[name] = CellResult(name, corner, failure=failure)
 
-        # views, pending rows and summary
-        results = {name: results[name] for name in names}
-        _views(results, views, corner, lib_root, verilog_root)
-        if pending_path is not None:
-            pending.write(pending_path, _rows(results), names, corner)
-        if summary_path is not None:
-            write_summary(summary_path, results)
-    return results
+        # views, pending rows and reports of every corner
+        for cfg in cfgs:
+            results = {name: built.results[cfg.name][name] for name in names}
+            built.results[cfg.name] = results
+            if cfg.views:
+                _views(results, views[cfg.name], cfg.corner.name, lib_root, verilog_root)
+            if pending_path is not None:
+                pending.write(pending_path, _rows(results, cfg.views),
+                              [(name, cfg.corner.name) for name in names])
+            if summary_root is not None:
+                report.write_summary(Path(summary_root) / f"{cfg.name}.json", results)
+            if report_root is not None:
+                report.write(Path(report_root) / f"{cfg.name}.md", results, cfg.name)
+
+        # keeper widths of the three corners
+        _keepers(built, cfgs, netlists)
+        if pending_path is not None and built.keepers:
+            pending.write(pending_path, [row for rows in built.rows.values() for row in rows],
+                          [(name, c.keeper.param) for name, choices in built.keepers.items()
+                           for c in choices])
+        if report_root is not None and built.keepers:
+            report.write_keeper(Path(report_root) / "keeper.md", built, cfgs)
+    return built

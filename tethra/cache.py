@@ -143,7 +143,7 @@ def model_files(deck_text: str, base_dir=None) -> list[tuple[str, bytes]]:
 # ----------------------------------------------------------------------------
 # Key
 # ----------------------------------------------------------------------------
-def key(deck_text: str, version_line: str, base_dir=None) -> str:
+def key(deck_text: str, version_line: str, base_dir=None, later: str = "") -> str:
     """SHA-256 over the deck, every model file it reads, and the ngspice version.
 
     Relative paths in the deck resolve against base_dir (the current folder
@@ -158,6 +158,8 @@ def key(deck_text: str, version_line: str, base_dir=None) -> str:
     for _, file_digest in model_files(deck_text, base_dir):
         part(b"file", file_digest)
     part(b"version", version_line.encode())
+    if later:
+        part(b"later", later.encode())
     return digest.hexdigest()
 
 

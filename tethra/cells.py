@@ -6,11 +6,22 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from tethra import config, gates
+from tethra import config, gates, netlist
 
-CELLS_DIR = config.ROOT / "cells"
-OWN_CELLS = ("inv", "th22")
-SUPPLIES  = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+CELLS_DIR     = config.ROOT / "cells"
+OWN_CELLS     = ("inv", "th22")
+SUPPLIES      = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+INTERNAL_NODE = "n"
+NODESET       = "tethra_nodeset_n"
+KEEPER_PREFIX = "keeper_w"
+
+# Least drawn width of each device model, the lower end of its bins in the
+# kit's model library (libs.tech/combined).
+MINIMUM_WIDTH_UM = {
+    "sky130_fd_pr__nfet_01v8":     0.42,
+    "sky130_fd_pr__pfet_01v8":     0.42,
+    "sky130_fd_pr__pfet_01v8_hvt": 0.42,
+}
 
 
 class CellError(Exception):
@@ -83,3 +94,61 @@ def cell(name: str, netlist=None) -> Cell:
         raise CellError(f"{shown(path)}: ports {' '.join(ports)} of {name} do not match the "
                         f"gate model's pins {' '.join(sorted(expected))}")
     return Cell(name, path, gate, ports)
+
+
+# ----------------------------------------------------------------------------
+# Keeper devices
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Keeper:
+    device: str
+    model:  str
+    param:  str
+    width:  float
+    length: float
+    held:   int
+
+    @property
+    def kind(self):
+        return "PMOS" if "pfet" in self.model else "NMOS"
+
+    @property
+    def fights(self):
+        return "set block" if self.held == 0 else "go-to-null block"
+
+    @property
+    def minimum(self):
+        return MINIMUM_WIDTH_UM[self.model]
+
+    @property
+    def field(self):
+        return f"w_{self.device.lower()}"
+
+    @property
+    def vector(self):
+        return f"@m.xdut.{self.device.lower()}.m{self.model}[w]"
+
+
+def keepers(cell) -> tuple[Keeper, ...]:
+    """Devices whose width is a keeper_w* parameter, PMOS first."""
+    found = []
+    for device in netlist.devices(cell.netlist, cell.name):
+        if not (device.width_param or "").startswith(KEEPER_PREFIX):
+            continue
+        drain, gate, source, _ = device.nodes
+        if gate != cell.gate.output or INTERNAL_NODE not in (drain, source):
+            raise CellError(f"{shown(cell.netlist)}: keeper {device.name} of "
+                                  f"{cell.name} must take its gate from {cell.gate.output} "
+                                  f"and drive node {INTERNAL_NODE}")
+        held = 0 if "pfet" in device.model else 1
+        found.append(Keeper(device.name, device.model, device.width_param, device.width,
+                            device.length, held))
+    return tuple(sorted(found, key=lambda k: k.held))
+
+
+def check_node(cell):
+    """A hysteresis gate must name its internal node n, where the keeper acts."""
+    for device in netlist.devices(cell.netlist, cell.name):
+        if INTERNAL_NODE in device.nodes:
+            return
+    raise CellError(f"{shown(cell.netlist)}: {cell.name} has no internal node {INTERNAL_NODE}")

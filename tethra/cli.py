@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------------------
 import argparse
 import sys
+import time
 from pathlib import Path
 
-from tethra import build, capacitance, cells, config, decks, jobs, kit, netlist, report
+from tethra import build, capacitance, cells, config, decks, jobs, keeper, kit, netlist
 from tethra.ngspice import RunFailure, ToolMissing
 
 # A user error ends in one line and exit 2, before any view is touched.
@@ -14,26 +15,79 @@ USER_ERRORS = (config.ConfigError, kit.KitError, cells.CellError, netlist.Netlis
 
 
 def _build(args):
-    results = build.build(args.cells, args.config, lib_root=args.lib, verilog_root=args.verilog,
-                          pending_path=args.pending, use_cache=not args.no_cache,
-                          workers=args.jobs, build_root=args.build, summary_path=args.summary)
-    if args.report is not None:
-        report.write(args.report, results, args.config)
+    start = time.monotonic()
+    built = build.build(args.cells, args.config or ["signoff-typical"], lib_root=args.lib,
+                        verilog_root=args.verilog, pending_path=args.pending,
+                        use_cache=not args.no_cache, workers=args.jobs, build_root=args.build,
+                        summary_root=args.summary, report_root=args.reports)
     status = 0
-    for cell, result in results.items():
-        if isinstance(result.failure, build.INPUT_ERRORS):
-            print(f"tethra: input error: {result.failure}", file=sys.stderr)
-            status = 2
-        elif result.failure is not None:
-            print(f"tethra: run failure: {result.failure}", file=sys.stderr)
-            status = max(status, 1)
-        elif result.written:
-            print(f"tethra: {cell} {result.corner} written")
-        else:
-            print(f"tethra: {cell} {result.corner} left out")
-        for miss in result.misses:
-            print(f"tethra:   {miss.key}  {miss.reason}")
+    for name, results in built.results.items():
+        for cell, result in results.items():
+            if isinstance(result.failure, build.INPUT_ERRORS):
+                print(f"tethra: input error: {result.failure}", file=sys.stderr)
+                status = 2
+            elif result.failure is not None:
+                print(f"tethra: run failure: {result.failure}", file=sys.stderr)
+                status = max(status, 1)
+            elif result.written:
+                print(f"tethra: {cell} {result.corner} written")
+            elif result.sweep and all(m.key.startswith("cross-check:") for m in result.misses):
+                verdict = "fails" if result.misses else "passes"
+                print(f"tethra: {cell} {result.corner} cross-check sweep {verdict}")
+            else:
+                print(f"tethra: {cell} {result.corner} left out")
+            for miss in result.misses:
+                print(f"tethra:   {miss.key}  {miss.reason}")
+    for cell, rows in built.rows.items():
+        for key, reason in rows:
+            print(f"tethra:   {key}  {reason}")
+    for note in built.notes:
+        print(f"tethra: {note}")
+    if built.seconds:
+        print(f"tethra: {len(built.seconds)} sessions ran {sum(built.seconds.values()):.1f} s "
+              f"in all on {built.workers} workers; the build took "
+              f"{time.monotonic() - start:.1f} s")
+    for cell, choice in built.checks:
+        print(f"tethra: keeper check: {cell} {choice.keeper.device} bisects to "
+              f"{choice.chosen:.2f} um, the netlist has {choice.keeper.width:.2f} um",
+              file=sys.stderr)
+        status = max(status, 1)
     return status
+
+
+def _keeper(args):
+    cell = cells.cell(args.cell)
+    if not cell.gate.hysteresis or not cells.keepers(cell):
+        print(f"tethra: {args.cell} has no keeper device", file=sys.stderr)
+        return 2
+    built = build.build([args.cell], list(keeper.SIGN_OFF_CONFIGS), lib_root=args.build / "keeper-lib",
+                        workers=args.jobs, build_root=args.build)
+    failures = [r.failure for results in built.results.values() for r in results.values()
+                if r.failure is not None]
+    if failures:
+        print(f"tethra: run failure: {failures[0]}", file=sys.stderr)
+        return 1
+    choices = built.keepers.get(args.cell)
+    if not choices:
+        print(f"tethra: {args.cell}: no keeper result at all three corners", file=sys.stderr)
+        return 1
+    print(f"{'Device':8s} {'Hold':>8s} {'Binding':>14s} {'Limit':>8s} {'Chosen':>8s} {'Netlist':>8s}")
+    for choice in choices:
+        limit = choice.limits[choice.binding].low if choice.binding else None
+        print(f"{choice.keeper.device:8s} {_um(choice.hold.width if choice.hold else None):>8s} "
+              f"{choice.binding or '-':>14s} {_um(limit):>8s} {_um(choice.chosen):>8s} "
+              f"{choice.keeper.width:8.2f}" + (f"  miss: {choice.miss}" if choice.miss else ""))
+    if any(c.miss for c in choices):
+        return 1
+    if args.write:
+        values = keeper.write(cells.cell(args.cell), choices)
+        print(f"tethra: wrote {', '.join(f'{k}={v:.2f}' for k, v in values.items())} into "
+              f"{cells.shown(cells.cell(args.cell).netlist)}")
+    return 0
+
+
+def _um(value):
+    return "-" if value is None else f"{value:.2f}"
 
 
 def _capacitance(args):
@@ -81,13 +135,15 @@ def main(argv=None):
 
     run = commands.add_parser("build", help="characterise cells into Liberty and Verilog")
     run.add_argument("cells", nargs="+")
-    run.add_argument("--config",   default="signoff-typical")
+    run.add_argument("--config",   action="append", default=None,
+                     help="configuration, once for each (default signoff-typical)")
     run.add_argument("--lib",      type=Path, default=config.ROOT / "lib")
     run.add_argument("--verilog",  type=Path, default=None)
     run.add_argument("--pending",  type=Path, default=None)
     run.add_argument("--build",    type=Path, default=config.ROOT / "build")
-    run.add_argument("--summary",  type=Path, default=None)
-    run.add_argument("--report",   type=Path, default=None)
+    run.add_argument("--summary",  type=Path, default=None, help="folder of CONFIG.json")
+    run.add_argument("--reports",  type=Path, default=None,
+                     help="folder of CONFIG.md and keeper.md")
     run.add_argument("--jobs",     type=int, default=None)
     run.add_argument("--no-cache", action="store_true")
     run.set_defaults(handler=_build)
@@ -100,6 +156,14 @@ def main(argv=None):
     check.add_argument("--build",  type=Path, default=config.ROOT / "build")
     check.add_argument("--jobs",   type=int, default=None)
     check.set_defaults(handler=_capacitance)
+
+    sizing = commands.add_parser("keeper", help="keeper widths from the three sign-off corners")
+    sizing.add_argument("cell")
+    sizing.add_argument("--write", action="store_true",
+                        help="write the chosen widths into the cell's netlist")
+    sizing.add_argument("--build", type=Path, default=config.ROOT / "build")
+    sizing.add_argument("--jobs",  type=int, default=None)
+    sizing.set_defaults(handler=_keeper)
 
     args = parser.parse_args(argv)
     if getattr(args, "jobs", None) is not None and args.jobs < 1:

@@ -28,11 +28,20 @@ class Corner:
     vdd:     float
 
 
+# The skewed corners sit at the keeper corners' temperatures and supplies.
 CORNERS = {
     "tt_025C_1v80": Corner("tt_025C_1v80", "tt",  25.0, 1.80),
     "ss_125C_1v60": Corner("ss_125C_1v60", "ss", 125.0, 1.60),
     "ff_n40C_1v95": Corner("ff_n40C_1v95", "ff", -40.0, 1.95),
+    "sf_125C_1v60": Corner("sf_125C_1v60", "sf", 125.0, 1.60),
+    "fs_125C_1v60": Corner("fs_125C_1v60", "fs", 125.0, 1.60),
+    "sf_n40C_1v95": Corner("sf_n40C_1v95", "sf", -40.0, 1.95),
+    "fs_n40C_1v95": Corner("fs_n40C_1v95", "fs", -40.0, 1.95),
 }
+
+# Maximum transient step of a configuration that names none: the step
+# measured at tt_025C_1v80 in release step 1.
+MAX_STEP_PS = 3.0
 
 
 def corner(name):
@@ -147,11 +156,16 @@ def parse_options(text):
 # ----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Config:
-    name:     str
-    corner:   Corner
-    options:  str
-    slews_ns: tuple = field(default_factory=tuple)
-    loads_ff: tuple = field(default_factory=tuple)
+    name:        str
+    corner:      Corner
+    options:     str
+    slews_ns:    tuple = field(default_factory=tuple)
+    loads_ff:    tuple = field(default_factory=tuple)
+    max_step_ps: float = MAX_STEP_PS
+    # Sign-off configurations fail a build whose keeper widths differ from
+    # the bisection; cross-check configurations run the sweep alone.
+    sign_off:    bool  = False
+    views:       bool  = True
 
 
 def _required(table, key, label):
@@ -183,6 +197,25 @@ def _axis(grid, label):
     return axis
 
 
+KEYS = {"name", "corner", "options", "grid", "max_step_ps", "sign_off", "views"}
+
+
+def _flag(data, key, default):
+    value = data.get(key, default)
+    if not isinstance(value, bool):
+        raise ConfigError(f"{key} is not true or false ({value!r})")
+    return value
+
+
+def _step(data):
+    value = data.get("max_step_ps", MAX_STEP_PS)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ConfigError(f"max_step_ps is not a number ({value!r})")
+    if not math.isfinite(value) or value < 1:
+        raise ConfigError(f"max_step_ps {value!r} is below the 1 ps step")
+    return float(value)
+
+
 def load(name, root=ROOT):
     path  = Path(root) / "configs" / f"{name}.toml"
     label = f"configs/{path.name}"
@@ -190,6 +223,9 @@ def load(name, root=ROOT):
         raise ConfigError(f"no configuration {name!r} ({label} not found)")
     try:
         data = tomllib.loads(path.read_text())
+        unknown = sorted(set(data) - KEYS)
+        if unknown:
+            raise ConfigError(f"unknown key {unknown[0]} (known: {', '.join(sorted(KEYS))})")
         grid = _required(data, "grid", "grid")
         if not isinstance(grid, dict):
             raise ConfigError("grid is not a table")
@@ -199,8 +235,11 @@ def load(name, root=ROOT):
             name     = _text(data, "name"),
             corner   = corner(_text(data, "corner")),
             options  = " ".join(options.split()),
-            slews_ns = _axis(grid, "slews_ns"),
-            loads_ff = _axis(grid, "loads_ff"),
+            slews_ns    = _axis(grid, "slews_ns"),
+            loads_ff    = _axis(grid, "loads_ff"),
+            max_step_ps = _step(data),
+            sign_off    = _flag(data, "sign_off", False),
+            views       = _flag(data, "views", True),
         )
     except (ConfigError, OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
         raise ConfigError(f"{label}: {err}") from None

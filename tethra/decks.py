@@ -58,6 +58,10 @@ class SessionDeck:
     expects: list
     points:  list
     sweep:   list
+    # Table points sent as a later round, after the keeper probes, as
+    # (control text, expects); None when they stand in the deck itself.
+    later:   tuple = None
+    keepers: tuple = ()
 
     @property
     def gate(self):
@@ -185,8 +189,12 @@ def point_from_id(gate, identifier):
 # Session deck
 # ----------------------------------------------------------------------------
 def render(cell, cfg, header, netlist=None, points=None, models=None, with_sweep=True,
-           method="no refinement", tmax_ps=None):
-    """Session deck of one cell at the configuration's corner, and its expects."""
+           method="no refinement", tmax_ps=None, probes=False):
+    """Session deck of one cell at the configuration's corner, and its expects.
+
+    With probes, a hysteresis gate's table points move to a later round, so that
+    the keeper probes can run between the sweep and the tables.
+    """
     if not isinstance(cell, cells.Cell):
         cell = cells.cell(cell, netlist)
     gate = cell.gate
@@ -195,9 +203,16 @@ def render(cell, cfg, header, netlist=None, points=None, models=None, with_sweep
     models = Path(models).resolve() if models else config.model_library()
     if not models.is_file():
         raise FileNotFoundError(f"{cell.name} {corner.name}: model file {models} not found")
+    found = cells.keepers(cell) if gate.hysteresis else ()
+    if gate.hysteresis:
+        cells.check_node(cell)
+    widths = keeper_widths(cell)
+    tmax_ps = tmax_ps or cfg.max_step_ps
 
     pins = list(gate.inputs)
-    expects = [Expect("witness", "op", ("id_n", "id_p", "supply"), {"supply": vdd}, frozenset())]
+    echo = {"supply": vdd, **{name: value for name, _, value in widths}}
+    expects = [Expect("witness", "op", ("id_n", "id_p", "supply") + tuple(n for n, _, _ in widths),
+                      echo, frozenset())]
 
     # truth sweep on the covering walk
     steps = walk.covering_walk(gate) if with_sweep else []
@@ -223,21 +238,29 @@ def render(cell, cfg, header, netlist=None, points=None, models=None, with_sweep
     # delay, slew and charge points
     if points is None:
         points = first_points(gate, cfg)
-    rendered = [_point(point, gate, header, vdd) for point in points]
-    expects += [_point_expect(point) for point in points]
-
+    rendered = [_point(point, gate, header, vdd, widths) for point in points]
+    point_expects = [_point_expect(point, widths) for point in points]
     tstep, tmax = step_text(tmax_ps)
+    later = None
+    if probes and gate.hysteresis:
+        measure = templates.macro_module("spice/points.sp.j2").measure
+        later = ("\n".join(str(measure(p, tstep, tmax)) for p in rendered), point_expects)
+        rendered = []
+    else:
+        expects += point_expects
+
     deck = templates.render(
         "spice/session.sp.j2",
         cell=cell.name, corner=corner, models=models, netlist=cell.netlist, options=cfg.options,
         vdd=fmt(vdd), pins=pins, ports=cell.connection(),
         first_load=f"{fmt(cfg.loads_ff[0])}f", sweep=sweep, points=rendered,
-        tstep=tstep, tmax=tmax, method=method,
+        tstep=tstep, tmax=tmax, method=method, widths=widths,
+        nodeset=cells.NODESET if gate.hysteresis else None, node=cells.INTERNAL_NODE,
     )
-    return SessionDeck(cell, corner, deck, expects, points, steps)
+    return SessionDeck(cell, corner, deck, expects, points, steps, later, found)
 
 
-def _point(point, gate, header, vdd):
+def _point(point, gate, header, vdd, widths=()):
     """Template values of one point: stimulus, window and thresholds."""
     drive = edge(gate, point.arc, point.side, point.slew, point.load, header)
     rising_in = point.arc.input_edge == gates.RISE
@@ -263,18 +286,30 @@ def _point(point, gate, header, vdd):
         "v_slew_first": fmt(vdd * (low if rising_out else high)),
         "v_slew_last":  fmt(vdd * (high if rising_out else low)),
         "charge":       point.charge,
+        "widths":       widths,
     }
 
 
-def _point_expect(point):
-    fields = ("delay", "slew", "sin", "cl", "vstart", "vend") + (("q",) if point.charge else ())
-    echo = {"sin": point.slew * 1e-9, "cl": point.load * 1e-15}
+def _point_expect(point, widths=()):
+    fields = ("delay", "slew", "sin", "cl", "vstart", "vend") + (("q",) if point.charge else ()) \
+        + tuple(name for name, _, _ in widths)
+    echo = {"sin": point.slew * 1e-9, "cl": point.load * 1e-15,
+            **{name: value for name, _, value in widths}}
     return Expect("point", point.id, fields, echo, frozenset({"delay", "slew"}))
 
 
-def render_points(gate, header, vdd, points):
+def keeper_widths(cell):
+    """(field, vector, committed width in m) of every keeper device of the cell."""
+    found = cells.keepers(cell) if cell.gate.hysteresis else ()
+    return [(k.field, k.vector, k.width * 1e-6) for k in found]
+
+
+def render_points(cell, header, cfg, points):
     """Control lines and expects of a later round in an open session."""
     measure = templates.macro_module("spice/points.sp.j2").measure
-    tstep, tmax = step_text()
-    text = "\n".join(str(measure(_point(p, gate, header, vdd), tstep, tmax)) for p in points)
-    return text, [_point_expect(p) for p in points]
+    widths = keeper_widths(cell)
+    vdd = cfg.corner.vdd
+    tstep, tmax = step_text(cfg.max_step_ps)
+    text = "\n".join(str(measure(_point(p, cell.gate, header, vdd, widths), tstep, tmax))
+                     for p in points)
+    return text, [_point_expect(p, widths) for p in points]

@@ -34,6 +34,9 @@ class Job:
     follow:    object = None
     # The session's count of points and sweep steps; heavier jobs start first.
     weight:    int    = 0
+    # Text of later rounds fixed before the run (table points sent after the
+    # keeper probes), hashed with the deck so that it is part of the key.
+    later:     str    = ""
 
 
 def mismatch(records: list[Record], expects: list[Expect], prefix=False) -> str | None:
@@ -164,11 +167,12 @@ def _reason(failure: RunFailure) -> str:
 # Pool
 # ----------------------------------------------------------------------------
 def run_jobs(jobs, workers=None, cache_root=None, runs_root=None,
-             use_cache=True) -> dict[str, list[Record] | RunFailure]:
+             use_cache=True, seconds=None) -> dict[str, list[Record] | RunFailure]:
     """Run every job once, in parallel, reusing cached results.
 
     Returns label -> records, or label -> RunFailure for a job that failed.
     Successful runs are written to the cache even when use_cache is False.
+    A dict given as seconds receives label -> session seconds of every job run.
     """
     jobs = list(jobs)
     if cache_root is None or runs_root is None:
@@ -215,7 +219,7 @@ def run_jobs(jobs, workers=None, cache_root=None, runs_root=None,
     waiting = deque()
     for job in sorted(jobs, key=lambda job: -job.weight):
         try:
-            waiting.append((job, cache_key(job.deck_text, version)))
+            waiting.append((job, cache_key(job.deck_text, version, later=job.later)))
         except IncludeError as exc:
             fail(job, RunFailure(job.cell, job.corner, None, str(exc)))
 
@@ -279,6 +283,8 @@ def run_jobs(jobs, workers=None, cache_root=None, runs_root=None,
                     fail(job, outcome)
                 else:
                     text = f"done {elapsed:.1f} s" + (f" ({note})" if note else "")
+                    if seconds is not None:
+                        seconds[job.label] = elapsed
                     settle(job, outcome, text)
             dispatch()
     except KeyboardInterrupt:

@@ -24,10 +24,12 @@ class NetlistError(Exception):
 
 @dataclass(frozen=True)
 class Device:
-    name:   str
-    model:  str
-    width:  float
-    length: float
+    name:        str
+    model:       str
+    width:       float
+    length:      float
+    nodes:       tuple = ()
+    width_param: str | None = None
 
 
 class _LineError(Exception):
@@ -116,7 +118,8 @@ def _device(text, params, names):
         if size <= 0:
             raise _LineError(f"device {name} {key}={sizes[key]} is not positive")
     names.add(name.lower())
-    return Device(name, model, width, length)
+    width_param = sizes["w"][1:-1].strip().lower() if sizes["w"].startswith("{") else None
+    return Device(name, model, width, length, tuple(nodes), width_param)
 
 
 def _continuation(lines, number):
@@ -202,6 +205,54 @@ def devices(path, cell):
     if not found:
         raise fail(opened, f"no devices in .subckt {cell}")
     return found
+
+
+def params(path, cell):
+    """The cell's .param defaults by lower-case name (sizes in um)."""
+    found = {}
+    for number, line in _cell_lines(path, cell):
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            for name, value in _assignments(line[len(words[0]):], ".param"):
+                found[name] = float(value) if NUMBER.fullmatch(value) else value
+    return found
+
+
+def _cell_lines(path, cell):
+    devices(path, cell)
+    inside = False
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            return
+        elif inside:
+            yield number, line
+
+
+def write_params(path, cell, values):
+    """Rewrite .param values of the cell in place; every name must already stand there."""
+    path = Path(path)
+    lines = path.read_text().splitlines(keepends=True)
+    left = {name.lower(): value for name, value in values.items()}
+    for number, line in _cell_lines(path, cell):
+        words = line.split()
+        if not words or words[0].lower() != ".param":
+            continue
+        text = lines[number - 1]
+        for name in list(left):
+            pattern = re.compile(rf"(\b{re.escape(name)}\s*=\s*)([^\s{{}}=]+)", re.IGNORECASE)
+            text, count = pattern.subn(lambda m: m.group(1) + f"{left[name]:.2f}", text)
+            if count:
+                del left[name]
+        lines[number - 1] = text
+    if left:
+        raise NetlistError(f"{cell}: {path} has no .param {', '.join(sorted(left))}")
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text("".join(lines))
+    temporary.replace(path)
+    devices(path, cell)
 
 
 def area(path, cell):

@@ -569,9 +569,10 @@ class Session:
 
     def send(self, control_text, expects):
         """Run more control lines in the same process and parse their records."""
-        if any(line.strip().lower().startswith((".lib", ".include", "source", "reset", "quit"))
+        # reset re-reads the deck held in memory (0.1 s), not the model files
+        if any(line.strip().lower().startswith((".lib", ".include", "source", "quit"))
                for line in control_text.splitlines()):
-            raise ValueError("a later round may not load models, reset or quit")
+            raise ValueError("a later round may not load models or quit")
         self.round += 1
         text = control_text.rstrip("\n") + f'\necho "{SYNC} {self.round}"\n'
 

@@ -15,8 +15,15 @@ class Miss:
     reason: str
 
 
-def cell_key(cell, corner):
+def cell_key(cell, corner, views=True):
+    """signoff's key of a cell at a corner; a cross-check corner has the project's own."""
+    if not views:
+        return f"cross-check:{cell}/{corner}"
     return f"{SIGNOFF_NAME}:liberty:{cell}/{corner}/present"
+
+
+def keeper_key(cell, param):
+    return f"keeper:{cell}/{param}"
 
 
 def arc_key(cell, corner, pin, output, edge):
@@ -27,12 +34,13 @@ def _target(key):
     return tuple(key.split(":")[-1].split("/")[:2])
 
 
-def write(path, rows, cells, corner):
-    """Rewrite the block rows of these cells at this corner; rows are (key, text)."""
+def write(path, rows, built):
+    """Rewrite the block rows of the (cell, corner) or (cell, parameter) pairs built;
+    rows are (key, text)."""
     path = Path(path)
     text = path.read_text() if path.is_file() else ""
     head, _, block = text.partition(MARK)
-    built = {(cell, corner) for cell in cells}
+    built = set(built)
     keep = [line for line in block.splitlines()[1:] if line.strip() and _target(line.split()[0]) not in built]
     lines = sorted(keep + [f"{key}  {reason}" for key, reason in rows])
     body = head.rstrip("\n") + "\n" if head.strip() else ""

@@ -128,7 +128,7 @@ class SessionRefinement:
         later = []
 
         def measure(points):
-            text, expects = decks.render_points(gate, self.header, vdd, points)
+            text, expects = decks.render_points(self.cell, self.header, self.cfg, points)
             found = session.send(text, expects)
             later.extend(found)
             return measured_from(gate, found)

@@ -35,8 +35,8 @@ module th22 (A, B, Z
     buf (Z, IQ);
 
     specify
-        (A => Z) = (0.160, 0.236);
-        (B => Z) = (0.169, 0.218);
+        (A => Z) = (0.151, 0.232);
+        (B => Z) = (0.155, 0.214);
     endspecify
 endmodule
 `endcelldefine

@@ -20,5 +20,8 @@ meas tran q integ i(v{{ point.pin }}) from={{ point.td }} to={{ point.stop }}
 meas tran vstart find v(out) at={{ point.td }}
 meas tran vend find v(out) at={{ point.end }}
 let cl = @cl[capacitance]
-echo "@@ point id={{ point.id }} delay=$&delay slew=$&slew sin=$&sin cl=$&cl vstart=$&vstart vend=$&vend{% if point.charge %} q=$&q{% endif %}"
+{% for name, vector, _ in point.widths %}
+let {{ name }} = {{ vector }}
+{% endfor %}
+echo "@@ point id={{ point.id }} delay=$&delay slew=$&slew sin=$&sin cl=$&cl vstart=$&vstart vend=$&vend{% if point.charge %} q=$&q{% endif %}{% for name, _, _ in point.widths %} {{ name }}=$&{{ name }}{% endfor %}"
 {% endmacro %}

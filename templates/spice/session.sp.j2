@@ -13,6 +13,12 @@
 {% if options %}
 .option {{ options }}
 {% endif %}
+{% if nodeset %}
+
+* internal node at its NULL level; keeper hold probes move it with alterparam
+.param {{ nodeset }}={{ vdd }}
+.nodeset v(xdut.{{ node }})={ {{- nodeset -}} }
+{% endif %}
 
 * supplies
 VPWR vpwr 0 {{ vdd }}
@@ -42,7 +48,10 @@ op
 let id_n = -i(vwn)
 let id_p = -i(vwp)
 let supply = v(vpwr)
-echo "@@ witness id=op id_n=$&id_n id_p=$&id_p supply=$&supply"
+{% for name, vector, _ in widths %}
+let {{ name }} = {{ vector }}
+{% endfor %}
+echo "@@ witness id=op id_n=$&id_n id_p=$&id_p supply=$&supply{% for name, _, _ in widths %} {{ name }}=$&{{ name }}{% endfor %}"
 
 {% if sweep %}
 * truth sweep

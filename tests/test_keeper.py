@@ -1,0 +1,359 @@
+# ----------------------------------------------------------------------------
+# test_keeper.py: keeper bisection, outcomes and combination
+# ----------------------------------------------------------------------------
+import shutil
+
+import pytest
+
+from conftest import CASES
+from tethra import cells, config, gates, keeper, netlist
+from tethra.ngspice import Record, RunFailure
+
+TH22 = cells.cell("th22")
+SS   = config.load("slow-sign-off")
+TT   = config.load("signoff-typical")
+
+
+def threshold(limit, seen=None):
+    """A probe that flips below `limit` um, counting its calls."""
+    def probe(width):
+        if seen is not None:
+            seen.append(width)
+        return width < limit
+    return probe
+
+
+# ----------------------------------------------------------------------------
+# Gate model of the probes
+# ----------------------------------------------------------------------------
+def test_th22_keepers_from_the_netlist():
+    found = cells.keepers(TH22)
+    assert [(k.device, k.kind, k.param, k.held) for k in found] == [
+        ("XKP", "PMOS", "keeper_wp", 0, ), ("XKN", "NMOS", "keeper_wn", 1)]
+    assert found[0].vector == "@m.xdut.xkp.msky130_fd_pr__pfet_01v8_hvt[w]"
+
+
+def test_held_states_and_fighting_changes_of_th22():
+    gate = gates.gate("th22")
+    assert [(s.vector, s.output) for s in keeper.held_states(gate, 0)] == [((0, 1), 0), ((1, 0), 0)]
+    assert [(s.vector, p) for s, p in keeper.fighting_changes(gate, 0)] == [((0, 1), "A"), ((1, 0), "B")]
+    assert [(s.vector, p) for s, p in keeper.fighting_changes(gate, 1)] == [((0, 1), "B"), ((1, 0), "A")]
+
+
+@pytest.mark.parametrize("name", ["th22", "th23", "th33", "th34w2"])
+@pytest.mark.parametrize("level", [0, 1])
+def test_probe_walk_reaches_each_held_state_and_completes_its_condition(name, level):
+    gate = gates.gate(name)
+    vectors, checks = keeper.probe_walk(gate, level)
+    assert vectors[0] == gate.null_vector
+    assert len(checks) == len(keeper.fighting_changes(gate, level))
+    output = 0
+    outputs = [0]
+    for before, after in zip(vectors, vectors[1:]):
+        assert sum(a != b for a, b in zip(before, after)) == 1
+        output = gate.next_output(after, output)
+        outputs.append(output)
+    for k in checks:
+        assert outputs[k - 1] == level and outputs[k] == 1 - level
+
+
+def test_keeper_gate_must_be_the_output(tmp_path):
+    text = (cells.CELLS_DIR / "th22.sp").read_text().replace(
+        "XKP n Z VPWR VPB", "XKP n A VPWR VPB")
+    path = tmp_path / "th22.sp"
+    path.write_text(text)
+    with pytest.raises(cells.CellError, match="keeper XKP of th22 must take its gate from Z"):
+        cells.keepers(cells.cell("th22", path))
+
+
+# ----------------------------------------------------------------------------
+# Flip limit
+# ----------------------------------------------------------------------------
+def test_flip_limit_brackets_the_threshold_within_the_resolution():
+    seen = []
+    limit = keeper.flip_limit(threshold(9.7345, seen), 0.42)
+    assert limit.low < 9.7345 <= limit.high
+    assert limit.high - limit.low <= keeper.RESOLUTION_UM + 1e-9
+    assert seen[:6] == [0.42, 0.84, 1.68, 3.36, 6.72, 13.44]
+
+
+def test_flip_limit_below_the_minimum_is_empty():
+    seen = []
+    assert keeper.flip_limit(threshold(0.41, seen), 0.42) == keeper.Limit(None, 0.42)
+    assert seen == [0.42]
+
+
+def test_flip_limit_above_the_last_doubling_is_open():
+    limit = keeper.flip_limit(threshold(1000.0), 0.42)
+    assert limit == keeper.Limit(round(0.42 * 2 ** keeper.MAX_DOUBLINGS, 4), None)
+
+
+def test_flip_limit_just_inside_the_last_doubling():
+    last = 0.42 * 2 ** keeper.MAX_DOUBLINGS
+    limit = keeper.flip_limit(threshold(last - 0.001), 0.42)
+    assert limit.high is not None and limit.low < last - 0.001 <= limit.high
+
+
+def test_bisection_stops_after_twelve_steps():
+    seen = []
+    keeper.flip_limit(threshold(30.0001, seen), 0.42, resolution=1e-9)
+    doublings = 7
+    assert len(seen) == 1 + doublings + keeper.MAX_STEPS
+
+
+def test_bisection_stops_at_the_resolution_before_twelve_steps():
+    seen = []
+    limit = keeper.flip_limit(threshold(0.5, seen), 0.42)
+    # 0.42 to 0.84 halves to 0.0066 um in six steps
+    assert len(seen) == 2 + 6
+    assert limit.high - limit.low <= keeper.RESOLUTION_UM + 1e-9
+
+
+def test_bracket_just_over_the_resolution_takes_one_more_step():
+    # six steps leave 0.4988 to 0.5053, a bracket of 0.0065 um
+    seen = []
+    keeper.flip_limit(threshold(0.5, seen), 0.42, resolution=0.0064)
+    assert len(seen) == 2 + 7
+
+
+# ----------------------------------------------------------------------------
+# Hold width
+# ----------------------------------------------------------------------------
+def holds_above(width):
+    return lambda w: w >= width
+
+
+def test_hold_at_the_minimum():
+    assert keeper.hold_width(holds_above(0.1), 0.42) == keeper.Hold(0.42, True)
+
+
+def test_hold_above_the_minimum_is_bisected():
+    hold = keeper.hold_width(holds_above(1.234), 0.42)
+    assert not hold.minimum and 1.234 <= hold.width <= 1.234 + keeper.RESOLUTION_UM
+
+
+def test_no_hold_up_to_the_last_doubling():
+    assert keeper.hold_width(holds_above(1000.0), 0.42) == keeper.Hold(None, False)
+
+
+def test_round_up_to_the_hundredth():
+    assert keeper.round_up(0.42) == pytest.approx(0.42)
+    assert keeper.round_up(0.4201) == pytest.approx(0.43)
+    assert keeper.round_up(1.2399999) == pytest.approx(1.24)
+
+
+# ----------------------------------------------------------------------------
+# Probe outcomes
+# ----------------------------------------------------------------------------
+PMOS = cells.keepers(TH22)[0]
+
+
+def flip_record(*levels):
+    values = {"w_xkp": 4.2e-7, "w_xkn": 4.2e-7}
+    for n, (start, end) in enumerate(levels):
+        values[f"s{n}"], values[f"e{n}"] = start, end
+    return Record("flip", "keeper_wp.0.4200", values)
+
+
+def test_flip_needs_every_change_within_the_band():
+    assert keeper.flip_outcome(flip_record((0.0, 1.45), (0.0, 1.6)), PMOS, 1.6)
+    assert not keeper.flip_outcome(flip_record((0.0, 1.43), (0.0, 1.6)), PMOS, 1.6)
+    assert not keeper.flip_outcome(flip_record((0.0, 1.6), (0.0, 1.43)), PMOS, 1.6)
+
+
+def test_flip_with_its_start_state_missed_is_refused():
+    with pytest.raises(keeper.KeeperError, match="held state 1 not reached"):
+        keeper.flip_outcome(flip_record((0.0, 1.6), (0.17, 1.6)), PMOS, 1.6)
+
+
+def test_hold_outcome_band_edges():
+    def hold(z):
+        return [Record("hold", "x.10", {"z": z})]
+    assert keeper.hold_outcome(hold(0.159), 0, 1.6)
+    assert not keeper.hold_outcome(hold(0.161), 0, 1.6)
+    assert keeper.hold_outcome(hold(1.441), 1, 1.6)
+    assert not keeper.hold_outcome(hold(1.439), 1, 1.6)
+
+
+# ----------------------------------------------------------------------------
+# Replay from records
+# ----------------------------------------------------------------------------
+class FakeSession:
+    """Answers probes from thresholds, as a session would from ngspice."""
+
+    def __init__(self, flip_limits, vdd):
+        self.flip_limits, self.vdd = flip_limits, vdd
+
+    def send(self, text, expects):
+        found = []
+        for expect in expects:
+            values = dict(expect.echo)
+            if expect.kind == "flip":
+                param, width = expect.id.split(".", 1)
+                held = 0 if param == "keeper_wp" else 1
+                flips = float(width) < self.flip_limits[param]
+                for name in expect.fields:
+                    if name.startswith("s"):
+                        values[name] = held * self.vdd
+                    elif name.startswith("e"):
+                        values[name] = (1 - held if flips else held) * self.vdd
+            elif expect.kind == "hold":
+                if expect.id.startswith("committed"):
+                    level = int(expect.id[len("committed")])
+                else:
+                    level = 1 if expect.id.startswith("keeper_wn") else 0
+                values["z"] = level * self.vdd
+            found.append(Record(expect.kind, expect.id, values))
+        return found
+
+
+def test_replay_gives_the_session_result_and_misses_a_dropped_record():
+    session = FakeSession({"keeper_wp": 9.7345, "keeper_wn": 0.99}, SS.corner.vdd)
+    records = keeper.probe_session(TH22, SS, session)
+    assert records[-1].kind == "elapsed" and records[-1].values["probes"] > 0
+
+    result = keeper.from_records(TH22, SS, records)
+    pmos, nmos = result.devices
+    assert pmos.limit.low < 9.7345 <= pmos.limit.high
+    assert nmos.limit.low < 0.99 <= nmos.limit.high
+    assert pmos.hold == keeper.Hold(0.42, True)
+    assert result.hold_failures(SS.corner.vdd) == []
+
+    dropped = [r for r in records if not (r.kind == "flip" and r.id == "keeper_wp.6.7200")]
+    with pytest.raises(RunFailure, match="keeper probe missing"):
+        keeper.from_records(TH22, SS, dropped)
+
+
+def test_replay_refuses_a_probe_recorded_twice():
+    session = FakeSession({"keeper_wp": 9.7345, "keeper_wn": 0.99}, TT.corner.vdd)
+    records = keeper.probe_session(TH22, TT, session)
+    twice = records + [r for r in records if r.kind == "flip"][:1]
+    with pytest.raises(RunFailure, match="recorded twice"):
+        keeper.from_records(TH22, TT, twice)
+
+
+def test_no_hold_probe_away_from_the_hold_corner():
+    session = FakeSession({"keeper_wp": 5.0, "keeper_wn": 0.8}, TT.corner.vdd)
+    records = keeper.probe_session(TH22, TT, session)
+    assert not [r for r in records if r.kind == "hold"]
+
+
+# ----------------------------------------------------------------------------
+# Three corners
+# ----------------------------------------------------------------------------
+def corner_results(limits_wp, hold_wp=keeper.Hold(0.42, True), limits_wn=None):
+    found = {}
+    keepers = cells.keepers(TH22)
+    limits_wn = limits_wn or {c: keeper.Limit(0.99, 1.0) for c in keeper.LIMIT_CORNERS}
+    for corner in keeper.LIMIT_CORNERS:
+        hold = hold_wp if corner == keeper.HOLD_CORNER else None
+        found[corner] = keeper.CornerResult(corner, [
+            keeper.DeviceResult(keepers[0], limits_wp[corner], hold),
+            keeper.DeviceResult(keepers[1], limits_wn[corner],
+                                keeper.Hold(0.42, True) if hold else None)])
+    return found
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_binding_corner_is_the_lowest_flip_limit_in_either_order(order):
+    low, high = keeper.Limit(1.75, 1.76), keeper.Limit(5.25, 5.26)
+    limits = {"tt_025C_1v80": keeper.Limit(8.0, 8.01),
+              "ss_125C_1v60": low if order == 0 else high,
+              "ff_n40C_1v95": high if order == 0 else low}
+    choice = keeper.combine(TH22, corner_results(limits))[0]
+    assert choice.binding == ("ss_125C_1v60" if order == 0 else "ff_n40C_1v95")
+    assert choice.chosen == pytest.approx(0.42)
+    assert choice.margin == pytest.approx(1.75 - 0.42)
+
+
+def test_hold_width_above_a_flip_limit_is_an_empty_bracket():
+    limits = {c: keeper.Limit(0.60, 0.61) for c in keeper.LIMIT_CORNERS}
+    choice = keeper.combine(TH22, corner_results(limits, keeper.Hold(0.6012, False)))[0]
+    assert choice.chosen == pytest.approx(0.61)
+    assert "bracket empty" in choice.miss
+
+
+def test_hold_width_just_under_a_flip_limit_is_chosen():
+    limits = {c: keeper.Limit(0.62, 0.63) for c in keeper.LIMIT_CORNERS}
+    choice = keeper.combine(TH22, corner_results(limits, keeper.Hold(0.6012, False)))[0]
+    assert choice.miss is None and choice.chosen == pytest.approx(0.61)
+
+
+def test_minimum_that_does_not_flip_is_an_empty_bracket():
+    limits = {c: keeper.Limit(5.0, 5.01) for c in keeper.LIMIT_CORNERS}
+    limits["ff_n40C_1v95"] = keeper.Limit(None, 0.42)
+    choice = keeper.combine(TH22, corner_results(limits))[0]
+    assert "below the minimum" in choice.miss and choice.binding == "ff_n40C_1v95"
+
+
+def test_combination_needs_all_three_corners():
+    found = corner_results({c: keeper.Limit(5.0, 5.01) for c in keeper.LIMIT_CORNERS})
+    del found["tt_025C_1v80"]
+    with pytest.raises(KeyError, match="tt_025C_1v80"):
+        keeper.combine(TH22, found)
+
+
+def test_netlist_check_just_past_the_hundredth():
+    limits = {c: keeper.Limit(5.0, 5.01) for c in keeper.LIMIT_CORNERS}
+    near = keeper.combine(TH22, corner_results(limits, keeper.Hold(0.43, False)))
+    assert keeper.mismatches(near) == []
+    far = keeper.combine(TH22, corner_results(limits, keeper.Hold(0.4301, False)))
+    assert [c.keeper.device for c in keeper.mismatches(far)] == ["XKP"]
+
+
+def test_write_sets_the_parameters_and_keeps_the_rest(tmp_path):
+    path = tmp_path / "th22.sp"
+    shutil.copy(cells.CELLS_DIR / "th22.sp", path)
+    cell = cells.cell("th22", path)
+    limits = {c: keeper.Limit(5.0, 5.01) for c in keeper.LIMIT_CORNERS}
+    choices = keeper.combine(cell, corner_results(limits, keeper.Hold(0.5012, False)))
+    keeper.write(cell, choices)
+    assert netlist.params(path, "th22")["keeper_wp"] == pytest.approx(0.51)
+    assert netlist.params(path, "th22")["keeper_wn"] == pytest.approx(0.42)
+    before = (cells.CELLS_DIR / "th22.sp").read_text().splitlines()
+    after = path.read_text().splitlines()
+    assert [a for a, b in zip(after, before) if a != b] == [
+        ".param keeper_wp=0.51 keeper_lp=0.15 keeper_wn=0.42 keeper_ln=1.00"]
+
+
+def test_write_refuses_a_device_with_a_miss(tmp_path):
+    path = tmp_path / "th22.sp"
+    shutil.copy(cells.CELLS_DIR / "th22.sp", path)
+    cell = cells.cell("th22", path)
+    limits = {c: keeper.Limit(None, 0.42) for c in keeper.LIMIT_CORNERS}
+    with pytest.raises(keeper.KeeperError, match="bracket empty"):
+        keeper.write(cell, keeper.combine(cell, corner_results(limits)))
+    assert path.read_text() == (cells.CELLS_DIR / "th22.sp").read_text()
+
+
+def test_no_keeper_case_has_no_keeper_device():
+    assert cells.keepers(cells.cell("th22", CASES / "cells" / "th22_no_keeper.sp")) == ()
+
+
+def test_probe_holds_the_other_keeper_at_its_minimum(tmp_path):
+    path = tmp_path / "th22.sp"
+    path.write_text((cells.CELLS_DIR / "th22.sp").read_text().replace(
+        "keeper_wn=0.42", "keeper_wn=0.90"))
+    cell = cells.cell("th22", path)
+    pmos, nmos = cells.keepers(cell)
+    text, expects = keeper.flip_probe(cell, (pmos, nmos), pmos, 1.5, 1.6)
+    assert "alterparam th22 keeper_wp=1.5" in text
+    assert "alterparam th22 keeper_wn=0.42" in text
+    assert expects[0].echo == {"w_xkp": pytest.approx(1.5e-6), "w_xkn": pytest.approx(0.42e-6)}
+
+    text, expects = keeper.restore(cell, (pmos, nmos), 1.6)
+    assert "alterparam th22 keeper_wn=0.9" in text
+
+
+def test_committed_widths_are_the_committed_reports_choice():
+    """reports/keeper.md comes from the full build of `make`; its chosen widths must
+    be the netlist's, as the build's own keeper check demands."""
+    rows = [line.split("|")[1:-1] for line in
+            (cells.CELLS_DIR.parent / "reports" / "keeper.md").read_text().splitlines()
+            if line.startswith("| th22 | XK")]
+    assert all(len(row) == 12 for row in rows), rows
+    chosen = {row[1].split()[0].strip(): float(row[9]) for row in rows}
+    found = {k.device: k.width for k in cells.keepers(TH22)}
+    assert chosen.keys() == found.keys() == {"XKP", "XKN"}
+    for device, width in found.items():
+        assert abs(chosen[device] - width) <= keeper.CHECK_UM + 1e-9, device

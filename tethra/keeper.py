@@ -1,0 +1,473 @@
+# ----------------------------------------------------------------------------
+# keeper.py: keeper bracket by hold and flip probes
+# ----------------------------------------------------------------------------
+from __future__ import annotations
+
+import math
+import time
+from dataclasses import dataclass, field
+
+from tethra import cells, decks, netlist, templates, truth
+from tethra.ngspice import Expect, Record, RunFailure
+
+HOLD_CORNER   = "ss_125C_1v60"
+FLIP_CORNER   = "ff_n40C_1v95"
+LIMIT_CORNERS = ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
+SIGN_OFF_CONFIGS = ("signoff-typical", "slow-sign-off", "keeper-flip")
+MAX_STEPS     = 12
+RESOLUTION_UM = 0.01
+MAX_DOUBLINGS = 7
+DIGITS        = 4
+CHECK_UM      = 0.01
+PROBE_WEIGHT  = 60
+RAIL_BAND     = truth.RAIL_BAND
+
+METHOD = (f"keeper probes: hold at {HOLD_CORNER}, flip at {', '.join(LIMIT_CORNERS)}, "
+          f"{RAIL_BAND:g} of VDD band, flip within {decks.SWEEP_STEP:g} ns at "
+          f"{decks.SWEEP_LOAD:g} fF, {MAX_DOUBLINGS} doublings, {MAX_STEPS} steps or "
+          f"{RESOLUTION_UM:g} um")
+
+
+class KeeperError(Exception):
+    """A keeper bracket that cannot be formed, or a netlist width that differs from it."""
+
+
+# ----------------------------------------------------------------------------
+# Held states
+# ----------------------------------------------------------------------------
+def held_states(gate, level=None):
+    """States that only the keeper holds: neither the set nor the go-to-null condition."""
+    if not gate.hysteresis:
+        return ()
+    return tuple(s for s in gate.held_states()
+                 if not gate.sets(s.vector) and not gate.is_null(s.vector)
+                 and (level is None or s.output == level))
+
+
+def fighting_changes(gate, level):
+    """(state, pin) of every change from a held state of `level` that completes the
+    set condition (level 0) or the go-to-null condition (level 1)."""
+    found = []
+    for state in held_states(gate, level):
+        for pin in gate.inputs:
+            following = gate.transition(state, pin).vector
+            if (level == 0 and gate.sets(following)) or (level == 1 and gate.is_null(following)):
+                found.append((state, pin))
+    return tuple(found)
+
+
+# ----------------------------------------------------------------------------
+# Probe stimulus
+# ----------------------------------------------------------------------------
+def _label(vector):
+    return "".join(str(bit) for bit in vector)
+
+
+def _raise(vector, bits):
+    path, vector = [], list(vector)
+    for index, bit in enumerate(bits):
+        if bit and not vector[index]:
+            vector[index] = 1
+            path.append(tuple(vector))
+    return path
+
+
+def _lower(vector, keep):
+    path, vector = [], list(vector)
+    for index, bit in enumerate(keep):
+        if not bit and vector[index]:
+            vector[index] = 0
+            path.append(tuple(vector))
+    return path
+
+
+def probe_walk(gate, level):
+    """Vectors from NULL through every fighting change of `level`, and the index of
+    each vector that a fighting change reaches."""
+    null = gate.null_vector
+    vectors, checks = [null], []
+    for state, pin in fighting_changes(gate, level):
+        if level == 0:
+            vectors += _raise(null, state.vector)
+        else:
+            vectors += _raise(null, (1,) * len(null))
+            vectors += _lower(vectors[-1], state.vector)
+        vectors.append(gate.transition(state, pin).vector)
+        checks.append(len(vectors) - 1)
+        vectors += _lower(vectors[-1], null)
+    return vectors, checks
+
+
+# ----------------------------------------------------------------------------
+# Probe text and expects
+# ----------------------------------------------------------------------------
+def _width(value):
+    return round(value, DIGITS)
+
+
+def _probe(cell, keepers_, widths, rail, identifier):
+    return {"cell": cell.name, "keepers": keepers_, "widths": widths,
+            "nodeset": cells.NODESET, "rail": decks.fmt(rail), "id": identifier}
+
+
+def _width_echo(keepers_, widths):
+    return {k.field: widths[k.param] * 1e-6 for k in keepers_}
+
+
+def weight(deck):
+    """Records a session will print, counting each keeper device's probes as a
+    th22 at ss_125C_1v60 needs them (about 15, each about four sweep steps long)."""
+    later = len(deck.later[1]) if deck.later else 0
+    return len(deck.expects) + later + PROBE_WEIGHT * len(deck.keepers)
+
+
+def template_text():
+    """Source of the probe template, hashed into the session's cache key."""
+    return (templates.ROOT / "spice" / "keeper.sp.j2").read_text()
+
+
+def probe_widths(keepers_, keeper, width):
+    """Widths of one probe: the probed device at `width`, every other keeper at its
+    minimum. The other keeper only helps the opposing block once Z has moved, so
+    its minimum is the harder case, and no probe depends on another device's
+    committed width (a PMOS drawn too wide would keep the NMOS probes from their
+    start states)."""
+    return {k.param: (width if k == keeper else k.minimum) for k in keepers_}
+
+
+def flip_probe(cell, keepers_, keeper, width, vdd, max_step_ps=None):
+    """Control text and expect of one flip probe of `keeper` at `width` um."""
+    gate = cell.gate
+    widths = probe_widths(keepers_, keeper, width)
+    vectors, checks = probe_walk(gate, keeper.held)
+    count = len(vectors) - 1
+    times = [decks.T_START + k * decks.SWEEP_STEP for k in range(count)]
+    found = decks.changes(list(gate.inputs), vectors, times, [decks.SWEEP_RAMP] * count)
+    identifier = f"{keeper.param}.{width:.{DIGITS}f}"
+    probe = _probe(cell, keepers_, widths, vdd, identifier)
+    probe.update({
+        "pwl":    {pin: decks.pwl(found[pin], vdd) for pin in gate.inputs},
+        "load":   f"{decks.fmt(decks.SWEEP_LOAD)}f",
+        "stop":   decks.ns(decks.T_START + count * decks.SWEEP_STEP + 0.1),
+        "checks": [{"start": decks.ns(decks.T_START + (k - 1) * decks.SWEEP_STEP - 0.01),
+                    "end":   decks.ns(decks.T_START + k * decks.SWEEP_STEP - 0.01)}
+                   for k in checks],
+    })
+    tstep, tmax = decks.step_text(max_step_ps)
+    text = str(templates.macro_module("spice/keeper.sp.j2").flip(probe, tstep, tmax))
+    fields = tuple(k.field for k in keepers_) + tuple(
+        name for n in range(len(checks)) for name in (f"s{n}", f"e{n}"))
+    return text, [Expect("flip", identifier, fields, _width_echo(keepers_, widths))]
+
+
+def _dc(vector, gate, vdd):
+    return {pin: f"0 {decks.fmt(bit * vdd)} 1n {decks.fmt(bit * vdd)}"
+            for pin, bit in zip(gate.inputs, vector)}
+
+
+def hold_probe(cell, keepers_, widths, level, vdd, identifier):
+    """Control text and expects of DC points in the held states of `level`, with n
+    set at the rail that it holds there."""
+    gate = cell.gate
+    states = held_states(gate, level)
+    probe = _probe(cell, keepers_, widths, vdd if level == 0 else 0.0, identifier)
+    probe["states"] = [{"label": _label(s.vector), "pwl": _dc(s.vector, gate, vdd)}
+                       for s in states]
+    text = str(templates.macro_module("spice/keeper.sp.j2").hold(probe))
+    fields = tuple(k.field for k in keepers_) + ("z",)
+    expects = [Expect("hold", f"{identifier}.{_label(s.vector)}", fields,
+                      _width_echo(keepers_, widths)) for s in states]
+    return text, expects
+
+
+def restore(cell, keepers_, vdd):
+    """Committed widths and the nodeset of NULL, applied before the table points."""
+    widths = {k.param: k.width for k in keepers_}
+    probe = _probe(cell, keepers_, widths, vdd, "restored")
+    text = str(templates.macro_module("spice/keeper.sp.j2").restore(probe))
+    expects = [Expect("keeper", "restored", tuple(k.field for k in keepers_),
+                      _width_echo(keepers_, widths))] if keepers_ else []
+    return text, expects
+
+
+# ----------------------------------------------------------------------------
+# Outcomes
+# ----------------------------------------------------------------------------
+def on_rail(level, rail_high, vdd):
+    return truth.on_rail(level, rail_high, vdd, RAIL_BAND)
+
+
+def flip_outcome(record, keeper, vdd):
+    """True when every fighting change flipped Z; KeeperError when a start state
+    was not reached, because the probe then says nothing about the keeper."""
+    count = sum(1 for name in record.values if name.startswith("e"))
+    for n in range(count):
+        start, end = record.values[f"s{n}"], record.values[f"e{n}"]
+        if not on_rail(start, keeper.held, vdd):
+            raise KeeperError(f"flip probe {record.id}: held state {n} not reached "
+                              f"(Z at {start:.3f} V)")
+        if not on_rail(end, 1 - keeper.held, vdd):
+            return False
+    return True
+
+
+def hold_outcome(records, level, vdd):
+    return all(on_rail(r.values["z"], level, vdd) for r in records)
+
+
+# ----------------------------------------------------------------------------
+# Bisection
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Limit:
+    """Flip limit: `low` flipped (None when the minimum did not), `high` did not
+    (None when no doubling stopped the flip)."""
+    low:  float | None
+    high: float | None
+
+
+@dataclass(frozen=True)
+class Hold:
+    """Weakest holding width found (None when none held up to the last doubling)."""
+    width:   float | None
+    minimum: bool
+
+
+def flip_limit(probe, minimum, steps=MAX_STEPS, resolution=RESOLUTION_UM,
+               doublings=MAX_DOUBLINGS):
+    """Bracket of the widest width that still lets the opposing block flip Z."""
+    if not probe(_width(minimum)):
+        return Limit(None, _width(minimum))
+    low, high = _width(minimum), None
+    for k in range(1, doublings + 1):
+        width = _width(minimum * 2 ** k)
+        if not probe(width):
+            high = width
+            break
+        low = width
+    if high is None:
+        return Limit(low, None)
+    for _ in range(steps):
+        if high - low <= resolution + 1e-9:
+            break
+        middle = _width((low + high) / 2)
+        if probe(middle):
+            low = middle
+        else:
+            high = middle
+    return Limit(low, high)
+
+
+def hold_width(probe, minimum, steps=MAX_STEPS, resolution=RESOLUTION_UM,
+               doublings=MAX_DOUBLINGS):
+    """Weakest width whose DC points hold every held state of its level."""
+    if probe(_width(minimum)):
+        return Hold(_width(minimum), True)
+    low, high = _width(minimum), None
+    for k in range(1, doublings + 1):
+        width = _width(minimum * 2 ** k)
+        if probe(width):
+            high = width
+            break
+        low = width
+    if high is None:
+        return Hold(None, False)
+    for _ in range(steps):
+        if high - low <= resolution + 1e-9:
+            break
+        middle = _width((low + high) / 2)
+        if probe(middle):
+            high = middle
+        else:
+            low = middle
+    return Hold(high, False)
+
+
+# ----------------------------------------------------------------------------
+# One corner
+# ----------------------------------------------------------------------------
+@dataclass
+class DeviceResult:
+    keeper: Keeper
+    limit:  Limit | None = None
+    hold:   Hold | None  = None
+    probes: int          = 0
+    miss:   str | None   = None
+
+
+@dataclass
+class CornerResult:
+    corner:    str
+    devices:   list[DeviceResult] = field(default_factory=list)
+    committed: list              = field(default_factory=list)
+    probes:    int               = 0
+    seconds:   float | None      = None
+
+    def hold_failures(self, vdd):
+        return [(label, level, z) for label, level, z in self.committed
+                if not on_rail(z, level, vdd)]
+
+
+def probes_run(corner):
+    return corner in LIMIT_CORNERS
+
+
+def _drive(cell, cfg, send):
+    """Bisect every keeper device at one corner; send(text, expects) gives records."""
+    gate = cell.gate
+    corner, vdd = cfg.corner.name, cfg.corner.vdd
+    keepers_ = cells.keepers(cell)
+    result = CornerResult(corner)
+
+    for keeper in keepers_:
+        device = DeviceResult(keeper)
+
+        def hold(width):
+            device.probes += 1
+            widths = probe_widths(keepers_, keeper, width)
+            found = send(*hold_probe(cell, keepers_, widths, keeper.held, vdd,
+                                     f"{keeper.param}.{width:.{DIGITS}f}"))
+            return hold_outcome(found, keeper.held, vdd)
+
+        def flip(width):
+            device.probes += 1
+            found = send(*flip_probe(cell, keepers_, keeper, width, vdd, cfg.max_step_ps))
+            return flip_outcome(found[0], keeper, vdd)
+
+        try:
+            if corner == HOLD_CORNER:
+                device.hold = hold_width(hold, keeper.minimum)
+            if probes_run(corner):
+                device.limit = flip_limit(flip, keeper.minimum)
+        except KeeperError as error:
+            device.miss = str(error)
+        result.devices.append(device)
+        result.probes += device.probes
+
+    # every held state at the committed widths
+    if corner == HOLD_CORNER and gate.hysteresis:
+        committed = {k.param: k.width for k in keepers_}
+        for level in (0, 1):
+            if held_states(gate, level):
+                found = send(*hold_probe(cell, keepers_, committed, level, vdd,
+                                         f"committed{level}"))
+                result.committed += [(r.id.rsplit(".", 1)[1], level, r.values["z"])
+                                     for r in found]
+    return result
+
+
+def probe_session(cell, cfg, session):
+    """Probe the keepers in an open session and restore the committed widths; returns
+    the records, closed by the probe phase's own count and seconds."""
+    later = []
+
+    def send(text, expects):
+        found = session.send(text, expects)
+        later.extend(found)
+        return found
+
+    start = time.monotonic()
+    result = _drive(cell, cfg, send)
+    send(*restore(cell, cells.keepers(cell), cfg.corner.vdd))
+    later.append(Record("elapsed", "keeper", {"seconds": round(time.monotonic() - start, 3),
+                                              "probes":  float(result.probes)}))
+    return later
+
+
+def from_records(cell, cfg, records):
+    """The corner's result replayed from a session's records; a probe record that
+    the bisection asks for and does not find is a run failure."""
+    corner = cfg.corner.name
+    by_id = {}
+    for record in records:
+        if record.kind in ("flip", "hold"):
+            if (record.kind, record.id) in by_id:
+                raise RunFailure(cell.name, corner, record.point, "keeper probe recorded twice")
+            by_id[(record.kind, record.id)] = record
+
+    def send(text, expects):
+        found = []
+        for expect in expects:
+            if (expect.kind, expect.id) not in by_id:
+                raise RunFailure(cell.name, corner, expect.point,
+                                 "keeper probe missing from the session's records")
+            found.append(by_id[(expect.kind, expect.id)])
+        return found
+
+    result = _drive(cell, cfg, send)
+    elapsed = [r for r in records if r.kind == "elapsed" and r.id == "keeper"]
+    if elapsed:
+        result.seconds = elapsed[-1].values["seconds"]
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Three corners
+# ----------------------------------------------------------------------------
+@dataclass
+class Choice:
+    keeper:  Keeper
+    hold:    Hold | None
+    limits:  dict
+    binding: str | None   = None
+    chosen:  float | None = None
+    margin:  float | None = None
+    miss:    str | None   = None
+
+
+def round_up(width):
+    return math.ceil(round(width / RESOLUTION_UM, 6)) * RESOLUTION_UM
+
+
+def combine(cell, results):
+    """Chosen width of every keeper device from its results at the three corners."""
+    absent = [c for c in LIMIT_CORNERS if c not in results]
+    if absent:
+        raise KeyError(f"{cell.name}: no keeper result at {', '.join(absent)}")
+    choices = []
+    for index, keeper in enumerate(cells.keepers(cell)):
+        found = {c: results[c].devices[index] for c in LIMIT_CORNERS}
+        hold = found[HOLD_CORNER].hold
+        limits = {c: d.limit for c, d in found.items()}
+        choice = Choice(keeper, hold, limits)
+        choices.append(choice)
+
+        misses = [f"{c}: {d.miss}" for c, d in found.items() if d.miss]
+        if misses:
+            choice.miss = misses[0]
+            continue
+        if hold is None or hold.width is None:
+            choice.miss = f"no width up to {keeper.minimum * 2 ** MAX_DOUBLINGS:g} um holds"
+            continue
+        chosen = round(round_up(hold.width), 2)
+        lows = {c: (limit.low if limit.low is not None else 0.0) for c, limit in limits.items()}
+        choice.binding = min(LIMIT_CORNERS, key=lambda c: (lows[c], LIMIT_CORNERS.index(c)))
+        choice.chosen = chosen
+        open_corners = [c for c in LIMIT_CORNERS
+                        if limits[c].high is not None and chosen > lows[c] + 1e-9]
+        if open_corners:
+            corner = open_corners[0]
+            shown = f"{lows[corner]:g} um" if limits[corner].low is not None else \
+                f"below the minimum {keeper.minimum:g} um"
+            choice.miss = (f"bracket empty: hold width {chosen:.2f} um, flip limit at "
+                           f"{corner} {shown}")
+            continue
+        if limits[choice.binding].high is not None:
+            choice.margin = round(lows[choice.binding] - chosen, DIGITS)
+    return choices
+
+
+def mismatches(choices):
+    """Keeper devices whose committed width differs from the chosen one by more than 0.01 um."""
+    return [c for c in choices if c.chosen is not None and c.miss is None
+            and abs(c.chosen - c.keeper.width) > CHECK_UM + 1e-9]
+
+
+def write(cell, choices):
+    """Write the chosen widths into the cell's netlist."""
+    values = {c.keeper.param: c.chosen for c in choices if c.chosen is not None and c.miss is None}
+    blocked = [c for c in choices if c.miss is not None]
+    if blocked:
+        raise KeeperError(f"{cell.name} {blocked[0].keeper.device}: {blocked[0].miss}")
+    netlist.write_params(cell.netlist, cell.name, values)
+    return values

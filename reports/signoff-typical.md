@@ -18,7 +18,7 @@ Pin capacitance is the integrated input-source charge over VDD, in fF.
 | Cell | Pin | Rise | Fall | Mean |
 | --- | --- | --- | --- | --- |
 | inv | A | 2.063 | 2.062 | 2.062 |
-| th22 | A | 2.972 | 3.021 | 2.996 |
+| th22 | A | 2.975 | 3.021 | 2.998 |
 | th22 | B | 2.995 | 2.831 | 2.913 |
 
 ## 3 Table axes
