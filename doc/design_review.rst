@@ -5,8 +5,8 @@ This table follows every finding made on review of the Tethra plan, under the
 identifiers of the plan's own review (DR), of the review of the release-1
 changes to the simulation flow (PR), of the second review of the plan (SR), of
 the review of what release step 1 landed (RR), of the review of the plan's
-changes after release step 1 (CR), and of the faults found while the RR
-repairs were built (RF). In this table "the method" is the Tethra
+changes after release step 1 (CR), of the faults found while the RR
+repairs were built (RF), and of the review of the keeper plan (KR). In this table "the method" is the Tethra
 characterisation method and "the results page" is Tethra results.
 Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. A row whose part comes in a later release
@@ -36,7 +36,9 @@ The findings of the plan's review are listed in the table below.
      - tests/test_keeper_runs.py::test_no_keeper_fails_dc_hold_where_a_microsecond_holds
        (the th22 with no keeper fails in both Z = 0 states at ss_125C_1v60
        while a 1 us transient in A=1, B=0 keeps Z within its band) and
-       ::test_drawn_keeper_holds_every_state; reports/keeper.md.
+       ::test_drawn_keeper_holds_every_state;
+       tests/test_build.py::test_no_keeper_cell_is_left_out_at_the_hold_corner;
+       reports/keeper.md.
    * - DR-2
      - The drift command exits 0 on a changed netlist or ngspice version.
      - serious
@@ -465,7 +467,8 @@ table below.
      - tests/test_build.py::test_every_table_point_after_the_probes_echoes_the_committed_width;
        tests/test_keeper_fault.py::test_probe_width_left_in_place_stops_the_table_points
        (planted patch tests/faults/keeper_not_restored.patch);
-       tests/test_keeper.py::test_netlist_check_just_past_the_hundredth.
+       tests/test_keeper.py::test_netlist_check_just_past_the_hundredth;
+       tests/test_build.py::test_keeper_width_off_the_bisection_fails_the_check_and_keeps_the_views.
    * - CR-5
      - Under ``taskset -c 0,1`` on an eight-core machine the default pool
        started eight sessions on two CPUs.
@@ -621,7 +624,8 @@ the others on reasoning.
      - No fix. The chosen width needs all three corners, so such a build
        prints that the keeper widths were not combined or checked. ``make``
        and ``make check`` always build all three.
-     - None beyond the printed line. Named as an open weakness.
+     - tests/test_build.py::test_build_without_all_three_corners_says_the_keeper_check_did_not_run
+       (the printed line only). Named as an open weakness.
    * - KR-10
      - (run) The hand check did not say at which width the keeper current per
        um is read. Read on a 1 um and a 10 um device the hand width differs

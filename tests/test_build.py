@@ -229,3 +229,47 @@ def test_only_the_typical_corner_writes_the_verilog_view(clean, tmp_path):
 
     run(tmp_path, cells=("inv",))
     assert "lib/tt_025C_1v80/inv.lib" in verilog.read_text()
+
+
+# ----------------------------------------------------------------------------
+# Keeper check over three corners
+# ----------------------------------------------------------------------------
+def test_keeper_width_off_the_bisection_fails_the_check_and_keeps_the_views(tmp_path):
+    netlist = tmp_path / "th22_wide.sp"
+    netlist.write_text((CASES.parent.parent / "cells" / "th22.sp").read_text().replace(
+        "keeper_wp=0.42", "keeper_wp=0.60"))
+    configs = ["tiny_signoff_tt", "tiny_signoff_ss", "tiny_signoff_ff"]
+    built = build.build(["th22"], configs, lib_root=tmp_path / "lib",
+                        pending_path=tmp_path / "pending", netlists={"th22": netlist},
+                        build_root=tmp_path / "build", config_root=CASES, workers=2)
+
+    assert [(cell, c.keeper.device) for cell, c in built.checks] == [("th22", "XKP")]
+    choice = built.checks[0][1]
+    assert choice.chosen == pytest.approx(0.42) and choice.keeper.width == pytest.approx(0.60)
+    assert "keeper:th22/keeper_wp  keeper check: bisection gives 0.42 um, the netlist 0.60 um" \
+        in (tmp_path / "pending").read_text()
+    for corner in ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95"):
+        assert (tmp_path / "lib" / corner / "th22.lib").is_file()
+
+
+def test_build_without_all_three_corners_says_the_keeper_check_did_not_run(tmp_path):
+    built = build.build(["th22"], ["tiny_signoff_tt"], lib_root=tmp_path / "lib",
+                        build_root=tmp_path / "build", config_root=CASES, workers=1)
+    assert built.checks == [] and built.keepers == {}
+    assert built.notes == ["keeper widths not combined or checked: the build lacks "
+                           "ss_125C_1v60, ff_n40C_1v95"]
+
+
+def test_no_keeper_cell_is_left_out_at_the_hold_corner(tmp_path):
+    lib = tmp_path / "lib" / "ss_125C_1v60" / "th22.lib"
+    lib.parent.mkdir(parents=True)
+    lib.write_text("stale\n")
+    built = build.build(["th22"], "tiny_ss", lib_root=tmp_path / "lib",
+                        pending_path=tmp_path / "pending",
+                        netlists={"th22": CASES / "cells" / "th22_no_keeper.sp"},
+                        build_root=tmp_path / "build", config_root=CASES, workers=1)
+    result = built.results["tiny_ss"]["th22"]
+    assert not result.written and result.sweep.failed == 0
+    assert [m.key for m in result.misses] == ["tethra:liberty:th22/ss_125C_1v60/present"]
+    assert result.misses[0].reason.startswith("DC hold fails in 2 held states, first 01 holding Z=0")
+    assert not lib.exists()

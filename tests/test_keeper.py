@@ -6,7 +6,7 @@ import shutil
 import pytest
 
 from conftest import CASES
-from tethra import cells, config, gates, keeper, netlist
+from tethra import cells, config, decks, gates, keeper, netlist
 from tethra.ngspice import Record, RunFailure
 
 TH22 = cells.cell("th22")
@@ -357,3 +357,24 @@ def test_committed_widths_are_the_committed_reports_choice():
     assert chosen.keys() == found.keys() == {"XKP", "XKN"}
     for device, width in found.items():
         assert abs(chosen[device] - width) <= keeper.CHECK_UM + 1e-9, device
+
+
+def test_hysteresis_gate_without_node_n_is_refused(tmp_path):
+    import re
+    path = tmp_path / "th22.sp"
+    path.write_text(re.sub(r"(?m)^(X\w+ )n ", r"\1nx ", (cells.CELLS_DIR / "th22.sp").read_text())
+                    .replace(" n VGND", " nx VGND").replace(" n VPWR", " nx VPWR"))
+    cell = cells.cell("th22", path)
+    with pytest.raises(cells.CellError, match="th22 has no internal node n"):
+        cells.check_node(cell)
+    cells.check_node(TH22)
+
+
+def test_session_weight_counts_keeper_devices_only_where_they_are():
+    from tethra import kit
+    header = kit.read_header(kit.kit_liberty())
+    inv = decks.render(cells.cell("inv"), TT, header)
+    th22 = decks.render(TH22, TT, header, probes=True)
+    assert inv.keepers == () and len(th22.keepers) == 2
+    assert keeper.weight(inv) == len(inv.expects)
+    assert keeper.weight(th22) == len(th22.expects) + len(th22.later[1]) + 2 * keeper.PROBE_WEIGHT

@@ -52,13 +52,15 @@ def analyse(deck, cfg, header, records, area):
     result = CellResult(cell.name, corner)
     cell_key = pending.cell_key(cell.name, corner, cfg.views)
 
-    # witness and sweep
+    # witness
     witness = next(r for r in records if r.kind == "witness")
     result.witness = Witness(witness.values["id_n"] * 1e6, witness.values["id_p"] * 1e6)
+
     # keeper probes, whatever the sweep gives
     if deck.later is not None and gate.hysteresis:
         result.keeper = keeper.from_records(cell, cfg, records)
 
+    # sweep
     verdicts = truth.judge(records, deck.sweep, vdd)
     failed = [v for v in verdicts if not v.passed]
     result.sweep = Sweep(len(verdicts), len(failed))

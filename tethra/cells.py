@@ -137,9 +137,9 @@ def keepers(cell) -> tuple[Keeper, ...]:
             continue
         drain, gate, source, _ = device.nodes
         if gate != cell.gate.output or INTERNAL_NODE not in (drain, source):
-            raise CellError(f"{shown(cell.netlist)}: keeper {device.name} of "
-                                  f"{cell.name} must take its gate from {cell.gate.output} "
-                                  f"and drive node {INTERNAL_NODE}")
+            raise CellError(f"{shown(cell.netlist)}: keeper {device.name} of {cell.name} "
+                            f"must take its gate from {cell.gate.output} and drive node "
+                            f"{INTERNAL_NODE}")
         held = 0 if "pfet" in device.model else 1
         found.append(Keeper(device.name, device.model, device.width_param, device.width,
                             device.length, held))

@@ -203,10 +203,10 @@ def render(cell, cfg, header, netlist=None, points=None, models=None, with_sweep
     models = Path(models).resolve() if models else config.model_library()
     if not models.is_file():
         raise FileNotFoundError(f"{cell.name} {corner.name}: model file {models} not found")
-    found = cells.keepers(cell) if gate.hysteresis else ()
+    keepers = cells.keepers(cell) if gate.hysteresis else ()
     if gate.hysteresis:
         cells.check_node(cell)
-    widths = keeper_widths(cell)
+    widths = [(k.field, k.vector, k.width * 1e-6) for k in keepers]
     tmax_ps = tmax_ps or cfg.max_step_ps
 
     pins = list(gate.inputs)
@@ -257,7 +257,7 @@ def render(cell, cfg, header, netlist=None, points=None, models=None, with_sweep
         tstep=tstep, tmax=tmax, method=method, widths=widths,
         nodeset=cells.NODESET if gate.hysteresis else None, node=cells.INTERNAL_NODE,
     )
-    return SessionDeck(cell, corner, deck, expects, points, steps, later, found)
+    return SessionDeck(cell, corner, deck, expects, points, steps, later, keepers)
 
 
 def _point(point, gate, header, vdd, widths=()):

@@ -10,17 +10,16 @@ from dataclasses import dataclass, field
 from tethra import cells, decks, netlist, templates, truth
 from tethra.ngspice import Expect, Record, RunFailure
 
-HOLD_CORNER   = "ss_125C_1v60"
-FLIP_CORNER   = "ff_n40C_1v95"
-LIMIT_CORNERS = ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
+HOLD_CORNER      = "ss_125C_1v60"
+LIMIT_CORNERS    = ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
 SIGN_OFF_CONFIGS = ("signoff-typical", "slow-sign-off", "keeper-flip")
-MAX_STEPS     = 12
-RESOLUTION_UM = 0.01
-MAX_DOUBLINGS = 7
-DIGITS        = 4
-CHECK_UM      = 0.01
-PROBE_WEIGHT  = 60
-RAIL_BAND     = truth.RAIL_BAND
+MAX_STEPS        = 12
+RESOLUTION_UM    = 0.01
+MAX_DOUBLINGS    = 7
+DIGITS           = 4
+CHECK_UM         = 0.01
+PROBE_WEIGHT     = 60
+RAIL_BAND        = truth.RAIL_BAND
 
 METHOD = (f"keeper probes: hold at {HOLD_CORNER}, flip at {', '.join(LIMIT_CORNERS)}, "
           f"{RAIL_BAND:g} of VDD band, flip within {decks.SWEEP_STEP:g} ns at "
@@ -63,20 +62,12 @@ def _label(vector):
     return "".join(str(bit) for bit in vector)
 
 
-def _raise(vector, bits):
+def _toward(vector, target):
+    """Single-input changes from vector to target, first pin first."""
     path, vector = [], list(vector)
-    for index, bit in enumerate(bits):
-        if bit and not vector[index]:
-            vector[index] = 1
-            path.append(tuple(vector))
-    return path
-
-
-def _lower(vector, keep):
-    path, vector = [], list(vector)
-    for index, bit in enumerate(keep):
-        if not bit and vector[index]:
-            vector[index] = 0
+    for index, bit in enumerate(target):
+        if vector[index] != bit:
+            vector[index] = bit
             path.append(tuple(vector))
     return path
 
@@ -87,14 +78,14 @@ def probe_walk(gate, level):
     null = gate.null_vector
     vectors, checks = [null], []
     for state, pin in fighting_changes(gate, level):
-        if level == 0:
-            vectors += _raise(null, state.vector)
-        else:
-            vectors += _raise(null, (1,) * len(null))
-            vectors += _lower(vectors[-1], state.vector)
+        # A held state of Z=1 is reached by lowering inputs from DATA, one of
+        # Z=0 by raising them from NULL; no step on the way sets or clears Z.
+        if level == 1:
+            vectors += _toward(null, (1,) * len(null))
+        vectors += _toward(vectors[-1], state.vector)
         vectors.append(gate.transition(state, pin).vector)
         checks.append(len(vectors) - 1)
-        vectors += _lower(vectors[-1], null)
+        vectors += _toward(vectors[-1], null)
     return vectors, checks
 
 
@@ -233,53 +224,46 @@ class Hold:
     minimum: bool
 
 
-def flip_limit(probe, minimum, steps=MAX_STEPS, resolution=RESOLUTION_UM,
-               doublings=MAX_DOUBLINGS):
-    """Bracket of the widest width that still lets the opposing block flip Z."""
-    if not probe(_width(minimum)):
-        return Limit(None, _width(minimum))
-    low, high = _width(minimum), None
+def _boundary(below, minimum, steps, resolution, doublings):
+    """(low, high) around the width where below(width) turns false: from the
+    minimum, doubling, then halving. low is None when the minimum is already
+    past it, high is None when no doubling reached it."""
+    low = _width(minimum)
+    if not below(low):
+        return None, low
+    high = None
     for k in range(1, doublings + 1):
         width = _width(minimum * 2 ** k)
-        if not probe(width):
+        if not below(width):
             high = width
             break
         low = width
     if high is None:
-        return Limit(low, None)
+        return low, None
     for _ in range(steps):
         if high - low <= resolution + 1e-9:
             break
         middle = _width((low + high) / 2)
-        if probe(middle):
+        if below(middle):
             low = middle
         else:
             high = middle
-    return Limit(low, high)
+    return low, high
+
+
+def flip_limit(probe, minimum, steps=MAX_STEPS, resolution=RESOLUTION_UM,
+               doublings=MAX_DOUBLINGS):
+    """Bracket of the widest width that still lets the opposing block flip Z."""
+    return Limit(*_boundary(probe, minimum, steps, resolution, doublings))
 
 
 def hold_width(probe, minimum, steps=MAX_STEPS, resolution=RESOLUTION_UM,
                doublings=MAX_DOUBLINGS):
     """Weakest width whose DC points hold every held state of its level."""
-    if probe(_width(minimum)):
-        return Hold(_width(minimum), True)
-    low, high = _width(minimum), None
-    for k in range(1, doublings + 1):
-        width = _width(minimum * 2 ** k)
-        if probe(width):
-            high = width
-            break
-        low = width
-    if high is None:
-        return Hold(None, False)
-    for _ in range(steps):
-        if high - low <= resolution + 1e-9:
-            break
-        middle = _width((low + high) / 2)
-        if probe(middle):
-            high = middle
-        else:
-            low = middle
+    low, high = _boundary(lambda width: not probe(width), minimum, steps, resolution,
+                          doublings)
+    if low is None:
+        return Hold(high, True)
     return Hold(high, False)
 
 
@@ -288,7 +272,7 @@ def hold_width(probe, minimum, steps=MAX_STEPS, resolution=RESOLUTION_UM,
 # ----------------------------------------------------------------------------
 @dataclass
 class DeviceResult:
-    keeper: Keeper
+    keeper: cells.Keeper
     limit:  Limit | None = None
     hold:   Hold | None  = None
     probes: int          = 0
@@ -406,7 +390,7 @@ def from_records(cell, cfg, records):
 # ----------------------------------------------------------------------------
 @dataclass
 class Choice:
-    keeper:  Keeper
+    keeper:  cells.Keeper
     hold:    Hold | None
     limits:  dict
     binding: str | None   = None

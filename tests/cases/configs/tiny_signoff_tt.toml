@@ -1,0 +1,11 @@
+# ----------------------------------------------------------------------------
+# tiny_signoff_tt.toml: two-by-two grid as a sign-off configuration
+# ----------------------------------------------------------------------------
+name     = "tiny_signoff_tt"
+corner   = "tt_025C_1v80"
+options  = ""
+sign_off = true
+
+[grid]
+slews_ns = [0.0192, 0.136]
+loads_ff = [2.54, 15.2]
