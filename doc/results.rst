@@ -121,6 +121,13 @@ the bisected 1.903 um sources 149.1 uA there with its gate at 0 V, which is
 1.5 either way). These figures come from the decks of
 tests/test_keeper_runs.py, run once more by hand to print them.
 
+The probes and the sweep agree at the flip limits. tests/test_keeper_runs.py
+bisects each device at its binding corner and runs the whole sweep on netlist
+copies: with the keeper PMOS at twice its flip limit at ss_125C_1v60, or the
+keeper NMOS at twice its flip limit at ff_n40C_1v95, the sweep fails (only at
+steps that expect 1, or only at steps that expect 0), and 0.01 um under each
+limit it passes.
+
 The th22 with no keeper (tests/cases/cells/th22_no_keeper.sp) fails the DC
 hold test at ss_125C_1v60 in both states that hold Z = 0, with Z at 1.575 V
 (A=0, B=1) and 1.504 V (A=1, B=0), while a 1 us transient in A=1, B=0 leaves Z

@@ -61,6 +61,14 @@ def test_key_follows_deck_text(models):
     assert key(deck_for(models), VERSION) != key(deck_for(models) + "* note\n", VERSION)
 
 
+def test_key_follows_later_rounds(models):
+    deck = deck_for(models)
+    assert key(deck, VERSION, later="tran 1p 2n") != key(deck, VERSION, later="tran 1p 3n")
+    assert key(deck, VERSION, later="tran 1p 2n") != key(deck, VERSION)
+    # the later text is a part of its own, not appended to the deck
+    assert key(deck, VERSION, later="* note\n") != key(deck + "* note\n", VERSION)
+
+
 def test_key_follows_version(models):
     assert key(deck_for(models), VERSION) != key(deck_for(models), "ngspice-44 : Circuit")
 

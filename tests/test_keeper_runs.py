@@ -2,7 +2,6 @@
 # test_keeper_runs.py: keeper hold and flip against ngspice at ss_125C_1v60
 # ----------------------------------------------------------------------------
 import re
-import shutil
 
 import pytest
 
@@ -11,6 +10,7 @@ from tethra import cells, config, decks, keeper, kit, netlist, truth
 from tethra.ngspice import Expect, Session, run
 
 SS       = config.load("slow-sign-off")
+FF       = config.load("keeper-flip")
 VDD      = SS.corner.vdd
 FACTOR   = 1.5
 NO_KEEPER = CASES / "cells" / "th22_no_keeper.sp"
@@ -21,21 +21,27 @@ def header():
     return kit.read_header(kit.kit_liberty())
 
 
-def probe(cell, header, run_dir, extra=None):
-    """Keeper probes of one cell at ss_125C_1v60 in its own session; the records of
+def probe(cell, header, run_dir, extra=None, cfg=SS):
+    """Keeper probes of one cell at one corner in its own session; the records of
     an extra round (text, expects) follow when given."""
-    deck = decks.render(cell, SS, header, points=[], with_sweep=False, probes=True)
-    with Session(deck.deck, run_dir, cell.name, SS.corner.name) as session:
+    deck = decks.render(cell, cfg, header, points=[], with_sweep=False, probes=True)
+    with Session(deck.deck, run_dir, cell.name, cfg.corner.name) as session:
         session.start(deck.expects)
-        records = keeper.probe_session(cell, SS, session)
+        records = keeper.probe_session(cell, cfg, session)
         later = session.send(*extra) if extra else []
         session.close()
-    return keeper.from_records(cell, SS, records), later
+    return keeper.from_records(cell, cfg, records), later
 
 
 @pytest.fixture(scope="module")
 def drawn(header, tmp_path_factory):
     return probe(cells.cell("th22"), header, tmp_path_factory.mktemp("drawn") / "run")[0]
+
+
+@pytest.fixture(scope="module")
+def drawn_ff(header, tmp_path_factory):
+    return probe(cells.cell("th22"), header, tmp_path_factory.mktemp("drawn_ff") / "run",
+                 cfg=FF)[0]
 
 
 # ----------------------------------------------------------------------------
@@ -120,22 +126,37 @@ def test_flip_limit_of_the_keeper_pmos_within_a_factor_of_the_hand_width(drawn, 
 # ----------------------------------------------------------------------------
 # Sweep against the flip limit
 # ----------------------------------------------------------------------------
-def sweep_fails(header, tmp_path, width):
-    path = tmp_path / f"th22_{width:.4f}.sp"
-    shutil.copy(cells.CELLS_DIR / "th22.sp", path)
-    text = re.sub(r"keeper_wp=[0-9.]+", f"keeper_wp={width:.4f}", path.read_text())
+def sweep_fails(header, tmp_path, param, width, cfg):
+    path = tmp_path / f"th22_{param}_{width:.4f}.sp"
+    text = re.sub(rf"{param}=[0-9.]+", f"{param}={width:.4f}",
+                  (cells.CELLS_DIR / "th22.sp").read_text())
     path.write_text(text)
     cell = cells.cell("th22", path)
-    deck = decks.render(cell, SS, header, points=[])
-    records = run(deck.deck, tmp_path / f"run_{width:.4f}", deck.expects, "th22", SS.corner.name)
-    return [v for v in truth.judge(records, deck.sweep, VDD) if not v.passed]
+    deck = decks.render(cell, cfg, header, points=[])
+    records = run(deck.deck, tmp_path / f"run_{param}_{width:.4f}", deck.expects, "th22",
+                  cfg.corner.name)
+    return [v for v in truth.judge(records, deck.sweep, cfg.corner.vdd) if not v.passed]
 
 
-def test_keeper_at_twice_the_flip_limit_fails_the_sweep(drawn, header, tmp_path):
+# The keeper PMOS is bound at ss_125C_1v60 and the keeper NMOS at ff_n40C_1v95
+# (reports/keeper.md), so each is tried at its own binding corner.
+def test_keeper_pmos_at_twice_the_flip_limit_fails_the_sweep(drawn, header, tmp_path):
     limit = drawn.devices[0].limit.low
-    assert sweep_fails(header, tmp_path, 2 * limit)
+    failed = sweep_fails(header, tmp_path, "keeper_wp", 2 * limit, SS)
+    assert failed and all(v.expected == 1 for v in failed)
 
 
-def test_keeper_just_under_the_flip_limit_passes_the_sweep(drawn, header, tmp_path):
+def test_keeper_pmos_just_under_the_flip_limit_passes_the_sweep(drawn, header, tmp_path):
     limit = drawn.devices[0].limit.low
-    assert sweep_fails(header, tmp_path, limit - keeper.RESOLUTION_UM) == []
+    assert sweep_fails(header, tmp_path, "keeper_wp", limit - keeper.RESOLUTION_UM, SS) == []
+
+
+def test_keeper_nmos_at_twice_the_flip_limit_fails_the_sweep(drawn_ff, header, tmp_path):
+    limit = drawn_ff.devices[1].limit.low
+    failed = sweep_fails(header, tmp_path, "keeper_wn", 2 * limit, FF)
+    assert failed and all(v.expected == 0 for v in failed)
+
+
+def test_keeper_nmos_just_under_the_flip_limit_passes_the_sweep(drawn_ff, header, tmp_path):
+    limit = drawn_ff.devices[1].limit.low
+    assert sweep_fails(header, tmp_path, "keeper_wn", limit - keeper.RESOLUTION_UM, FF) == []

@@ -144,7 +144,8 @@ def model_files(deck_text: str, base_dir=None) -> list[tuple[str, bytes]]:
 # Key
 # ----------------------------------------------------------------------------
 def key(deck_text: str, version_line: str, base_dir=None, later: str = "") -> str:
-    """SHA-256 over the deck, every model file it reads, and the ngspice version.
+    """SHA-256 over the deck, every model file it reads, the ngspice version and the
+    text of later rounds fixed before the run.
 
     Relative paths in the deck resolve against base_dir (the current folder
     when omitted), and in model files against the including file's folder.
