@@ -4,7 +4,7 @@
 VENV          ?= .venv
 SYSTEM_PYTHON ?= python3.11
 PYTHON        ?= $(VENV)/bin/python
-CELLS         ?= inv th22
+CELLS         ?= inv th12 th22 th23 th33 th34w2
 CONFIGS       ?= signoff-typical slow-sign-off keeper-flip
 CROSS         ?= cross-sf-hot cross-fs-hot cross-sf-cold cross-fs-cold
 JOBS          ?=
@@ -13,6 +13,13 @@ SIGNOFF       ?= signoff
 # every configuration goes into one build, so that the keeper widths of the
 # three sign-off corners are combined and checked against the netlists
 CONFIG_OPTIONS := $(foreach name,$(CONFIGS) $(CROSS),--config $(name))
+
+# SCOPE=sample checks the CI sample (every cell but th23) with its own
+# sign-off configuration; the default checks the whole library
+SCOPE         ?= full
+SAMPLE_CELLS  := inv th12 th22 th33 th34w2
+CHECK_CELLS   := $(if $(filter sample,$(SCOPE)),$(SAMPLE_CELLS),$(CELLS))
+SIGNOFF_FILE  := $(if $(filter sample,$(SCOPE)),signoff/tethra-sample.toml,signoff/tethra.toml)
 
 # An empty JOBS passes no --jobs, so tethra's own default worker count applies.
 JOBS_OPTION := $(if $(strip $(JOBS)),--jobs $(JOBS))
@@ -40,7 +47,7 @@ test: $(SETUP)
 
 build-check: $(SETUP)
 	rm -rf build/lib build/cache build/runs
-	$(PYTHON) -m tethra build $(CELLS) $(CONFIG_OPTIONS) $(JOBS_OPTION) --no-cache \
+	$(PYTHON) -m tethra build $(CHECK_CELLS) $(CONFIG_OPTIONS) $(JOBS_OPTION) --no-cache \
 	    --lib build/lib --verilog verilog --pending signoff/pending \
 	    --summary build/summary --reports build/reports
 
@@ -49,7 +56,7 @@ pending-check:
 	git diff --exit-code -- signoff/pending verilog
 
 signoff:
-	$(SIGNOFF) run signoff/tethra.toml
+	$(SIGNOFF) run $(SIGNOFF_FILE)
 
 # rebuild of a planted fault in signoff's copy: views of the named cells and
 # configurations only, into build/lib, leaving the other corners' files alone

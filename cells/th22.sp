@@ -4,7 +4,7 @@
 * Device sizes and their reasons
 *   XSA XSB    nfet 1.00/0.15  set stack of two, each wider than the inverter NMOS to beat the keeper PMOS
 *   XGA XGB    pfet_01v8_hvt 1.50/0.15  go-to-null stack of two, wide because hvt PMOS is weak and in series
-*   XKP        pfet_01v8_hvt keeper_wp/keeper_lp  weak hold of n high; 0.15 um long, the fastest length whose bracket is open at every corner (reports/keeper_length.md)
+*   XKP        pfet_01v8_hvt keeper_wp/keeper_lp  weak hold of n high; 0.15 um long, the fastest length whose bracket is open at every corner (reports/keeper_length_th22.md)
 *   XKN        nfet keeper_wn/keeper_ln  weak hold of n low; 1.00 um long, because at 0.60 um the go-to-null stack no longer flips at ff_n40C_1v95
 *   XON XOP    nfet 0.65/0.15, pfet_01v8_hvt 1.00/0.15  output inverter equal to the reference inverter
 * Keeper widths are the bisection's choice (reports/keeper.md): the minimum

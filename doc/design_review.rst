@@ -78,14 +78,15 @@ The findings of the plan's review are listed in the table below.
    * - DR-8
      - The table budget came from an inverter, and th34w2 alone ran 20 min a corner.
      - serious
-     - Step 1 records the session times in the results page. The maximum step
-       had to be 3 ps, not 20 ps (see PR-4 and the method, section 3), so
-       a point costs more than the plan assumed. It was measured again at the
-       keeper corners on th22 and is 5 ps at ss_125C_1v60 and 3 ps at
-       ff_n40C_1v95, used per configuration. Side-state screening is not
-       built.
-     - Results page, sections 1 and 2 (session seconds per cell and corner,
-       .ci/run on two cores); row plan:tables:side-state-screening.
+     - Each step records the session times in the results page. The maximum
+       step had to be 3 ps, not 20 ps (see PR-4 and the method, section 3),
+       so a point costs more than the plan assumed. It was measured again on
+       inv and th22 at the keeper corners and is 3 ps at every sign-off
+       corner, set per configuration. Side states are screened at five grid
+       points (the method, section 7).
+     - Results page, section 1 (session seconds of every cell and corner,
+       points saved by screening, .ci/run on two cores);
+       tests/test_screening.py.
    * - DR-9
      - Two capacitance methods that measure different things differ by 15 to 22 %.
      - serious
@@ -113,7 +114,11 @@ The findings of the plan's review are listed in the table below.
      - The sweep's step bound is shorter than the covering walk.
      - minor
      - The walk and its length come from the gate model.
-     - tests/test_gates.py (54 steps for th33, 133 for th34w2, with coverage).
+     - tests/test_gates.py (54 steps for th33, 133 for th34w2, with coverage);
+       tests/test_sweeps.py (the sweeps of th12, th23, th33 and th34w2 run 8,
+       46, 54 and 133 steps at tt_025C_1v80, each with its own verdict, and a
+       th33 whose set block misses input C fails); the sweeps of the CI build
+       at the three sign-off and four cross-check corners.
 
 2 Findings on this release's changes
 ------------------------------------

@@ -7,8 +7,9 @@ more named configurations, renders one session deck a cell and corner, runs
 every session of the build in one pool under a lock on build/, and hands their
 records to the stages in the table below. tethra/build.py only orchestrates,
 and no stage imports it or uses another stage's private names. The flow covers
-the reference inverter and th22 at tt_025C_1v80, ss_125C_1v60 and
-ff_n40C_1v95, with th22's keeper sized by bisection over the three corners.
+the reference inverter and the threshold gates th12, th22, th23, th33 and
+th34w2 at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, with every keeper sized
+by bisection over the three corners.
 
 The stages and their modules are listed in the table below.
 
@@ -43,17 +44,26 @@ inside the subcircuit, so that ``alterparam th22 keeper_wp=...`` followed by
 
 The device sizes of release 1 are listed in the table below.
 
-============  ===========================  ==========  =========================================
-Cell          Devices                      W/L (um)    Reason
-============  ===========================  ==========  =========================================
-inv           nfet                         0.65/0.15   kit drive-1 pull-down
-inv           pfet_01v8_hvt                1.00/0.15   kit drive-1 pull-up
-th22          set stack, 2 x nfet          1.00/0.15   wider than the inverter NMOS to beat the keeper PMOS
-th22          go-to-null stack, 2 x pfet   1.50/0.15   hvt PMOS in series are weak
-th22          keeper pfet                  0.42/0.15   width by bisection, length for speed (section 10)
-th22          keeper nfet                  0.42/1.00   width by bisection, length for a flip at ff (section 10)
-th22          output inverter              as inv      g compares like with like
-============  ===========================  ==========  =========================================
+==============  ==========================  =========  ========================================================
+Cell            Devices                     W/L (um)   Reason
+==============  ==========================  =========  ========================================================
+inv             nfet                        0.65/0.15  kit drive-1 pull-down
+inv             pfet_01v8_hvt               1.00/0.15  kit drive-1 pull-up
+th12            set block, A parallel B     0.65/0.15  each alone as strong as the inverter NMOS
+th12            go-to-null stack, 2 x pfet  1.50/0.15  as th22, with no keeper, the blocks being complements
+th22            set stack, 2 x nfet         1.00/0.15  wider than the inverter NMOS to beat the keeper PMOS
+th22            go-to-null stack, 2 x pfet  1.50/0.15  hvt PMOS in series are weak
+th23            set block, A(B + C) + BC    1.00/0.15  two in series on every path, as th22
+th23            go-to-null stack, 3 x pfet  2.25/0.15  1.5 times th22's for one more in series
+th33            set stack, 3 x nfet         1.50/0.15  1.5 times th22's for one more in series
+th33            go-to-null stack, 3 x pfet  2.25/0.15  as th23
+th34w2          set branch A(B + C + D)     1.00/0.15  two in series, as th22
+th34w2          set branch BCD              1.50/0.15  three in series, as th33
+th34w2          go-to-null stack, 4 x pfet  3.00/0.15  twice th22's for twice the series count
+th22 to th34w2  keeper pfet                 0.42/0.15  width by bisection, length for speed (section 10)
+th22 to th34w2  keeper nfet                 0.42/1.00  width by bisection, length for a flip at ff (section 10)
+th12 to th34w2  output inverter             as inv     g compares like with like
+==============  ==========================  =========  ========================================================
 
 tethra/cells.py holds every cell's netlist path, port map and gate model, and
 checks that the ``.subckt`` ports are exactly the gate model's pins and the
@@ -207,7 +217,19 @@ Every arc and side state is measured at every point of the thesis grid (loads
 0.0707, 0.136, 0.261 and 0.5 ns) and at the centre of every grid cell. The
 delay table holds the slowest side state at each point (ties to the first state
 of the gate model), and the transition table holds the transition of that same
-state. Side states are not screened yet.
+state.
+
+Side states are screened to keep the point count down. An arc with more than
+one side state (th23's rising arcs have two, th34w2's A rising arc six and its
+other rising arcs two) first runs every state at the four corners of the grid
+and at its centre (0.0707 ns, 8.37 fF, which is also the charge point). Where
+one state has the largest delay at all five, only that state runs over the rest
+of the grid and the cell centres. Otherwise every state runs at every point,
+and so does every state of an arc whose delay is missing at one of the five.
+The screening runs in the session between the first points and the refinement,
+and a rebuild from cached records makes the same choice from the same records.
+The report of each configuration lists, per arc, the states run and the reason,
+and refinement adds points only for the states that ran.
 
 Where bilinear interpolation misses a cell centre by more than half of
 max(5 %, 2 ps), the two edge midpoints along each axis are measured, the
@@ -359,12 +381,16 @@ probe count and seconds of each session.
 
 The length is chosen before the width, by ``bench/keeper_length.py``, which
 bisects both devices at every pair of candidate lengths at the three corners
-and measures th22's slowest rise and fall at tt_025C_1v80, 0.0707 ns and
+and measures the gate's slowest rise and fall at tt_025C_1v80, 0.0707 ns and
 1.4 fF. The chosen pair is the one of least mean delay whose brackets are not
-empty at all three corners (reports/keeper_length.md). The keeper gates load
-Z, so a shorter keeper PMOS speeds the rise, and at 0.6 um the keeper NMOS
-already stops the go-to-null flip at the minimum width at ff_n40C_1v95. The
-chosen lengths are 0.15 um for the keeper PMOS and 1.00 um for the keeper NMOS.
+empty at all three corners. The keeper gates load Z, so a shorter keeper PMOS
+speeds the rise, and on th22 a keeper NMOS of 0.6 um already stops the
+go-to-null flip at the minimum width at ff_n40C_1v95. The
+studies of th22, th23, th33 and th34w2 (reports/keeper_length_CELL.md) all
+choose 0.15 um for the keeper PMOS and 1.00 um for the keeper NMOS, th34w2's
+included, although its keeper NMOS fights four series PMOS: its go-to-null
+stack is drawn twice as wide as th22's, which leaves a bracket of 0.42 to
+0.61 um at ff_n40C_1v95.
 
 11 Corners and configurations
 -----------------------------
@@ -409,5 +435,8 @@ releases.
 * CI sample. A CI sample build must hold every cell that the timed paths and
   the planted faults use (th12, th33 and nor2_1 besides inv, th22, th34w2 and
   inv_2), and no release is cut without a full build of every cell and corner
-  with [[rebuilt]] and signoff run on all of it. CI builds every cell of the
-  release at every corner that has a Liberty while the build fits its budget.
+  with [[rebuilt]] and signoff run on all of it. The whole library of six
+  cells no longer fits CI's budget, so CI runs ``make check SCOPE=sample``:
+  inv, th12, th22, th33 and th34w2 at every corner, judged by
+  signoff/tethra-sample.toml, whose [[rebuilt]] entries name exactly those
+  cells. inv_2 and nor2_1 must join the sample when they are built.

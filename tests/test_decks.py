@@ -86,7 +86,7 @@ def test_deck_with_no_subckt_fails():
 
 
 def test_unknown_cell_is_named():
-    with pytest.raises(cells.UnknownCell, match="unknown cell 'th99'; cells with a netlist: inv, th22"):
+    with pytest.raises(cells.UnknownCell, match="unknown cell 'th99'; cells with a netlist: inv, th12, th22, th23, th33, th34w2"):
         cells.cell("th99")
 
 

@@ -345,15 +345,16 @@ def test_probe_holds_the_other_keeper_at_its_minimum(tmp_path):
     assert "alterparam th22 keeper_wn=0.9" in text
 
 
-def test_committed_widths_are_the_committed_reports_choice():
+@pytest.mark.parametrize("name", ["th22", "th23", "th33", "th34w2"])
+def test_committed_widths_are_the_committed_reports_choice(name):
     """reports/keeper.md comes from the full build of `make`; its chosen widths must
     be the netlist's, as the build's own keeper check demands."""
     rows = [line.split("|")[1:-1] for line in
             (cells.CELLS_DIR.parent / "reports" / "keeper.md").read_text().splitlines()
-            if line.startswith("| th22 | XK")]
+            if line.startswith(f"| {name} | XK")]
     assert all(len(row) == 12 for row in rows), rows
     chosen = {row[1].split()[0].strip(): float(row[9]) for row in rows}
-    found = {k.device: k.width for k in cells.keepers(TH22)}
+    found = {k.device: k.width for k in cells.keepers(cells.cell(name))}
     assert chosen.keys() == found.keys() == {"XKP", "XKN"}
     for device, width in found.items():
         assert abs(chosen[device] - width) <= keeper.CHECK_UM + 1e-9, device

@@ -77,7 +77,7 @@ def test_table_axes(text):
 
 
 def test_miss_and_failure(text):
-    rows = section(text, "## 4 Misses and failures")
+    rows = section(text, "## 5 Misses and failures")
     assert rows[2:] == [
         "| tethra:liberty:th22/tt_025C_1v80/A-Z/rise | no output rise crossing (delay) at side B=1 |",
         "| inv | run failure: ngspice exited with status 1 |",
@@ -89,7 +89,7 @@ def test_clean_build():
     result = th22_result()
     result.misses = []
     text = report.render({"th22": result}, CONFIG)
-    assert section(text, "## 4 Misses and failures") == []
+    assert section(text, "## 5 Misses and failures") == []
     assert "The build had no measured miss and no run failure." in text
 
 
@@ -110,3 +110,14 @@ def test_summary_holds_the_typed_fields(tmp_path):
     assert summary["th22"]["misses"][0]["key"] == "tethra:liberty:th22/tt_025C_1v80/A-Z/rise"
     assert summary["inv"]["failure"] == "ngspice exited with status 1"
     assert summary["inv"]["witness"] is None
+
+
+def test_side_states_section_names_the_states_run_and_why():
+    from tethra import gates, screening
+    th23 = gates.gate("th23")
+    arc = next(a for a in th23.arcs() if a.pin == "A" and a.input_edge == "rise")
+    result = th22_result()
+    result.screens = {("A", "rise"): screening.Screen(arc, arc.side_states[1:],
+                                                      "B1C0 is the slowest at all five", 80)}
+    rows = section(report.render({"th23": result}, CONFIG), "## 4 Side states")
+    assert rows[2:] == ["| th23 | A rise | B1C0 | 2 | 80 | B1C0 is the slowest at all five |"]

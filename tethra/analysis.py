@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # analysis.py: one session's records into results and views
 # ----------------------------------------------------------------------------
-from tethra import capacitance, decks, keeper, liberty, pending, refine, tables, truth, verilog
+from tethra import (capacitance, decks, keeper, liberty, pending, refine, screening, tables,
+                    truth, verilog)
 from tethra.pending import Miss
 from tethra.report import CellResult, Grid, Sweep, Witness
 
@@ -9,9 +10,10 @@ from tethra.report import CellResult, Grid, Sweep, Witness
 # ----------------------------------------------------------------------------
 # Timing groups
 # ----------------------------------------------------------------------------
-def timings(cell, corner, measured, slews, loads, vdd, charge):
-    """Timing groups, Verilog paths at the charge point, and arc misses."""
-    gate = cell.gate
+def timings(cell, corner, measured, slews, loads, vdd, charge, gate=None):
+    """Timing groups, Verilog paths at the charge point, and arc misses; gate is the
+    screened gate model whose arcs hold the side states that ran."""
+    gate = gate or cell.gate
     groups, paths, misses = [], [], []
     for pin in gate.inputs:
         arcs = [a for a in gate.arcs() if a.pin == pin]
@@ -80,15 +82,17 @@ def analyse(deck, cfg, header, records, area):
                 f"with Z at {z:.3f} V")))
             return result, None
 
-    # refinement that the session ran, replayed from its records
+    # screening and refinement that the session ran, replayed from its records
     measured = refine.measured_from(gate, records)
+    result.screens = screening.decide(gate, measured, cfg.slews_ns, cfg.loads_ff)
+    screened = screening.ScreenedGate(gate, result.screens)
     slews, loads, added_slews, added_loads, rounds = refine.refine(
-        gate, cfg.slews_ns, cfg.loads_ff, measured, refine.replay(measured), vdd)
+        screened, cfg.slews_ns, cfg.loads_ff, measured, refine.replay(measured), vdd)
     result.grid = Grid(tuple(slews), tuple(loads), tuple(added_slews), tuple(added_loads), rounds)
 
     # tables and capacitance
     charge = decks.charge_point(cfg)
-    groups, paths, misses = timings(cell, corner, measured, slews, loads, vdd, charge)
+    groups, paths, misses = timings(cell, corner, measured, slews, loads, vdd, charge, screened)
     result.misses += misses
     charge_records = {(p.arc.pin, p.arc.input_edge, p.side): measured[tables.point_key(*p.key)]
                       for p in deck.points if p.charge}

@@ -9,7 +9,7 @@ from pathlib import Path
 from tethra import config, gates, netlist
 
 CELLS_DIR     = config.ROOT / "cells"
-OWN_CELLS     = ("inv", "th22")
+OWN_CELLS     = ("inv", "th12", "th22", "th23", "th33", "th34w2")
 SUPPLIES      = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 INTERNAL_NODE = "n"
 NODESET       = "tethra_nodeset_n"

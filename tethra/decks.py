@@ -161,10 +161,41 @@ def charge_point(cfg):
     return (cfg.slews_ns[len(cfg.slews_ns) // 2], cfg.loads_ff[len(cfg.loads_ff) // 2])
 
 
+def screening_places(slews, loads):
+    """The four corners and the centre of the grid, where every side state runs."""
+    middle = (slews[len(slews) // 2], loads[len(loads) // 2])
+    return [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]),
+            (slews[-1], loads[-1]), middle]
+
+
 def first_points(gate, cfg):
-    """Grid, cell centres and the charge point of a first session."""
-    return grid_points(gate, cfg.slews_ns, cfg.loads_ff, charge_point(cfg)) + \
-        centre_points(gate, cfg.slews_ns, cfg.loads_ff)
+    """Grid, cell centres and the charge point of a first session.
+
+    An arc with several side states gets only its screening points here; the
+    rest of its grid follows once the screening has chosen its states.
+    """
+    slews, loads, charge = cfg.slews_ns, cfg.loads_ff, charge_point(cfg)
+    points = []
+    for arc in gate.arcs():
+        if len(arc.side_states) > 1:
+            points += [Point(arc, side, slew, load, (slew, load) == charge)
+                       for side in arc.side_states
+                       for slew, load in screening_places(slews, loads)]
+        else:
+            points += [Point(arc, side, slew, load, (slew, load) == charge)
+                       for side in arc.side_states for slew in slews for load in loads]
+    return points + [Point(arc, side, slew, load)
+                     for arc in gate.arcs() if len(arc.side_states) == 1
+                     for side in arc.side_states for slew, load in centres(slews, loads)]
+
+
+def rest_points(arc, states, cfg):
+    """Grid and cell centres of a screened arc, less its screening points."""
+    slews, loads = cfg.slews_ns, cfg.loads_ff
+    done = set(screening_places(slews, loads))
+    return [Point(arc, side, slew, load) for side in states
+            for slew in slews for load in loads if (slew, load) not in done] + \
+        [Point(arc, side, slew, load) for side in states for slew, load in centres(slews, loads)]
 
 
 def point_from_id(gate, identifier):

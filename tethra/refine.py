@@ -119,11 +119,11 @@ def measured_from(gate, records):
 class SessionRefinement:
     """Runs refine() in the worker, over the cell's open ngspice session."""
 
-    def __init__(self, cell, cfg, header):
+    def __init__(self, cell, cfg, header, gate=None):
         self.cell, self.cfg, self.header = cell, cfg, header
+        self.gate = gate or cell.gate
 
     def __call__(self, session, records):
-        gate = self.cell.gate
         vdd = self.cfg.corner.vdd
         later = []
 
@@ -131,11 +131,11 @@ class SessionRefinement:
             text, expects = decks.render_points(self.cell, self.header, self.cfg, points)
             found = session.send(text, expects)
             later.extend(found)
-            return measured_from(gate, found)
+            return measured_from(self.cell.gate, found)
 
         try:
-            refine(gate, self.cfg.slews_ns, self.cfg.loads_ff, measured_from(gate, records),
-                   measure, vdd)
+            refine(self.gate, self.cfg.slews_ns, self.cfg.loads_ff,
+                   measured_from(self.cell.gate, records), measure, vdd)
         except tables.PointFailure as failure:
             raise RunFailure(self.cell.name, self.cfg.corner.name, None, str(failure)) from None
         return later

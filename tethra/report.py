@@ -44,6 +44,7 @@ class CellResult:
     grid:           Grid            = None
     capacitance_pf: dict            = field(default_factory=dict)
     keeper:         object          = None
+    screens:        dict            = field(default_factory=dict)
 
     def as_dict(self):
         return {"written":        self.written,
@@ -66,6 +67,10 @@ def write_summary(path, results):
 # ----------------------------------------------------------------------------
 def _row(cells):
     return "| " + " | ".join(cells) + " |"
+
+
+def _side(side):
+    return "".join(f"{pin}{value}" for pin, value in side) or "none"
 
 
 def render(results, config_name):
@@ -110,9 +115,20 @@ def render(results, config_name):
         loads = ", ".join(f"{v:g}" for v in grid.added_loads) if grid else ""
         lines.append(_row([cell, slews or "none", loads or "none"]))
 
+    lines += ["", "## 4 Side states", "",
+              "The side states that ran over each arc's grid are listed below. Every side "
+              "state of an arc runs at the four corners and the centre of the grid first.", "",
+              _row(["Cell", "Arc", "States run", "Of", "Points saved", "Reason"]),
+              _row(["---"] * 6)]
+    for cell, result in results.items():
+        for (pin, edge), screen in result.screens.items():
+            states = ", ".join(_side(side) for side in screen.states)
+            lines.append(_row([cell, f"{pin} {edge}", states, str(len(screen.arc.side_states)),
+                               str(screen.saved), screen.reason]))
+
     misses = [m for r in results.values() for m in r.misses]
     failures = [(c, r.failure) for c, r in results.items() if r.failure is not None]
-    lines += ["", "## 4 Misses and failures", ""]
+    lines += ["", "## 5 Misses and failures", ""]
     if not misses and not failures:
         lines.append("The build had no measured miss and no run failure.")
     else:
@@ -204,8 +220,8 @@ def render_keeper(built, cfgs):
                                held or "not judged at this corner"]))
 
     lines += ["", "## 3 Lengths", "",
-              "The keeper lengths were chosen by bench/keeper_length.py, whose table stands in "
-              "reports/keeper_length.md, and each netlist gives its reason."]
+              "The keeper lengths were chosen by bench/keeper_length.py, whose tables stand in "
+              "reports/keeper_length_CELL.md, and each netlist gives its reason."]
     return "\n".join(lines) + "\n"
 
 

@@ -4,9 +4,10 @@ Tethra characterises semi-static Null Convention Logic threshold gates drawn at
 transistor level on sky130. It runs ngspice on each gate, writes NLDM Liberty
 with a statetable for the hysteresis gates and a Verilog view with specify
 delays, and hands the result to sign-off. Release 1 holds the reference
-inverter (inv) and th22 at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, with
-th22's keeper sized by bisection over those three corners. The cells and
-method items not built yet stand in signoff/pending.
+inverter (inv) and the threshold gates th12, th22, th23, th33 and th34w2 at
+tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, with every keeper sized by
+bisection over those three corners. The cells and method items not built yet
+stand in signoff/pending.
 
 ## 1 Commands
 
@@ -15,7 +16,8 @@ The two commands of the project are listed below. They are also its whole set-up
 | Command | Effect |
 |---|---|
 | `make` | creates the venv when it is missing, characterises the library at the three sign-off configurations (signoff-typical, slow-sign-off, keeper-flip) and runs the sweep at the four skewed cross-check corners, all in one build, and writes lib/, verilog/ and reports/ (one report a configuration, and reports/keeper.md) |
-| `make check` | creates the venv when it is missing, runs the tests, builds both cells afresh into build/lib with no cache, compares the rebuilt pending rows and Verilog with the committed ones, and runs `signoff run signoff/tethra.toml` whole |
+| `make check` | creates the venv when it is missing, runs the tests, builds every cell afresh into build/lib with no cache, compares the rebuilt pending rows and Verilog with the committed ones, and runs `signoff run signoff/tethra.toml` whole |
+| `make check SCOPE=sample` | the same on the CI sample (every cell but th23, at every corner), judged by `signoff run signoff/tethra-sample.toml` |
 
 The variables that change the set-up are listed below. Each can be given on the command line (`make check JOBS=2`).
 
@@ -24,14 +26,15 @@ The variables that change the set-up are listed below. Each can be given on the 
 | SYSTEM_PYTHON | python3.11 | interpreter that creates the venv |
 | PYTHON | .venv/bin/python | interpreter that runs tethra and pytest (any other value skips the venv) |
 | JOBS | empty | worker count passed as `--jobs` (when empty, no `--jobs` is passed and tethra sizes its pool by its CPU affinity set) |
-| CELLS | inv th22 | cells of the build |
+| CELLS | inv th12 th22 th23 th33 th34w2 | cells of the build |
+| SCOPE | full | `sample` makes `make check` build and judge the CI sample |
 | CONFIGS | signoff-typical slow-sign-off keeper-flip | configurations that write Liberty |
 | CROSS | cross-sf-hot cross-fs-hot cross-sf-cold cross-fs-cold | sweep-only cross-check configurations |
 
-`.ci/run` installs what is missing (section 2) and runs `make check` on a clean clone. It prints signoff/pending and its own run time, and it exits non-zero when any step fails.
+`.ci/run` installs what is missing (section 2) and runs `make check SCOPE=sample` on a clean clone, because the whole library takes longer than CI's budget of 45 minutes on two cores. It prints signoff/pending and its own run time, and it exits non-zero when any step fails. A release needs `make check` on a full build.
 `signoff run signoff/tethra.toml -D libdir=lib` judges the committed libraries in place of build/lib.
 
-Further commands print figures that the documents quote. `.venv/bin/python -m tethra capacitance CELL PIN` measures one pin's capacitance by both methods and exits 1 when they differ by more than 5 %. `.venv/bin/python -m tethra keeper CELL` runs (or takes from the cache) the cell's three sign-off sessions and prints the keeper widths that the bisection chooses, and `--write` writes them into cells/CELL.sp. `.venv/bin/python bench/max_step.py CELL --config NAME` compares delays and slews at several maximum transient steps with a 1 ps step, and `.venv/bin/python bench/keeper_length.py th22 --report reports/keeper_length.md` bisects the keepers at several lengths and writes the length study. `tethra build` exits 0 when every cell ran, 1 after a run failure or a keeper width that differs from its netlist by more than 0.01 um, and 2 after an input error or a user error such as an unknown cell or configuration.
+Further commands print figures that the documents quote. `.venv/bin/python -m tethra capacitance CELL PIN` measures one pin's capacitance by both methods and exits 1 when they differ by more than 5 %. `.venv/bin/python -m tethra keeper CELL` runs (or takes from the cache) the cell's three sign-off sessions and prints the keeper widths that the bisection chooses, and `--write` writes them into cells/CELL.sp. `.venv/bin/python bench/max_step.py CELL --config NAME` compares delays and slews at several maximum transient steps with a 1 ps step, and `.venv/bin/python bench/keeper_length.py CELL --report reports/keeper_length_CELL.md` bisects the keepers at several lengths and writes the length study of one cell. `tethra build` exits 0 when every cell ran, 1 after a run failure or a keeper width that differs from its netlist by more than 0.01 um, and 2 after an input error or a user error such as an unknown cell or configuration.
 
 ## 2 Tools
 

@@ -9,7 +9,11 @@ The cells of the build, their sweep verdicts and corner witness currents are lis
 | Cell | Corner | Written | Sweep steps failed | Witness NMOS (uA) | Witness PMOS (uA) | Refinement rounds |
 | --- | --- | --- | --- | --- | --- | --- |
 | inv | sf_125C_1v60 | no | 0 of 2 | 356.6 | 94.3 | - |
+| th12 | sf_125C_1v60 | no | 0 of 8 | 356.6 | 94.3 | - |
 | th22 | sf_125C_1v60 | no | 0 of 16 | 356.6 | 94.3 | - |
+| th23 | sf_125C_1v60 | no | 0 of 46 | 356.6 | 94.3 | - |
+| th33 | sf_125C_1v60 | no | 0 of 54 | 356.6 | 94.3 | - |
+| th34w2 | sf_125C_1v60 | no | 0 of 133 | 356.6 | 94.3 | - |
 
 ## 2 Pin capacitance
 
@@ -25,8 +29,19 @@ Values added to the thesis grid by cell-centre refinement are listed below.
 | Cell | Added slews (ns) | Added loads (fF) |
 | --- | --- | --- |
 | inv | none | none |
+| th12 | none | none |
 | th22 | none | none |
+| th23 | none | none |
+| th33 | none | none |
+| th34w2 | none | none |
 
-## 4 Misses and failures
+## 4 Side states
+
+The side states that ran over each arc's grid are listed below. Every side state of an arc runs at the four corners and the centre of the grid first.
+
+| Cell | Arc | States run | Of | Points saved | Reason |
+| --- | --- | --- | --- | --- | --- |
+
+## 5 Misses and failures
 
 The build had no measured miss and no run failure.

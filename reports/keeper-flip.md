@@ -9,7 +9,11 @@ The cells of the build, their sweep verdicts and corner witness currents are lis
 | Cell | Corner | Written | Sweep steps failed | Witness NMOS (uA) | Witness PMOS (uA) | Refinement rounds |
 | --- | --- | --- | --- | --- | --- | --- |
 | inv | ff_n40C_1v95 | yes | 0 of 2 | 700.6 | 164.0 | 2 |
+| th12 | ff_n40C_1v95 | yes | 0 of 8 | 700.6 | 164.0 | 0 |
 | th22 | ff_n40C_1v95 | yes | 0 of 16 | 700.6 | 164.0 | 0 |
+| th23 | ff_n40C_1v95 | yes | 0 of 46 | 700.6 | 164.0 | 0 |
+| th33 | ff_n40C_1v95 | yes | 0 of 54 | 700.6 | 164.0 | 0 |
+| th34w2 | ff_n40C_1v95 | yes | 0 of 133 | 700.6 | 164.0 | 0 |
 
 ## 2 Pin capacitance
 
@@ -18,8 +22,20 @@ Pin capacitance is the integrated input-source charge over VDD, in fF.
 | Cell | Pin | Rise | Fall | Mean |
 | --- | --- | --- | --- | --- |
 | inv | A | 2.102 | 2.102 | 2.102 |
+| th12 | A | 2.594 | 2.592 | 2.593 |
+| th12 | B | 2.639 | 2.639 | 2.639 |
 | th22 | A | 3.045 | 3.087 | 3.066 |
 | th22 | B | 3.077 | 2.885 | 2.981 |
+| th23 | A | 3.801 | 3.862 | 3.831 |
+| th23 | B | 5.351 | 5.137 | 5.244 |
+| th23 | C | 5.174 | 4.960 | 5.067 |
+| th33 | A | 4.564 | 4.616 | 4.590 |
+| th33 | B | 4.872 | 4.322 | 4.597 |
+| th33 | C | 4.603 | 4.326 | 4.464 |
+| th34w2 | A | 4.549 | 4.640 | 4.595 |
+| th34w2 | B | 6.889 | 6.676 | 6.783 |
+| th34w2 | C | 7.074 | 6.381 | 6.727 |
+| th34w2 | D | 6.696 | 6.407 | 6.552 |
 
 ## 3 Table axes
 
@@ -28,8 +44,49 @@ Values added to the thesis grid by cell-centre refinement are listed below.
 | Cell | Added slews (ns) | Added loads (fF) |
 | --- | --- | --- |
 | inv | 0.3805, 0.1985, 0.10335 | 6.49 |
+| th12 | none | none |
 | th22 | none | none |
+| th23 | none | none |
+| th33 | none | none |
+| th34w2 | none | none |
 
-## 4 Misses and failures
+## 4 Side states
+
+The side states that ran over each arc's grid are listed below. Every side state of an arc runs at the four corners and the centre of the grid first.
+
+| Cell | Arc | States run | Of | Points saved | Reason |
+| --- | --- | --- | --- | --- | --- |
+| inv | A rise | none | 1 | 0 | one side state |
+| inv | A fall | none | 1 | 0 | one side state |
+| th12 | A rise | B0 | 1 | 0 | one side state |
+| th12 | A fall | B0 | 1 | 0 | one side state |
+| th12 | B rise | A0 | 1 | 0 | one side state |
+| th12 | B fall | A0 | 1 | 0 | one side state |
+| th22 | A rise | B1 | 1 | 0 | one side state |
+| th22 | A fall | B0 | 1 | 0 | one side state |
+| th22 | B rise | A1 | 1 | 0 | one side state |
+| th22 | B fall | A0 | 1 | 0 | one side state |
+| th23 | A rise | B1C0 | 2 | 80 | B1C0 is the slowest at all five screening points |
+| th23 | A fall | B0C0 | 1 | 0 | one side state |
+| th23 | B rise | A1C0 | 2 | 80 | A1C0 is the slowest at all five screening points |
+| th23 | B fall | A0C0 | 1 | 0 | one side state |
+| th23 | C rise | A0B1, A1B0 | 2 | 0 | the slowest state changes (A0B1 at 0.01 ns 1.4 fF, A0B1 at 0.01 ns 50 fF, A1B0 at 0.5 ns 1.4 fF, A1B0 at 0.5 ns 50 fF, A0B1 at 0.0707 ns 8.37 fF), so every state runs |
+| th23 | C fall | A0B0 | 1 | 0 | one side state |
+| th33 | A rise | B1C1 | 1 | 0 | one side state |
+| th33 | A fall | B0C0 | 1 | 0 | one side state |
+| th33 | B rise | A1C1 | 1 | 0 | one side state |
+| th33 | B fall | A0C0 | 1 | 0 | one side state |
+| th33 | C rise | A1B1 | 1 | 0 | one side state |
+| th33 | C fall | A0B0 | 1 | 0 | one side state |
+| th34w2 | A rise | B1C0D0 | 6 | 400 | B1C0D0 is the slowest at all five screening points |
+| th34w2 | A fall | B0C0D0 | 1 | 0 | one side state |
+| th34w2 | B rise | A1C0D0 | 2 | 80 | A1C0D0 is the slowest at all five screening points |
+| th34w2 | B fall | A0C0D0 | 1 | 0 | one side state |
+| th34w2 | C rise | A1B0D0 | 2 | 80 | A1B0D0 is the slowest at all five screening points |
+| th34w2 | C fall | A0B0D0 | 1 | 0 | one side state |
+| th34w2 | D rise | A0B1C1, A1B0C0 | 2 | 0 | the slowest state changes (A0B1C1 at 0.01 ns 1.4 fF, A0B1C1 at 0.01 ns 50 fF, A1B0C0 at 0.5 ns 1.4 fF, A1B0C0 at 0.5 ns 50 fF, A1B0C0 at 0.0707 ns 8.37 fF), so every state runs |
+| th34w2 | D fall | A0B0C0 | 1 | 0 | one side state |
+
+## 5 Misses and failures
 
 The build had no measured miss and no run failure.

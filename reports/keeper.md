@@ -10,6 +10,12 @@ Each keeper device is bisected on width at its fixed length. The hold width is t
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | th22 | XKP (PMOS) | set block | 0.42 x 0.15 | 0.42 (minimum holds) | 2.461 to 2.467 | 1.903 to 1.91 | 5.25 to 5.256 | ss_125C_1v60 | 0.42 | 1.483 | netlist agrees |
 | th22 | XKN (NMOS) | go-to-null block | 0.42 x 1 | 0.42 (minimum holds) | 0.8334 to 0.84 | 0.9909 to 0.9975 | 0.6628 to 0.6694 | ff_n40C_1v95 | 0.42 | 0.2428 | netlist agrees |
+| th23 | XKP (PMOS) | set block | 0.42 x 0.15 | 0.42 (minimum holds) | 2.454 to 2.461 | 1.89 to 1.897 | 5.25 to 5.256 | ss_125C_1v60 | 0.42 | 1.47 | netlist agrees |
+| th23 | XKN (NMOS) | go-to-null block | 0.42 x 1 | 0.42 (minimum holds) | 0.8268 to 0.8334 | 0.9844 to 0.9909 | 0.6431 to 0.6497 | ff_n40C_1v95 | 0.42 | 0.2231 | netlist agrees |
+| th33 | XKP (PMOS) | set block | 0.42 x 0.15 | 0.42 (minimum holds) | 2.75 to 2.756 | 2.107 to 2.113 | 5.401 to 5.407 | ss_125C_1v60 | 0.42 | 1.687 | netlist agrees |
+| th33 | XKN (NMOS) | go-to-null block | 0.42 x 1 | 0.42 (minimum holds) | 0.8202 to 0.8268 | 0.9778 to 0.9844 | 0.6431 to 0.6497 | ff_n40C_1v95 | 0.42 | 0.2231 | netlist agrees |
+| th34w2 | XKP (PMOS) | set block | 0.42 x 0.15 | 0.42 (minimum holds) | 2.448 to 2.454 | 1.87 to 1.877 | 5.25 to 5.256 | ss_125C_1v60 | 0.42 | 1.45 | netlist agrees |
+| th34w2 | XKN (NMOS) | go-to-null block | 0.42 x 1 | 0.42 (minimum holds) | 0.8202 to 0.8268 | 0.9647 to 0.9712 | 0.6103 to 0.6169 | ff_n40C_1v95 | 0.42 | 0.1903 | netlist agrees |
 
 ## 2 Probe cost
 
@@ -17,10 +23,19 @@ The probes of each session are counted below, with the seconds that the probe ph
 
 | Cell | Corner | Probes | Probe seconds | Held states at committed width |
 | --- | --- | --- | --- | --- |
-| th22 | tt_025C_1v80 | 20 | 14.0 | not judged at this corner |
-| th22 | ss_125C_1v60 | 24 | 12.9 | 01 Z=0: 0.000 V, 10 Z=0: 0.000 V, 01 Z=1: 1.600 V, 10 Z=1: 1.600 V |
+| th22 | tt_025C_1v80 | 20 | 9.2 | not judged at this corner |
+| th23 | tt_025C_1v80 | 20 | 44.8 | not judged at this corner |
+| th33 | tt_025C_1v80 | 20 | 29.3 | not judged at this corner |
+| th34w2 | tt_025C_1v80 | 20 | 114.8 | not judged at this corner |
+| th22 | ss_125C_1v60 | 24 | 9.6 | 01 Z=0: 0.000 V, 10 Z=0: 0.000 V, 01 Z=1: 1.600 V, 10 Z=1: 1.600 V |
+| th23 | ss_125C_1v60 | 24 | 47.5 | 001 Z=0: 0.000 V, 010 Z=0: 0.000 V, 100 Z=0: 0.000 V, 001 Z=1: 1.600 V, 010 Z=1: 1.600 V, 100 Z=1: 1.600 V |
+| th33 | ss_125C_1v60 | 24 | 34.4 | 001 Z=0: 0.000 V, 010 Z=0: 0.000 V, 011 Z=0: 0.000 V, 100 Z=0: 0.000 V, 101 Z=0: 0.000 V, 110 Z=0: 0.000 V, 001 Z=1: 1.600 V, 010 Z=1: 1.600 V, 011 Z=1: 1.600 V, 100 Z=1: 1.600 V, 101 Z=1: 1.600 V, 110 Z=1: 1.600 V |
+| th34w2 | ss_125C_1v60 | 24 | 119.4 | 0001 Z=0: 0.000 V, 0010 Z=0: 0.000 V, 0011 Z=0: 0.000 V, 0100 Z=0: 0.000 V, 0101 Z=0: 0.000 V, 0110 Z=0: 0.000 V, 1000 Z=0: 0.000 V, 0001 Z=1: 1.600 V, 0010 Z=1: 1.600 V, 0011 Z=1: 1.600 V, 0100 Z=1: 1.600 V, 0101 Z=1: 1.600 V, 0110 Z=1: 1.600 V, 1000 Z=1: 1.600 V |
 | th22 | ff_n40C_1v95 | 22 | 10.4 | not judged at this corner |
+| th23 | ff_n40C_1v95 | 22 | 50.4 | not judged at this corner |
+| th33 | ff_n40C_1v95 | 22 | 30.6 | not judged at this corner |
+| th34w2 | ff_n40C_1v95 | 22 | 120.7 | not judged at this corner |
 
 ## 3 Lengths
 
-The keeper lengths were chosen by bench/keeper_length.py, whose table stands in reports/keeper_length.md, and each netlist gives its reason.
+The keeper lengths were chosen by bench/keeper_length.py, whose tables stand in reports/keeper_length_CELL.md, and each netlist gives its reason.

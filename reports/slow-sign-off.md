@@ -9,7 +9,11 @@ The cells of the build, their sweep verdicts and corner witness currents are lis
 | Cell | Corner | Written | Sweep steps failed | Witness NMOS (uA) | Witness PMOS (uA) | Refinement rounds |
 | --- | --- | --- | --- | --- | --- | --- |
 | inv | ss_125C_1v60 | yes | 0 of 2 | 272.1 | 88.9 | 1 |
+| th12 | ss_125C_1v60 | yes | 0 of 8 | 272.1 | 88.9 | 0 |
 | th22 | ss_125C_1v60 | yes | 0 of 16 | 272.1 | 88.9 | 0 |
+| th23 | ss_125C_1v60 | yes | 0 of 46 | 272.1 | 88.9 | 0 |
+| th33 | ss_125C_1v60 | yes | 0 of 54 | 272.1 | 88.9 | 0 |
+| th34w2 | ss_125C_1v60 | yes | 0 of 133 | 272.1 | 88.9 | 0 |
 
 ## 2 Pin capacitance
 
@@ -18,8 +22,20 @@ Pin capacitance is the integrated input-source charge over VDD, in fF.
 | Cell | Pin | Rise | Fall | Mean |
 | --- | --- | --- | --- | --- |
 | inv | A | 2.034 | 2.034 | 2.034 |
+| th12 | A | 2.523 | 2.523 | 2.523 |
+| th12 | B | 2.564 | 2.564 | 2.564 |
 | th22 | A | 2.925 | 2.979 | 2.952 |
 | th22 | B | 2.944 | 2.793 | 2.868 |
+| th23 | A | 3.682 | 3.745 | 3.713 |
+| th23 | B | 5.109 | 4.939 | 5.024 |
+| th23 | C | 4.961 | 4.774 | 4.867 |
+| th33 | A | 4.376 | 4.456 | 4.416 |
+| th33 | B | 4.642 | 4.211 | 4.427 |
+| th33 | C | 4.404 | 4.183 | 4.293 |
+| th34w2 | A | 4.428 | 4.514 | 4.471 |
+| th34w2 | B | 6.598 | 6.431 | 6.515 |
+| th34w2 | C | 6.727 | 6.183 | 6.455 |
+| th34w2 | D | 6.397 | 6.171 | 6.284 |
 
 ## 3 Table axes
 
@@ -28,8 +44,49 @@ Values added to the thesis grid by cell-centre refinement are listed below.
 | Cell | Added slews (ns) | Added loads (fF) |
 | --- | --- | --- |
 | inv | 0.3805 | none |
+| th12 | none | none |
 | th22 | none | none |
+| th23 | none | none |
+| th33 | none | none |
+| th34w2 | none | none |
 
-## 4 Misses and failures
+## 4 Side states
+
+The side states that ran over each arc's grid are listed below. Every side state of an arc runs at the four corners and the centre of the grid first.
+
+| Cell | Arc | States run | Of | Points saved | Reason |
+| --- | --- | --- | --- | --- | --- |
+| inv | A rise | none | 1 | 0 | one side state |
+| inv | A fall | none | 1 | 0 | one side state |
+| th12 | A rise | B0 | 1 | 0 | one side state |
+| th12 | A fall | B0 | 1 | 0 | one side state |
+| th12 | B rise | A0 | 1 | 0 | one side state |
+| th12 | B fall | A0 | 1 | 0 | one side state |
+| th22 | A rise | B1 | 1 | 0 | one side state |
+| th22 | A fall | B0 | 1 | 0 | one side state |
+| th22 | B rise | A1 | 1 | 0 | one side state |
+| th22 | B fall | A0 | 1 | 0 | one side state |
+| th23 | A rise | B1C0 | 2 | 80 | B1C0 is the slowest at all five screening points |
+| th23 | A fall | B0C0 | 1 | 0 | one side state |
+| th23 | B rise | A1C0 | 2 | 80 | A1C0 is the slowest at all five screening points |
+| th23 | B fall | A0C0 | 1 | 0 | one side state |
+| th23 | C rise | A0B1, A1B0 | 2 | 0 | the slowest state changes (A0B1 at 0.01 ns 1.4 fF, A0B1 at 0.01 ns 50 fF, A1B0 at 0.5 ns 1.4 fF, A1B0 at 0.5 ns 50 fF, A0B1 at 0.0707 ns 8.37 fF), so every state runs |
+| th23 | C fall | A0B0 | 1 | 0 | one side state |
+| th33 | A rise | B1C1 | 1 | 0 | one side state |
+| th33 | A fall | B0C0 | 1 | 0 | one side state |
+| th33 | B rise | A1C1 | 1 | 0 | one side state |
+| th33 | B fall | A0C0 | 1 | 0 | one side state |
+| th33 | C rise | A1B1 | 1 | 0 | one side state |
+| th33 | C fall | A0B0 | 1 | 0 | one side state |
+| th34w2 | A rise | B1C0D0 | 6 | 400 | B1C0D0 is the slowest at all five screening points |
+| th34w2 | A fall | B0C0D0 | 1 | 0 | one side state |
+| th34w2 | B rise | A1C0D0 | 2 | 80 | A1C0D0 is the slowest at all five screening points |
+| th34w2 | B fall | A0C0D0 | 1 | 0 | one side state |
+| th34w2 | C rise | A1B0D0 | 2 | 80 | A1B0D0 is the slowest at all five screening points |
+| th34w2 | C fall | A0B0D0 | 1 | 0 | one side state |
+| th34w2 | D rise | A0B1C1, A1B0C0 | 2 | 0 | the slowest state changes (A0B1C1 at 0.01 ns 1.4 fF, A0B1C1 at 0.01 ns 50 fF, A1B0C0 at 0.5 ns 1.4 fF, A1B0C0 at 0.5 ns 50 fF, A0B1C1 at 0.0707 ns 8.37 fF), so every state runs |
+| th34w2 | D fall | A0B0C0 | 1 | 0 | one side state |
+
+## 5 Misses and failures
 
 The build had no measured miss and no run failure.
