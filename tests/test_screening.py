@@ -103,3 +103,9 @@ def test_screened_gate_cuts_only_the_screened_arcs():
     by_key = {(a.pin, a.input_edge): a for a in gate.arcs()}
     assert by_key[("A", "rise")].side_states == (states[0],)
     assert gate.name == "th23" and gate.inputs == ("A", "B", "C")
+
+
+def test_least_rest_counts_one_state_of_every_screened_arc():
+    assert screening.least_rest(gates.gate("th22"), CFG) == 0
+    assert screening.least_rest(gates.gate("th23"), CFG) == 3 * 80
+    assert screening.least_rest(gates.gate("th34w2"), CFG) == 4 * 80

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from tethra import (analysis, capacitance, cells, config, decks, keeper, kit, netlist, pending,
-                    refine, report, session, tables, truth)
+                    refine, report, screening, session, tables, truth)
 from tethra.jobs import Job, build_lock, default_workers, run_jobs
 from tethra.ngspice import RunFailure, ngspice_version
 from tethra.pending import Miss
@@ -139,7 +139,8 @@ def build(names, configs=("signoff-typical",), lib_root=None, verilog_root=None,
                 sessions[label] = (cfg, deck, area)
                 jobs.append(Job(name, cfg.corner.name, deck.deck, deck.expects, label,
                                 session.Rounds(deck, cfg, header) if cfg.views else None,
-                                weight=keeper.weight(deck),
+                                weight=keeper.weight(deck)
+                                + (screening.least_rest(cell.gate, cfg) if cfg.views else 0),
                                 later=deck.later[0] + keeper.template_text() if deck.later
                                 else ""))
 
