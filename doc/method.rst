@@ -96,10 +96,12 @@ the corner witness and the truth sweep. The deck ends without ``quit`` and
 runs in ngspice's pipe mode (``ngspice -p``), so that later rounds go to the
 same process and the models are never loaded twice. For a hysteresis gate the
 later rounds are, in order: the keeper probes of section 10, a round that
-restores the committed keeper widths, every delay, slew and charge point, and
-the table refinement of section 7. For the inverter the points stand in the
-deck itself. A later round may not load models or quit, and
-tethra/ngspice.py refuses one that tries. It may ``reset``, which re-reads
+restores the committed keeper widths, every delay, slew and charge point
+(only the five screening points of an arc with several side states), the rest
+of the grid for the side states that the screening keeps, and the table
+refinement of section 7. For the inverter and th12, which hold no state, the
+points stand in the deck itself. A later round may not load models or quit,
+and tethra/ngspice.py refuses one that tries. It may ``reset``, which re-reads
 the deck held in memory in about 0.1 s and not the model files.
 
 Each point changes the input sources with ``alter @VX[pwl]`` and the load with
@@ -156,7 +158,12 @@ inv         20 ps       1.284 ps            4.102 ps            1.883 ps        
 Each configuration carries its own step (``max_step_ps``), the smaller of the
 two cells' largest steps. th22 alone would allow 5 ps at ss_125C_1v60, but the
 inverter's faster rising edge moves by 0.448 ps there, so every sign-off
-corner runs at 3 ps. The sweep and the
+corner runs at 3 ps. The step was checked once more on th34w2, the slowest
+cell, at ss_125C_1v60 (``bench/max_step.py th34w2 --config slow-sign-off
+--steps 2 3 5 --jobs 4``, 240 points: every arc and side state at the same
+slews and loads). Its worst changes were 0.081 ps, 0.130 ps and 0.308 ps for
+the delay and 0.020 ps, 0.046 ps and 0.143 ps for the slew at 2, 3 and 5 ps, so
+3 ps holds there too. The sweep and the
 keeper probes use the same step as the tables.
 
 4 Stimulus and thresholds
