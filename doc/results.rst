@@ -60,7 +60,11 @@ th34w2  669.5 s           648.5 s           606.4 s           15.4 to 17.2 s
 The 35 sessions of the CI build took 3362.4 s of ngspice in all, which is
 1681.2 s over two workers, and the build took 1701.7 s, 1.01 times that. The
 whole run took 2281 s (38 minutes) of the 60-minute limit and of CI's 45-minute
-budget, and its largest process held 2.2 GB. th34w2's sessions take two thirds
+budget, and its largest process held 2.2 GB. Two later runs of the same check
+on the commits that followed took 2523 s, with other ngspice runs sharing the
+machine, and 2803 s (46.7 minutes) alone, when every session ran about a
+quarter slower (4238.7 s of ngspice, th34w2 at 788 s a corner). That last run
+is over the 45-minute budget, which stands in signoff/pending. th34w2's sessions take two thirds
 of the build: its keeper probes took 100 to 105 s a corner, and its 800 table
 points a corner run up to seven prepare steps of 2 ns each at the 3 ps
 maximum step. In that run th33 was submitted before th34w2; the sessions are
