@@ -6,7 +6,9 @@ identifiers of the plan's own review (DR), of the review of the release-1
 changes to the simulation flow (PR), of the second review of the plan (SR), of
 the review of what release step 1 landed (RR), of the review of the plan's
 changes after release step 1 (CR), of the faults found while the RR
-repairs were built (RF), and of the review of the keeper plan (KR). In this table "the method" is the Tethra
+repairs were built (RF), of the review of the keeper plan (KR), of the
+session-cost findings of the review after release step 2 (PS) and of the
+review of the forced start (FS). In this table "the method" is the Tethra
 characterisation method and "the results page" is Tethra results.
 Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. A row whose part comes in a later release
@@ -663,3 +665,135 @@ parameter lands each held state on the intended branch, the width echo follows
 ``alterparam`` and ``reset``, the sweep fails at twice the keeper PMOS flip limit
 and passes just under it, and the drawn th22 passes its sweep at the four
 skewed corners.
+
+9 Session cost and the start of a point
+---------------------------------------
+
+The review after release step 2 measured where th34w2's session time went and
+how the start of a point moves its delay. Its four findings are listed in the
+table below as PS-1 to PS-4, with row SR-6 of that review (budgets that did
+not close), which this step's CI run covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - PS-1
+     - (run) th34w2 took 606 to 670 s a corner. Of its 800 table points, the
+       340 of the four falling arcs walked seven 2 ns prepare steps from NULL,
+       and 71 % of the session's time steps (2,811,057 against 825,707 in the
+       measured windows) fell in those walks.
+     - serious
+     - Every point of a hysteresis gate starts from an operating point at a
+       forcing vector and reaches its start state in one to two steps (the
+       method, section 4). Flip probes take 0.5 ns walk steps and keep 2 ns
+       for each fighting change (the method, section 10).
+     - bench/point_start.py th34w2 (time ratio against the walk); th34w2's
+       session seconds in the results page, section 1.
+   * - PS-2
+     - (run) ngspice kept every transient's vectors. The cost of a time step
+       grew from about 205 us to about 460 us over a th34w2 session, and the
+       session reached 1.4 GB.
+     - serious
+     - Every point, probe, witness and sweep ends with ``destroy all``.
+     - tests/test_cleared_plots.py::test_records_are_identical_with_and_without_cleared_plots;
+       the peak memory printed by bench/point_start.py.
+   * - PS-3
+     - (run) The walk from NULL left signoff's worst arcs item, th34w2 B to Z
+       fall at ss_125C_1v60 (slew 36.8 ps, 1.4 fF), 8.7 ps (2.57 %) from
+       signoff's 338.2 ps. The start first built for this step, every input
+       high and every side input low in one step, moved it further away, to
+       325.3 ps (3.80 %), because signoff forces a falling arc with the fewest
+       inputs that set the gate (A = B = 1 for B fall), not with all of them.
+     - serious
+     - The forced start (the method, section 4) follows signoff's convention,
+       reviewed as FS below. It gives 338.9 ps at that point.
+     - tests/test_gates.py::test_forcing_vector_of_every_arc and
+       ::test_forced_start_reaches_the_start_state_one_input_a_step;
+       signoff's arcs check on the rebuilt libraries (the results page,
+       section 3).
+   * - PS-4
+     - (run) An operating point taken directly in the held state, which
+       stands for a gate that has held it for microseconds, made th34w2's A
+       fall 10 to 22 ps slower, with its go-to-null stack nodes at 0.34 to
+       0.55 V instead of 0.71 to 0.91 V.
+     - minor
+     - No fix in the tables, because it is a property of the cells and
+       signoff re-simulates the forced start. bench/history.py measures the
+       difference on every arc of every hysteresis gate at three corners and
+       five grid points, and the results page reports it as a figure.
+     - bench/history.py, quoted in the results page, section 5, with its
+       charge-sharing hand check (both estimates of that check miss the
+       factor of 2, and the miss stands in signoff/pending).
+   * - SR-6
+     - (reasoning) The budgets did not close on their own figures.
+     - minor
+     - Budgets of architecture section 11 as revised, measured in this step.
+     - This step's CI run, recorded in the results page, section 1.
+
+The forced start changed the plan's start rule, so one reviewer who had no
+part in it was given the requirements and the plan and ran hand decks (about
+12 minutes on three cores), including copies of signoff's own decks. Its
+findings are listed in the table below. It found the forcing vectors and
+settling order equal to signoff's for every arc of th22, th23, th33 and
+th34w2 at the three corners, every forcing vector to have one operating
+point under five nodesets, no rising arc to set early while it settles, the
+slowest side state unchanged, and the forced start within 0.37 % of signoff
+at 18 of signoff's points, where the all-high start missed by up to 3.8 % and
+the walk by up to 2.6 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - FS-1
+     - (run) The last settling step is 2 ns, while signoff's grows with the
+       load (about 6.5 ns at 50 fF at ss_125C_1v60). th34w2 A fall at
+       ss_125C_1v60, 36.8 ps, 50 fF gave 672.07, 676.15 and 678.60 ps with
+       2, 4 and 7 ns steps, because the go-to-null nodes are still falling.
+     - minor
+     - No fix. The bias is under 1 % and signoff's step rule is not the
+       project's to copy. The method, section 4, states it.
+     - Review decks only.
+   * - FS-2
+     - (run) Two 2 ns settling steps made th33's sessions 40 % longer in
+       simulated time than the all-high start.
+     - minor
+     - Every settling step but the last lasts 0.5 ns, which moved no th33
+       delay by more than 0.02 ps at ss_125C_1v60 and ff_n40C_1v95.
+     - tests/test_decks.py::test_only_the_last_settling_step_of_a_forced_start_is_long.
+   * - FS-3
+     - (run) th12 holds charge on its go-to-null node too. Its A fall from an
+       operating point in the start state matched signoff within 0.03 %,
+       where the kept walk from NULL is 0.90 % fast at ff_n40C_1v95.
+     - minor
+     - No fix in this step, which keeps th12 unchanged. The walk's error is
+       well inside the bound.
+     - Named in the closing note of this step as an open item.
+   * - FS-4
+     - (run) The forced start's delays depend on gmin through the leakage
+       that sets the floating nodes (th34w2 B fall at ss_125C_1v60: 340.3,
+       338.9 and 334.6 ps at gmin 1e-15, 1e-12 and 1e-10).
+     - minor
+     - No fix. Both tools run ngspice's default gmin, and a configuration
+       that sets gmin is an option change that the drift report will class.
+       The method, section 4, states it.
+     - Review decks only.
+   * - FS-5
+     - (reasoning) The tie rule between equal-sized choices of two or more
+       pins was not defined.
+     - minor
+     - Defined in the method, section 4 (pin indices sorted downward,
+       compared as a sequence). No release cell needs it.
+     - tests/test_gates.py::test_forcing_vector_of_every_arc (single-pin
+       ties only).

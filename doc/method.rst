@@ -107,7 +107,13 @@ the deck held in memory in about 0.1 s and not the model files.
 Each point changes the input sources with ``alter @VX[pwl]`` and the load with
 ``alter cl capacitance``, runs ``tran 1p STOP 0 MAX`` with the configuration's
 maximum step and measures with ``meas``. Every point prints one line of named
-values (``@@ point id=...``) that is parsed with a strict pattern. The load's
+values (``@@ point id=...``) that is parsed with a strict pattern, and then
+frees its vectors with ``destroy all``. Every keeper probe, the witness and the
+sweep end the same way. ngspice otherwise keeps every transient's plot, so
+that each time step costs more the longer a session runs and a th34w2 session
+grows past a gigabyte. Freeing the plots leaves every record unchanged
+(tests/test_cleared_plots.py runs the same points and probes both ways in one
+session and compares every value). The load's
 capacitance, the measured 20 to 80 % input slew and the width of every keeper
 device (read from the device instance, ``@m.xdut.xkp.msky130_fd_pr__pfet_01v8_hvt[w]``)
 are echoed, and a point whose echo differs from the request by more than 1 %
@@ -175,11 +181,51 @@ cell group) and written back unchanged. The tables are written in ns and pF, so 
 header whose time_unit is not 1ns or whose capacitive_load_unit is not
 (1, pf) is refused. Each measured input edge is a straight
 ramp lasting slew x derate / (0.8 - 0.2), which is slew / 0.6 with the kit's
-header. Delay runs from 50 % of the input to 50 % of the output. A hysteresis
-gate is first driven from NULL through the gate model's sequence to the arc's
-start state: prepare steps last 2 ns with 50 ps ramps. The output level just
-before the measured edge is echoed, and a point whose output is more than 2 %
-of VDD from its start rail is a measured miss of that arc.
+header. Delay runs from 50 % of the input to 50 % of the output.
+
+A hysteresis gate starts every point from an operating point at an input
+vector that forces its output to the arc's start level, reaches the arc's
+start state one input at a time, and then takes the measured edge. Before a
+rising output (a set edge) the forcing vector is NULL. Before a falling output
+(a go-to-null edge) it is the arc's start state, in which only the measured
+pin is high, with the fewest further inputs high that complete the set
+condition. Where several choices are equally small, the one whose pins come
+latest in pin order is taken (the chosen pin indices sorted downward and
+compared as a sequence). th34w2's B fall therefore starts at A = B = 1, its A
+fall at A = D = 1, th23's A fall at A = C = 1, and th33's falling arcs with
+every input high. The inputs that differ from the start state then change in
+pin order, one a step with 50 ps ramps. The step that ends in the start state
+lasts 2 ns and the steps before it 0.5 ns. The gate model derives the forcing
+vector and the order from the cell's name.
+
+The floating nodes of the series stacks remember how a state was reached, so
+the start fixes their charge, and this convention is the one that signoff's
+own decks take (read from the decks that ``signoff run`` writes under
+build/signoff). A first start that forced every falling arc with every input
+high and moved every side input in one step left th34w2's B fall at
+ss_125C_1v60 (slew 36.8 ps, 1.4 fF) at 325.3 ps against signoff's 338.2 ps,
+further off than the walk from NULL that it replaced (329.5 ps). The forced
+start gives 338.9 ps there, and in review it agreed with signoff within
+0.37 % at 18 of signoff's points on four cells and three corners (Tethra design review table,
+section 9). Two limits of that agreement are known. signoff lengthens its last
+settling step with the load (up to about 6.5 ns at 50 fF at ss_125C_1v60),
+while Tethra keeps 2 ns, which leaves th34w2's A fall at 50 fF up to 6.5 ps
+(0.97 %) faster than a 7 ns step would. And the charge of the floating nodes
+at the operating point is set by leakage against ngspice's gmin, so the
+tables assume ngspice's default gmin, as signoff does (th34w2 B fall at
+ss_125C_1v60 gave 340.3, 338.9 and 334.6 ps at gmin 1e-15, 1e-12 and 1e-10 in
+review).
+
+The walk from NULL through up to seven 2 ns prepare steps that the forced
+start replaced cost most of a session's time steps. A gate that has held a
+state for microseconds has its stack nodes nearer their leakage level, and its
+delay differs from the table's. That history effect is measured by
+``bench/history.py`` and reported as a figure of the cells in the results
+page, because no STA model carries it. The inverter and th12 hold no state
+that the gate model tracks, so they keep their walk from NULL, in 2 ns
+prepare steps with 50 ps ramps. The output level just before the measured
+edge is echoed, and a point whose output is more than 2 % of VDD from its
+start rail is a measured miss of that arc.
 
 Each point's window ends 2 ns + 0.04 ns/fF x load + the input ramp after the
 edge. The output level at the end is echoed, and an output more than 2 % of
@@ -338,12 +384,17 @@ session of each sign-off corner runs two kinds of probe.
 * Flip probe (tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95). One transient
   walks from NULL to every held state of the device's level and applies each
   single-input change that completes the set condition (keeper PMOS) or the
-  go-to-null condition (keeper NMOS), returning to NULL between them. Steps
-  last 2 ns with 50 ps ramps into 8.37 fF, as in the sweep. The width flips
-  when Z lies on its held rail before every such change and within 10 % of VDD
-  of the other rail 10 ps before the end of its step. Every such change is
-  driven, so the slowest one is among them. A start state that is not reached
-  ends that device's bisection as a measured miss.
+  go-to-null condition (keeper NMOS), returning to NULL between them. Ramps
+  last 50 ps into 8.37 fF, as in the sweep. Each fighting change keeps a whole
+  sweep step of 2 ns, and the steps between, which only bring the gate to the
+  next start state, last 0.5 ns. The width flips when Z lies on its held rail
+  10 ps before every such change and within 10 % of VDD of the other rail
+  10 ps before the end of its step. Every such change is driven, so the
+  slowest one is among them. A start state that is not reached ends that
+  device's bisection as a measured miss, so a walk step too short for the
+  cell shows as a probe error and never as a flip (on th22 at ss_125C_1v60 a
+  0.2 ns walk step leaves Z at 0.358 V before the second fighting change,
+  tests/test_cleared_plots.py).
 
 A probe has its own outcome. A probe that does not flip or hold only moves the
 bisection, and the rules of section 8 apply to the sweep and the points at the
@@ -365,6 +416,18 @@ that held. The flip limit is found the same way at each corner: the minimum
 first (a minimum that does not flip leaves an empty bracket), then doubling
 until a width stops the flip, then bisection. Bisection stops after 12 steps
 or when the bracket is 0.01 um wide, whichever comes first.
+
+The bisection assumes that the outcome changes once with width, but a device's
+current is not monotonic in width, within a model bin as well as across its
+edges. After each flip limit is bracketed, two more probes therefore confirm
+it: one at 0.9 times the bracket's low end (never under the kit's minimum)
+must flip, and one at 1.1 times its high end must not. Their records carry the
+suffix ``.confirm``. A confirmation that contradicts the bracket fails the
+keeper check of a sign-off build (exit 1, a row under
+``keeper:CELL/PARAMETER``). reports/keeper.md gives both confirmations and the
+model bin that ngspice selects at each end of every bracket, read from the
+bin limits of the kit's models_fet.spice (a bin holds min <= value < max on
+both width and length).
 
 After the probes, the committed widths and the NULL nodeset are restored
 (``alterparam`` and ``reset``) and echoed, and at ss_125C_1v60 every held

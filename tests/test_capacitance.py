@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from tethra import capacitance, gates
+from conftest import ahead, kit_header
+from tethra import capacitance, config, gates
 
 VDD = 1.8
 
@@ -81,10 +82,16 @@ def test_second_method_needs_both_edges():
         capacitance.second_method([Record("second_method", "rise", {"q_loaded": -6e-15, "q_bare": -1e-15})], VDD)
 
 
-def test_second_method_agrees_within_five_percent(typical, header, tmp_path):
+@ahead()
+def th22_pin_a(root):
+    return capacitance.compare_methods("th22", "A", config.load("signoff-typical"), kit_header(),
+                                       workers=2, cache_root=root / "cache",
+                                       runs_root=root / "runs")
+
+
+def test_second_method_agrees_within_five_percent(th22_pin_a):
     """th22 pin A: charge integration against a reference inverter's supply charge."""
-    found = capacitance.compare_methods("th22", "A", typical, header, workers=2,
-                                        cache_root=tmp_path / "cache", runs_root=tmp_path / "runs")
+    found = th22_pin_a
     assert list(found) == ["rise", "fall"]
     assert capacitance.past_limit(found) == []
     for edge, agreement in found.items():

@@ -49,18 +49,77 @@ def test_measured_ramp_lasts_slew_over_point_six(typical, header):
     assert times[2] - times[1] == pytest.approx(0.0707 / 0.6, rel=1e-5)
 
 
-def test_hysteresis_arc_is_driven_through_its_start_state(typical, header):
+def _pwl(deck, pin):
+    text = re.search(rf"alter @v{pin}\[pwl\] = \[ (.*) \]", deck).group(1).split()
+    return [float(t.rstrip("n")) for t in text[0::2]], [float(v) for v in text[1::2]]
+
+
+def test_hysteresis_fall_starts_with_every_input_high_and_one_settling_step(typical, header):
     gate = gates.gate("th22")
     fall = next(a for a in gate.arcs() if a.pin == "A" and a.input_edge == "fall")
     point = decks.Point(fall, fall.side_states[0], 0.0368, 2.54)
     deck = decks.render("th22", typical, header, points=[point], with_sweep=False).deck
-    a_pwl = re.search(r"alter @vA\[pwl\] = \[ (.*) \]", deck).group(1).split()
-    b_pwl = re.search(r"alter @vB\[pwl\] = \[ (.*) \]", deck).group(1).split()
-    assert [float(v) for v in a_pwl[1::2]] == [0, 0, 1.8, 1.8, 0]
-    assert [float(v) for v in b_pwl[1::2]] == [0, 0, 1.8, 1.8, 0]
-    last_b = float(b_pwl[-2].rstrip("n"))
-    first_a_fall = float(a_pwl[-4].rstrip("n"))
-    assert last_b < first_a_fall
+    a_times, a_levels = _pwl(deck, "A")
+    b_times, b_levels = _pwl(deck, "B")
+
+    # operating point at A = B = 1, B falls at once, A falls one step later
+    assert a_levels == [1.8, 1.8, 0] and b_levels == [1.8, 1.8, 0]
+    assert b_times == pytest.approx([0, decks.T_START, decks.T_START + decks.PREP_RAMP])
+    assert a_times[1] == pytest.approx(decks.T_START + decks.PREP_STEP)
+
+
+def test_hysteresis_rise_starts_at_null_and_raises_side_inputs_one_a_step(typical, header):
+    gate = gates.gate("th34w2")
+    rise = next(a for a in gate.arcs() if a.pin == "A" and a.input_edge == "rise")
+    side = (("B", 0), ("C", 1), ("D", 1))
+    deck = decks.render("th34w2", typical, header, points=[decks.Point(rise, side, 0.0368, 2.54)],
+                        with_sweep=False).deck
+    levels = {pin: _pwl(deck, pin) for pin in "ABCD"}
+    assert levels["B"] == ([0], [0])
+    # a short step before the last settling step, which keeps 2 ns
+    for pin, at in (("C", decks.T_START), ("D", decks.T_START + decks.SETTLE_SHORT)):
+        assert levels[pin][1] == [0, 0, 1.8]
+        assert levels[pin][0] == pytest.approx([0, at, at + decks.PREP_RAMP])
+    assert levels["A"][1] == [0, 0, 1.8]
+    assert levels["A"][0][1] == pytest.approx(decks.T_START + decks.SETTLE_SHORT
+                                              + decks.PREP_STEP)
+
+
+def test_hysteresis_fall_starts_from_the_fewest_forcing_inputs(typical, header):
+    gate = gates.gate("th34w2")
+    fall = next(a for a in gate.arcs() if a.pin == "B" and a.input_edge == "fall")
+    deck = decks.render("th34w2", typical, header,
+                        points=[decks.Point(fall, fall.side_states[0], 0.0368, 1.4)],
+                        with_sweep=False).deck
+    levels = {pin: _pwl(deck, pin) for pin in "ABCD"}
+    assert levels["C"] == ([0], [0]) and levels["D"] == ([0], [0])
+    assert levels["A"] == ([0, decks.T_START, decks.T_START + decks.PREP_RAMP], [1.8, 1.8, 0])
+    assert levels["B"][1] == [1.8, 1.8, 0]
+    assert levels["B"][0][1] == pytest.approx(decks.T_START + decks.PREP_STEP)
+
+
+@pytest.mark.parametrize("name, pin, lengths", [
+    ("th22",   "A", [decks.PREP_STEP]),
+    ("th33",   "B", [decks.SETTLE_SHORT, decks.PREP_STEP]),
+    ("th34w2", "B", [decks.PREP_STEP]),
+    ("th12",   "A", [decks.PREP_STEP] * 3),
+])
+def test_only_the_last_settling_step_of_a_forced_start_is_long(name, pin, lengths):
+    gate = gates.gate(name)
+    fall = next(a for a in gate.arcs() if a.pin == pin and a.input_edge == "fall")
+    vectors = decks.start_vectors(gate, fall, fall.side_states[0])
+    assert decks.step_lengths(gate, len(vectors) - 2) == lengths
+
+
+def test_th12_keeps_its_walk_from_null(typical, header):
+    gate = gates.gate("th12")
+    fall = next(a for a in gate.arcs() if a.pin == "A" and a.input_edge == "fall")
+    deck = decks.render("th12", typical, header,
+                        points=[decks.Point(fall, fall.side_states[0], 0.0368, 2.54)],
+                        with_sweep=False).deck
+    a_times, a_levels = _pwl(deck, "A")
+    assert a_levels == [0, 0, 1.8, 1.8, 0]
+    assert a_times[-2] == pytest.approx(decks.T_START + 3 * decks.PREP_STEP)
 
 
 def test_wrong_ports_missing_netlist_and_missing_models_fail(typical, header, tmp_path):

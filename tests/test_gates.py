@@ -216,6 +216,83 @@ def test_stimulus_rejects_foreign_side_state():
         cell.stimulus(arc(cell, "A", "rise"), side(B=0))
 
 
+# The forcing vector of every falling arc of every hysteresis gate, written
+# out by hand from the gate's truth table: the start state with the fewest
+# further inputs that set the output, the latest pins on a tie. Every rising
+# arc starts from NULL.
+FORCING = {
+    "th22":   {"A": (1, 1), "B": (1, 1)},
+    "th23":   {"A": (1, 0, 1), "B": (0, 1, 1), "C": (0, 1, 1)},
+    "th33":   {"A": (1, 1, 1), "B": (1, 1, 1), "C": (1, 1, 1)},
+    "th34w2": {"A": (1, 0, 0, 1), "B": (1, 1, 0, 0), "C": (1, 0, 1, 0), "D": (1, 0, 0, 1)},
+}
+
+
+@pytest.mark.parametrize("name", sorted(FORCING))
+def test_forcing_vector_of_every_arc(name):
+    cell = gate(name)
+    for a in cell.arcs():
+        for state in a.side_states:
+            forcing = cell.forcing_vector(a, state)
+            if a.output_edge == "rise":
+                assert forcing == cell.null_vector
+            else:
+                assert forcing == FORCING[name][a.pin]
+            start = 0 if a.output_edge == "rise" else 1
+            assert cell.next_output(forcing, 0) == cell.next_output(forcing, 1) == start
+
+
+@pytest.mark.parametrize("name", sorted(FORCING))
+def test_forced_start_reaches_the_start_state_one_input_a_step(name):
+    cell = gate(name)
+    for a in cell.arcs():
+        for state in a.side_states:
+            stimulus = cell.forced_start(a, state)
+            vectors = stimulus.vectors
+            assert vectors[0] == cell.forcing_vector(a, state)
+            assert vectors[-2] == cell.start_vector(a, state)
+            for before, after in zip(vectors, vectors[1:]):
+                assert sum(x != y for x, y in zip(before, after)) == 1
+            changed = [next(k for k in range(len(after)) if after[k] != before[k])
+                       for before, after in zip(vectors[:-2], vectors[1:-1])]
+            assert changed == sorted(changed)
+            pin = cell.inputs.index(a.pin)
+            assert vectors[-1][pin] != vectors[-2][pin]
+            begin = 0 if a.output_edge == "rise" else 1
+            assert stimulus.outputs == (begin,) * (len(vectors) - 1) + (1 - begin,)
+
+
+def test_forced_start_of_th34w2_b_fall_drops_a_then_b():
+    cell = gate("th34w2")
+    stimulus = cell.forced_start(arc(cell, "B", "fall"), side(A=0, C=0, D=0))
+    assert stimulus.vectors == ((1, 1, 0, 0), (0, 1, 0, 0), (0, 0, 0, 0))
+
+
+def test_forced_start_of_th33_lowers_its_side_inputs_in_pin_order():
+    cell = gate("th33")
+    stimulus = cell.forced_start(arc(cell, "B", "fall"), side(A=0, C=0))
+    assert stimulus.vectors == ((1, 1, 1), (0, 1, 1), (0, 1, 0), (0, 0, 0))
+
+
+def test_forced_rising_start_is_the_walk_from_null():
+    for name in FORCING:
+        cell = gate(name)
+        for a in cell.arcs():
+            if a.output_edge == "rise":
+                for state in a.side_states:
+                    assert cell.forced_start(a, state).vectors == \
+                        cell.stimulus(a, state).vectors
+
+
+def test_forced_start_refuses_a_foreign_side_state_and_inv():
+    cell = gate("th22")
+    with pytest.raises(ValueError, match="does not sensitise"):
+        cell.forced_start(arc(cell, "A", "rise"), side(B=0))
+    inverter = gate("inv")
+    with pytest.raises(ValueError, match="not a threshold gate"):
+        inverter.forcing_vector(inverter.arcs()[0], ())
+
+
 @pytest.mark.parametrize("name", RELEASE)
 def test_every_stimulus_toggles(name):
     cell = gate(name)

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_keeper.py: keeper bisection, outcomes and combination
 # ----------------------------------------------------------------------------
+import re
 import shutil
 
 import pytest
@@ -166,6 +167,26 @@ def test_flip_with_its_start_state_missed_is_refused():
         keeper.flip_outcome(flip_record((0.0, 1.6), (0.17, 1.6)), PMOS, 1.6)
 
 
+def test_walk_steps_are_short_and_fighting_steps_whole():
+    applied, ends = keeper.step_times(5, {2, 5})
+    steps = [end - start for start, end in zip(applied, ends)]
+    assert steps == pytest.approx([keeper.WALK_STEP, keeper.FIGHT_STEP, keeper.WALK_STEP,
+                                   keeper.WALK_STEP, keeper.FIGHT_STEP])
+    assert applied[0] == pytest.approx(decks.T_START)
+    assert all(a == pytest.approx(e) for a, e in zip(applied[1:], ends))
+
+
+def test_probe_checks_sit_before_and_at_the_end_of_each_fighting_step():
+    text, _ = keeper.flip_probe(TH22, cells.keepers(TH22), PMOS, 0.42, 1.6)
+    vectors, checks = keeper.probe_walk(TH22.gate, 0)
+    applied, ends = keeper.step_times(len(vectors) - 1, set(checks))
+    starts = [float(m) for m in re.findall(r"meas tran s\d+ find v\(out\) at=([0-9.]+)n", text)]
+    finals = [float(m) for m in re.findall(r"meas tran e\d+ find v\(out\) at=([0-9.]+)n", text)]
+    assert starts == pytest.approx([applied[k - 1] - 0.01 for k in checks])
+    assert finals == pytest.approx([ends[k - 1] - 0.01 for k in checks])
+    assert all(e - s == pytest.approx(keeper.FIGHT_STEP) for s, e in zip(starts, finals))
+
+
 def test_hold_outcome_band_edges():
     def hold(z):
         return [Record("hold", "x.10", {"z": z})]
@@ -181,8 +202,10 @@ def test_hold_outcome_band_edges():
 class FakeSession:
     """Answers probes from thresholds, as a session would from ngspice."""
 
-    def __init__(self, flip_limits, vdd):
-        self.flip_limits, self.vdd = flip_limits, vdd
+    def __init__(self, flip_limits, vdd, odd=None):
+        # odd: widths above the limit that flip all the same, as a device
+        # current that is not monotonic in width would make them
+        self.flip_limits, self.vdd, self.odd = flip_limits, vdd, odd or {}
 
     def send(self, text, expects):
         found = []
@@ -190,8 +213,9 @@ class FakeSession:
             values = dict(expect.echo)
             if expect.kind == "flip":
                 param, width = expect.id.split(".", 1)
+                width = float(width.removesuffix(".confirm"))
                 held = 0 if param == "keeper_wp" else 1
-                flips = float(width) < self.flip_limits[param]
+                flips = width < self.flip_limits[param] or width in self.odd.get(param, ())
                 for name in expect.fields:
                     if name.startswith("s"):
                         values[name] = held * self.vdd
@@ -230,6 +254,69 @@ def test_replay_refuses_a_probe_recorded_twice():
     twice = records + [r for r in records if r.kind == "flip"][:1]
     with pytest.raises(RunFailure, match="recorded twice"):
         keeper.from_records(TH22, TT, twice)
+
+
+def test_confirmation_widths_of_a_bracket():
+    assert keeper.confirmation_widths(keeper.Limit(1.903, 1.910), 0.42) == [
+        (pytest.approx(1.7127), True), (pytest.approx(2.101), False)]
+    # the low end's 0.9 never goes under the kit's minimum
+    assert keeper.confirmation_widths(keeper.Limit(0.46, 0.47), 0.42)[0] == (0.42, True)
+    assert keeper.confirmation_widths(keeper.Limit(0.47, 0.48), 0.42)[0] == \
+        (pytest.approx(0.423), True)
+    assert keeper.confirmation_widths(keeper.Limit(None, 0.42), 0.42) == [
+        (pytest.approx(0.462), False)]
+    assert keeper.confirmation_widths(keeper.Limit(53.76, None), 0.42) == [
+        (pytest.approx(48.384), True)]
+
+
+def test_confirmations_agree_on_a_monotonic_device():
+    session = FakeSession({"keeper_wp": 9.7345, "keeper_wn": 0.99}, TT.corner.vdd)
+    result = keeper.from_records(TH22, TT, keeper.probe_session(TH22, TT, session))
+    for device in result.devices:
+        assert [c.flips for c in device.confirm] == [True, False]
+        assert all(c.agrees for c in device.confirm)
+
+
+@pytest.mark.parametrize("odd", ["low", "high"])
+def test_confirmation_that_contradicts_the_bracket_fails_the_keeper_check(odd):
+    from tethra import build
+    from tethra.report import CellResult
+    clean = FakeSession({"keeper_wp": 9.7345, "keeper_wn": 0.99}, TT.corner.vdd)
+    limit = keeper.from_records(TH22, TT, keeper.probe_session(TH22, TT, clean)).devices[0].limit
+    below, above = keeper.confirmation_widths(limit, 0.42)
+
+    # a device that flips again past the high end, or stops flipping under the low end
+    results, cfgs = {}, []
+    for name in keeper.SIGN_OFF_CONFIGS:
+        cfg = config.load(name)
+        if odd == "high":
+            session = FakeSession({"keeper_wp": 9.7345, "keeper_wn": 0.99}, cfg.corner.vdd,
+                                  odd={"keeper_wp": {above[0]}})
+        else:
+            session = FakeSession({"keeper_wp": 9.7345, "keeper_wn": 0.99}, cfg.corner.vdd)
+            original = session.send
+
+            def send(text, expects, original=original):
+                found = original(text, expects)
+                for record in found:
+                    if record.id == f"keeper_wp.{below[0]:.4f}.confirm":
+                        record.values["e0"] = record.values["e1"] = 0.0
+                return found
+            session.send = send
+        found = keeper.from_records(TH22, cfg, keeper.probe_session(TH22, cfg, session))
+        results[name] = {"th22": CellResult("th22", cfg.corner.name, keeper=found)}
+        cfgs.append(cfg)
+
+    built = build.Built(results=results)
+    build.combine_keepers(built, cfgs, {})
+    pmos, nmos = built.keepers["th22"]
+    assert keeper.contradicted([pmos, nmos]) == [pmos]
+    assert len(pmos.contradictions) == 3 and pmos.miss is None
+    assert [(cell, c.keeper.device) for cell, c, _ in built.checks] == [("th22", "XKP")]
+    expected = "should hold and flipped" if odd == "high" else "should flip and held"
+    assert expected in built.checks[0][2]
+    assert any(key == "keeper:th22/keeper_wp" and "confirmation contradicts" in text
+               for key, text in built.rows["th22"])
 
 
 def test_no_hold_probe_away_from_the_hold_corner():
@@ -349,8 +436,9 @@ def test_probe_holds_the_other_keeper_at_its_minimum(tmp_path):
 def test_committed_widths_are_the_committed_reports_choice(name):
     """reports/keeper.md comes from the full build of `make`; its chosen widths must
     be the netlist's, as the build's own keeper check demands."""
-    rows = [line.split("|")[1:-1] for line in
-            (cells.CELLS_DIR.parent / "reports" / "keeper.md").read_text().splitlines()
+    text = (cells.CELLS_DIR.parent / "reports" / "keeper.md").read_text()
+    brackets = text.split("## 1 Brackets", 1)[1].split("\n## ", 1)[0]
+    rows = [line.split("|")[1:-1] for line in brackets.splitlines()
             if line.startswith(f"| {name} | XK")]
     assert all(len(row) == 12 for row in rows), rows
     chosen = {row[1].split()[0].strip(): float(row[9]) for row in rows}

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from conftest import CASES
+from conftest import CASES, ahead
 
 ROOT   = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
@@ -46,9 +46,14 @@ def test_patch_says_it_is_a_deliberate_test_bug():
         assert patch.read_text().lower().startswith("deliberate test bug"), patch.name
 
 
-def test_probe_width_left_in_place_stops_the_table_points(tmp_path):
-    copy = planted_copy(tmp_path, "keeper_not_restored.patch")
+@ahead()
+def keeper_not_restored(root):
+    copy = planted_copy(root, "keeper_not_restored.patch")
+    return copy, build_in(copy)
+
+
+def test_probe_width_left_in_place_stops_the_table_points(keeper_not_restored):
+    copy, line = keeper_not_restored
     assert "send(*restore(" not in (copy / "tethra" / "keeper.py").read_text()
-    line = build_in(copy)
     assert line.startswith("FAILURE"), line
     assert "point/A.rise" in line and "echo w_xkn=" in line and "differs from the requested" in line

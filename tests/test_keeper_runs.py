@@ -3,10 +3,8 @@
 # ----------------------------------------------------------------------------
 import re
 
-import pytest
-
-from conftest import CASES
-from tethra import cells, config, decks, keeper, kit, netlist, truth
+from conftest import CASES, ahead, kit_header
+from tethra import cells, config, decks, keeper, netlist, truth
 from tethra.ngspice import Expect, Session, run
 
 SS       = config.load("slow-sign-off")
@@ -14,11 +12,6 @@ FF       = config.load("keeper-flip")
 VDD      = SS.corner.vdd
 FACTOR   = 1.5
 NO_KEEPER = CASES / "cells" / "th22_no_keeper.sp"
-
-
-@pytest.fixture(scope="module")
-def header():
-    return kit.read_header(kit.kit_liberty())
 
 
 def probe(cell, header, run_dir, extra=None, cfg=SS):
@@ -33,15 +26,14 @@ def probe(cell, header, run_dir, extra=None, cfg=SS):
     return keeper.from_records(cell, cfg, records), later
 
 
-@pytest.fixture(scope="module")
-def drawn(header, tmp_path_factory):
-    return probe(cells.cell("th22"), header, tmp_path_factory.mktemp("drawn") / "run")[0]
+@ahead()
+def drawn(root):
+    return probe(cells.cell("th22"), kit_header(), root / "run")[0]
 
 
-@pytest.fixture(scope="module")
-def drawn_ff(header, tmp_path_factory):
-    return probe(cells.cell("th22"), header, tmp_path_factory.mktemp("drawn_ff") / "run",
-                 cfg=FF)[0]
+@ahead()
+def drawn_ff(root):
+    return probe(cells.cell("th22"), kit_header(), root / "run", cfg=FF)[0]
 
 
 # ----------------------------------------------------------------------------
@@ -55,10 +47,15 @@ echo "@@ transient id=a1b0 z=$&z"
 """
 
 
-def test_no_keeper_fails_dc_hold_where_a_microsecond_holds(header, tmp_path):
+@ahead()
+def no_keeper_held(root):
     cell = cells.cell("th22", NO_KEEPER)
     extra = (HOLD_ONE_US.format(vdd=VDD), [Expect("transient", "a1b0", ("z",))])
-    result, transient = probe(cell, header, tmp_path / "run", extra)
+    return probe(cell, kit_header(), root / "run", extra)
+
+
+def test_no_keeper_fails_dc_hold_where_a_microsecond_holds(no_keeper_held):
+    result, transient = no_keeper_held
 
     failed = {(label, level) for label, level, _ in result.hold_failures(VDD)}
     assert failed == {("01", 0), ("10", 0)}
@@ -103,12 +100,9 @@ echo "@@ hand id=ss vm=$switching iset=$&iset ik=$&ik"
 """
 
 
-def test_flip_limit_of_the_keeper_pmos_within_a_factor_of_the_hand_width(drawn, tmp_path):
-    """The keeper PMOS width whose current equals the set stack's, both with n at the
-    output inverter's switching voltage and the keeper read at its bisected width,
-    at ss_125C_1v60, the PMOS's binding corner (reports/keeper.md)."""
+@ahead("drawn")
+def hand_check(root, drawn):
     pmos = drawn.devices[0]
-    assert pmos.keeper.device == "XKP"
     sizes = {d.name: d for d in netlist.devices(cells.CELLS_DIR / "th22.sp", "th22")}
     deck = HAND.format(models=config.model_library(), vdd=VDD, wkp=pmos.limit.low,
                        won=sizes["XON"].width, lon=sizes["XON"].length,
@@ -116,8 +110,17 @@ def test_flip_limit_of_the_keeper_pmos_within_a_factor_of_the_hand_width(drawn, 
                        wsa=sizes["XSA"].width, lsa=sizes["XSA"].length,
                        wsb=sizes["XSB"].width, lsb=sizes["XSB"].length,
                        lkp=sizes["XKP"].length)
-    hand = run(deck, tmp_path / "hand", [Expect("hand", "ss", ("vm", "iset", "ik"))],
+    return run(deck, root / "hand", [Expect("hand", "ss", ("vm", "iset", "ik"))],
                "th22", "ss_125C_1v60")[0].values
+
+
+def test_flip_limit_of_the_keeper_pmos_within_a_factor_of_the_hand_width(drawn, hand_check):
+    """The keeper PMOS width whose current equals the set stack's, both with n at the
+    output inverter's switching voltage and the keeper read at its bisected width,
+    at ss_125C_1v60, the PMOS's binding corner (reports/keeper.md)."""
+    pmos = drawn.devices[0]
+    assert pmos.keeper.device == "XKP"
+    hand = hand_check
     assert 0.3 * VDD < hand["vm"] < 0.7 * VDD
     width = hand["iset"] / (hand["ik"] / pmos.limit.low)
     assert 1 / FACTOR <= pmos.limit.low / width <= FACTOR, (pmos.limit, width)
@@ -126,37 +129,54 @@ def test_flip_limit_of_the_keeper_pmos_within_a_factor_of_the_hand_width(drawn, 
 # ----------------------------------------------------------------------------
 # Sweep against the flip limit
 # ----------------------------------------------------------------------------
-def sweep_fails(header, tmp_path, param, width, cfg):
-    path = tmp_path / f"th22_{param}_{width:.4f}.sp"
+def sweep_fails(root, param, width, cfg):
+    path = root / f"th22_{param}_{width:.4f}.sp"
     text = re.sub(rf"{param}=[0-9.]+", f"{param}={width:.4f}",
                   (cells.CELLS_DIR / "th22.sp").read_text())
     path.write_text(text)
     cell = cells.cell("th22", path)
-    deck = decks.render(cell, cfg, header, points=[])
-    records = run(deck.deck, tmp_path / f"run_{param}_{width:.4f}", deck.expects, "th22",
+    deck = decks.render(cell, cfg, kit_header(), points=[])
+    records = run(deck.deck, root / f"run_{param}_{width:.4f}", deck.expects, "th22",
                   cfg.corner.name)
     return [v for v in truth.judge(records, deck.sweep, cfg.corner.vdd) if not v.passed]
 
 
 # The keeper PMOS is bound at ss_125C_1v60 and the keeper NMOS at ff_n40C_1v95
 # (reports/keeper.md), so each is tried at its own binding corner.
-def test_keeper_pmos_at_twice_the_flip_limit_fails_the_sweep(drawn, header, tmp_path):
-    limit = drawn.devices[0].limit.low
-    failed = sweep_fails(header, tmp_path, "keeper_wp", 2 * limit, SS)
+@ahead("drawn")
+def pmos_twice(root, drawn):
+    return sweep_fails(root, "keeper_wp", 2 * drawn.devices[0].limit.low, SS)
+
+
+@ahead("drawn")
+def pmos_under(root, drawn):
+    return sweep_fails(root, "keeper_wp", drawn.devices[0].limit.low - keeper.RESOLUTION_UM, SS)
+
+
+@ahead("drawn_ff")
+def nmos_twice(root, drawn_ff):
+    return sweep_fails(root, "keeper_wn", 2 * drawn_ff.devices[1].limit.low, FF)
+
+
+@ahead("drawn_ff")
+def nmos_under(root, drawn_ff):
+    return sweep_fails(root, "keeper_wn", drawn_ff.devices[1].limit.low - keeper.RESOLUTION_UM,
+                       FF)
+
+
+def test_keeper_pmos_at_twice_the_flip_limit_fails_the_sweep(pmos_twice):
+    failed = pmos_twice
     assert failed and all(v.expected == 1 for v in failed)
 
 
-def test_keeper_pmos_just_under_the_flip_limit_passes_the_sweep(drawn, header, tmp_path):
-    limit = drawn.devices[0].limit.low
-    assert sweep_fails(header, tmp_path, "keeper_wp", limit - keeper.RESOLUTION_UM, SS) == []
+def test_keeper_pmos_just_under_the_flip_limit_passes_the_sweep(pmos_under):
+    assert pmos_under == []
 
 
-def test_keeper_nmos_at_twice_the_flip_limit_fails_the_sweep(drawn_ff, header, tmp_path):
-    limit = drawn_ff.devices[1].limit.low
-    failed = sweep_fails(header, tmp_path, "keeper_wn", 2 * limit, FF)
+def test_keeper_nmos_at_twice_the_flip_limit_fails_the_sweep(nmos_twice):
+    failed = nmos_twice
     assert failed and all(v.expected == 0 for v in failed)
 
 
-def test_keeper_nmos_just_under_the_flip_limit_passes_the_sweep(drawn_ff, header, tmp_path):
-    limit = drawn_ff.devices[1].limit.low
-    assert sweep_fails(header, tmp_path, "keeper_wn", limit - keeper.RESOLUTION_UM, FF) == []
+def test_keeper_nmos_just_under_the_flip_limit_passes_the_sweep(nmos_under):
+    assert nmos_under == []

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from tethra import kit
 from tethra.kit import KitError, KitHeader, kit_liberty, read_header
 
 CASES = Path(__file__).resolve().parent / "cases" / "kit"
@@ -331,3 +332,54 @@ def test_liberty_lines_round_trip(tmp_path, kit_header):
     for name in KitHeader.__dataclass_fields__:
         if name != "source":
             assert getattr(again, name) == getattr(kit_header, name), name
+
+
+# ----------------------------------------------------------------------------
+# Model bins
+# ----------------------------------------------------------------------------
+BINNED = """* two-bin model for the bin reader
+.subckt fet d g s b
+.param l = 1 w = 1
+Mfet d g s b nmodel l = {l} w = {w}
+.ends fet
+.model nmodel.1 nmos
++ level = 54 lmin = 1.5E-7 lmax = 1.8E-7 wmin = 4.2E-7
++ wmax = 5.5E-7 version = 4.5
+.model nmodel.2 nmos
++ level = 54 lmin = 1.5E-7 lmax = 1.8E-7 wmin = 5.5E-7
++ wmax = 1E-6 version = 4.5
+"""
+
+
+@pytest.mark.parametrize("width, name", [(0.42, "nmodel.1"), (0.5499, "nmodel.1"),
+                                         (0.55, "nmodel.2"), (0.9999, "nmodel.2")])
+def test_model_bin_holds_its_lower_edge_and_not_its_upper(tmp_path, width, name):
+    path = tmp_path / "models.spice"
+    path.write_text(BINNED)
+    assert kit.model_bin("fet", width, 0.15, path).name == name
+
+
+@pytest.mark.parametrize("width, length", [(0.4199, 0.15), (1.0, 0.15), (0.5, 0.18)])
+def test_size_outside_every_bin_is_refused(tmp_path, width, length):
+    path = tmp_path / "models.spice"
+    path.write_text(BINNED)
+    with pytest.raises(kit.KitError, match="falls in 0 model bins"):
+        kit.model_bin("fet", width, length, path)
+
+
+def test_bins_of_a_missing_device_or_file_or_a_garbled_bin_are_refused(tmp_path):
+    path = tmp_path / "models.spice"
+    path.write_text(BINNED)
+    with pytest.raises(kit.KitError, match="no subcircuit other"):
+        kit.model_bins("other", path)
+    with pytest.raises(kit.KitError, match="model file not found"):
+        kit.model_bins("fet", tmp_path / "absent.spice")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(BINNED.replace("+ wmax = 1E-6 version = 4.5", "+ version = 4.5"))
+    with pytest.raises(kit.KitError, match="nmodel.2 lacks wmax"):
+        kit.model_bins("fet", garbled)
+
+
+def test_kit_keeper_bins_at_the_bracket_ends():
+    assert kit.model_bin("sky130_fd_pr__nfet_01v8", 0.6103, 1.0).name == "nshort_model.36"
+    assert kit.model_bin("sky130_fd_pr__pfet_01v8_hvt", 1.87, 0.15).name == "phighvt_model.32"

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from conftest import CASES
-from tethra import decks, gates, truth
+from conftest import CASES, ahead, kit_header
+from tethra import config, decks, gates, truth
 from tethra.jobs import Job, run_jobs
 from tethra.ngspice import Record
 from tethra.walk import covering_walk
@@ -61,12 +61,20 @@ def test_judge_rejects_missing_and_garbled_steps():
 # ----------------------------------------------------------------------------
 # Sweeps in ngspice
 # ----------------------------------------------------------------------------
-def test_sweep_passes_on_th22_and_fails_on_parallel_set_block(typical, header, tmp_path):
-    good = decks.render("th22", typical, header, points=[])
-    bad = decks.render("th22", typical, header, CASES / "cells" / "th22_parallel.sp", points=[])
+@ahead()
+def th22_sweeps(root):
+    typical = config.load("signoff-typical")
+    good = decks.render("th22", typical, kit_header(), points=[])
+    bad = decks.render("th22", typical, kit_header(), CASES / "cells" / "th22_parallel.sp",
+                       points=[])
     results = run_jobs([Job("th22", "tt_025C_1v80", good.deck, good.expects, "good"),
                         Job("th22", "tt_025C_1v80", bad.deck, bad.expects, "parallel")],
-                       workers=2, cache_root=tmp_path / "cache", runs_root=tmp_path / "runs")
+                       workers=2, cache_root=root / "cache", runs_root=root / "runs")
+    return good, bad, results
+
+
+def test_sweep_passes_on_th22_and_fails_on_parallel_set_block(th22_sweeps):
+    good, bad, results = th22_sweeps
 
     verdicts = truth.judge(results["good"], good.sweep, VDD)
     assert len(verdicts) == 16 and all(v.passed for v in verdicts)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import pytest
 
+from conftest import ahead, kit_header
 from tethra import config, decks
 from tethra.jobs import Job, run_jobs
 from tethra.ngspice import Expect
@@ -28,15 +29,21 @@ echo "@@ sweep id=pmos current=$&id vds=$&vds"
 """
 
 
-def test_witness_currents_agree_with_a_dc_sweep(typical, header, tmp_path):
-    session = decks.render("inv", typical, header, points=[], with_sweep=False)
+@ahead()
+def witness_and_sweep(root):
+    session = decks.render("inv", config.load("signoff-typical"), kit_header(), points=[],
+                           with_sweep=False)
     sweep = SWEEP.format(models=config.model_library())
-    results = run_jobs(
+    return run_jobs(
         [Job("inv", "tt_025C_1v80", session.deck, session.expects, "session"),
          Job("witness", "tt_025C_1v80", sweep,
              [Expect("sweep", "nmos", ("current", "vds"), {"vds": 1.8}),
               Expect("sweep", "pmos", ("current", "vds"), {"vds": 1.8})], "sweep")],
-        workers=2, cache_root=tmp_path / "cache", runs_root=tmp_path / "runs")
+        workers=2, cache_root=root / "cache", runs_root=root / "runs")
+
+
+def test_witness_currents_agree_with_a_dc_sweep(witness_and_sweep):
+    results = witness_and_sweep
 
     witness = next(r for r in results["session"] if r.kind == "witness").values
     nmos, pmos = (r.values["current"] for r in results["sweep"])

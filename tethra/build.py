@@ -23,7 +23,7 @@ class Built:
     results: dict = field(default_factory=dict)   # configuration -> cell -> CellResult
     keepers: dict = field(default_factory=dict)   # cell -> [keeper.Choice]
     rows:    dict = field(default_factory=dict)   # cell -> keeper rows (key, text)
-    checks:  list = field(default_factory=list)   # keeper widths that differ from the netlist
+    checks:  list = field(default_factory=list)   # (cell, choice, reason) of failed keeper checks
     notes:   list = field(default_factory=list)   # checks that this build could not make
     seconds: dict = field(default_factory=dict)   # session label -> seconds, sessions run
     workers: int  = 0
@@ -71,7 +71,8 @@ def _rows(results, views=True):
 # ----------------------------------------------------------------------------
 # Keeper widths over the three corners
 # ----------------------------------------------------------------------------
-def _keepers(built, cfgs, netlists):
+def combine_keepers(built, cfgs, netlists):
+    """Chosen keeper widths, keeper checks and rows of every cell built at all three corners."""
     by_corner = {cfg.corner.name: (cfg, built.results[cfg.name]) for cfg in cfgs}
     absent = [corner for corner in keeper.LIMIT_CORNERS if corner not in by_corner]
     if absent:
@@ -91,10 +92,17 @@ def _keepers(built, cfgs, netlists):
                 for c in choices if c.miss]
         if all(by_corner[c][0].sign_off for c in keeper.LIMIT_CORNERS):
             for choice in keeper.mismatches(choices):
-                built.checks.append((name, choice))
-                rows.append((pending.keeper_key(name, choice.keeper.param), (
-                    f"keeper check: bisection gives {choice.chosen:.2f} um, the netlist "
-                    f"{choice.keeper.width:.2f} um; run tethra keeper {name} --write")))
+                text = (f"bisection gives {choice.chosen:.2f} um, the netlist "
+                        f"{choice.keeper.width:.2f} um; run tethra keeper {name} --write")
+                built.checks.append((name, choice, text))
+                rows.append((pending.keeper_key(name, choice.keeper.param),
+                             f"keeper check: {text}"))
+            for choice in keeper.contradicted(choices):
+                text = (f"confirmation contradicts the bracket, "
+                        f"{'; '.join(choice.contradictions)}")
+                built.checks.append((name, choice, text))
+                rows.append((pending.keeper_key(name, choice.keeper.param),
+                             f"keeper check: {text}"))
         built.rows[name] = rows
 
 
@@ -179,7 +187,7 @@ def build(names, configs=("signoff-typical",), lib_root=None, verilog_root=None,
                 report.write(Path(report_root) / f"{cfg.name}.md", results, cfg.name)
 
         # keeper widths of the three corners
-        _keepers(built, cfgs, netlists)
+        combine_keepers(built, cfgs, netlists)
         if pending_path is not None and built.keepers:
             pending.write(pending_path, [row for rows in built.rows.values() for row in rows],
                           [(name, c.keeper.param) for name, choices in built.keepers.items()

@@ -47,10 +47,8 @@ def _build(args):
         print(f"tethra: {len(built.seconds)} sessions ran {sum(built.seconds.values()):.1f} s "
               f"in all on {built.workers} workers; the build took "
               f"{time.monotonic() - start:.1f} s")
-    for cell, choice in built.checks:
-        print(f"tethra: keeper check: {cell} {choice.keeper.device} bisects to "
-              f"{choice.chosen:.2f} um, the netlist has {choice.keeper.width:.2f} um",
-              file=sys.stderr)
+    for cell, choice, reason in built.checks:
+        print(f"tethra: keeper check: {cell} {choice.keeper.device}: {reason}", file=sys.stderr)
         status = max(status, 1)
     return status
 
@@ -77,7 +75,10 @@ def _keeper(args):
         print(f"{choice.keeper.device:8s} {_um(choice.hold.width if choice.hold else None):>8s} "
               f"{choice.binding or '-':>14s} {_um(limit):>8s} {_um(choice.chosen):>8s} "
               f"{choice.keeper.width:8.2f}" + (f"  miss: {choice.miss}" if choice.miss else ""))
-    if any(c.miss for c in choices):
+        for text in choice.contradictions:
+            print(f"tethra: keeper check: {args.cell} {choice.keeper.device}: confirmation "
+                  f"contradicts the bracket, {text}", file=sys.stderr)
+    if any(c.miss or c.contradictions for c in choices):
         return 1
     if args.write:
         values = keeper.write(cells.cell(args.cell), choices)

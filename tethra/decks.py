@@ -17,6 +17,7 @@ from tethra.ngspice import Expect
 T_START      = 0.2
 PREP_RAMP    = 0.05
 PREP_STEP    = 2.0
+SETTLE_SHORT = 0.5
 SWEEP_STEP   = 2.0
 SWEEP_RAMP   = 0.05
 SWEEP_LOAD   = 8.37
@@ -97,7 +98,7 @@ def pwl(changes, vdd, level=0):
 
 
 def changes(pins, vectors, times, ramps):
-    """Per-pin change list from consecutive vectors (first vector is NULL)."""
+    """Per-pin change list from consecutive vectors; the first holds from time 0."""
     found = {pin: [] for pin in pins}
     for k in range(1, len(vectors)):
         for p, pin in enumerate(pins):
@@ -121,18 +122,59 @@ class Edge:
     time:    float
     ramp:    float
     stop:    float
+    initial: dict
 
 
-def edge(gate, arc, side, slew, load, header):
+STARTS = ("forced", "walk", "held")
+
+
+def start_vectors(gate, arc, side, start=None):
+    """Input vectors from time 0 to the measured edge's end.
+
+    A hysteresis gate starts from an operating point at a vector that forces
+    its output and reaches the arc's start state one input a step. The
+    floating nodes of its stacks remember how a state was reached, and this is
+    the start that signoff's own decks take. inv and th12 hold nothing and keep
+    their walk from NULL. The benches also ask for the walk from NULL and for
+    an operating point in the start state itself ("held"), which needs the
+    internal node's nodeset at its held level.
+    """
+    start = start or ("forced" if gate.hysteresis else "walk")
+    if start not in STARTS:
+        raise ValueError(f"start {start!r} is not one of {', '.join(STARTS)}")
+    if start == "walk":
+        return gate.stimulus(arc, side).vectors
+    vectors = gate.forced_start(arc, side).vectors
+    return vectors if start == "forced" else vectors[-2:]
+
+
+def step_lengths(gate, count, start=None):
+    """Length of each prepare step before the edge (ns).
+
+    In a forced start only the last settling step, the one that ends in the
+    arc's start state, keeps 2 ns; the ones before it last 0.5 ns, which moved
+    no th33 delay by more than 0.02 ps against 2 ns at ss_125C_1v60 and
+    ff_n40C_1v95 in review.
+    """
+    start = start or ("forced" if gate.hysteresis else "walk")
+    if start == "forced":
+        return [SETTLE_SHORT] * (count - 1) + [PREP_STEP]
+    return [PREP_STEP] * count
+
+
+def edge(gate, arc, side, slew, load, header, start=None):
     """Prepare steps to the arc's start state, then the measured ramp and its window."""
-    stimulus = gate.stimulus(arc, side)
-    n = len(stimulus.vectors) - 1
+    vectors = start_vectors(gate, arc, side, start)
+    n = len(vectors) - 1
     ramp = header.ramp_time(slew)
-    times = [T_START + k * PREP_STEP for k in range(n)]
+    times = [T_START]
+    for length in step_lengths(gate, n - 1, start):
+        times.append(times[-1] + length)
     ramps = [PREP_RAMP] * (n - 1) + [ramp]
     at = times[-1]
     stop = at + WINDOW_BASE + WINDOW_PER_F * load + ramp
-    return Edge(changes(list(gate.inputs), stimulus.vectors, times, ramps), at, ramp, stop)
+    initial = dict(zip(gate.inputs, vectors[0]))
+    return Edge(changes(list(gate.inputs), vectors, times, ramps), at, ramp, stop, initial)
 
 
 # ----------------------------------------------------------------------------
@@ -291,9 +333,9 @@ def render(cell, cfg, header, netlist=None, points=None, models=None, with_sweep
     return SessionDeck(cell, corner, deck, expects, points, steps, later, keepers)
 
 
-def _point(point, gate, header, vdd, widths=()):
+def _point(point, gate, header, vdd, widths=(), start=None):
     """Template values of one point: stimulus, window and thresholds."""
-    drive = edge(gate, point.arc, point.side, point.slew, point.load, header)
+    drive = edge(gate, point.arc, point.side, point.slew, point.load, header, start)
     rising_in = point.arc.input_edge == gates.RISE
     rising_out = point.arc.output_edge == gates.RISE
     low = header.slew_lower_threshold_pct_rise / 100
@@ -303,7 +345,8 @@ def _point(point, gate, header, vdd, widths=()):
     return {
         "id":           point.id,
         "pin":          point.arc.pin,
-        "pwl":          {pin: pwl(drive.changes[pin], vdd) for pin in gate.inputs},
+        "pwl":          {pin: pwl(drive.changes[pin], vdd, drive.initial[pin])
+                         for pin in gate.inputs},
         "load":         f"{fmt(point.load)}f",
         "stop":         ns(drive.stop),
         "end":          ns(drive.stop - 0.001),
@@ -335,12 +378,12 @@ def keeper_widths(cell):
     return [(k.field, k.vector, k.width * 1e-6) for k in found]
 
 
-def render_points(cell, header, cfg, points):
+def render_points(cell, header, cfg, points, start=None):
     """Control lines and expects of a later round in an open session."""
     measure = templates.macro_module("spice/points.sp.j2").measure
     widths = keeper_widths(cell)
     vdd = cfg.corner.vdd
     tstep, tmax = step_text(cfg.max_step_ps)
-    text = "\n".join(str(measure(_point(p, cell.gate, header, vdd, widths), tstep, tmax))
+    text = "\n".join(str(measure(_point(p, cell.gate, header, vdd, widths, start), tstep, tmax))
                      for p in points)
     return text, [_point_expect(p, widths) for p in points]

@@ -208,6 +208,71 @@ class Gate:
                                f"{arc.input_edge} does not toggle the output")
         return Stimulus(arc, side_state, tuple(vectors), tuple(outputs))
 
+    def start_vector(self, arc: Arc, side_state: SideState) -> Vector:
+        """The arc's start state: side inputs held, the measured pin before its edge."""
+        if side_state not in arc.side_states:
+            raise ValueError(f"cell {self.name!r}: {side_state} does not sensitise "
+                             f"{arc.pin} {arc.input_edge}")
+        side = dict(side_state)
+        before = 0 if arc.input_edge == RISE else 1
+        return tuple(before if pin == arc.pin else side[pin] for pin in self.inputs)
+
+    def forcing_vector(self, arc: Arc, side_state: SideState) -> Vector:
+        """Input vector that forces the output to the arc's start level.
+
+        NULL before a set edge. Before a go-to-null edge, the start state with
+        the fewest further inputs high that complete the set condition; among
+        equal choices the inputs latest in pin order, as signoff's own decks
+        take them.
+        """
+        if not self.is_threshold:
+            raise ValueError(f"cell {self.name!r} is not a threshold gate")
+        start = self.start_vector(arc, side_state)
+        if arc.output_edge == RISE:
+            return self.null_vector
+        low = [k for k, bit in enumerate(start) if not bit]
+        for size in range(1, len(low) + 1):
+            found = []
+            for chosen in itertools.combinations(low, size):
+                vector = tuple(1 if k in chosen else bit for k, bit in enumerate(start))
+                if self.sets(vector):
+                    found.append((sorted(chosen, reverse=True), vector))
+            if found:
+                return max(found)[1]
+        raise RuntimeError(f"cell {self.name!r}: no input vector forces "
+                           f"{arc.pin} {arc.input_edge}'s start level")
+
+    def forced_start(self, arc: Arc, side_state: SideState) -> Stimulus:
+        """Forcing vector, one input at a time in pin order to the arc's start
+        state, then the edge."""
+        forcing = self.forcing_vector(arc, side_state)
+        start = self.start_vector(arc, side_state)
+        final = tuple(1 - bit if pin == arc.pin else bit
+                      for pin, bit in zip(self.inputs, start))
+        vectors, vector = [forcing], list(forcing)
+        for k, bit in enumerate(start):
+            if vector[k] != bit:
+                vector[k] = bit
+                vectors.append(tuple(vector))
+        if len(vectors) == 1:
+            raise RuntimeError(f"cell {self.name!r}: the forcing vector of {arc.pin} "
+                               f"{arc.input_edge} is its start state")
+        vectors.append(final)
+
+        # The forcing vector alone decides the output, whatever came before,
+        # and no settling step may move it.
+        level = 0 if arc.output_edge == RISE else 1
+        if self.next_output(forcing, 0) != level or self.next_output(forcing, 1) != level:
+            raise RuntimeError(f"cell {self.name!r}: vector {forcing} does not force "
+                               f"{arc.pin} {arc.input_edge}'s start level")
+        outputs = [level]
+        for following in vectors[1:]:
+            outputs.append(self.next_output(following, outputs[-1]))
+        if any(o != level for o in outputs[:-1]) or outputs[-1] == level:
+            raise RuntimeError(f"cell {self.name!r}: forced start for {arc.pin} "
+                               f"{arc.input_edge} does not hold and then toggle the output")
+        return Stimulus(arc, side_state, tuple(vectors), tuple(outputs))
+
     def stimuli(self) -> tuple[Stimulus, ...]:
         return tuple(self.stimulus(arc, side_state)
                      for arc in self.arcs() for side_state in arc.side_states)

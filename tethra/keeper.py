@@ -20,11 +20,16 @@ DIGITS           = 4
 CHECK_UM         = 0.01
 PROBE_WEIGHT     = 60
 RAIL_BAND        = truth.RAIL_BAND
+FIGHT_STEP       = decks.SWEEP_STEP
+WALK_STEP        = 0.5
+CONFIRM_BELOW    = 0.9
+CONFIRM_ABOVE    = 1.1
 
 METHOD = (f"keeper probes: hold at {HOLD_CORNER}, flip at {', '.join(LIMIT_CORNERS)}, "
-          f"{RAIL_BAND:g} of VDD band, flip within {decks.SWEEP_STEP:g} ns at "
-          f"{decks.SWEEP_LOAD:g} fF, {MAX_DOUBLINGS} doublings, {MAX_STEPS} steps or "
-          f"{RESOLUTION_UM:g} um")
+          f"{RAIL_BAND:g} of VDD band, flip within {FIGHT_STEP:g} ns at "
+          f"{decks.SWEEP_LOAD:g} fF, walk steps of {WALK_STEP:g} ns, {MAX_DOUBLINGS} doublings, "
+          f"{MAX_STEPS} steps or {RESOLUTION_UM:g} um, confirmed at {CONFIRM_BELOW:g} and "
+          f"{CONFIRM_ABOVE:g} times the bracket's ends")
 
 
 class KeeperError(Exception):
@@ -126,22 +131,38 @@ def probe_widths(keepers_, keeper, width):
     return {k.param: (width if k == keeper else k.minimum) for k in keepers_}
 
 
-def flip_probe(cell, keepers_, keeper, width, vdd, max_step_ps=None):
+def step_times(count, checks, walk_step=WALK_STEP):
+    """Time each vector 1..count is applied, and the end of its step (ns).
+
+    A fighting change keeps the whole sweep step in which Z must flip; the
+    steps between only bring the gate to the next start state, which the
+    probe confirms before each fighting change.
+    """
+    applied, ends, time = [], [], decks.T_START
+    for k in range(1, count + 1):
+        applied.append(time)
+        time += FIGHT_STEP if k in checks else walk_step
+        ends.append(time)
+    return applied, ends
+
+
+def flip_probe(cell, keepers_, keeper, width, vdd, max_step_ps=None, tag=None,
+               walk_step=WALK_STEP):
     """Control text and expect of one flip probe of `keeper` at `width` um."""
     gate = cell.gate
     widths = probe_widths(keepers_, keeper, width)
     vectors, checks = probe_walk(gate, keeper.held)
     count = len(vectors) - 1
-    times = [decks.T_START + k * decks.SWEEP_STEP for k in range(count)]
-    found = decks.changes(list(gate.inputs), vectors, times, [decks.SWEEP_RAMP] * count)
-    identifier = f"{keeper.param}.{width:.{DIGITS}f}"
+    applied, ends = step_times(count, set(checks), walk_step)
+    found = decks.changes(list(gate.inputs), vectors, applied, [decks.SWEEP_RAMP] * count)
+    identifier = f"{keeper.param}.{width:.{DIGITS}f}" + (f".{tag}" if tag else "")
     probe = _probe(cell, keepers_, widths, vdd, identifier)
     probe.update({
         "pwl":    {pin: decks.pwl(found[pin], vdd) for pin in gate.inputs},
         "load":   f"{decks.fmt(decks.SWEEP_LOAD)}f",
-        "stop":   decks.ns(decks.T_START + count * decks.SWEEP_STEP + 0.1),
-        "checks": [{"start": decks.ns(decks.T_START + (k - 1) * decks.SWEEP_STEP - 0.01),
-                    "end":   decks.ns(decks.T_START + k * decks.SWEEP_STEP - 0.01)}
+        "stop":   decks.ns(ends[-1] + 0.1),
+        "checks": [{"start": decks.ns(applied[k - 1] - 0.01),
+                    "end":   decks.ns(ends[k - 1] - 0.01)}
                    for k in checks],
     })
     tstep, tmax = decks.step_text(max_step_ps)
@@ -204,6 +225,34 @@ def flip_outcome(record, keeper, vdd):
 
 def hold_outcome(records, level, vdd):
     return all(on_rail(r.values["z"], level, vdd) for r in records)
+
+
+@dataclass(frozen=True)
+class Confirmation:
+    """One probe past a bracket's end: `flips` is what the bisection expects there."""
+    width:   float
+    flips:   bool
+    outcome: bool
+
+    @property
+    def agrees(self):
+        return self.flips == self.outcome
+
+    def describe(self):
+        expected = "flip" if self.flips else "hold"
+        seen = "flipped" if self.outcome else "held"
+        return f"{self.width:g} um should {expected} and {seen}"
+
+
+def confirmation_widths(limit, minimum):
+    """(width, flips) of the probes that confirm a bracket: 0.9 times its low end,
+    never under the kit's minimum, must flip, and 1.1 times its high end must not."""
+    found = []
+    if limit.low is not None:
+        found.append((_width(max(CONFIRM_BELOW * limit.low, minimum)), True))
+    if limit.high is not None:
+        found.append((_width(CONFIRM_ABOVE * limit.high), False))
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -272,11 +321,12 @@ def hold_width(probe, minimum, steps=MAX_STEPS, resolution=RESOLUTION_UM,
 # ----------------------------------------------------------------------------
 @dataclass
 class DeviceResult:
-    keeper: cells.Keeper
-    limit:  Limit | None = None
-    hold:   Hold | None  = None
-    probes: int          = 0
-    miss:   str | None   = None
+    keeper:  cells.Keeper
+    limit:   Limit | None = None
+    hold:    Hold | None  = None
+    probes:  int          = 0
+    miss:    str | None   = None
+    confirm: tuple        = ()
 
 
 @dataclass
@@ -313,9 +363,9 @@ def _drive(cell, cfg, send):
                                      f"{keeper.param}.{width:.{DIGITS}f}"))
             return hold_outcome(found, keeper.held, vdd)
 
-        def flip(width):
+        def flip(width, tag=None):
             device.probes += 1
-            found = send(*flip_probe(cell, keepers_, keeper, width, vdd, cfg.max_step_ps))
+            found = send(*flip_probe(cell, keepers_, keeper, width, vdd, cfg.max_step_ps, tag))
             return flip_outcome(found[0], keeper, vdd)
 
         try:
@@ -323,6 +373,9 @@ def _drive(cell, cfg, send):
                 device.hold = hold_width(hold, keeper.minimum)
             if probes_run(corner):
                 device.limit = flip_limit(flip, keeper.minimum)
+                device.confirm = tuple(Confirmation(width, flips, flip(width, "confirm"))
+                                       for width, flips in
+                                       confirmation_widths(device.limit, keeper.minimum))
         except KeeperError as error:
             device.miss = str(error)
         result.devices.append(device)
@@ -390,13 +443,20 @@ def from_records(cell, cfg, records):
 # ----------------------------------------------------------------------------
 @dataclass
 class Choice:
-    keeper:  cells.Keeper
-    hold:    Hold | None
-    limits:  dict
-    binding: str | None   = None
-    chosen:  float | None = None
-    margin:  float | None = None
-    miss:    str | None   = None
+    keeper:    cells.Keeper
+    hold:      Hold | None
+    limits:    dict
+    binding:   str | None   = None
+    chosen:    float | None = None
+    margin:    float | None = None
+    miss:      str | None   = None
+    confirms:  dict         = field(default_factory=dict)
+
+    @property
+    def contradictions(self):
+        """Confirmation probes whose outcome the bracket does not predict."""
+        return [f"{corner}: {c.describe()}" for corner, found in self.confirms.items()
+                for c in found if not c.agrees]
 
 
 def round_up(width):
@@ -413,7 +473,7 @@ def combine(cell, results):
         found = {c: results[c].devices[index] for c in LIMIT_CORNERS}
         hold = found[HOLD_CORNER].hold
         limits = {c: d.limit for c, d in found.items()}
-        choice = Choice(keeper, hold, limits)
+        choice = Choice(keeper, hold, limits, confirms={c: d.confirm for c, d in found.items()})
         choices.append(choice)
 
         misses = [f"{c}: {d.miss}" for c, d in found.items() if d.miss]
@@ -445,6 +505,11 @@ def mismatches(choices):
     """Keeper devices whose committed width differs from the chosen one by more than 0.01 um."""
     return [c for c in choices if c.chosen is not None and c.miss is None
             and abs(c.chosen - c.keeper.width) > CHECK_UM + 1e-9]
+
+
+def contradicted(choices):
+    """Keeper devices with a confirmation probe that contradicts the bracket."""
+    return [c for c in choices if c.contradictions]
 
 
 def write(cell, choices):

@@ -258,3 +258,98 @@ def read_header(path: str | os.PathLike) -> KitHeader:
                        f"0 (excluded) to {DERATE_MAX:g}")
 
     return KitHeader(**fields, source=path)
+
+
+# ----------------------------------------------------------------------------
+# Model bins
+# ----------------------------------------------------------------------------
+# The sky130 devices are subcircuits around one binned BSIM4 model each, and
+# ngspice picks the bin with min <= value < max on both length and width.
+FET_MODELS   = "continuous/models_fet.spice"
+BIN_LIMITS   = ("lmin", "lmax", "wmin", "wmax")
+SUBCKT_RE    = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
+MODEL_RE     = re.compile(r"^\.model\s+(\S+)\.(\d+)\s+\w+", re.IGNORECASE)
+LIMIT_RE     = re.compile(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
+METRE_PER_UM = 1e-6
+
+
+@dataclass(frozen=True)
+class ModelBin:
+    name: str
+    lmin: float
+    lmax: float
+    wmin: float
+    wmax: float
+
+    def holds(self, width_um, length_um):
+        # sizes are compared in um, rounded well below any drawn grid, so that
+        # 0.42 um meets a wmin of 4.2e-07 m
+        def inside(value, low, high):
+            low, high = round(low / METRE_PER_UM, 6), round(high / METRE_PER_UM, 6)
+            return low <= round(value, 6) < high
+        return inside(length_um, self.lmin, self.lmax) and inside(width_um, self.wmin, self.wmax)
+
+    def describe(self):
+        return (f"{self.name} (W {self.wmin / METRE_PER_UM:g} to {self.wmax / METRE_PER_UM:g} um, "
+                f"L {self.lmin / METRE_PER_UM:g} to {self.lmax / METRE_PER_UM:g} um)")
+
+
+_bins: dict = {}
+
+
+def model_bins(device, path=None):
+    """Bins of the BSIM4 model inside the device subcircuit `device`."""
+    if path is None:
+        from tethra import config
+        path = config.model_library().parent / FET_MODELS
+    path = Path(path)
+    if (path, device) in _bins:
+        return _bins[(path, device)]
+    if not path.is_file():
+        raise KitError(f"{path}: model file not found")
+    lines = path.read_text(errors="replace").splitlines()
+
+    # model name of the subcircuit's one device line
+    base = None
+    for k, line in enumerate(lines):
+        match = SUBCKT_RE.match(line)
+        if match and match[1] == device:
+            for inner in lines[k + 1:]:
+                words = inner.split()
+                if words and words[0].lower().startswith("m") and len(words) > 5:
+                    base = words[5]
+                    break
+                if words and words[0].lower() == ".ends":
+                    break
+            break
+    if base is None:
+        raise KitError(f"{path}: no subcircuit {device} with a device line")
+
+    # bins of that model, each with its four limits
+    bins = []
+    for k, line in enumerate(lines):
+        match = MODEL_RE.match(line)
+        if not match or match[1] != base:
+            continue
+        limits = {}
+        for inner in lines[k + 1:]:
+            if not inner.startswith("+"):
+                break
+            limits.update((name.lower(), float(value)) for name, value in LIMIT_RE.findall(inner))
+        if set(limits) != set(BIN_LIMITS):
+            raise KitError(f"{path}: model {base}.{match[2]} lacks "
+                           f"{', '.join(sorted(set(BIN_LIMITS) - set(limits)))}")
+        bins.append(ModelBin(f"{base}.{match[2]}", *(limits[n] for n in BIN_LIMITS)))
+    if not bins:
+        raise KitError(f"{path}: model {base} of {device} has no bins")
+    _bins[(path, device)] = tuple(bins)
+    return _bins[(path, device)]
+
+
+def model_bin(device, width_um, length_um, path=None):
+    """The one bin that ngspice selects for a device of this width and length."""
+    found = [b for b in model_bins(device, path) if b.holds(width_um, length_um)]
+    if len(found) != 1:
+        raise KitError(f"{device} W={width_um:g} um L={length_um:g} um falls in "
+                       f"{len(found)} model bins, not one")
+    return found[0]

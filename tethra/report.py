@@ -5,6 +5,7 @@ import json
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from tethra import kit
 from tethra.pending import Miss
 
 
@@ -162,6 +163,12 @@ def _limit(limit):
     return f"{limit.low:.4g} to {limit.high:.4g}"
 
 
+def _bin(keeper_, width):
+    if width is None:
+        return "-"
+    return f"{width:.4g}: {kit.model_bin(keeper_.model, width, keeper_.length).name}"
+
+
 def render_keeper(built, cfgs):
     corners = ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
     names = ", ".join(cfg.name for cfg in cfgs)
@@ -204,7 +211,28 @@ def render_keeper(built, cfgs):
                 *[_limit(choice.limits.get(c)) for c in corners],
                 choice.binding or "-", _um(choice.chosen), _um(choice.margin), verdict]))
 
-    lines += ["", "## 2 Probe cost", "",
+    lines += ["", "## 2 Confirmation and model bins", "",
+              "Device currents are not monotonic in width, so after each bisection the outcome "
+              "is confirmed at 0.9 times the bracket's low end, never under the kit's minimum "
+              "(must flip), and at 1.1 times its high end (must not). The model bin that "
+              "ngspice selects at each end is read from the kit's model file.", "",
+              _row(["Cell", "Device", "Corner", "Low end bin", "High end bin", "Confirmation",
+                    "Result"]),
+              _row(["---"] * 7)]
+    for name, choices in built.keepers.items():
+        for choice in choices:
+            k = choice.keeper
+            for corner in corners:
+                limit = choice.limits.get(corner)
+                if limit is None:
+                    continue
+                ends = [_bin(k, width) for width in (limit.low, limit.high)]
+                found = choice.confirms.get(corner, ())
+                shown = "; ".join(c.describe() for c in found) or "none"
+                verdict = "agrees" if all(c.agrees for c in found) else "contradicts the bracket"
+                lines.append(_row([name, k.device, corner, *ends, shown, verdict]))
+
+    lines += ["", "## 3 Probe cost", "",
               "The probes of each session are counted below, with the seconds that the probe "
               "phase took in the session that made the records.", "",
               _row(["Cell", "Corner", "Probes", "Probe seconds", "Held states at committed width"]),
@@ -219,7 +247,7 @@ def render_keeper(built, cfgs):
             lines.append(_row([name, cfg.corner.name, str(found.probes), seconds,
                                held or "not judged at this corner"]))
 
-    lines += ["", "## 3 Lengths", "",
+    lines += ["", "## 4 Lengths", "",
               "The keeper lengths were chosen by bench/keeper_length.py, whose tables stand in "
               "reports/keeper_length_CELL.md, and each netlist gives its reason."]
     return "\n".join(lines) + "\n"

@@ -37,7 +37,7 @@ module th33 (A, B, C, Z
 
     specify
         (A => Z) = (0.151, 0.268);
-        (B => Z) = (0.157, 0.263);
+        (B => Z) = (0.156, 0.263);
         (C => Z) = (0.160, 0.221);
     endspecify
 endmodule

@@ -31,6 +31,7 @@ meas tran e{{ loop.index0 }} find v(out) at={{ check.end }}
 {% endfor %}
 {{ read_widths(probe) -}}
 echo "@@ flip id={{ probe.id }}{{ echo_fields(probe) }}{% for check in probe.checks %} s{{ loop.index0 }}=$&s{{ loop.index0 }} e{{ loop.index0 }}=$&e{{ loop.index0 }}{% endfor %}"
+destroy all
 {% endmacro %}
 
 {% macro hold(probe) %}
@@ -44,6 +45,7 @@ op
 let z = v(out)
 {{ read_widths(probe) -}}
 echo "@@ hold id={{ probe.id }}.{{ state.label }}{{ echo_fields(probe) }} z=$&z"
+destroy all
 {% endfor %}
 {% endmacro %}
 

@@ -24,4 +24,5 @@ let cl = @cl[capacitance]
 let {{ name }} = {{ vector }}
 {% endfor %}
 echo "@@ point id={{ point.id }} delay=$&delay slew=$&slew sin=$&sin cl=$&cl vstart=$&vstart vend=$&vend{% if point.charge %} q=$&q{% endif %}{% for name, _, _ in point.widths %} {{ name }}=$&{{ name }}{% endfor %}"
+destroy all
 {% endmacro %}

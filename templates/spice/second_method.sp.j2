@@ -48,6 +48,7 @@ meas tran q_loaded integ i({{ edge.source }}l) from={{ edge.start }} to={{ edge.
 meas tran q_bare integ i({{ edge.source }}b) from={{ edge.start }} to={{ edge.stop }}
 meas tran swing find v(in_{{ pin }}) at={{ edge.end }}
 echo "@@ second_method id={{ edge.name }} q_loaded=$&q_loaded q_bare=$&q_bare swing=$&swing"
+destroy all
 {% endfor %}
 quit
 .endc

@@ -52,6 +52,7 @@ let supply = v(vpwr)
 let {{ name }} = {{ vector }}
 {% endfor %}
 echo "@@ witness id=op id_n=$&id_n id_p=$&id_p supply=$&supply{% for name, _, _ in widths %} {{ name }}=$&{{ name }}{% endfor %}"
+destroy all
 
 {% if sweep %}
 * truth sweep
@@ -67,6 +68,7 @@ meas tran drive_{{ pin|lower }} find v(in_{{ pin }}) at={{ step.at }}
 {% endfor %}
 echo "@@ truth id={{ step.id }} level=$&level{% for pin in pins %} drive_{{ pin|lower }}=$&drive_{{ pin|lower }}{% endfor %}"
 {% endfor %}
+destroy all
 {% endif %}
 
 * delay, slew and capacitance points

@@ -34,7 +34,7 @@ The variables that change the set-up are listed below. Each can be given on the 
 `.ci/run` installs what is missing (section 2) and runs `make check SCOPE=sample` on a clean clone, because the whole library takes longer than CI's budget of 45 minutes on two cores. It prints signoff/pending and its own run time, and it exits non-zero when any step fails. A release needs `make check` on a full build.
 `signoff run signoff/tethra.toml -D libdir=lib` judges the committed libraries in place of build/lib.
 
-Further commands print figures that the documents quote. `.venv/bin/python -m tethra capacitance CELL PIN` measures one pin's capacitance by both methods and exits 1 when they differ by more than 5 %. `.venv/bin/python -m tethra keeper CELL` runs (or takes from the cache) the cell's three sign-off sessions and prints the keeper widths that the bisection chooses, and `--write` writes them into cells/CELL.sp. `.venv/bin/python bench/max_step.py CELL --config NAME` compares delays and slews at several maximum transient steps with a 1 ps step, and `.venv/bin/python bench/keeper_length.py CELL --report reports/keeper_length_CELL.md` bisects the keepers at several lengths and writes the length study of one cell. `tethra build` exits 0 when every cell ran, 1 after a run failure or a keeper width that differs from its netlist by more than 0.01 um, and 2 after an input error or a user error such as an unknown cell or configuration.
+Further commands print figures that the documents quote. `.venv/bin/python -m tethra capacitance CELL PIN` measures one pin's capacitance by both methods and exits 1 when they differ by more than 5 %. `.venv/bin/python -m tethra keeper CELL` runs (or takes from the cache) the cell's three sign-off sessions and prints the keeper widths that the bisection chooses, and `--write` writes them into cells/CELL.sp. `.venv/bin/python bench/max_step.py CELL --config NAME` compares delays and slews at several maximum transient steps with a 1 ps step, and `.venv/bin/python bench/keeper_length.py CELL --report reports/keeper_length_CELL.md` bisects the keepers at several lengths and writes the length study of one cell. `.venv/bin/python bench/point_start.py th34w2 --config slow-sign-off` times the first table round of a session started the old way (walk from NULL, vectors kept) against the forced start with cleared plots and prints their ratio, peak memory and largest delay and slew difference. `.venv/bin/python bench/history.py --jobs 2 --report FILE` measures the history effect (delay from an operating point in the held state less the forced start) on every arc of every hysteresis gate at the three sign-off corners, with its charge-sharing hand check. `.venv/bin/python bench/liberty_change.py --old DIR --new DIR --markdown` prints the largest change of every arc's tables between two Liberty trees. `tethra build` exits 0 when every cell ran, 1 after a run failure, a keeper width that differs from its netlist by more than 0.01 um or a keeper confirmation probe that contradicts its bracket, and 2 after an input error or a user error such as an unknown cell or configuration.
 
 ## 2 Tools
 

@@ -17,25 +17,56 @@ Each keeper device is bisected on width at its fixed length. The hold width is t
 | th34w2 | XKP (PMOS) | set block | 0.42 x 0.15 | 0.42 (minimum holds) | 2.448 to 2.454 | 1.87 to 1.877 | 5.25 to 5.256 | ss_125C_1v60 | 0.42 | 1.45 | netlist agrees |
 | th34w2 | XKN (NMOS) | go-to-null block | 0.42 x 1 | 0.42 (minimum holds) | 0.8202 to 0.8268 | 0.9647 to 0.9712 | 0.6103 to 0.6169 | ff_n40C_1v95 | 0.42 | 0.1903 | netlist agrees |
 
-## 2 Probe cost
+## 2 Confirmation and model bins
+
+Device currents are not monotonic in width, so after each bisection the outcome is confirmed at 0.9 times the bracket's low end, never under the kit's minimum (must flip), and at 1.1 times its high end (must not). The model bin that ngspice selects at each end is read from the kit's model file.
+
+| Cell | Device | Corner | Low end bin | High end bin | Confirmation | Result |
+| --- | --- | --- | --- | --- | --- | --- |
+| th22 | XKP | tt_025C_1v80 | 2.461: phighvt_model.32 | 2.467: phighvt_model.32 | 2.2148 um should flip and flipped; 2.7142 um should hold and held | agrees |
+| th22 | XKP | ss_125C_1v60 | 1.903: phighvt_model.32 | 1.91: phighvt_model.32 | 1.7128 um should flip and flipped; 2.1007 um should hold and held | agrees |
+| th22 | XKP | ff_n40C_1v95 | 5.25: phighvt_model.16 | 5.256: phighvt_model.16 | 4.725 um should flip and flipped; 5.7822 um should hold and held | agrees |
+| th22 | XKN | tt_025C_1v80 | 0.8334: nshort_model.36 | 0.84: nshort_model.36 | 0.7501 um should flip and flipped; 0.924 um should hold and held | agrees |
+| th22 | XKN | ss_125C_1v60 | 0.9909: nshort_model.36 | 0.9975: nshort_model.36 | 0.8918 um should flip and flipped; 1.0973 um should hold and held | agrees |
+| th22 | XKN | ff_n40C_1v95 | 0.6628: nshort_model.36 | 0.6694: nshort_model.36 | 0.5965 um should flip and flipped; 0.7363 um should hold and held | agrees |
+| th23 | XKP | tt_025C_1v80 | 2.454: phighvt_model.32 | 2.461: phighvt_model.32 | 2.209 um should flip and flipped; 2.707 um should hold and held | agrees |
+| th23 | XKP | ss_125C_1v60 | 1.89: phighvt_model.32 | 1.897: phighvt_model.32 | 1.701 um should flip and flipped; 2.0862 um should hold and held | agrees |
+| th23 | XKP | ff_n40C_1v95 | 5.25: phighvt_model.16 | 5.256: phighvt_model.16 | 4.725 um should flip and flipped; 5.7822 um should hold and held | agrees |
+| th23 | XKN | tt_025C_1v80 | 0.8268: nshort_model.36 | 0.8334: nshort_model.36 | 0.7441 um should flip and flipped; 0.9167 um should hold and held | agrees |
+| th23 | XKN | ss_125C_1v60 | 0.9844: nshort_model.36 | 0.9909: nshort_model.36 | 0.886 um should flip and flipped; 1.09 um should hold and held | agrees |
+| th23 | XKN | ff_n40C_1v95 | 0.6431: nshort_model.36 | 0.6497: nshort_model.36 | 0.5788 um should flip and flipped; 0.7147 um should hold and held | agrees |
+| th33 | XKP | tt_025C_1v80 | 2.75: phighvt_model.32 | 2.756: phighvt_model.32 | 2.4747 um should flip and flipped; 3.0319 um should hold and held | agrees |
+| th33 | XKP | ss_125C_1v60 | 2.107: phighvt_model.32 | 2.113: phighvt_model.32 | 1.8959 um should flip and flipped; 2.3244 um should hold and held | agrees |
+| th33 | XKP | ff_n40C_1v95 | 5.401: phighvt_model.16 | 5.407: phighvt_model.16 | 4.8608 um should flip and flipped; 5.9482 um should hold and held | agrees |
+| th33 | XKN | tt_025C_1v80 | 0.8202: nshort_model.36 | 0.8268: nshort_model.36 | 0.7382 um should flip and flipped; 0.9095 um should hold and held | agrees |
+| th33 | XKN | ss_125C_1v60 | 0.9778: nshort_model.36 | 0.9844: nshort_model.36 | 0.88 um should flip and flipped; 1.0828 um should hold and held | agrees |
+| th33 | XKN | ff_n40C_1v95 | 0.6431: nshort_model.36 | 0.6497: nshort_model.36 | 0.5788 um should flip and flipped; 0.7147 um should hold and held | agrees |
+| th34w2 | XKP | tt_025C_1v80 | 2.448: phighvt_model.32 | 2.454: phighvt_model.32 | 2.203 um should flip and flipped; 2.6998 um should hold and held | agrees |
+| th34w2 | XKP | ss_125C_1v60 | 1.87: phighvt_model.32 | 1.877: phighvt_model.32 | 1.6833 um should flip and flipped; 2.0646 um should hold and held | agrees |
+| th34w2 | XKP | ff_n40C_1v95 | 5.25: phighvt_model.16 | 5.256: phighvt_model.16 | 4.725 um should flip and flipped; 5.7822 um should hold and held | agrees |
+| th34w2 | XKN | tt_025C_1v80 | 0.8202: nshort_model.36 | 0.8268: nshort_model.36 | 0.7382 um should flip and flipped; 0.9095 um should hold and held | agrees |
+| th34w2 | XKN | ss_125C_1v60 | 0.9647: nshort_model.36 | 0.9712: nshort_model.36 | 0.8682 um should flip and flipped; 1.0683 um should hold and held | agrees |
+| th34w2 | XKN | ff_n40C_1v95 | 0.6103: nshort_model.36 | 0.6169: nshort_model.36 | 0.5493 um should flip and flipped; 0.6786 um should hold and held | agrees |
+
+## 3 Probe cost
 
 The probes of each session are counted below, with the seconds that the probe phase took in the session that made the records.
 
 | Cell | Corner | Probes | Probe seconds | Held states at committed width |
 | --- | --- | --- | --- | --- |
-| th22 | tt_025C_1v80 | 20 | 9.2 | not judged at this corner |
-| th23 | tt_025C_1v80 | 20 | 44.8 | not judged at this corner |
-| th33 | tt_025C_1v80 | 20 | 29.3 | not judged at this corner |
-| th34w2 | tt_025C_1v80 | 20 | 114.8 | not judged at this corner |
-| th22 | ss_125C_1v60 | 24 | 9.6 | 01 Z=0: 0.000 V, 10 Z=0: 0.000 V, 01 Z=1: 1.600 V, 10 Z=1: 1.600 V |
-| th23 | ss_125C_1v60 | 24 | 47.5 | 001 Z=0: 0.000 V, 010 Z=0: 0.000 V, 100 Z=0: 0.000 V, 001 Z=1: 1.600 V, 010 Z=1: 1.600 V, 100 Z=1: 1.600 V |
-| th33 | ss_125C_1v60 | 24 | 34.4 | 001 Z=0: 0.000 V, 010 Z=0: 0.000 V, 011 Z=0: 0.000 V, 100 Z=0: 0.000 V, 101 Z=0: 0.000 V, 110 Z=0: 0.000 V, 001 Z=1: 1.600 V, 010 Z=1: 1.600 V, 011 Z=1: 1.600 V, 100 Z=1: 1.600 V, 101 Z=1: 1.600 V, 110 Z=1: 1.600 V |
-| th34w2 | ss_125C_1v60 | 24 | 119.4 | 0001 Z=0: 0.000 V, 0010 Z=0: 0.000 V, 0011 Z=0: 0.000 V, 0100 Z=0: 0.000 V, 0101 Z=0: 0.000 V, 0110 Z=0: 0.000 V, 1000 Z=0: 0.000 V, 0001 Z=1: 1.600 V, 0010 Z=1: 1.600 V, 0011 Z=1: 1.600 V, 0100 Z=1: 1.600 V, 0101 Z=1: 1.600 V, 0110 Z=1: 1.600 V, 1000 Z=1: 1.600 V |
-| th22 | ff_n40C_1v95 | 22 | 10.4 | not judged at this corner |
-| th23 | ff_n40C_1v95 | 22 | 50.4 | not judged at this corner |
-| th33 | ff_n40C_1v95 | 22 | 30.6 | not judged at this corner |
-| th34w2 | ff_n40C_1v95 | 22 | 120.7 | not judged at this corner |
+| th22 | tt_025C_1v80 | 24 | 3.5 | not judged at this corner |
+| th23 | tt_025C_1v80 | 24 | 8.4 | not judged at this corner |
+| th33 | tt_025C_1v80 | 24 | 6.5 | not judged at this corner |
+| th34w2 | tt_025C_1v80 | 24 | 21.3 | not judged at this corner |
+| th22 | ss_125C_1v60 | 28 | 3.5 | 01 Z=0: 0.000 V, 10 Z=0: 0.000 V, 01 Z=1: 1.600 V, 10 Z=1: 1.600 V |
+| th23 | ss_125C_1v60 | 28 | 9.0 | 001 Z=0: 0.000 V, 010 Z=0: 0.000 V, 100 Z=0: 0.000 V, 001 Z=1: 1.600 V, 010 Z=1: 1.600 V, 100 Z=1: 1.600 V |
+| th33 | ss_125C_1v60 | 28 | 9.1 | 001 Z=0: 0.000 V, 010 Z=0: 0.000 V, 011 Z=0: 0.000 V, 100 Z=0: 0.000 V, 101 Z=0: 0.000 V, 110 Z=0: 0.000 V, 001 Z=1: 1.600 V, 010 Z=1: 1.600 V, 011 Z=1: 1.600 V, 100 Z=1: 1.600 V, 101 Z=1: 1.600 V, 110 Z=1: 1.600 V |
+| th34w2 | ss_125C_1v60 | 28 | 22.1 | 0001 Z=0: 0.000 V, 0010 Z=0: 0.000 V, 0011 Z=0: 0.000 V, 0100 Z=0: 0.000 V, 0101 Z=0: 0.000 V, 0110 Z=0: 0.000 V, 1000 Z=0: 0.000 V, 0001 Z=1: 1.600 V, 0010 Z=1: 1.600 V, 0011 Z=1: 1.600 V, 0100 Z=1: 1.600 V, 0101 Z=1: 1.600 V, 0110 Z=1: 1.600 V, 1000 Z=1: 1.600 V |
+| th22 | ff_n40C_1v95 | 26 | 3.4 | not judged at this corner |
+| th23 | ff_n40C_1v95 | 26 | 9.4 | not judged at this corner |
+| th33 | ff_n40C_1v95 | 26 | 9.1 | not judged at this corner |
+| th34w2 | ff_n40C_1v95 | 26 | 23.1 | not judged at this corner |
 
-## 3 Lengths
+## 4 Lengths
 
 The keeper lengths were chosen by bench/keeper_length.py, whose tables stand in reports/keeper_length_CELL.md, and each netlist gives its reason.
