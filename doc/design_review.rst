@@ -693,8 +693,9 @@ not close), which this step's CI run covers.
        forcing vector and reaches its start state in one to two steps (the
        method, section 4). Flip probes take 0.5 ns walk steps and keep 2 ns
        for each fighting change (the method, section 10).
-     - bench/point_start.py th34w2 (time ratio against the walk); th34w2's
-       session seconds in the results page, section 1.
+     - bench/point_start.py th34w2 (time ratio 3.79 against the walk on the
+       first table round at ss_125C_1v60); th34w2's session seconds in the
+       results page, section 1.
    * - PS-2
      - (run) ngspice kept every transient's vectors. The cost of a time step
        grew from about 205 us to about 460 us over a th34w2 session, and the
@@ -733,7 +734,8 @@ not close), which this step's CI run covers.
    * - SR-6
      - (reasoning) The budgets did not close on their own figures.
      - minor
-     - Budgets of architecture section 11 as revised, measured in this step.
+     - Budgets of architecture section 11 as revised, measured in this step:
+       .ci/run took 733 s on two cores, th34w2 154 to 187 s a corner.
      - This step's CI run, recorded in the results page, section 1.
 
 The forced start changed the plan's start rule, so one reviewer who had no

@@ -4,102 +4,99 @@ Tethra results
 Tethra characterises the reference inverter (inv) and the threshold gates
 th12, th22, th23, th33 and th34w2 at tt_025C_1v80, ss_125C_1v60 and
 ff_n40C_1v95. Each cell runs in one ngspice session a corner that loads the
-models once. The session of each gate with a keeper also bisects its two
-keeper devices before its table points, and the keeper widths are chosen from
-the three corners together. Arcs with several side states are screened at
-five grid points. The written Liberty is judged by ``signoff run``, which
-re-simulates it. Each figure below names the run that made it. Runs were made
-on this project's machine on two cores (``taskset -c 0,1``) unless a table
-says otherwise.
+models once and frees every transient's vectors after its point. A hysteresis
+gate starts each point from an operating point at a forcing vector and
+reaches the arc's start state one input a step (the method, section 4). The
+session of each gate with a keeper also bisects its two keeper devices before
+its table points, and the keeper widths are chosen from the three corners
+together. Arcs with several side states are screened at five grid points. The
+written Liberty is judged by ``signoff run``, which re-simulates it. Each
+figure below names the run that made it. Runs were made on this project's
+machine on two cores (``taskset -c 0,1``) unless a table says otherwise.
 
 1 Run time
 ----------
 
-The whole library no longer fits CI's budget of 45 minutes on two cores, so
-CI checks the sample of every cell but th23 at every corner (``make check
-SCOPE=sample``, judged by signoff/tethra-sample.toml). The run times of the
-continuous-integration run are listed below. They come from ``CI=true
-HOME=$(mktemp -d) /usr/bin/time -v taskset -c 0,1 bash .ci/run`` on a clean
-clone of the commit "th12, th23, th33 and th34w2 at three corners with
-keepers sized by bisection, side-state screening at five grid points, CI
-sample". The build is the no-cache build of
+CI builds the sample of every cell but th23 at every corner (``make check
+SCOPE=sample``, judged by signoff/tethra-sample.toml), because the CI budget
+is counted in minutes on two cores. The run times of the continuous-integration
+run are listed in the table below. They come from ``CI=true HOME=$(mktemp -d)
+/usr/bin/time -v taskset -c 0,1 bash .ci/run`` on a clean clone of the commit
+"Forced start from signoff's forcing vector, cleared plots after every point
+and probe, ...", alone on the machine. The build is the no-cache build of
 build-check, which runs every sign-off and cross-check configuration of the
 five sample cells in one pool of two workers, longest session first. The
-signoff times are the seconds that signoff printed for its checks, and the
-last row but one is what remains of the whole.
+signoff times are the seconds that signoff printed for its checks.
 
 =============================================  =========
 Step                                           Time
 =============================================  =========
-pytest, 836 tests                              412.6 s
-build-check, 35 sessions, two workers          1701.7 s
-signoff checks rebuilt, liberty, logic, arcs   51 s
-signoff check faults (widened keeper)          81 s
-venv, pip and the rest                         35 s
-.ci/run, whole                                 2281 s
+pytest, 957 tests                              85.1 s
+build-check, 35 sessions, two workers          562.6 s
+signoff checks rebuilt, liberty, logic, arcs   32 s
+signoff check faults (widened keeper)          38 s
+venv, pip and the rest                         15 s
+.ci/run, whole                                 733 s
 =============================================  =========
 
-The session seconds of every cell and corner are listed below. The five
-sample cells come from that CI build on two workers. th23 is not in the
-sample, so its figures come from the full build of ``make lib JOBS=6``, which
-ran 42 sessions on six workers while two other ngspice processes shared the
-eight cores, so they are slower than a session on a quiet core. A
-cross-check session runs only the corner witness and the sweep.
+The session seconds of every cell and corner are listed in the table below.
+The five sample cells come from that CI build on two workers. th23 is not in
+the sample, so its figures come from the no-cache build of ``make check
+JOBS=6`` on a clean clone (cores 2 to 7), below. A cross-check session runs
+only the corner witness and the sweep.
 
 ======  ================  ================  ================  =======================
 Cell    tt_025C_1v80      ss_125C_1v60      ff_n40C_1v95      Cross-check (each)
 ======  ================  ================  ================  =======================
-inv     19.7 s            15.5 s            21.8 s            5.7 to 6.9 s
-th12    60.4 s            46.8 s            50.9 s            6.0 to 7.7 s
-th22    90.5 s            91.5 s            92.7 s            6.2 to 6.7 s
-th23    345.0 s (six)     337.9 s (six)     353.6 s (six)     11.3 to 14.0 s (six)
-th33    256.6 s           262.6 s           252.4 s           8.1 to 8.6 s
-th34w2  669.5 s           648.5 s           606.4 s           15.4 to 17.2 s
+inv     13.1 s            9.7 s             13.4 s            3.3 to 3.5 s
+th12    32.2 s            28.6 s            29.4 s            3.7 to 4.7 s
+th22    33.0 s            36.2 s            38.9 s            4.0 to 5.3 s
+th23    77.8 s (six)      77.1 s (six)      77.6 s (six)      4.7 to 5.8 s (six)
+th33    85.3 s            93.5 s            75.8 s            5.4 to 6.2 s
+th34w2  157.1 s           153.7 s           187.4 s           10.8 to 12.1 s
 ======  ================  ================  ================  =======================
 
-The 35 sessions of the CI build took 3362.4 s of ngspice in all, which is
-1681.2 s over two workers, and the build took 1701.7 s, 1.01 times that. The
-whole run took 2281 s (38 minutes) of the 60-minute limit and of CI's 45-minute
-budget, and its largest process held 2.2 GB. Two later runs of the same check
-on the commits that followed took 2523 s, with other ngspice runs sharing the
-machine, and 2803 s (46.7 minutes) alone, when every session ran about a
-quarter slower (4238.7 s of ngspice, th34w2 at 788 s a corner). That last run
-is over the 45-minute budget, which stands in signoff/pending. th34w2's sessions take two thirds
-of the build: its keeper probes took 100 to 105 s a corner, and its 800 table
-points a corner run up to seven prepare steps of 2 ns each at the 3 ps
-maximum step. In that run th33 was submitted before th34w2; the sessions are
-now weighted with the screened points that will run at least, so th34w2
-starts first.
+The 35 sessions of the CI build took 1103.2 s of ngspice in all, which is
+551.6 s over two workers, and the build took 562.6 s, 1.02 times that. The
+whole run took 733 s (12.2 minutes), inside the 30 minutes that leave CI's
+45-minute budget room for the releases still to come, and its
+largest process held 589 MB. In release step 2 the same check took 2281 to
+2803 s, with th34w2 at 606 to 788 s a corner. th34w2's sessions now take 154
+to 187 s a corner on two workers, against the step's bound of 350 s and the
+plan's 5 minutes. pytest took 85 s against 412.6 s in the CI run of release
+step 2, because the tests that run ngspice now share their sessions and run
+them on the CPUs of the affinity set ahead of the tests that read them.
 
-The full build of ``make lib JOBS=6`` ran 42 sessions for 4825.4 s of ngspice
-in all and took 827.6 s. Over two workers those sessions would take about
-2400 s, 40 minutes, before the tests and signoff, which is why CI runs the
-sample and a release is checked with ``make check`` on a full build. Both this
-and th34w2's 606 to 670 s a corner miss the plan's budgets (20 minutes for the
-whole library on one core, 2 minutes a corner for th34w2 after screening), and
-both stand in signoff/pending.
+``make check JOBS=6`` on a clean clone of the same commit, with an
+empty HOME, on cores 2 to 7, ran the tests (957 in 43.9 s), the no-cache build
+of all six cells at the seven corners (42 sessions, 1238.8 s of ngspice, 218.2 s
+on six workers), the comparison of pending rows and Verilog, and ``signoff run
+signoff/tethra.toml`` whole, in 5 minutes 29 s. The whole library therefore
+takes 20.6 minutes of ngspice on one core, against the budget of 45 minutes
+and the 4825 s of release step 2.
 
-Side-state screening ran at every sign-off corner as listed below (the
-reports of each configuration name the states and the reason per arc). An arc
-whose slowest state is the same at the four corners and the centre of the
-grid runs that state alone over the other 80 grid points and cell centres.
+The walk from NULL and the kept vectors were measured against the forced start
+with cleared plots by ``taskset -c 7 .venv/bin/python bench/point_start.py
+th34w2 --config slow-sign-off``, which runs the first table round of a th34w2
+session (400 points: every side state of a screened arc at the five screening
+points, every other arc over the grid and the cell centres) in one session
+each way, one after the other on one core. Its output is quoted below.
 
-===========  ==========================================  ================  ================
-Cell         Arc                                         States run        Points saved
-===========  ==========================================  ================  ================
-th23         A rise, B rise                              1 of 2 each       80 each
-th23         C rise                                      2 of 2            0
-th34w2       A rise                                      1 of 6            400
-th34w2       B rise, C rise                              1 of 2 each       80 each
-th34w2       D rise                                      2 of 2            0
-===========  ==========================================  ================  ================
+.. code-block:: text
 
-Screening saves 720 points a corner, 2160 over the three corners, the same
-arcs being screened alike at each. th34w2 runs 800 table points a corner in
-place of 1360. For th23's C and th34w2's D rising arcs the slowest state
-changes between the small and the large input slew, so both states run. The
-figures come from reports/signoff-typical.md, reports/slow-sign-off.md and
-reports/keeper-flip.md of the full build.
+   th34w2 at ss_125C_1v60 (slow-sign-off), 400 points in rounds of 24, old then new way on core 7
+   the first table round of the cell's session: every arc and side state
+   Way   Start      Vectors    Model load     Points  Peak memory
+   old   walk       kept           4.26 s    179.6 s    1329.7 MB
+   new   forced     destroyed      3.32 s     47.4 s      82.6 MB
+   Point time ratio (old / new): 3.79
+   Largest delay difference: 9.232 ps, 0.577 of max(5 % of the old value, 2 ps), at B.fall.A0C0D0.s0.01.l1.4
+   Largest slew difference: 0.465 ps, 0.126 of max(5 % of the old value, 2 ps), at B.fall.A0C0D0.s0.5.l1.4
+   Design expectation (ratio at least 2, new peak under 200 MB): met
+
+The largest difference between the two ways is th34w2's B fall, which the
+forced start moves toward signoff's value (section 3). The memory of the new
+way is 82.6 MB against the budget of 200 MB.
 
 The figures of release step 1 are kept below for comparison. They were
 measured at the commit "Method on inv and th22 at tt_025C_1v80" by
@@ -146,13 +143,26 @@ netlist carries it. Each keeper PMOS (0.15 um long) is bound at ss_125C_1v60
 and each keeper NMOS (1.00 um long) at ff_n40C_1v95. th34w2's keeper NMOS,
 which fights four series PMOS, keeps the smallest margin, 0.19 um. The
 bisection costs no session of its own. Its probes run inside the gates'
-sessions: 20, 24 and 22 probes at tt, ss and ff for every gate, which took
-9.1 to 12.4 s a corner for th22, 25.8 to 37.6 s for th33 and 100.2 to 104.6 s
-for th34w2 in the CI build (th23: 44.8 to 50.4 s in the full build on six
-workers). A th34w2 flip probe walks 60 steps of 2 ns for its keeper PMOS,
-through every held state that holds Z = 0, so its probes cost about 15 % of its
-sessions. Each flip limit took two to five widths of the doubling and then 6
-to 9 bisection steps, under the limit of 12.
+sessions: 24, 28 and 26 probes at tt, ss and ff for every gate, each count
+including the two confirmation probes of each device. Flip probes walk in
+0.5 ns steps and keep 2 ns for each fighting change, so the probe phase took
+3.4 to 3.5 s a corner for th22, 8.4 to 9.4 s for th23, 6.5 to 9.1 s for th33
+and 21.3 to 23.1 s for th34w2 in ``make lib JOBS=5`` (reports/keeper.md),
+against 9.1 to 12.4 s for th22 and 100.2 to 104.6 s for th34w2 with 2 ns walk
+steps in the CI build of release step 2. Each flip limit took two to five
+widths of the doubling and then 6 to 9 bisection steps, under the limit of 12.
+
+No bracket moved. The shorter walk steps gave every bracket of the table above
+to the last digit of the previous build, so no bracket moved by more than
+0.01 um and none needs an explanation. Every confirmation probe agreed with
+its bracket: at 0.9 times the low end every device still let its opposing
+block flip Z, and at 1.1 times the high end none did, at every corner. Both
+ends of every bracket lie in one model bin (phighvt_model.32 for the keeper
+PMOS at tt and ss, phighvt_model.16 at ff, nshort_model.36 for the keeper
+NMOS), which reports/keeper.md lists per device and corner. A
+walk step of 0.2 ns is too short for th22 at ss_125C_1v60 (Z at 0.358 V before
+the second fighting change), and such a probe fails as a probe error, not as
+a flip (tests/test_cleared_plots.py).
 
 The flip limit of th22's keeper PMOS was checked by hand at its binding
 corner. At ss_125C_1v60 the output inverter switches at 0.744 V, the set stack
@@ -184,25 +194,146 @@ SIGNOFF PASS for the five sample cells at the three corners. Its rebuilt check
 found the 15 committed Liberty files of the sample equal to the rebuilt ones,
 its liberty check passed 62 of 62 items, its logic check 30 of 30, and its arcs
 check re-simulated 288 delay and slew items and 36 pin capacitances and passed
-all 324. The worst relative error was 2.57 % (8.69 ps, th34w2 B to Z fall
-delay at ss_125C_1v60, slew 36.8 ps, load 1.4 fF), and the worst absolute
-error 10.26 ps (1.69 %, the same arc between grid points at slew 14.6 ps and
-load 38.8 fF), against the bound of 5 % or 2 ps. The figures were read from
-build/signoff/tethra-sample/report.json of that run. The widened-keeper fault
-turned the item liberty:th22/ss_125C_1v60/present from pass to fail.
+all 324. The worst relative error was 2.10 % (1.40 ps, inv A to Y fall delay
+at ss_125C_1v60 between grid points, slew 103.4 ps, load 3.575 fF), and the
+worst absolute error 6.47 ps (1.77 %, th12 A to Z fall delay at ss_125C_1v60
+between grid points, slew 380.5 ps, load 21.4 fF), against the bound of 5 %
+or 2 ps. The widened-keeper fault turned the item
+liberty:th22/ss_125C_1v60/present from pass to fail. The figures were read
+from build/signoff/tethra-sample/report.json of that run.
+
+``signoff run signoff/tethra.toml`` whole, in the full ``make check`` above,
+ended with SIGNOFF PASS for all six cells at the three corners: lock 2 of 2,
+rebuilt 18 of 18, liberty 72 of 72, arcs 405 of 405, logic 36 of 36 and faults
+1 of 1, with spec, reference and goals not applicable (no kit cell is built
+yet). Its worst arcs item was the same as in the CI run, 2.10 % (1.40 ps, inv
+A to Y fall delay at ss_125C_1v60 between grid points), and its worst absolute
+error 6.47 ps (th12 A to Z fall at ss_125C_1v60). The figures were read from
+build/signoff/tethra/report.json of that run.
 
 ``signoff run signoff/tethra.toml --only liberty,logic,arcs -D libdir=lib``
-judged the committed libraries of all six cells at the three corners once, on
-four cores after the full build. It passed 72 of 72 liberty items, 36 of 36
-logic items and 405 of 405 arcs items (360 delay and slew items and 45 pin
-capacitances). The worst relative error was 2.57 % (8.69 ps, th34w2 B to Z
-fall delay at ss_125C_1v60, slew 36.8 ps, load 1.4 fF), and the worst
-absolute error 10.26 ps (1.69 %, the same arc between grid points at slew
-14.6 ps and load 38.8 fF), both against the bound of 5 % or 2 ps. The figures
-were read from build/signoff/tethra/report.json of that run. Its rebuilt,
-faults and lock checks were not run in it.
+judged the committed libraries of all six cells at the three corners after
+``make lib JOBS=5`` of this step, on five cores. It passed 72 of 72 liberty
+items, 36 of 36 logic items and 405 of 405 arcs items (360 delay and slew
+items and 45 pin capacitances). The worst relative error was 2.10 % (1.40 ps,
+inv A to Y fall delay at ss_125C_1v60 between grid points, slew 103.4 ps,
+load 3.575 fF), and the worst absolute error 6.47 ps (1.77 %, th12 A to Z fall
+delay at ss_125C_1v60 between grid points, slew 380.5 ps, load 21.4 fF), both
+against the bound of 5 % or 2 ps. signoff's worst item of release step 2,
+th34w2 B to Z fall delay at ss_125C_1v60 (slew 36.8 ps, load 1.4 fF), moved
+from 2.57 % (8.69 ps) to 0.21 % (338.9 ps in the table against signoff's
+338.2 ps). The all-high start that this step built first had moved it the
+other way, to 3.80 % (325.3 ps), in the same run on its libraries. The
+figures were read from build/signoff/tethra/report.json of those runs, taking
+signoff's slowest side state at each item. The rebuilt, faults and lock
+checks were not run in them.
 
-4 Characterisation figures
+4 Changes of the tables
+-----------------------
+
+The forced start changed only the tables of the hysteresis gates, and only
+their falling arcs by more than 0.3 ps. The largest change of each cell and
+corner against the tables of release step 2 is listed in the table below. It
+comes from ``.venv/bin/python bench/liberty_change.py --old OLD --new lib
+--markdown``, where OLD holds the Liberty of the commit "CI time over its
+budget in the last run, in pending and the results", compared at every grid
+point that both tables hold. inv and th12 did not change.
+
+======  ================  ==============  ===============================  =====================
+Cell    Corner            Arc             Largest delay change             Largest transition
+======  ================  ==============  ===============================  =====================
+th22    tt_025C_1v80      A fall          +0.001 ps (0.00 %)               0.000 ps
+th22    ss_125C_1v60      A fall          +0.023 ps (0.00 %)               -0.001 ps
+th22    ff_n40C_1v95      A fall          +0.001 ps (0.00 %)               0.000 ps
+th23    tt_025C_1v80      B fall          -0.163 ps (-0.07 %)              -0.006 ps
+th23    ss_125C_1v60      A fall          -0.259 ps (-0.04 %)              +0.017 ps
+th23    ff_n40C_1v95      B fall          -0.200 ps (-0.09 %)              -0.008 ps
+th33    tt_025C_1v80      C rise          -0.071 ps (-0.04 %)              +0.006 ps
+th33    ss_125C_1v60      C rise          -0.137 ps (-0.06 %)              +0.011 ps
+th33    ff_n40C_1v95      C rise          -0.080 ps (-0.04 %)              +0.009 ps
+th34w2  tt_025C_1v80      B fall          +4.270 ps (+1.48 %)              -0.219 ps
+th34w2  ss_125C_1v60      B fall          +10.706 ps (+2.53 %)             -0.465 ps
+th34w2  ff_n40C_1v95      C fall          +2.395 ps (+0.54 %)              +0.023 ps
+======  ================  ==============  ===============================  =====================
+
+th34w2's B fall grew most (at slew 261 ps and 2.54 fF at ss_125C_1v60),
+because its start now holds A and B high with C and D low, as signoff's does,
+so the nodes between C, D and n leak to their DC level at the operating point
+instead of being left by a walk. Its other arcs moved by 3.1 ps or less
+(A fall at ss_125C_1v60, -0.47 %). The rising arcs of th22, th23 and th34w2 did
+not change, because their forced start is the walk from NULL of release step
+2. The 0.5 ns steps before the last settling step moved th33's and th34w2's
+rising arcs with two high side inputs by 0.14 ps or less.
+
+5 History effect
+----------------
+
+A gate that has held a state for microseconds starts its edge with its stack
+nodes at their leakage level, while the tables start from the forced start.
+``taskset -c 0,1 .venv/bin/python bench/history.py --jobs 2 --report FILE``
+measured the difference (delay from an operating point taken in the held
+state less the delay from the forced start) on every arc and side state of
+th22, th23, th33 and th34w2 at the four grid corners and the grid centre, at
+the three sign-off corners, in 12 sessions and 88 s. The worst difference of
+each arc over its side states and the five places is listed in the table
+below, in ps and in % of the forced delay at the same place. A positive
+figure means that the held gate is slower. No STA model carries this effect.
+
+======  ======  ====================  ====================  ====================
+Cell    Arc     tt_025C_1v80          ss_125C_1v60          ff_n40C_1v95
+======  ======  ====================  ====================  ====================
+th22    A rise  0.00 ps (0.00 %)      0.00 ps (0.00 %)      0.00 ps (0.00 %)    
+th22    A fall  +1.12 ps (+0.48 %)    +2.24 ps (+0.76 %)    +0.59 ps (+0.26 %)  
+th22    B rise  +0.39 ps (+0.25 %)    +0.91 ps (+0.42 %)    +0.21 ps (+0.16 %)  
+th22    B fall  0.00 ps (0.00 %)      0.00 ps (0.00 %)      0.00 ps (0.00 %)    
+th23    A rise  +2.16 ps (+0.92 %)    +3.12 ps (+0.36 %)    +1.48 ps (+0.91 %)  
+th23    A fall  +4.73 ps (+1.75 %)    +9.73 ps (+2.16 %)    +3.15 ps (+1.19 %)  
+th23    B rise  +0.60 ps (+0.33 %)    +1.46 ps (+0.54 %)    +0.33 ps (+0.08 %)  
+th23    B fall  +2.17 ps (+0.83 %)    +4.25 ps (+1.25 %)    +1.35 ps (+0.35 %)  
+th23    C rise  +0.61 ps (+0.38 %)    +1.41 ps (+0.62 %)    +0.32 ps (+0.08 %)  
+th23    C fall  0.00 ps (0.00 %)      0.00 ps (0.00 %)      0.00 ps (0.00 %)    
+th33    A rise  -0.05 ps (-0.01 %)    -0.29 ps (-0.05 %)    0.00 ps (0.00 %)    
+th33    A fall  +4.41 ps (+1.64 %)    +9.21 ps (+2.05 %)    +2.96 ps (+1.13 %)  
+th33    B rise  -1.05 ps (-0.19 %)    -6.45 ps (-0.83 %)    +0.37 ps (+0.29 %)  
+th33    B fall  -1.05 ps (-0.25 %)    -3.11 ps (-0.39 %)    +1.52 ps (+0.40 %)  
+th33    C rise  +1.51 ps (+0.97 %)    +3.43 ps (+1.45 %)    +0.77 ps (+0.17 %)  
+th33    C fall  -0.08 ps (-0.01 %)    -0.28 ps (-0.04 %)    -0.02 ps (0.00 %)   
+th34w2  A rise  +4.52 ps (+0.72 %)    +6.26 ps (+0.73 %)    +3.10 ps (+1.82 %)  
+th34w2  A fall  +11.98 ps (+2.84 %)   +24.38 ps (+4.94 %)   +8.53 ps (+2.65 %)  
+th34w2  B rise  +0.90 ps (+0.42 %)    +2.06 ps (+0.64 %)    +0.46 ps (+0.25 %)  
+th34w2  B fall  0.00 ps (0.00 %)      -0.53 ps (-0.10 %)    0.00 ps (0.00 %)    
+th34w2  C rise  -1.75 ps (-0.31 %)    -9.35 ps (-1.18 %)    +0.44 ps (+0.11 %)  
+th34w2  C fall  0.00 ps (0.00 %)      -0.42 ps (-0.15 %)    0.00 ps (0.00 %)    
+th34w2  D rise  +1.51 ps (+0.92 %)    +3.27 ps (+1.32 %)    +0.79 ps (+0.18 %)  
+th34w2  D fall  0.00 ps (0.00 %)      0.00 ps (0.00 %)      0.00 ps (0.00 %)    
+======  ======  ====================  ====================  ====================
+
+The largest is th34w2's A fall at ss_125C_1v60: +24.38 ps (+4.94 %) at slew
+0.5 ns and 1.4 fF, and +6.67 % at slew 0.01 ns and 1.4 fF. Its go-to-null
+stack nodes sit at 0.80, 0.79 and 0.75 V (ga, gb, gc) after the forced start
+and at 0.38, 0.36 and 0.34 V held, so the held gate must charge them further
+before n rises. Arcs whose forced start already leaves the stack at its DC
+level (th34w2's B, C and D falls, the falling arc of th22's B and th23's C)
+show no difference. Some rising arcs of th33 and th34w2 are faster held
+(th34w2 C rise by 9.35 ps at ss_125C_1v60), and the node voltages of those
+arcs were not examined further.
+
+The history figure was checked at one point by a charge-sharing estimate that
+the bench prints: th34w2 A fall at ss_125C_1v60, slew 70.7 ps, 8.37 fF, where
+the held start was 21.64 ps slower (407.21 ps forced, 428.85 ps held). The
+capacitances of ga, gb, gc and n (1.477, 1.669, 1.576 and 6.356 fF) are the
+BSIM4 terminal, overlap and junction capacitances at the held operating
+point. The extra charge the held start needs is the sum of each node's
+capacitance times its forced less its held voltage at the edge, 2.030 fC, and
+the forced run moved 11.61 fC in its delay, a stack current of 28.50 uA. That
+plain estimate, 71.2 ps, is 3.29 times the measured difference and misses the
+factor of 2. Weighing each node's extra and moved charge by its depth in
+devices below VPWR (1 for ga to 4 for n), as an RC ladder's Elmore delay
+does, gives 42.7 ps, 1.975 times the measured difference, inside the factor
+of 2 with little margin. The weighted estimate was written after the plain
+one missed, and the bench prints both with their verdicts.
+
+6 Characterisation figures
 --------------------------
 
 The figures of each corner are listed in reports/CONFIG.md, which ``make``
@@ -225,7 +356,7 @@ cross-check corners (sf and fs at 125 C, 1.60 V and at -40 C, 1.95 V). A th33
 whose set block takes B where it should take C fails its sweep at
 tt_025C_1v80 (tests/test_sweeps.py), and every failing step expects 0.
 
-Pin capacitances at tt_025C_1v80 run from 2.06 fF (inv pin A) to 6.87 fF
+Pin capacitances at tt_025C_1v80 run from 2.06 fF (inv pin A) to 6.88 fF
 (th34w2 pin C, rising), and each gate's pins follow the devices that they
 drive: th34w2's B, C and D each drive two NMOS and a 3.00 um PMOS, and its A
 one NMOS and a PMOS. th22 pin A by the second method gives 3.015 fF rising and
