@@ -91,15 +91,12 @@ def combine_keepers(built, cfgs, netlists):
         rows = [(pending.keeper_key(name, c.keeper.param), f"measured miss: {c.miss}")
                 for c in choices if c.miss]
         if all(by_corner[c][0].sign_off for c in keeper.LIMIT_CORNERS):
-            for choice in keeper.mismatches(choices):
-                text = (f"bisection gives {choice.chosen:.2f} um, the netlist "
-                        f"{choice.keeper.width:.2f} um; run tethra keeper {name} --write")
-                built.checks.append((name, choice, text))
-                rows.append((pending.keeper_key(name, choice.keeper.param),
-                             f"keeper check: {text}"))
-            for choice in keeper.contradicted(choices):
-                text = (f"confirmation contradicts the bracket, "
-                        f"{'; '.join(choice.contradictions)}")
+            failed = [(c, f"bisection gives {c.chosen:.2f} um, the netlist "
+                           f"{c.keeper.width:.2f} um; run tethra keeper {name} --write")
+                      for c in keeper.mismatches(choices)]
+            failed += [(c, f"confirmation contradicts the bracket, {'; '.join(c.contradictions)}")
+                       for c in keeper.contradicted(choices)]
+            for choice, text in failed:
                 built.checks.append((name, choice, text))
                 rows.append((pending.keeper_key(name, choice.keeper.param),
                              f"keeper check: {text}"))
