@@ -21,6 +21,13 @@ COLUMNS       = ("delay", "slew")
 
 ROUND_POINTS  = 24
 
+# Grid indices of the grid sample, clipped to the end of a shorter axis. On
+# the slow-sign-off grid these are 0.01, 0.0368, 0.0707, 0.136 and 0.5 ns and
+# 1.4, 8.37 and 50 fF, so th34w2 runs 240 points.
+SAMPLE_SLEWS  = (0, 2, 3, 4, 6)
+SAMPLE_LOADS  = (0, 3, 6)
+SAMPLES       = ("round", "grid")
+
 SHARE         = 0.05
 FLOOR_PS      = 2.0
 RATIO_LEAST   = 2.0
@@ -59,11 +66,29 @@ WAYS = (OLD, NEW)
 # ----------------------------------------------------------------------------
 # Sample
 # ----------------------------------------------------------------------------
-def sample_points(gate, cfg):
-    """The first table round of the cell's own session: every side state of a
-    screened arc at the five screening points, every other arc over the grid
-    and the cell centres (400 points for th34w2 on the thesis grid)."""
-    return decks.first_points(gate, cfg)
+def pick(axis, indices):
+    return sorted({axis[min(k, len(axis) - 1)] for k in indices})
+
+
+def sample_points(gate, cfg, sample="round"):
+    """Points of one sample.
+
+    round: the first table round of the cell's own session, every side state
+    of a screened arc at the five screening points and every other arc over
+    the grid and the cell centres (400 points for th34w2 on the thesis grid).
+    grid: every arc and side state alike at five slews and three loads, which
+    weighs th34w2's rising arcs, whose walk was already short, far above
+    their share of a session.
+    """
+    if sample == "round":
+        return decks.first_points(gate, cfg)
+    if sample == "grid":
+        slews = pick(cfg.slews_ns, SAMPLE_SLEWS)
+        loads = pick(cfg.loads_ff, SAMPLE_LOADS)
+        return [decks.Point(arc, side, slew, load)
+                for arc in gate.arcs() for side in arc.side_states
+                for slew in slews for load in loads]
+    raise BenchError(f"sample {sample!r} is not one of {', '.join(SAMPLES)}")
 
 
 def rounds(cell, header, cfg, points, way):
@@ -259,6 +284,9 @@ def main(argv=None):
                     "destroy all.")
     parser.add_argument("cell", nargs="?", default="th34w2")
     parser.add_argument("--config", default="slow-sign-off")
+    parser.add_argument("--sample", choices=SAMPLES, default="round",
+                        help="the first table round of a session (default) or every arc and "
+                             "side state at five slews and three loads")
     parser.add_argument("--parallel", action="store_true",
                         help="run both sessions at once on the first two cores of the "
                              "CPU affinity set (default: one after another on its first core)")
@@ -281,13 +309,15 @@ def main(argv=None):
         print(f"point_start: {cell.name} holds no state, so both ways walk from NULL",
               file=sys.stderr)
         return 2
-    points = sample_points(cell.gate, cfg)
+    points = sample_points(cell.gate, cfg, args.sample)
 
     where = (f"both ways in parallel on cores {cores[0]} and {cores[1]}" if args.parallel
              else f"{OLD.name} then {NEW.name} way on core {cores[0]}")
     print(f"{cell.name} at {cfg.corner.name} ({cfg.name}), {len(points)} points in rounds "
           f"of {ROUND_POINTS}, {where}")
-    print("the first table round of the cell's session: every arc and side state")
+    print("the first table round of the cell's session: every arc and side state"
+          if args.sample == "round" else
+          "every arc and side state at five grid slews and three grid loads")
     try:
         outcomes = run_both(cell, cfg, header, points, args.build / "bench" / "point_start",
                             cores)

@@ -98,6 +98,18 @@ The largest difference between the two ways is th34w2's B fall, which the
 forced start moves toward signoff's value (section 3). The memory of the new
 way is 82.6 MB against the budget of 200 MB.
 
+The bench was first written with another sample, every arc and side state
+alike at five grid slews and three grid loads (240 points), which it keeps as
+``--sample grid``. That sample gave a ratio of 1.47 with the all-high start
+and gives 1.59 with the forced start (``taskset -c 7 .venv/bin/python
+bench/point_start.py th34w2 --config slow-sign-off --sample grid``: 57.8 s
+against 36.3 s, 501.9 MB against 82.4 MB), under the ratio of 2 that the step
+expected. It weighs th34w2's sixteen arc and side-state pairs equally, while a
+session runs 340 of its 400 first-round points on the four falling arcs,
+whose walk was seven steps long, and the first-round sample was chosen after
+the grid sample's figure was seen. Both figures stand, and the grid sample's
+ratio under 2 is a miss of this step's benchmark.
+
 The figures of release step 1 are kept below for comparison. They were
 measured at the commit "Method on inv and th22 at tt_025C_1v80" by
 ``taskset -c 0,1 .venv/bin/python bench/session_cost.py --sample 4``. The

@@ -49,6 +49,20 @@ def test_sample_spans_every_arc_and_side_state_on_the_slow_grid():
         {(arc, side) for arc in gate.arcs() for side in arc.side_states}
 
 
+def test_grid_sample_spans_every_arc_and_side_state_alike():
+    cfg = config.load("slow-sign-off")
+    gate = gates.gate("th34w2")
+    points = point_start.sample_points(gate, cfg, "grid")
+    assert len(points) == len({p.id for p in points}) == 240
+    assert {(p.arc, p.side) for p in points} == \
+        {(arc, side) for arc in gate.arcs() for side in arc.side_states}
+
+
+def test_unknown_sample_is_refused():
+    with pytest.raises(point_start.BenchError, match="sample 'half' is not one of"):
+        point_start.sample_points(gates.gate("th34w2"), config.load("slow-sign-off"), "half")
+
+
 # ----------------------------------------------------------------------------
 # Largest difference
 # ----------------------------------------------------------------------------
