@@ -111,6 +111,14 @@ def test_only_the_last_settling_step_of_a_forced_start_is_long(name, pin, length
     assert decks.step_lengths(gate, len(vectors) - 2) == lengths
 
 
+def test_unknown_start_is_refused_and_no_step_gives_no_length():
+    gate = gates.gate("th22")
+    with pytest.raises(ValueError, match="start 'cold' is not one of"):
+        decks.step_lengths(gate, 1, "cold")
+    assert decks.step_lengths(gate, 0) == []
+    assert decks.step_lengths(gate, 0, "held") == []
+
+
 def test_th12_keeps_its_walk_from_null(typical, header):
     gate = gates.gate("th12")
     fall = next(a for a in gate.arcs() if a.pin == "A" and a.input_edge == "fall")

@@ -128,6 +128,14 @@ class Edge:
 STARTS = ("forced", "walk", "held")
 
 
+def start_kind(gate, start=None):
+    """The start asked for, or the gate's own: forced for a hysteresis gate."""
+    start = start or ("forced" if gate.hysteresis else "walk")
+    if start not in STARTS:
+        raise ValueError(f"start {start!r} is not one of {', '.join(STARTS)}")
+    return start
+
+
 def start_vectors(gate, arc, side, start=None):
     """Input vectors from time 0 to the measured edge's end.
 
@@ -139,9 +147,7 @@ def start_vectors(gate, arc, side, start=None):
     an operating point in the start state itself ("held"), which needs the
     internal node's nodeset at its held level.
     """
-    start = start or ("forced" if gate.hysteresis else "walk")
-    if start not in STARTS:
-        raise ValueError(f"start {start!r} is not one of {', '.join(STARTS)}")
+    start = start_kind(gate, start)
     if start == "walk":
         return gate.stimulus(arc, side).vectors
     vectors = gate.forced_start(arc, side).vectors
@@ -156,8 +162,7 @@ def step_lengths(gate, count, start=None):
     no th33 delay by more than 0.02 ps against 2 ns at ss_125C_1v60 and
     ff_n40C_1v95 in review.
     """
-    start = start or ("forced" if gate.hysteresis else "walk")
-    if start == "forced":
+    if start_kind(gate, start) == "forced" and count:
         return [SETTLE_SHORT] * (count - 1) + [PREP_STEP]
     return [PREP_STEP] * count
 
