@@ -59,10 +59,12 @@ signoff:
 	$(SIGNOFF) run $(SIGNOFF_FILE)
 
 # rebuild of a planted fault in signoff's copy: views of the named cells and
-# configurations only, into build/lib, leaving the other corners' files alone
+# configurations only, into build/lib, leaving the other corners' files alone.
+# The widened-keeper fault rebuilds th22 at its binding corner alone, so the
+# keeper check of the three corners is skipped there, and says so.
 fault-lib: $(SETUP)
 	$(PYTHON) -m tethra build $(CELLS) $(CONFIG_OPTIONS) $(JOBS_OPTION) \
-	    --lib build/lib --build build/fault
+	    --lib build/lib --build build/fault --skip-keeper-check
 
 # venv with the pinned packages, remade when pyproject.toml changes
 $(VENV_STAMP): pyproject.toml

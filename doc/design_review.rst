@@ -7,8 +7,9 @@ changes to the simulation flow (PR), of the second review of the plan (SR), of
 the review of what release step 1 landed (RR), of the review of the plan's
 changes after release step 1 (CR), of the faults found while the RR
 repairs were built (RF), of the review of the keeper plan (KR), of the
-session-cost findings of the review after release step 2 (PS) and of the
-review of the forced start (FS). In this table "the method" is the Tethra
+session-cost findings of the review after release step 2 (PS), of the
+review of the forced start (FS) and of the review of release steps 2a and 2b
+(RV). In this table "the method" is the Tethra
 characterisation method and "the results page" is Tethra results.
 Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. A row whose part comes in a later release
@@ -323,8 +324,9 @@ in the review's order.
        and did not write, for run failures, input errors and measured misses
        (CR-1). Every such cell gets a pending row. A written cell's Verilog
        holds a path for every pin whose two arcs remain.
-     - tests/test_build.py::test_netlist_without_ends_removes_the_old_views_and_writes_a_row,
-       ::test_run_failure_removes_the_old_views_and_writes_a_row,
+     - tests/test_build.py::test_run_failure_removes_the_old_views_and_writes_a_row,
+       ::test_input_error_touches_nothing (since RV-2 an input error, such as
+       the missing ``.ends``, stops the build before any view is touched),
        ::test_cell_with_no_crossing_is_left_out_and_the_other_written,
        ::test_arc_left_out_keeps_the_cell_and_its_other_arcs.
    * - RR-4
@@ -620,19 +622,19 @@ the others on reasoning.
      - minor
      - Keeper rows (``keeper:CELL/PARAMETER``) are rewritten by every build
        that combines the three corners, and cross-check rows have their own
-       key (``cross-check:CELL/CORNER``).
+       key (``config:NAME:CELL/CORNER`` since RV-4, first
+       ``cross-check:CELL/CORNER``).
      - tests/test_pending.py::test_keeper_rows_are_rewritten_apart_from_corner_rows,
-       ::test_cross_check_corner_has_the_projects_own_key.
+       ::test_other_configuration_has_the_projects_own_key.
    * - KR-9
      - (reasoning) A sign-off build of one configuration, such as
        ``tethra build th22 --config slow-sign-off``, makes no keeper check,
        so a keeper drawn at 5 um would pass it.
      - minor
-     - No fix. The chosen width needs all three corners, so such a build
-       prints that the keeper widths were not combined or checked. ``make``
-       and ``make check`` always build all three.
-     - tests/test_build.py::test_build_without_all_three_corners_says_the_keeper_check_did_not_run
-       (the printed line only). Named as an open weakness.
+     - First no fix, only a printed line. Since RV-7 such a build names the
+       check as not made and exits 1, unless ``--skip-keeper-check`` is
+       given. ``make`` and ``make check`` always build all three.
+     - tests/test_build.py::test_sign_off_build_without_all_three_corners_fails_its_keeper_check.
    * - KR-10
      - (run) The hand check did not say at which width the keeper current per
        um is read. Read on a 1 um and a 10 um device the hand width differs
@@ -799,3 +801,154 @@ the walk by up to 2.6 %.
        compared as a sequence). No release cell needs it.
      - tests/test_gates.py::test_forcing_vector_of_every_arc (single-pin
        ties only).
+
+10 Findings of the review of release steps 2a and 2b
+----------------------------------------------------
+
+What the keeper, corner and four-gate steps landed was reviewed by trying 42
+bad inputs and faults in clean copies of the project, of which 17 were
+defects. The defects are listed in the table below in the review's order,
+each with the test that was written first. Every test named was also run
+against the code before its repair (a copy of the tree at the step's last
+commit, with the new test files and, where a test imports a name that the
+repair adds, a stand-in for that name) and failed there, except where the
+table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - RV-1
+     - A build killed with SIGKILL or SIGTERM left its pool worker alive,
+       blocked on a pipe and holding build/.lock through the descriptor it
+       inherited at fork. Every later build stopped with a message naming the
+       dead pid.
+     - serious
+     - Pool workers close every lock descriptor of the build as they start,
+       and take SIGKILL as their parent-death signal
+       (``prctl(PR_SET_PDEATHSIG)``), as does every ngspice process, so a
+       killed build takes its workers and their ngspice with it. The lock
+       message says whether the pid in the file still runs, and names
+       ``fuser -v`` when it has ended.
+     - tests/test_lock.py::test_build_killed_with_sigkill_is_followed_by_a_build_that_runs
+       (SIGKILL and SIGTERM, worker and ngspice gone, lock free, then a build
+       that writes inv's Liberty), ::test_pool_workers_do_not_hold_the_lock,
+       ::test_lock_of_a_running_build_says_wait,
+       ::test_lock_of_an_ended_build_names_fuser,
+       ::test_lock_of_a_zombie_build_says_ended,
+       ::test_child_takes_sigkill_as_its_death_signal.
+   * - RV-2
+     - A netlist that does not parse, an undefined ``.param``, a duplicated
+       device name and a missing ``.ends`` removed the cell's views and wrote
+       a pending row, and a keeper width under the kit's minimum of 0.42 um
+       reached ngspice as "could not find a valid modelname". A run failure
+       caused by a signal said only "signal 9".
+     - serious
+     - Every cell is checked before the build takes its lock, including every
+       device's width and length against the kit's model bins, and the first
+       input error ends the build with one line and exit 2 before any view,
+       report or pending row is touched. Run failures and measured misses
+       still remove the cell's views (CR-1). A signal is named (SIGKILL (9))
+       for ngspice in batch and pipe mode and for a pool worker.
+     - tests/test_build.py::test_input_error_touches_nothing (six cases),
+       tests/test_cli.py::test_keeper_width_under_the_kit_minimum,
+       tests/test_build.py::test_run_failure_removes_the_old_views_and_writes_a_row
+       (ngspice killed by SIGKILL), tests/test_ngspice.py::test_run_killed_by_a_signal_names_it,
+       tests/test_ngspice_session.py::test_killed_before_a_round_finished_names_the_signal,
+       tests/test_jobs.py::test_worker_killed_by_a_signal_names_it.
+   * - RV-3
+     - ``max_step_ps = 1e9`` removed the inverter's Liberty and exited 0, a
+       1 nF load typed for 1 pF ran for more than 8 minutes, and a
+       configuration's ``name`` could differ from its file's name.
+     - serious
+     - The maximum step lies between 1 and 50 ps, loads up to 500 fF and
+       slews up to 5 ns, each bound with its reason in the method, section
+       11. A configuration's ``name`` must equal its file's name, which may
+       hold only letters, digits and ``_ . -``.
+     - tests/test_config.py::test_max_step_just_past_its_upper_bound,
+       ::test_grid_just_past_its_upper_bounds,
+       ::test_name_must_equal_the_files_name,
+       tests/test_cli.py::test_maximum_step_past_its_bound_leaves_the_liberty,
+       ::test_file_whose_name_differs_from_its_configuration.
+   * - RV-4
+     - A configuration at tt with reltol=0.999 overwrote the committed
+       lib/tt_025C_1v80/inv.lib, because Liberty is stored by corner.
+     - serious
+     - Only a configuration with ``sign_off = true`` writes Liberty and
+       Verilog or removes them. Any other configuration writes its report
+       under its own name and keys its pending rows
+       ``config:NAME:CELL/CORNER``, so it never rewrites the sign-off rows of
+       its corner. The key ``views`` became ``tables``, since it only says
+       whether the tables run. Two sign-off configurations at one corner are
+       refused.
+     - tests/test_build.py::test_other_configuration_writes_no_view_and_keeps_the_sign_off_rows
+       (a configuration that is a copy of a sign-off one at tt, served from
+       the cache, so no session runs), tests/test_pending.py::test_configuration_at_a_sign_off_corner_keeps_the_sign_off_rows,
+       tests/test_cli.py::test_two_sign_off_configurations_at_one_corner.
+       The reviewed case with reltol=0.999 itself was not run again, because
+       it costs a session and the rule does not depend on the options.
+   * - RV-5
+     - ``make lib CELLS=th22`` cut five cells out of
+       reports/signoff-typical.md.
+     - minor
+     - A build replaces only the rows of the cells that it built in
+       reports/CONFIG.md, reports/keeper.md and the JSON summary, and keeps
+       every other row. A report that cannot be merged ends the build with
+       one line and exit 2 before any session runs.
+     - tests/test_report.py::test_build_of_th22_keeps_the_five_other_cells_of_the_committed_report,
+       ::test_keeper_build_of_th22_keeps_the_other_cells_of_the_committed_report,
+       ::test_summary_build_of_th22_keeps_inv,
+       ::test_garbled_report_is_refused_by_the_check_and_the_write,
+       tests/test_build.py::test_build_of_one_cell_keeps_the_other_cells_report_rows
+       (this one failed on the old code on its new keyword, not on the rows).
+   * - RV-6
+     - The same configuration given twice ("ValueError: job labels
+       repeated"), a read-only build/ (PermissionError) and ``--lib`` naming
+       a file (NotADirectoryError, after the sessions) ended in tracebacks.
+     - minor
+     - Each ends with one line and exit 2: a cell or configuration given
+       twice before anything else, a build folder that cannot hold its lock
+       when the lock is taken, and an output folder that is a file or cannot
+       be written, or a pending path that is a folder, after the lock and
+       before any session.
+     - tests/test_cli.py::test_configuration_given_twice,
+       ::test_cell_given_twice, ::test_read_only_build_folder (/sys),
+       ::test_output_folder_that_is_a_file (four options),
+       ::test_pending_that_is_a_folder,
+       tests/test_lock.py::test_build_folder_where_no_file_can_be_made,
+       ::test_build_folder_under_a_regular_file.
+   * - RV-7
+     - A sign-off build of a keeper gate without all three sign-off
+       configurations made no keeper check and exited 0 (KR-9).
+     - minor
+     - Such a build exits 1 with the check named as not made, unless it is
+       asked with ``--skip-keeper-check``, which prints the skipped check on
+       its own line. ``make lib`` and ``make check`` never pass it. The
+       widened-keeper fault's rebuild (``make fault-lib``), which signoff
+       runs in CI, does pass it, because that rebuild is th22 at its binding
+       corner alone by design and signoff counts a build that exits non-zero
+       as no catch.
+     - tests/test_build.py::test_sign_off_build_without_all_three_corners_fails_its_keeper_check
+       (with and without the option),
+       ::test_build_without_a_sign_off_configuration_makes_no_keeper_check
+       (passes on the old code too).
+   * - RV-8
+     - .ci/run did not install ``patch``, which the fault test runs. The
+       second capacitance method ran at a fixed 3 ps step. Decks included
+       the cell netlist by its absolute path, so a copied tree could not
+       reuse its cache.
+     - minor
+     - .ci/run installs ``patch`` and the README lists it. The second method
+       takes the configuration's maximum step. A deck names a netlist inside
+       the project by its path from the project's root, which ngspice finds
+       through ``sourcepath`` in the run folder's .spiceinit, and the cache
+       key resolves it against the same root.
+     - tests/test_structure.py::test_ci_installs_every_debian_tool_that_the_tests_run,
+       tests/test_capacitance.py::test_second_method_runs_at_the_configurations_maximum_step,
+       tests/test_decks.py::test_deck_names_the_netlist_inside_the_project_by_its_relative_path,
+       ::test_copied_tree_renders_the_same_deck_and_key.

@@ -318,26 +318,45 @@ bound: a sweep step off its rail, an output that never left its start rail
 came back, a start state not reached, or a table that still misses after
 refinement. The arc or cell is left out of the views and the build goes on.
 
-An input error is a cell netlist that does not fit the project's reader or
-the gate model's pins (section 1). It is found before any session runs.
+An input error is a cell netlist that does not fit the project's reader,
+the gate model's pins (section 1) or the kit's model bins. Every device's
+width and length must fall in exactly one bin of its model in the kit's
+models_fet.spice, so a keeper drawn under the minimum width of 0.42 um is
+refused here instead of stopping ngspice with "could not find a valid
+modelname". Every cell of the build is checked before the build takes its
+lock, and the first input error ends the build with one line and exit 2.
+No view, report or pending row has been touched at that point.
 
-For each of the three, the views stage deletes every view of the cells that it
-was asked to build and did not write in this build (lib/CORNER/CELL.lib and
-verilog/CELL.v), so that no earlier file survives. A left-out arc gets a row
-under ``CELL/CORNER/PIN-OUTPUT/EDGE``, and a left-out cell a row under
-``tethra:liberty:CELL/CORNER/present`` that says whether it was a measured
-miss, a run failure or an input error. The rows are rewritten in key order in
+For a run failure and a measured miss, the views stage deletes every view of
+the cells that it was asked to build and did not write in this build
+(lib/CORNER/CELL.lib and verilog/CELL.v), so that no earlier file survives. A
+left-out arc gets a row under ``CELL/CORNER/PIN-OUTPUT/EDGE``, and a left-out
+cell a row under ``tethra:liberty:CELL/CORNER/present`` that says whether it
+was a measured miss or a run failure. The rows are rewritten in key order in
 the block at the end of signoff/pending, and ``make check`` fails when the
-rebuilt block differs from the committed one. The Verilog view of a written
-cell holds a specify path for every pin whose rise and fall arcs both stand in
-its Liberty.
+rebuilt block differs from the committed one. A run failure caused by a
+signal names it, for ngspice (``killed by signal SIGKILL (9)``) as for a pool
+worker. The Verilog view of a written cell holds a specify path for every pin
+whose rise and fall arcs both stand in its Liberty.
 
-``tethra build`` exits 0 when every cell ran, 1 after a run failure and 2
-after an input error, in each case after finishing the other cells. A user
-error that concerns the whole build (an unknown cell, configuration, corner
-or simulator option, a PDK_ROOT without sky130A, ngspice missing, or a second
-build in the same tree) ends in one line and exit 2 before any file is
-touched.
+``tethra build`` exits 0 when every cell ran, and 1 after a run failure or a
+failed keeper check (section 10), in each case after finishing the other
+cells. A user error ends in one line and exit 2 before any session runs. The
+user errors are: an unknown cell, configuration, corner or simulator option,
+a cell or configuration given twice, a configuration whose step or grid lies
+past its bounds (section 11), two sign-off configurations at one corner, a
+PDK_ROOT without sky130A, ngspice missing, a second build in the same tree, a
+build folder that cannot hold its lock, an output folder (``--lib``,
+``--verilog``, ``--reports``, ``--summary``) that is a file or cannot be
+written, a pending path that is a folder, and a report that the build could
+not merge its rows into. The output folders are checked after the lock is
+taken, by a test file made and removed in the deepest folder that exists, so
+nothing is created for them before the sessions.
+
+The reports (reports/CONFIG.md, reports/keeper.md and the JSON summary) keep
+one set of rows a cell. A build replaces the rows of the cells that it built
+and keeps every other cell's rows, so that a build of one cell leaves the
+rest of the report as it stood.
 
 9 Cache and jobs
 ----------------
@@ -357,9 +376,22 @@ expected records, is moved to build/cache/corrupt/ with a line naming it and
 the reason, and its session runs again once.
 
 A build holds an exclusive lock on build/.lock for its whole run, and a
-second build in the same tree stops with one line naming the holder's pid.
-The kernel drops the lock when its holder exits, so a crashed build leaves no
-stale lock. The default number of workers is the size of the process's CPU
+second build in the same tree stops with one line naming the holder's pid and
+whether it still runs. The kernel drops the lock when the last descriptor of
+its open file is closed, so a crashed build leaves no stale lock, provided
+that no child holds a copy. Pool workers inherit the descriptor at fork and
+close it as they start. Each worker and each ngspice process also takes
+SIGKILL as its parent-death signal (``prctl(PR_SET_PDEATHSIG)``), so a build
+killed with SIGKILL or SIGTERM takes its workers and their ngspice with it.
+Where the pid in the lock file has ended and the lock is still held, the
+message names ``fuser -v`` to find the holder.
+
+A deck names a cell netlist that lies inside the project by its path from the
+project's root (``.include "cells/th22.sp"``). Every run folder's
+``.spiceinit`` sets ngspice's ``sourcepath`` to that root, and the cache key
+resolves such paths against the same root, so a deck and its key stay the
+same when the tree is copied or moved. A netlist outside the project keeps
+its absolute path. The default number of workers is the size of the process's CPU
 affinity set (two under ``taskset -c 0,1``, whatever the machine's core
 count), and the build prints it at start. Sessions are submitted longest
 first, by their count of expected records, with 60 more for each keeper
@@ -443,7 +475,14 @@ flip limit, and the margin is that limit less the chosen width. An empty
 bracket stands in signoff/pending under ``keeper:CELL/PARAMETER``. In a build
 that holds all three sign-off configurations (``sign_off = true``), a chosen
 width that differs from the netlist's ``.param`` by more than 0.01 um is also
-written under that key and makes the build exit 1. ``tethra keeper CELL``
+written under that key and makes the build exit 1. A sign-off build of a
+keeper gate that lacks one of the three sign-off configurations cannot make
+the check, so it names the check as not made and exits 1, unless it is asked
+with ``--skip-keeper-check``, which prints the skipped check on its own line.
+``make`` and ``make check`` build all three and never pass the option. The
+widened-keeper fault's rebuild (``make fault-lib``) passes it, because it
+rebuilds th22 at its binding corner alone and signoff counts a fault build
+that exits non-zero as no catch. ``tethra keeper CELL``
 prints the widths, and ``tethra keeper CELL --write`` writes them into the
 netlist. reports/keeper.md gives every device's hold width, its flip limit at
 each corner, the binding corner, the chosen width and its margin, and the
@@ -465,12 +504,19 @@ stack is drawn twice as wide as th22's, which leaves a bracket of 0.42 to
 11 Corners and configurations
 -----------------------------
 
-The configurations are listed in the table below. The three sign-off
-configurations write Liberty. The four cross-check configurations run the
-corner witness and the sweep at the committed keeper widths and write no view,
-because a ratioed pair is weakest at the skewed corners, and a sweep step off
-its rail there stands in signoff/pending under ``cross-check:CELL/CORNER``
-with its figure. They are not used to size the keepers.
+The configurations are listed in the table below. Only a sign-off
+configuration (``sign_off = true``) writes Liberty and Verilog, because lib/
+is stored by corner and any other configuration at a sign-off corner would
+overwrite the committed views. A build refuses two sign-off configurations at
+one corner. Any other configuration, whether a cross-check, fast-sim or one
+that a user adds, writes its report under its own name and keys its pending
+rows ``config:NAME:CELL/CORNER`` (an arc ``config:NAME:CELL/CORNER/PIN-OUTPUT/EDGE``),
+so its rows never replace those of the sign-off configuration at its corner.
+The four cross-check configurations set ``tables = false`` and run only the
+corner witness and the sweep at the committed keeper widths, because a
+ratioed pair is weakest at the skewed corners. A sweep step off its rail there
+stands in signoff/pending under ``config:NAME:CELL/CORNER`` with its figure.
+They are not used to size the keepers.
 
 =================  ==============  ===============  =========================
 Configuration      Corner          Maximum step     Use
@@ -488,6 +534,27 @@ The maximum step of the cross-check corners was not measured. They take the
 3 ps of the sign-off corners. ``make`` runs every configuration
 of the table in one build, so that the keeper widths are combined and checked
 on every run.
+
+A configuration's ``name`` must equal its file's name and may hold only
+letters, digits and ``_ . -``, because it names the report and keys the
+pending rows. Its step and grid must lie within the bounds listed in the
+table below, each with its reason. A value past a bound ends the build with
+one line and exit 2 before any session runs.
+
+===================  ==============  ==================================================
+Setting              Bounds          Reason
+===================  ==============  ==================================================
+``max_step_ps``      1 to 50 ps      Below 1 ps the step would be finer than the
+                                     transient's 1 ps print step. Past 50 ps one step
+                                     can stride over a whole 50 ps side-input ramp of
+                                     the forced start or the sweep.
+``grid.loads_ff``    up to 500 fF    Ten times the thesis grid's last load (50 fF). A
+                                     point's window grows by 0.04 ns a femtofarad, and a
+                                     load typed in the wrong unit (1 nF) ran for more
+                                     than 8 minutes.
+``grid.slews_ns``    up to 5 ns      Ten times the thesis grid's last slew (0.5 ns). A
+                                     point's ramp lasts slew / 0.6.
+===================  ==============  ==================================================
 
 12 Rules for parts not built yet
 --------------------------------

@@ -3,12 +3,14 @@
 # ----------------------------------------------------------------------------
 import contextlib
 import io
+import os
+import re
 import shutil
 
 import pytest
 
 from conftest import CASES, ahead
-from tethra import build, jobs, tables
+from tethra import build, jobs, pending, request, tables
 from tethra.cache import Cache
 from tethra.ngspice import RunFailure
 
@@ -55,7 +57,7 @@ def from_clean(clean, root):
 def seed(earlier, root, cell):
     """An earlier build's cache entries of one cell, copied under root."""
     folder = root / "build" / "cache"
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     for entry in live_entries(earlier):
         if f'"cell": "{cell}"' in entry.read_text():
             shutil.copy(entry, folder / entry.name)
@@ -103,10 +105,21 @@ def no_keeper(root):
 
 
 @ahead("clean")
-def unbinned(root, clean):
+def signalled(root, clean):
+    """th22's ngspice killed by SIGKILL at its start; inv comes from the clean cache."""
     seed(clean, root, "inv")
     stale_views(root, "th22")
-    return root, run(root, netlists={"th22": CASES / "cells" / "th22_unbinned.sp"})
+    real = shutil.which("ngspice")
+    fake = root / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f'#!/bin/sh\n[ "$1" = -v ] && exec {real} -v\nkill -KILL $$\n')
+    fake.chmod(0o755)
+    path = os.environ["PATH"]
+    os.environ["PATH"] = f"{fake.parent}{os.pathsep}{path}"
+    try:
+        return root, run(root)
+    finally:
+        os.environ["PATH"] = path
 
 
 @ahead("clean")
@@ -186,46 +199,56 @@ def test_cell_with_no_crossing_is_left_out_and_the_other_written(stuck):
     assert f"tethra:liberty:th22/{CORNER}/present  measured miss:" in pending
 
 
-def test_run_failure_removes_the_old_views_and_writes_a_row(unbinned):
-    root, results = unbinned
+def test_run_failure_removes_the_old_views_and_writes_a_row(signalled):
+    root, results = signalled
     lib, verilog = views(root, "th22")
     failure = results["th22"].failure
     assert isinstance(failure, RunFailure)
     assert "th22" in str(failure) and CORNER in str(failure)
-    assert "could not find a valid modelname" in str(failure)
+    assert "SIGKILL" in str(failure)
     assert results["inv"].written
     assert not lib.exists() and not verilog.exists()
     assert f"tethra:liberty:th22/{CORNER}/present  run failure: " in (root / "pending").read_text()
     assert all('"cell": "th22"' not in entry.read_text() for entry in live_entries(root))
 
 
-def test_garbled_netlist_is_an_input_error_that_keeps_the_other_cell(clean, tmp_path):
-    seed(clean, tmp_path, "inv")
-    lib, verilog = stale_views(tmp_path, "th22")
-    results = run(tmp_path, netlists={"th22": CASES / "cells" / "th22_garbled.sp"})
-    failure = results["th22"].failure
-    assert isinstance(failure, build.INPUT_ERRORS)
-    assert "th22_garbled.sp line 28" in str(failure)
-    assert results["inv"].written
-    assert not lib.exists() and not verilog.exists()
-    assert f"tethra:liberty:th22/{CORNER}/present  input error: " in (tmp_path / "pending").read_text()
-
-
-def test_netlist_without_ends_removes_the_old_views_and_writes_a_row(clean, tmp_path):
-    seed(clean, tmp_path, "inv")
-    broken = tmp_path / "th22_no_ends.sp"
+def drawn_th22(tmp_path, old, new):
+    """The drawn th22 netlist with one text replaced, under tmp_path."""
     text = (CASES.parent.parent / "cells" / "th22.sp").read_text()
-    broken.write_text(text.replace(".ends th22", ""))
-    lib, verilog = stale_views(tmp_path, "th22")
+    assert old in text
+    path = tmp_path / "th22_changed.sp"
+    path.write_text(text.replace(old, new, 1))
+    return path
 
-    results = run(tmp_path, netlists={"th22": broken})
-    assert results["th22"].failure is not None
-    assert "th22_no_ends.sp" in str(results["th22"].failure)
-    assert results["inv"].written
-    assert not lib.exists() and not verilog.exists()
-    row = next(line for line in (tmp_path / "pending").read_text().splitlines()
-               if line.startswith(f"tethra:liberty:th22/{CORNER}/present"))
-    assert "th22_no_ends.sp" in row
+
+INPUT_CASES = {
+    "garbled":         (lambda tmp: CASES / "cells" / "th22_garbled.sp", "th22_garbled.sp line 28"),
+    "no ends":         (lambda tmp: drawn_th22(tmp, ".ends th22", ""), "never closed by .ends"),
+    "undefined param": (lambda tmp: drawn_th22(tmp, "keeper_wp=0.42 ", ""),
+                        "uses undefined parameter keeper_wp"),
+    "repeated device": (lambda tmp: drawn_th22(tmp, "XKN n Z", "XKP n Z"), "device XKP given twice"),
+    "keeper under the minimum": (lambda tmp: drawn_th22(tmp, "keeper_wp=0.42", "keeper_wp=0.41"),
+                                 "XKP w=0.41 um is under the kit's minimum width of 0.42 um"),
+    "output under the minimum": (lambda tmp: CASES / "cells" / "th22_unbinned.sp",
+                                 "XON w=0.05 um is under the kit's minimum width"),
+}
+
+
+@pytest.mark.parametrize("case", INPUT_CASES)
+def test_input_error_touches_nothing(tmp_path, case):
+    make, words = INPUT_CASES[case]
+    netlist = make(tmp_path)
+    touched = [*stale_views(tmp_path, "th22"), *stale_views(tmp_path, "inv")]
+    for name in ("pending", "reports/tiny.md", "summary/tiny.json"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("stale\n")
+        touched.append(tmp_path / name)
+
+    with pytest.raises(request.InputError, match=re.escape(words)):
+        run(tmp_path, netlists={"th22": netlist}, summary_root=tmp_path / "summary",
+            report_root=tmp_path / "reports")
+    assert [path.read_text() for path in touched] == ["stale\n"] * len(touched)
+    assert not (tmp_path / "build").exists()
 
 
 def test_arc_left_out_keeps_the_cell_and_its_other_arcs(clean, tmp_path, monkeypatch):
@@ -317,15 +340,30 @@ def test_keeper_width_off_the_bisection_fails_the_check_and_keeps_the_views(wide
         assert (root / "lib" / corner / "th22.lib").is_file()
 
 
-def test_build_without_all_three_corners_says_the_keeper_check_did_not_run(clean, tmp_path):
+@pytest.mark.parametrize("skip", [False, True])
+def test_sign_off_build_without_all_three_corners_fails_its_keeper_check(clean, tmp_path, skip):
     # tiny and tiny_signoff_tt render the same deck, so the clean build's
-    # th22 session serves this build from the cache
+    # sessions serve this build from the cache
     from_clean(clean, tmp_path)
-    built = build.build(["th22"], ["tiny_signoff_tt"], lib_root=tmp_path / "lib",
-                        build_root=tmp_path / "build", config_root=CASES, workers=1)
-    assert built.checks == [] and built.keepers == {}
-    assert built.notes == ["keeper widths not combined or checked: the build lacks "
-                           "ss_125C_1v60, ff_n40C_1v95"]
+    built = build.build(["inv", "th22"], ["tiny_signoff_tt"], lib_root=tmp_path / "lib",
+                        build_root=tmp_path / "build", config_root=CASES, workers=1,
+                        skip_keeper_check=skip)
+    lacks = "the build lacks a sign-off configuration at ss_125C_1v60, ff_n40C_1v95"
+    assert built.keepers == {}
+    if skip:
+        assert built.checks == [] and built.notes == [f"keeper check skipped: th22: {lacks}"]
+    else:
+        assert built.notes == []
+        assert built.checks == [("th22", None, f"not made, {lacks}; --skip-keeper-check "
+                                               "builds without it")]
+    assert (tmp_path / "lib" / CORNER / "th22.lib").is_file()
+
+
+def test_build_without_a_sign_off_configuration_makes_no_keeper_check(clean, tmp_path):
+    from_clean(clean, tmp_path)
+    built = build.build(["th22"], ["tiny_other"], build_root=tmp_path / "build",
+                        lib_root=tmp_path / "lib", config_root=CASES, workers=1)
+    assert built.checks == [] and built.notes == []
 
 
 def test_no_keeper_cell_is_left_out_at_the_hold_corner(no_keeper):
@@ -336,3 +374,44 @@ def test_no_keeper_cell_is_left_out_at_the_hold_corner(no_keeper):
     assert [m.key for m in result.misses] == ["tethra:liberty:th22/ss_125C_1v60/present"]
     assert result.misses[0].reason.startswith("DC hold fails in 2 held states, first 01 holding Z=0")
     assert not lib.exists()
+
+
+# ----------------------------------------------------------------------------
+# Configurations that are not sign-off ones
+# ----------------------------------------------------------------------------
+def test_other_configuration_writes_no_view_and_keeps_the_sign_off_rows(clean, stuck, tmp_path):
+    # tiny_other renders the decks of tiny, so the stuck and clean builds serve it
+    seed(stuck[0], tmp_path, "th22")
+    seed(clean, tmp_path, "inv")
+    committed = [*stale_views(tmp_path, "inv"), *stale_views(tmp_path, "th22")]
+    pending_path = tmp_path / "pending"
+    pending.write(pending_path, [(pending.cell_key("th22", CORNER), "measured miss: signed")],
+                  [pending.cell_scope("th22", CORNER)])
+
+    built = build.build(["inv", "th22"], "tiny_other", lib_root=tmp_path / "lib",
+                        verilog_root=tmp_path / "verilog", pending_path=pending_path,
+                        netlists={"th22": CASES / "cells" / "th22_stuck.sp"},
+                        build_root=tmp_path / "build", config_root=CASES, workers=1,
+                        report_root=tmp_path / "reports")
+    results = built.results["tiny_other"]
+    assert not results["inv"].written and results["inv"].misses == []
+    assert [m.key for m in results["th22"].misses] == [f"config:tiny_other:th22/{CORNER}"]
+    assert [path.read_text() for path in committed] == ["stale\n"] * 4
+    rows = pending_path.read_text()
+    assert f"tethra:liberty:th22/{CORNER}/present  measured miss: signed" in rows
+    assert f"config:tiny_other:th22/{CORNER}  measured miss: truth sweep fails" in rows
+    assert sorted(p.name for p in (tmp_path / "reports").iterdir()) == ["tiny_other.md"]
+
+
+# ----------------------------------------------------------------------------
+# Reports of a build of some cells
+# ----------------------------------------------------------------------------
+def test_build_of_one_cell_keeps_the_other_cells_report_rows(clean, tmp_path):
+    from_clean(clean, tmp_path)
+    report_path = tmp_path / "reports" / "tiny.md"
+    run(tmp_path, report_root=tmp_path / "reports", skip_keeper_check=True)
+    both = report_path.read_text()
+    assert both.count("| inv |") >= 3 and both.count("| th22 |") >= 3
+
+    run(tmp_path, cells=("th22",), report_root=tmp_path / "reports", skip_keeper_check=True)
+    assert report_path.read_text() == both

@@ -1,6 +1,9 @@
 # ----------------------------------------------------------------------------
 # test_capacitance.py: charge to capacitance and the second method
 # ----------------------------------------------------------------------------
+import dataclasses
+import re
+
 import pytest
 
 from conftest import ahead, kit_header
@@ -181,3 +184,11 @@ def test_capacitance_command_user_errors_end_in_one_line(argv, words, capsys, tm
     for word in words:
         assert word in lines[0], err
     assert not (tmp_path / "build").exists()
+
+
+def test_second_method_runs_at_the_configurations_maximum_step(typical, header):
+    coarse = dataclasses.replace(typical, max_step_ps=5.0)
+    deck, _ = capacitance.second_method_deck("th22", "A", coarse, header)
+    steps = re.findall(r"^tran 1p \S+ 0 (\S+)$", deck, re.MULTILINE)
+    assert steps and set(steps) == {"5p"}
+    assert '.include "cells/th22.sp"' in deck and '.include "cells/inv.sp"' in deck

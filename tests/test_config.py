@@ -324,7 +324,7 @@ def test_model_library_found():
 def test_sign_off_configurations(name, corner, temp, vdd):
     cfg = config.load(name)
     assert (cfg.corner.name, cfg.corner.temp, cfg.corner.vdd) == (corner, temp, vdd)
-    assert cfg.sign_off and cfg.views and cfg.max_step_ps == 3.0
+    assert cfg.sign_off and cfg.tables and cfg.max_step_ps == 3.0
     assert cfg.slews_ns == THESIS_SLEWS_NS and cfg.loads_ff == THESIS_LOADS_FF
 
 
@@ -334,7 +334,7 @@ def test_sign_off_configurations(name, corner, temp, vdd):
 def test_cross_check_configurations_write_no_view(name, process, temp):
     cfg = config.load(name)
     assert (cfg.corner.process, cfg.corner.temp) == (process, temp)
-    assert not cfg.views and not cfg.sign_off
+    assert not cfg.tables and not cfg.sign_off
 
 
 def with_line(tmp_path, name, line):
@@ -354,7 +354,7 @@ def test_max_step_just_below_the_one_picosecond_step(tmp_path, line, accepted):
         assert config.load("step", root=tmp_path).max_step_ps == accepted
 
 
-@pytest.mark.parametrize("line", ['sign_off = "yes"', "views = 1", "sign_off = 0"])
+@pytest.mark.parametrize("line", ['sign_off = "yes"', "tables = 1", "sign_off = 0"])
 def test_flags_must_be_true_or_false(tmp_path, line):
     with_line(tmp_path, "flag", line)
     with pytest.raises(ConfigError, match="is not true or false"):
@@ -365,3 +365,45 @@ def test_unknown_key_is_refused(tmp_path):
     with_line(tmp_path, "extra", "max_step = 3")
     with pytest.raises(ConfigError, match="configs/extra.toml: unknown key max_step"):
         config.load("extra", root=tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Bounds and names
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("line, accepted", [
+    ("max_step_ps = 50", 50.0), ("max_step_ps = 50.001", None), ("max_step_ps = 1e9", None)])
+def test_max_step_just_past_its_upper_bound(tmp_path, line, accepted):
+    with_line(tmp_path, "step", line)
+    if accepted is None:
+        with pytest.raises(ConfigError, match="max_step_ps .* is past the bound of 50 ps"):
+            config.load("step", root=tmp_path)
+    else:
+        assert config.load("step", root=tmp_path).max_step_ps == accepted
+
+
+@pytest.mark.parametrize("slews, loads, refused", [
+    ("[0.01, 5.0]", "[1.4, 500.0]", None),
+    ("[0.01, 5.001]", LOADS, "grid.slews_ns holds 5.001 ns, past the bound of 5 ns"),
+    (SLEWS, "[1.4, 500.1]", "grid.loads_ff holds 500.1 fF, past the bound of 500 fF"),
+    (SLEWS, "[1.4, 1e6]", "grid.loads_ff holds 1e\\+06 fF, past the bound of 500 fF")])
+def test_grid_just_past_its_upper_bounds(tmp_path, slews, loads, refused):
+    grid_config(tmp_path, "wide", slews, loads)
+    if refused is None:
+        cfg = config.load("wide", root=tmp_path)
+        assert (cfg.slews_ns[-1], cfg.loads_ff[-1]) == (5.0, 500.0)
+    else:
+        with pytest.raises(ConfigError, match=f"configs/wide.toml: {refused}"):
+            config.load("wide", root=tmp_path)
+
+
+def test_name_must_equal_the_files_name(tmp_path):
+    write_config(tmp_path, "copy", GOOD.format(name="signoff-typical", slews=SLEWS, loads=LOADS))
+    with pytest.raises(ConfigError, match="configs/copy.toml: name 'signoff-typical' differs "
+                                          "from the file's name 'copy'"):
+        config.load("copy", root=tmp_path)
+
+
+@pytest.mark.parametrize("name", ["", "a b", "../configs/tiny", "x:y", 3])
+def test_configuration_name_of_a_file_and_a_key(name):
+    with pytest.raises(ConfigError, match="may hold only letters, digits and _ . -"):
+        config.load(name, root=CASES)

@@ -2,11 +2,12 @@
 # test_decks.py: session deck rendering
 # ----------------------------------------------------------------------------
 import re
+import shutil
 
 import pytest
 
 from conftest import CASES
-from tethra import cells, decks, gates
+from tethra import cache, cells, decks, gates, ngspice
 
 
 @pytest.mark.parametrize("cell", ["inv", "th22"])
@@ -190,3 +191,38 @@ def test_garbled_point_ids_fail(identifier):
 def test_point_id_of_no_arc_fails():
     with pytest.raises(ValueError, match="names no arc and side state"):
         decks.point_from_id(gates.gate("th22"), "C.rise.B1.s0.0192.l2.54")
+
+
+# ----------------------------------------------------------------------------
+# Netlist path of a moved tree
+# ----------------------------------------------------------------------------
+def test_deck_names_the_netlist_inside_the_project_by_its_relative_path(typical, header):
+    deck = decks.render("th22", typical, header).deck
+    assert '.include "cells/th22.sp"' in deck
+    assert str(ngspice.SOURCE_ROOT) not in deck
+
+
+def test_netlist_outside_the_project_keeps_its_absolute_path(typical, header, tmp_path):
+    netlist = tmp_path / "th22.sp"
+    shutil.copy(ngspice.SOURCE_ROOT / "cells" / "th22.sp", netlist)
+    deck = decks.render("th22", typical, header, netlist).deck
+    assert f'.include "{netlist.resolve()}"' in deck
+
+
+def test_copied_tree_renders_the_same_deck_and_key(typical, header, tmp_path, monkeypatch):
+    version = ngspice.ngspice_version()
+    deck = decks.render("th22", typical, header).deck
+    before = cache.key(deck, version)
+
+    copy = tmp_path / "copy"
+    shutil.copytree(ngspice.SOURCE_ROOT / "cells", copy / "cells")
+    monkeypatch.setattr(cells, "CELLS_DIR", copy / "cells")
+    monkeypatch.setattr(decks, "SOURCE_ROOT", copy)
+    moved = decks.render("th22", typical, header).deck
+    assert moved == deck
+    assert cache.key(moved, version, base_dir=copy) == before
+
+    # a changed netlist in the copy changes the key
+    text = (copy / "cells" / "th22.sp").read_text()
+    (copy / "cells" / "th22.sp").write_text(text.replace("w=0.65", "w=0.66"))
+    assert cache.key(moved, version, base_dir=copy) != before

@@ -2,6 +2,8 @@
 # test_jobs.py: parallel jobs, caching and progress
 # ----------------------------------------------------------------------------
 import os
+import shutil
+import signal
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -19,6 +21,7 @@ from tethra.ngspice import Expect, Record, RunFailure, ngspice_version
 # Fixtures
 # ----------------------------------------------------------------------------
 CASES  = Path(__file__).resolve().parent / "cases" / "ngspice"
+BIN    = Path(__file__).resolve().parent / "cases" / "bin"
 CORNER = "tt_025C_1v80"
 
 RC_EXPECTS = [Expect("grid", "s1", ("cload", "delay", "slew"), echo={"cload": 10e-15}),
@@ -357,7 +360,7 @@ def test_second_build_stops_with_message(tmp_path):
 
     with build_lock(root):
         assert probe(root) == [f"{root / '.lock'} is held by another tethra build "
-                               f"(pid {os.getpid()}); wait for it to finish"]
+                               f"(pid {os.getpid()}, running); wait for it to finish"]
 
     assert probe(root) == ["taken"]
 
@@ -367,7 +370,7 @@ def test_lock_of_a_killed_build_does_not_block(tmp_path):
     holder = subprocess.Popen([sys.executable, "-c", LOCK_HOLDER, str(root)],
                               stdin=subprocess.PIPE, stdout=subprocess.PIPE, text=True)
     assert holder.stdout.readline() == "held\n"
-    with pytest.raises(BuildLocked, match=f"pid {holder.pid}"):
+    with pytest.raises(BuildLocked, match=f"pid {holder.pid}, running"):
         with build_lock(root):
             pass
 
@@ -389,3 +392,29 @@ def test_pid_left_in_lock_file_does_not_block(tmp_path):
     with build_lock(root):
         assert probe(root)[0].startswith(f"{root / '.lock'} is held")
     assert probe(root) == ["taken"]
+
+
+# ----------------------------------------------------------------------------
+# Workers killed by a signal
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def fake(monkeypatch):
+    """Put the fake ngspice first on PATH; returns a function that picks its part."""
+    monkeypatch.setenv("TETHRA_REAL_NGSPICE", shutil.which("ngspice"))
+    monkeypatch.setenv("PATH", f"{BIN}{os.pathsep}{os.environ['PATH']}")
+    return lambda part: monkeypatch.setenv("TETHRA_FAKE", part)
+
+
+def kill_worker(session, records):
+    os.kill(os.getpid(), signal.SIGKILL)
+
+
+def test_worker_killed_by_a_signal_names_it(tmp_path, fake):
+    fake("sync")
+    job = Job("th22", CORNER, "* killed worker\n.end\n", [], "killed", follow=kill_worker)
+
+    results = run_jobs([job], 1, tmp_path / "cache", tmp_path / "runs")
+
+    assert isinstance(results["killed"], RunFailure)
+    assert results["killed"].message == "worker pool broken: a worker was killed by " \
+                                        "signal SIGKILL (9)"

@@ -7,7 +7,7 @@ import shutil
 import pytest
 
 from conftest import CASES
-from tethra import cells, config, decks, gates, keeper, netlist
+from tethra import cells, config, decks, gates, keeper, keeper_check, netlist
 from tethra.ngspice import Record, RunFailure
 
 TH22 = cells.cell("th22")
@@ -308,7 +308,7 @@ def test_confirmation_that_contradicts_the_bracket_fails_the_keeper_check(odd):
         cfgs.append(cfg)
 
     built = build.Built(results=results)
-    build.combine_keepers(built, cfgs, {})
+    keeper_check.combine(built, cfgs, {})
     pmos, nmos = built.keepers["th22"]
     assert keeper.contradicted([pmos, nmos]) == [pmos]
     assert len(pmos.contradictions) == 3 and pmos.miss is None

@@ -4,6 +4,7 @@
 import math
 import os
 import pickle
+import shutil
 from pathlib import Path
 
 import pytest
@@ -409,6 +410,17 @@ def test_run_syntax_error(tmp_path):
             [Expect("grid", "s1", ("cload",))], CELL, CORNER)
 
     assert "no_such_cell" in str(caught.value) and str(caught.value).startswith("th22 ")
+
+
+def test_run_killed_by_a_signal_names_it(tmp_path, monkeypatch):
+    bin_folder = Path(__file__).resolve().parent / "cases" / "bin"
+    monkeypatch.setenv("TETHRA_REAL_NGSPICE", shutil.which("ngspice"))
+    monkeypatch.setenv("TETHRA_FAKE", "kill")
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+
+    caught = run_failure("rc_pwl.sp", RC_EXPECTS, tmp_path / "run")
+
+    assert caught.message == "ngspice killed by signal SIGKILL (9)"
 
 
 def test_missing_ngspice(tmp_path, monkeypatch):

@@ -2,6 +2,7 @@
 # test_ngspice_session.py: pipe-mode sessions and their rounds
 # ----------------------------------------------------------------------------
 import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -173,3 +174,36 @@ def test_sync_after_a_message_without_newline(tmp_path, monkeypatch):
     with Session(DECK, tmp_path / "run", "rc", "tt") as session:
         assert session.start([]) == []
     assert "Note: cut short@@sync 0" in (tmp_path / "run" / "stdout.txt").read_text()
+
+
+# ----------------------------------------------------------------------------
+# ngspice killed by a signal
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def fake(monkeypatch):
+    """Put the fake ngspice first on PATH; returns a function that picks its part."""
+    folder = Path(__file__).resolve().parent / "cases" / "bin"
+    monkeypatch.setenv("TETHRA_REAL_NGSPICE", shutil.which("ngspice"))
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return lambda part: monkeypatch.setenv("TETHRA_FAKE", part)
+
+
+def test_killed_before_a_round_finished_names_the_signal(tmp_path, fake):
+    fake("kill")
+    with pytest.raises(RunFailure) as caught:
+        with Session(DECK, tmp_path / "run", "rc", "tt") as session:
+            session.start([])
+
+    assert _failure(caught, tmp_path / "run").message == \
+        "ngspice ended before round 0 finished, killed by signal SIGKILL (9)"
+
+
+def test_killed_at_close_names_the_signal(tmp_path, fake):
+    fake("kill-at-quit")
+    with Session(DECK, tmp_path / "run", "rc", "tt") as session:
+        assert session.start([]) == []
+        with pytest.raises(RunFailure) as caught:
+            session.close()
+
+    assert _failure(caught, tmp_path / "run").message == \
+        "ngspice killed by signal SIGKILL (9) as it closed"

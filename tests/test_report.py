@@ -2,14 +2,21 @@
 # test_report.py: characterisation report of one build
 # ----------------------------------------------------------------------------
 import json
+import re
+import shutil
+from types import SimpleNamespace
 
 import pytest
 
-from tethra import report
+from tethra import cells, gates, keeper, report, screening
 from tethra.pending import Miss
 from tethra.report import CellResult, Grid, Sweep, Witness
 
-CONFIG = "signoff-typical"
+CONFIG    = "signoff-typical"
+SECTIONS  = ("## 1 Cells", "## 2 Pin capacitance", "## 3 Table axes", "## 4 Side states",
+             "## 5 Misses and failures")
+KEEPERS   = ("## 1 Brackets", "## 2 Confirmation and model bins", "## 3 Probe cost")
+COMMITTED = cells.CELLS_DIR.parent / "reports"
 
 
 # ----------------------------------------------------------------------------
@@ -32,6 +39,31 @@ def inv_result():
     return CellResult("inv", "tt_025C_1v80", failure=RuntimeError("ngspice exited with status 1"))
 
 
+def screens(name):
+    return {(arc.pin, arc.input_edge): screening.Screen(arc, arc.side_states, "one side state")
+            for arc in gates.gate(name).arcs()}
+
+
+def inv_full():
+    capacitance = {"A": {"rise_capacitance": 0.002063, "fall_capacitance": 0.002062,
+                         "capacitance": 0.0020625}}
+    miss = Miss("inv/tt_025C_1v80/A-Z/fall", "no output fall crossing (slew)")
+    return CellResult("inv", "tt_025C_1v80", written=True, misses=[miss],
+                      witness=Witness(476.9, 133.7), sweep=Sweep(2, 0),
+                      grid=Grid((), (), (0.3805,), (), 1), capacitance_pf=capacitance,
+                      screens=screens("inv"))
+
+
+def th22_rebuilt():
+    capacitance = {
+        "A": {"rise_capacitance": 0.002975, "fall_capacitance": 0.003021, "capacitance": 0.002998},
+        "B": {"rise_capacitance": 0.002995, "fall_capacitance": 0.002831, "capacitance": 0.002913},
+    }
+    return CellResult("th22", "tt_025C_1v80", written=True, witness=Witness(476.9, 133.7),
+                      sweep=Sweep(16, 0), grid=Grid((), (), (), (), 0),
+                      capacitance_pf=capacitance, screens=screens("th22"))
+
+
 @pytest.fixture
 def text():
     return report.render({"th22": th22_result(), "inv": inv_result()}, CONFIG)
@@ -43,6 +75,24 @@ def section(text, title):
     end = next((n for n in range(start + 1, len(lines)) if lines[n].startswith("## ")),
                len(lines))
     return [line for line in lines[start + 1:end] if line.startswith("| ")]
+
+
+def cell_of(row):
+    return row.split("|")[1].strip().rsplit(":", 1)[-1].split("/")[0]
+
+
+def rows_of(text, title, name):
+    return [row for row in section(text, title)[2:] if cell_of(row) == name]
+
+
+def refused(path, call, fragment):
+    """The call raises one line naming path and fragment, and leaves the file as it was."""
+    before = path.read_bytes()
+    with pytest.raises(report.ReportError, match=re.escape(fragment)) as error:
+        call()
+    assert str(path) in str(error.value)
+    assert "\n" not in str(error.value)
+    assert path.read_bytes() == before
 
 
 # ----------------------------------------------------------------------------
@@ -90,14 +140,87 @@ def test_clean_build():
     result.misses = []
     text = report.render({"th22": result}, CONFIG)
     assert section(text, "## 5 Misses and failures") == []
-    assert "The build had no measured miss and no run failure." in text
+    assert "No cell of this configuration had a measured miss or a run failure." in text
 
 
-def test_write(tmp_path):
+def test_write_orders_the_cells_and_leaves_no_temporary(tmp_path):
     path = tmp_path / "reports" / "signoff-typical.md"
-    results = {"th22": th22_result(), "inv": inv_result()}
-    report.write(path, results, CONFIG)
-    assert path.read_text() == report.render(results, CONFIG)
+    report.write(path, {"th22": th22_result(), "inv": inv_result()}, CONFIG)
+    text = path.read_text()
+    assert text.splitlines()[0] == f"# Characterisation report, configuration {CONFIG}"
+    assert section(text, "## 1 Cells")[2:] == [
+        "| inv | tt_025C_1v80 | no | - of - | - | - | - |",
+        "| th22 | tt_025C_1v80 | yes | 0 of 24 | 412.3 | 187.7 | 1 |",
+    ]
+    assert section(text, "## 5 Misses and failures")[2:] == [
+        "| inv | run failure: ngspice exited with status 1 |",
+        "| tethra:liberty:th22/tt_025C_1v80/A-Z/rise | no output rise crossing (delay) at side B=1 |",
+    ]
+    assert [p.name for p in path.parent.iterdir()] == ["signoff-typical.md"]
+
+
+# ----------------------------------------------------------------------------
+# Merge with the report already written
+# ----------------------------------------------------------------------------
+def test_build_of_th22_keeps_inv_rows_and_replaces_th22_rows(tmp_path):
+    path = tmp_path / "signoff-typical.md"
+    report.write(path, {"inv": inv_full(), "th22": th22_result()}, CONFIG)
+    before = path.read_text()
+    report.write(path, {"th22": th22_rebuilt()}, CONFIG)
+    text = path.read_text()
+
+    fresh = report.render({"th22": th22_rebuilt()}, CONFIG)
+    for title in SECTIONS:
+        assert rows_of(text, title, "inv") == rows_of(before, title, "inv") != [], title
+        assert rows_of(text, title, "th22") == rows_of(fresh, title, "th22"), title
+    assert "tethra:liberty:th22/tt_025C_1v80/A-Z/rise" not in text
+    assert text == report.render({"inv": inv_full(), "th22": th22_rebuilt()}, CONFIG)
+
+
+def test_build_of_inv_after_th22_gives_the_file_of_one_build_of_both(tmp_path):
+    path = tmp_path / "signoff-typical.md"
+    report.write(path, {"th22": th22_result()}, CONFIG)
+    report.write(path, {"inv": inv_full()}, CONFIG)
+    assert path.read_text() == report.render({"inv": inv_full(), "th22": th22_result()}, CONFIG)
+
+
+def test_build_of_th22_keeps_the_five_other_cells_of_the_committed_report(tmp_path):
+    path = tmp_path / "signoff-typical.md"
+    shutil.copy(COMMITTED / "signoff-typical.md", path)
+    before = path.read_text()
+    report.write(path, {"th22": th22_result()}, CONFIG)
+    text = path.read_text()
+
+    fresh = report.render({"th22": th22_result()}, CONFIG)
+    assert [cell_of(row) for row in section(text, "## 1 Cells")[2:]] == list(cells.OWN_CELLS)
+    for title in SECTIONS:
+        assert [r for r in section(text, title)[2:] if cell_of(r) != "th22"] == \
+               [r for r in section(before, title)[2:] if cell_of(r) != "th22"], title
+        assert rows_of(text, title, "th22") == rows_of(fresh, title, "th22"), title
+
+
+def test_misses_rows_of_cells_not_built_are_kept(tmp_path):
+    path = tmp_path / "cross-sf-hot.md"
+    th23 = CellResult("th23", "sf_125C_1v60",
+                      misses=[Miss("config:cross-sf-hot:th23/sf_125C_1v60", "left out")])
+    th22 = CellResult("th22", "sf_125C_1v60",
+                      misses=[Miss("th22/sf_125C_1v60/A-Z/rise", "no output rise crossing")])
+    report.write(path, {"th23": th23, "th22": th22, "inv": inv_result()}, "cross-sf-hot")
+    report.write(path, {"th22": CellResult("th22", "sf_125C_1v60")}, "cross-sf-hot")
+    assert section(path.read_text(), "## 5 Misses and failures")[2:] == [
+        "| inv | run failure: ngspice exited with status 1 |",
+        "| config:cross-sf-hot:th23/sf_125C_1v60 | left out |",
+    ]
+
+
+def test_misses_section_says_so_when_the_merged_table_is_empty(tmp_path):
+    path = tmp_path / "signoff-typical.md"
+    report.write(path, {"th22": th22_result()}, CONFIG)
+    report.write(path, {"th22": th22_rebuilt()}, CONFIG)
+    text = path.read_text()
+    assert section(text, "## 5 Misses and failures") == []
+    assert text.endswith("## 5 Misses and failures\n\n"
+                         "No cell of this configuration had a measured miss or a run failure.\n")
 
 
 def test_summary_holds_the_typed_fields(tmp_path):
@@ -113,7 +236,6 @@ def test_summary_holds_the_typed_fields(tmp_path):
 
 
 def test_side_states_section_names_the_states_run_and_why():
-    from tethra import gates, screening
     th23 = gates.gate("th23")
     arc = next(a for a in th23.arcs() if a.pin == "A" and a.input_edge == "rise")
     result = th22_result()
@@ -121,3 +243,198 @@ def test_side_states_section_names_the_states_run_and_why():
                                                       "B1C0 is the slowest at all five", 80)}
     rows = section(report.render({"th23": result}, CONFIG), "## 4 Side states")
     assert rows[2:] == ["| th23 | A rise | B1C0 | 2 | 80 | B1C0 is the slowest at all five |"]
+
+
+# ----------------------------------------------------------------------------
+# Keeper report
+# ----------------------------------------------------------------------------
+CORNERS = {"signoff-typical": "tt_025C_1v80", "slow-sign-off": "ss_125C_1v60",
+           "keeper-flip":     "ff_n40C_1v95"}
+XKP     = cells.Keeper("XKP", "sky130_fd_pr__pfet_01v8_hvt", "keeper_wp", 0.42, 0.15, 0)
+XKN     = cells.Keeper("XKN", "sky130_fd_pr__nfet_01v8", "keeper_wn", 0.42, 1.0, 1)
+
+
+@pytest.fixture
+def bins(monkeypatch):
+    """Model bins from a stand-in, so that the keeper report needs no kit."""
+    monkeypatch.setattr(report.kit, "model_bin",
+                        lambda model, width, length: SimpleNamespace(name=f"{model}.{width:g}"))
+
+
+def keeper_choice(device, width):
+    limits = {corner: keeper.Limit(width, width + 0.006) for corner in CORNERS.values()}
+    confirms = {corner: [keeper.Confirmation(round(0.9 * width, 4), True, True)]
+                for corner in CORNERS.values()}
+    return keeper.Choice(device, keeper.Hold(0.42, True), limits, "ss_125C_1v60", 0.42,
+                         width - 0.42, confirms=confirms)
+
+
+def keeper_build(widths, probes):
+    """Built and configurations of a build that combined the keeper widths of these cells."""
+    cfgs = [SimpleNamespace(name=name, corner=SimpleNamespace(name=corner))
+            for name, corner in CORNERS.items()]
+    results = {cfg.name: {name: CellResult(name, cfg.corner.name,
+                                           keeper=keeper.CornerResult(cfg.corner.name,
+                                                                      probes=probes,
+                                                                      seconds=3.5))
+                          for name in widths}
+               for cfg in cfgs}
+    keepers = {name: [keeper_choice(XKP, width), keeper_choice(XKN, width / 3)]
+               for name, width in widths.items()}
+    return SimpleNamespace(keepers=keepers, results=results), cfgs
+
+
+def by_cell(rows):
+    return sorted(rows, key=lambda row: cells.OWN_CELLS.index(cell_of(row)))
+
+
+def test_keeper_build_of_th23_keeps_th22_rows(tmp_path, bins):
+    path = tmp_path / "keeper.md"
+    report.write_keeper(path, *keeper_build({"th22": 2.461, "th23": 2.454}, 24))
+    before = path.read_text()
+    again = keeper_build({"th23": 2.5}, 26)
+    report.write_keeper(path, *again)
+    text = path.read_text()
+
+    fresh = report.render_keeper(*again)
+    for title in KEEPERS:
+        assert rows_of(text, title, "th22") == rows_of(before, title, "th22") != [], title
+        assert rows_of(text, title, "th23") == rows_of(fresh, title, "th23") != [], title
+        assert rows_of(text, title, "th23") != rows_of(before, title, "th23"), title
+        assert section(text, title)[2:] == by_cell(section(text, title)[2:]), title
+
+
+def test_keeper_build_of_th22_after_th23_gives_the_rows_of_one_build_of_both(tmp_path, bins):
+    path = tmp_path / "keeper.md"
+    report.write_keeper(path, *keeper_build({"th23": 2.454}, 24))
+    report.write_keeper(path, *keeper_build({"th22": 2.461}, 24))
+    text = path.read_text()
+
+    both = report.render_keeper(*keeper_build({"th22": 2.461, "th23": 2.454}, 24))
+    for title in KEEPERS:
+        assert section(text, title)[2:] == by_cell(section(both, title)[2:]), title
+
+
+def test_keeper_build_of_th22_keeps_the_other_cells_of_the_committed_report(tmp_path, bins):
+    path = tmp_path / "keeper.md"
+    shutil.copy(COMMITTED / "keeper.md", path)
+    before = path.read_text()
+    report.write_keeper(path, *keeper_build({"th22": 2.461}, 24))
+    text = path.read_text()
+
+    for title in KEEPERS:
+        for name in ("th23", "th33", "th34w2"):
+            assert rows_of(text, title, name) == rows_of(before, title, name) != [], title
+        assert rows_of(text, title, "th22") != rows_of(before, title, "th22"), title
+
+
+# ----------------------------------------------------------------------------
+# Summary merge
+# ----------------------------------------------------------------------------
+def as_json(result):
+    return json.loads(json.dumps(result.as_dict()))
+
+
+def test_summary_build_of_th22_keeps_inv(tmp_path):
+    path = tmp_path / "summary" / "signoff-typical.json"
+    report.write_summary(path, {"th22": th22_result(), "inv": inv_full()})
+    report.write_summary(path, {"th22": th22_rebuilt()})
+    summary = json.loads(path.read_text())
+    assert list(summary) == ["inv", "th22"]
+    assert summary == {"inv": as_json(inv_full()), "th22": as_json(th22_rebuilt())}
+
+
+def test_summary_of_inv_after_th22_is_the_summary_of_one_build_of_both(tmp_path):
+    path = tmp_path / "after.json"
+    report.write_summary(path, {"th22": th22_result()})
+    report.write_summary(path, {"inv": inv_full()})
+    once = tmp_path / "once.json"
+    report.write_summary(once, {"th22": th22_result(), "inv": inv_full()})
+    assert list(json.loads(path.read_text())) == ["inv", "th22"]
+    assert path.read_text() == once.read_text()
+
+
+# ----------------------------------------------------------------------------
+# Files that can't be merged
+# ----------------------------------------------------------------------------
+INV_PINS = "| inv | A | 2.063 | 2.062 | 2.062 |"
+
+
+@pytest.mark.parametrize("old, new, fragment", [
+    ("## 3 Table axes\n", "", "section '## 3 Table axes' missing"),
+    ("## 4 Side states", "## 1 Cells", "section '## 1 Cells' appears twice"),
+    ("| Cell | Pin | Rise | Fall | Mean |\n", "",
+     "section '## 2 Pin capacitance' has no table header"),
+    ("| Cell | Pin | Rise | Fall | Mean |\n| --- | --- | --- | --- | --- |\n",
+     "| Cell | Pin | Rise | Fall | Mean |\n", "no rule line under the table header"),
+    (INV_PINS, "| inv | A | 2.063 | 2.062 |",
+     "table row of 4 columns in '## 2 Pin capacitance', whose table has 5"),
+    (INV_PINS, INV_PINS + " 2.062 |",
+     "table row of 6 columns in '## 2 Pin capacitance', whose table has 5"),
+    (INV_PINS, INV_PINS[:-2], "table line does not parse"),
+    (INV_PINS, "|  | A | 2.063 | 2.062 | 2.062 |", "table row without a cell"),
+    ("## 5 Misses and failures\n", "## 5 Misses and failures\n\n| th12 | left out |\n",
+     "table line outside the table of '## 5 Misses and failures'"),
+])
+def test_garbled_report_is_refused_by_the_check_and_the_write(tmp_path, old, new, fragment):
+    path = tmp_path / "signoff-typical.md"
+    report.write(path, {"inv": inv_full(), "th22": th22_result()}, CONFIG)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    refused(path, lambda: report.check(path, "config"), fragment)
+    refused(path, lambda: report.write(path, {"th22": th22_rebuilt()}, CONFIG), fragment)
+
+
+def test_misses_section_without_its_table_or_sentence_is_refused(tmp_path):
+    path = tmp_path / "signoff-typical.md"
+    report.write(path, {"th22": th22_rebuilt()}, CONFIG)
+    path.write_text(path.read_text().replace("No cell of this configuration", "No cell"))
+    fragment = "section '## 5 Misses and failures' has no table header"
+    refused(path, lambda: report.check(path, "config"), fragment)
+    refused(path, lambda: report.write(path, {"inv": inv_full()}, CONFIG), fragment)
+
+
+def test_garbled_keeper_report_is_refused(tmp_path, bins):
+    path = tmp_path / "keeper.md"
+    built, cfgs = keeper_build({"th22": 2.461}, 24)
+    report.write_keeper(path, built, cfgs)
+    path.write_text(path.read_text().replace("## 2 Confirmation and model bins", "## 2 Bins"))
+    fragment = "section '## 2 Confirmation and model bins' missing"
+    refused(path, lambda: report.check(path, "keeper"), fragment)
+    refused(path, lambda: report.write_keeper(path, *keeper_build({"th23": 2.454}, 24)),
+            fragment)
+
+
+@pytest.mark.parametrize("text, fragment", [
+    ("[1, 2]",         "not a JSON object of cells"),
+    ('{"th22": 3}',    "not a JSON object of cells"),
+    ('{"th22": {}',    "not JSON"),
+    ("",               "not JSON"),
+])
+def test_garbled_summary_is_refused(tmp_path, text, fragment):
+    path = tmp_path / "signoff-typical.json"
+    path.write_text(text)
+    refused(path, lambda: report.check(path, "summary"), fragment)
+    refused(path, lambda: report.write_summary(path, {"th22": th22_result()}), fragment)
+
+
+@pytest.mark.parametrize("kind", ["config", "keeper", "summary"])
+def test_absent_file_passes_the_check(tmp_path, kind):
+    assert report.check(tmp_path / "absent", kind) is None
+    assert not (tmp_path / "absent").exists()
+
+
+def test_unknown_kind_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="unknown report kind 'liberty'"):
+        report.check(tmp_path / "absent", "liberty")
+
+
+def test_committed_reports_pass_the_check():
+    checked = []
+    for path in sorted(COMMITTED.glob("*.md")):
+        if path.name.startswith("keeper_length"):
+            continue
+        report.check(path, "keeper" if path.name == "keeper.md" else "config")
+        checked.append(path.name)
+    assert {"signoff-typical.md", "cross-sf-hot.md", "keeper.md"} <= set(checked)

@@ -108,3 +108,17 @@ def test_bench_scripts_name_only_what_the_package_has(path):
     absent = [f"{module}.{name}" for module, name in names
               if not hasattr(importlib.import_module(f"tethra.{module}"), name)]
     assert absent == [], f"{path.name} uses {', '.join(absent)}"
+
+
+# ----------------------------------------------------------------------------
+# Continuous integration
+# ----------------------------------------------------------------------------
+def test_ci_installs_every_debian_tool_that_the_tests_run():
+    """patch applies the planted faults and iverilog runs the Verilog views."""
+    script = (ROOT / ".ci" / "run").read_text()
+    loop = next(line for line in script.splitlines() if line.startswith("for tool in make"))
+    tools = loop.split(" in ", 1)[1].split(";")[0].split()
+    assert {"make", "git", "iverilog", "patch"} <= set(tools), loop
+    readme = (ROOT / "README.md").read_text()
+    for tool in ("patch", "iverilog"):
+        assert f"Debian ({tool})" in readme, tool

@@ -10,9 +10,10 @@ from tethra.report import CellResult, Grid, Sweep, Witness
 # ----------------------------------------------------------------------------
 # Timing groups
 # ----------------------------------------------------------------------------
-def timings(cell, corner, measured, slews, loads, vdd, charge, gate=None):
+def timings(cell, corner, measured, slews, loads, vdd, charge, gate=None, config=None):
     """Timing groups, Verilog paths at the charge point, and arc misses; gate is the
-    screened gate model whose arcs hold the side states that ran."""
+    screened gate model whose arcs hold the side states that ran, and config names a
+    configuration that is not a sign-off one."""
     gate = gate or cell.gate
     groups, paths, misses = [], [], []
     for pin in gate.inputs:
@@ -21,7 +22,7 @@ def timings(cell, corner, measured, slews, loads, vdd, charge, gate=None):
         path = {"pin": pin}
         for arc in arcs:
             edge = arc.output_edge
-            key = pending.arc_key(cell.name, corner, pin, gate.output, edge)
+            key = pending.arc_key(cell.name, corner, pin, gate.output, edge, config)
             try:
                 table_set, _ = tables.arc_tables(measured, arc, slews, loads, vdd)
                 misfits = tables.centre_misfits(measured, arc, table_set, slews, loads, vdd)
@@ -52,7 +53,8 @@ def analyse(deck, cfg, header, records, area):
     cell, corner, vdd = deck.cell, cfg.corner.name, cfg.corner.vdd
     gate = cell.gate
     result = CellResult(cell.name, corner)
-    cell_key = pending.cell_key(cell.name, corner, cfg.views)
+    config = None if cfg.sign_off else cfg.name
+    cell_key = pending.cell_key(cell.name, corner, config)
 
     # witness
     witness = next(r for r in records if r.kind == "witness")
@@ -69,7 +71,7 @@ def analyse(deck, cfg, header, records, area):
     if failed:
         result.misses.append(Miss(cell_key, f"truth sweep fails {len(failed)} of {len(verdicts)} "
                                             f"steps, first {failed[0].describe()}"))
-    if failed or not cfg.views:
+    if failed or not cfg.tables:
         return result, None
 
     # DC hold of every held state at the committed widths
@@ -92,7 +94,8 @@ def analyse(deck, cfg, header, records, area):
 
     # tables and capacitance
     charge = decks.charge_point(cfg)
-    groups, paths, misses = timings(cell, corner, measured, slews, loads, vdd, charge, screened)
+    groups, paths, misses = timings(cell, corner, measured, slews, loads, vdd, charge, screened,
+                                    config)
     result.misses += misses
     charge_records = {(p.arc.pin, p.arc.input_edge, p.side): measured[tables.point_key(*p.key)]
                       for p in deck.points if p.charge}

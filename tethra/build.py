@@ -4,27 +4,28 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from tethra import (analysis, capacitance, cells, config, decks, keeper, kit, netlist, pending,
-                    refine, report, screening, session, tables, truth)
+from tethra import (analysis, capacitance, cells, config, decks, keeper, keeper_check, kit,
+                    netlist, pending, refine, report, request, screening, session, tables,
+                    truth)
 from tethra.jobs import Job, build_lock, default_workers, run_jobs
 from tethra.ngspice import RunFailure, ngspice_version
-from tethra.pending import Miss
 from tethra.report import CellResult
 
-INPUT_ERRORS = (cells.CellError, netlist.NetlistError)
+INPUT_ERRORS    = (cells.CellError, netlist.NetlistError)
 ANALYSIS_ERRORS = (RunFailure, tables.PointFailure, truth.SweepError,
                    capacitance.CapacitanceError, keeper.KeeperError)
-METHOD = f"{refine.METHOD}; {keeper.METHOD}"
-VERILOG_CORNER = "tt_025C_1v80"
+METHOD          = f"{refine.METHOD}; {keeper.METHOD}"
+VERILOG_CORNER  = "tt_025C_1v80"
 
 
 @dataclass
 class Built:
     results: dict = field(default_factory=dict)   # configuration -> cell -> CellResult
+    configs: dict = field(default_factory=dict)   # configuration name -> Config
     keepers: dict = field(default_factory=dict)   # cell -> [keeper.Choice]
     rows:    dict = field(default_factory=dict)   # cell -> keeper rows (key, text)
-    checks:  list = field(default_factory=list)   # (cell, choice, reason) of failed keeper checks
-    notes:   list = field(default_factory=list)   # checks that this build could not make
+    checks:  list = field(default_factory=list)   # (cell, choice or None, reason), failed checks
+    notes:   list = field(default_factory=list)   # checks that this build skipped
     seconds: dict = field(default_factory=dict)   # session label -> seconds, sessions run
     workers: int  = 0
 
@@ -58,96 +59,84 @@ def _views(results, views, corner, lib_root, verilog_root):
         result.written = texts is not None
 
 
-def _rows(results, views=True):
+def _rows(results, config_name=None):
     rows = []
     for name, result in results.items():
         rows += [(m.key, f"measured miss: {m.reason}") for m in result.misses]
         if result.failure is not None:
-            kind = "input error" if isinstance(result.failure, INPUT_ERRORS) else "run failure"
-            rows.append((pending.cell_key(name, result.corner, views), f"{kind}: {result.failure}"))
+            rows.append((pending.cell_key(name, result.corner, config_name),
+                         f"run failure: {result.failure}"))
     return rows
-
-
-# ----------------------------------------------------------------------------
-# Keeper widths over the three corners
-# ----------------------------------------------------------------------------
-def combine_keepers(built, cfgs, netlists):
-    """Chosen keeper widths, keeper checks and rows of every cell built at all three corners."""
-    by_corner = {cfg.corner.name: (cfg, built.results[cfg.name]) for cfg in cfgs}
-    absent = [corner for corner in keeper.LIMIT_CORNERS if corner not in by_corner]
-    if absent:
-        if any(by_corner[c][0].sign_off for c in keeper.LIMIT_CORNERS if c in by_corner):
-            built.notes.append(f"keeper widths not combined or checked: the build lacks "
-                               f"{', '.join(absent)}")
-        return
-    names = {name for _, results in by_corner.values() for name in results}
-    for name in sorted(names):
-        found = {c: by_corner[c][1].get(name) for c in keeper.LIMIT_CORNERS}
-        if any(r is None or r.keeper is None or not r.keeper.devices for r in found.values()):
-            continue
-        cell = cells.cell(name, netlists.get(name))
-        choices = keeper.combine(cell, {c: r.keeper for c, r in found.items()})
-        built.keepers[name] = choices
-        rows = [(pending.keeper_key(name, c.keeper.param), f"measured miss: {c.miss}")
-                for c in choices if c.miss]
-        if all(by_corner[c][0].sign_off for c in keeper.LIMIT_CORNERS):
-            failed = [(c, f"bisection gives {c.chosen:.2f} um, the netlist "
-                           f"{c.keeper.width:.2f} um; run tethra keeper {name} --write")
-                      for c in keeper.mismatches(choices)]
-            failed += [(c, f"confirmation contradicts the bracket, {'; '.join(c.contradictions)}")
-                       for c in keeper.contradicted(choices)]
-            for choice, text in failed:
-                built.checks.append((name, choice, text))
-                rows.append((pending.keeper_key(name, choice.keeper.param),
-                             f"keeper check: {text}"))
-        built.rows[name] = rows
 
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
+def _jobs(names, cfgs, header, netlists):
+    """Session decks and jobs of every cell at every configuration; an input error
+    stops the build here, before anything is touched."""
+    sessions, jobs = {}, []
+    for cfg in cfgs:
+        for name in names:
+            try:
+                cell = cells.cell(name, netlists.get(name))
+                area = netlist.area(cell.netlist, name)
+                cells.check_sizes(cell)
+                deck = decks.render(cell, cfg, header, method=METHOD, probes=cfg.tables,
+                                    points=None if cfg.tables else [])
+            except INPUT_ERRORS as error:
+                raise request.InputError(str(error)) from None
+            label = f"{name}@{cfg.name}"
+            sessions[label] = (cfg, deck, area)
+            jobs.append(Job(name, cfg.corner.name, deck.deck, deck.expects, label,
+                            session.Rounds(deck, cfg, header) if cfg.tables else None,
+                            weight=keeper.weight(deck)
+                            + (screening.least_rest(cell.gate, cfg) if cfg.tables else 0),
+                            later=deck.later[0] + keeper.template_text() if deck.later
+                            else ""))
+    return sessions, jobs
+
+
+def _reports(cfgs, summary_root, report_root):
+    """Refuse a report that this build could not merge its rows into."""
+    for cfg in cfgs:
+        if summary_root is not None:
+            report.check(Path(summary_root) / f"{cfg.name}.json", "summary")
+        if report_root is not None:
+            report.check(Path(report_root) / f"{cfg.name}.md", "config")
+    if report_root is not None:
+        report.check(Path(report_root) / "keeper.md", "keeper")
+
+
 def build(names, configs=("signoff-typical",), lib_root=None, verilog_root=None,
           pending_path=None, use_cache=True, workers=None, netlists=None, build_root=None,
-          config_root=None, summary_root=None, report_root=None):
+          config_root=None, summary_root=None, report_root=None, skip_keeper_check=False):
     """Characterise cells at one or more configurations; returns a Built."""
+    names = list(names)
+    request.once(names, "cell")
     for name in names:
         cells.check_name(name)
     configs = [configs] if isinstance(configs, str) else list(configs)
+    request.once(configs, "configuration")
     cfgs = [config.load(name, config_root or config.ROOT) for name in configs]
+    request.one_per_corner(cfgs)
     header = kit.read_header(kit.kit_liberty())
     ngspice_version()
     build_root = Path(build_root or config.ROOT / "build")
     lib_root = Path(lib_root or config.ROOT / "lib")
     netlists = netlists or {}
     chosen = workers or default_workers()
-    built = Built()
+    built = Built(configs={cfg.name: cfg for cfg in cfgs})
+
+    # inputs and reports, before the lock
+    sessions, jobs = _jobs(names, cfgs, header, netlists)
+    _reports(cfgs, summary_root, report_root)
 
     with build_lock(build_root):
+        request.outputs(cfgs, lib_root, verilog_root, pending_path, summary_root, report_root)
         source = "--jobs" if workers else "the CPU affinity set"
         corners = ", ".join(f"{cfg.name} at {cfg.corner.name}" for cfg in cfgs)
         print(f"tethra: {corners}, {chosen} workers ({source})", flush=True)
-
-        # decks of every cell at every corner
-        sessions, jobs = {}, []
-        for cfg in cfgs:
-            built.results[cfg.name] = results = {}
-            for name in names:
-                try:
-                    cell = cells.cell(name, netlists.get(name))
-                    area = netlist.area(cell.netlist, name)
-                    deck = decks.render(cell, cfg, header, method=METHOD, probes=cfg.views,
-                                        points=None if cfg.views else [])
-                except INPUT_ERRORS as error:
-                    results[name] = CellResult(name, cfg.corner.name, failure=error)
-                    continue
-                label = f"{name}@{cfg.name}"
-                sessions[label] = (cfg, deck, area)
-                jobs.append(Job(name, cfg.corner.name, deck.deck, deck.expects, label,
-                                session.Rounds(deck, cfg, header) if cfg.views else None,
-                                weight=keeper.weight(deck)
-                                + (screening.least_rest(cell.gate, cfg) if cfg.views else 0),
-                                later=deck.later[0] + keeper.template_text() if deck.later
-                                else ""))
 
         # sessions and analysis
         built.workers = chosen
@@ -155,6 +144,8 @@ def build(names, configs=("signoff-typical",), lib_root=None, verilog_root=None,
                             runs_root=build_root / "runs", use_cache=use_cache,
                             seconds=built.seconds)
         views = {cfg.name: {} for cfg in cfgs}
+        for cfg in cfgs:
+            built.results[cfg.name] = {}
         for label, (cfg, deck, area) in sessions.items():
             name, corner, outcome = deck.cell.name, cfg.corner.name, outcomes[label]
             results = built.results[cfg.name]
@@ -169,26 +160,30 @@ def build(names, configs=("signoff-typical",), lib_root=None, verilog_root=None,
                     RunFailure(name, corner, None, str(error))
                 results[name] = CellResult(name, corner, failure=failure)
 
-        # views, pending rows and reports of every corner
+        # views, pending rows and reports of every configuration
+        # Only a sign-off configuration writes views; another one keys its
+        # pending rows and its report under its own name.
         for cfg in cfgs:
             results = {name: built.results[cfg.name][name] for name in names}
             built.results[cfg.name] = results
-            if cfg.views:
+            own = None if cfg.sign_off else cfg.name
+            if cfg.sign_off:
                 _views(results, views[cfg.name], cfg.corner.name, lib_root, verilog_root)
             if pending_path is not None:
-                pending.write(pending_path, _rows(results, cfg.views),
-                              [(name, cfg.corner.name) for name in names])
+                pending.write(pending_path, _rows(results, own),
+                              [pending.cell_scope(name, cfg.corner.name, own) for name in names])
             if summary_root is not None:
                 report.write_summary(Path(summary_root) / f"{cfg.name}.json", results)
             if report_root is not None:
                 report.write(Path(report_root) / f"{cfg.name}.md", results, cfg.name)
 
         # keeper widths of the three corners
-        combine_keepers(built, cfgs, netlists)
+        keeper_check.lacking(built, cfgs, names, netlists, skip_keeper_check)
+        keeper_check.combine(built, cfgs, netlists)
         if pending_path is not None and built.keepers:
             pending.write(pending_path, [row for rows in built.rows.values() for row in rows],
-                          [(name, c.keeper.param) for name, choices in built.keepers.items()
-                           for c in choices])
+                          [pending.keeper_scope(name, c.keeper.param)
+                           for name, choices in built.keepers.items() for c in choices])
         if report_root is not None and built.keepers:
             report.write_keeper(Path(report_root) / "keeper.md", built, cfgs)
     return built

@@ -12,7 +12,7 @@ import re
 import tempfile
 from pathlib import Path
 
-from tethra.ngspice import Record
+from tethra.ngspice import SOURCE_ROOT, Record
 
 
 # ----------------------------------------------------------------------------
@@ -134,7 +134,7 @@ def model_files(deck_text: str, base_dir=None) -> list[tuple[str, bytes]]:
                                           f"named by {line!r} in {source}")
             follow(children, os.path.dirname(path), path, target)
 
-    folder     = str(base_dir) if base_dir is not None else os.getcwd()
+    folder     = str(base_dir) if base_dir is not None else str(SOURCE_ROOT)
     entries, _ = _directives(deck_text.splitlines(), skip_title=True)
     follow(entries, folder, "the deck", None)
     return list(found.items())
@@ -147,8 +147,9 @@ def key(deck_text: str, version_line: str, base_dir=None, later: str = "") -> st
     """SHA-256 over the deck, every model file it reads, the ngspice version and the
     text of later rounds fixed before the run.
 
-    Relative paths in the deck resolve against base_dir (the current folder
-    when omitted), and in model files against the including file's folder.
+    Relative paths in the deck resolve against base_dir (the project's root,
+    which ngspice searches through sourcepath, when omitted), and in model
+    files against the including file's folder.
     """
     digest = hashlib.sha256()
 

@@ -118,11 +118,12 @@ def second_method_deck(cell, pin, cfg, header, netlist=None, driver=None, models
         expects.append(Expect("second_method", arc.input_edge, ("q_loaded", "q_bare", "swing"),
                               {"swing": swing}, frozenset(), zero_tolerance=0.01 * vdd))
 
-    tstep, tmax = decks.step_text()
+    tstep, tmax = decks.step_text(cfg.max_step_ps)
     deck = templates.render(
         "spice/second_method.sp.j2",
-        cell=cell, pin=pin, corner=corner, models=models, netlist=target.netlist,
-        driver=drive.netlist, vdd=decks.fmt(vdd), others=others, ports=target.connection(),
+        cell=cell, pin=pin, corner=corner, models=models,
+        netlist=decks.source_path(target.netlist), driver=decks.source_path(drive.netlist),
+        vdd=decks.fmt(vdd), others=others, ports=target.connection(),
         loaded=drive.connection(A="drive", VGND="drv_vss_loaded", VNB="drv_vss_loaded",
                                 VPWR="drv_vdd_loaded", VPB="drv_vdd_loaded", Y=f"in_{pin}"),
         bare=drive.connection(A="drive", VGND="drv_vss_bare", VNB="drv_vss_bare",

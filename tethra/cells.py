@@ -6,7 +6,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from tethra import config, gates, netlist
+from tethra import config, gates, kit, netlist
 
 CELLS_DIR     = config.ROOT / "cells"
 OWN_CELLS     = ("inv", "th12", "th22", "th23", "th33", "th34w2")
@@ -144,6 +144,24 @@ def keepers(cell) -> tuple[Keeper, ...]:
         found.append(Keeper(device.name, device.model, device.width_param, device.width,
                             device.length, held))
     return tuple(sorted(found, key=lambda k: k.held))
+
+
+def check_sizes(cell):
+    """Every device must lie in exactly one bin of its model in the kit's model file.
+
+    Without this a width under the kit's minimum reaches ngspice, which stops
+    with "could not find a valid modelname" after the models have loaded.
+    """
+    for device in netlist.devices(cell.netlist, cell.name):
+        least = MINIMUM_WIDTH_UM[device.model]
+        where = f"{shown(cell.netlist)}: {cell.name} device {device.name}"
+        if device.width < least - 1e-9:
+            raise CellError(f"{where} w={device.width:g} um is under the kit's minimum "
+                            f"width of {least:g} um for {device.model}")
+        try:
+            kit.model_bin(device.model, device.width, device.length)
+        except kit.KitError as error:
+            raise CellError(f"{where}: {error}") from None
 
 
 def check_node(cell):

@@ -6,36 +6,46 @@ import sys
 import time
 from pathlib import Path
 
-from tethra import build, capacitance, cells, config, decks, jobs, keeper, kit, netlist
+from tethra import (build, capacitance, cells, config, decks, jobs, keeper, kit, netlist,
+                    report, request)
 from tethra.ngspice import RunFailure, ToolMissing
 
 # A user error ends in one line and exit 2, before any view is touched.
 USER_ERRORS = (config.ConfigError, kit.KitError, cells.CellError, netlist.NetlistError,
-               ToolMissing, jobs.BuildLocked)
+               ToolMissing, jobs.BuildLocked, jobs.BuildFolderError, request.BuildError,
+               report.ReportError)
+
+
+def _verdict(cfg, result):
+    if result.written:
+        return "written"
+    if cfg.sign_off:
+        return "left out"
+    if not cfg.tables:
+        return f"sweep {'fails' if result.misses else 'passes'} ({cfg.name}, no view)"
+    return f"measured ({cfg.name}, not a sign-off configuration, no view)"
 
 
 def _build(args):
     start = time.monotonic()
-    built = build.build(args.cells, args.config or ["signoff-typical"], lib_root=args.lib,
-                        verilog_root=args.verilog, pending_path=args.pending,
-                        use_cache=not args.no_cache, workers=args.jobs, build_root=args.build,
-                        summary_root=args.summary, report_root=args.reports)
+    try:
+        built = build.build(args.cells, args.config or ["signoff-typical"], lib_root=args.lib,
+                            verilog_root=args.verilog, pending_path=args.pending,
+                            use_cache=not args.no_cache, workers=args.jobs,
+                            build_root=args.build, summary_root=args.summary,
+                            report_root=args.reports, skip_keeper_check=args.skip_keeper_check)
+    except request.InputError as error:
+        print(f"tethra: input error: {error}", file=sys.stderr)
+        return 2
     status = 0
     for name, results in built.results.items():
+        cfg = built.configs[name]
         for cell, result in results.items():
-            if isinstance(result.failure, build.INPUT_ERRORS):
-                print(f"tethra: input error: {result.failure}", file=sys.stderr)
-                status = 2
-            elif result.failure is not None:
+            if result.failure is not None:
                 print(f"tethra: run failure: {result.failure}", file=sys.stderr)
                 status = max(status, 1)
-            elif result.written:
-                print(f"tethra: {cell} {result.corner} written")
-            elif result.sweep and all(m.key.startswith("cross-check:") for m in result.misses):
-                verdict = "fails" if result.misses else "passes"
-                print(f"tethra: {cell} {result.corner} cross-check sweep {verdict}")
             else:
-                print(f"tethra: {cell} {result.corner} left out")
+                print(f"tethra: {cell} {result.corner} {_verdict(cfg, result)}")
             for miss in result.misses:
                 print(f"tethra:   {miss.key}  {miss.reason}")
     for cell, rows in built.rows.items():
@@ -48,7 +58,8 @@ def _build(args):
               f"in all on {built.workers} workers; the build took "
               f"{time.monotonic() - start:.1f} s")
     for cell, choice, reason in built.checks:
-        print(f"tethra: keeper check: {cell} {choice.keeper.device}: {reason}", file=sys.stderr)
+        device = f" {choice.keeper.device}" if choice is not None else ""
+        print(f"tethra: keeper check: {cell}{device}: {reason}", file=sys.stderr)
         status = max(status, 1)
     return status
 
@@ -147,6 +158,9 @@ def main(argv=None):
                      help="folder of CONFIG.md and keeper.md")
     run.add_argument("--jobs",     type=int, default=None)
     run.add_argument("--no-cache", action="store_true")
+    run.add_argument("--skip-keeper-check", action="store_true",
+                     help="build keeper gates without all three sign-off corners, "
+                          "printing the skipped check")
     run.set_defaults(handler=_build)
 
     check = commands.add_parser("capacitance",

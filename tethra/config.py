@@ -43,6 +43,16 @@ CORNERS = {
 # measured at tt_025C_1v80 in release step 1.
 MAX_STEP_PS = 3.0
 
+# Bounds of a configuration's step and grid. A step past 50 ps could stride
+# over a whole 50 ps side-input ramp of the forced start and of the sweep.
+# Loads and slews stop at ten times the thesis grid's last value (50 fF,
+# 0.5 ns): a point's window grows by 0.04 ns a femtofarad and its ramp with
+# the slew, so a value past that is taken for a unit typo (1 nF ran for more
+# than 8 minutes a point).
+STEP_BOUNDS_PS = (1.0, 50.0)
+LOAD_BOUND_FF  = 500.0
+SLEW_BOUND_NS  = 5.0
+
 
 def corner(name):
     try:
@@ -162,10 +172,10 @@ class Config:
     slews_ns:    tuple = field(default_factory=tuple)
     loads_ff:    tuple = field(default_factory=tuple)
     max_step_ps: float = MAX_STEP_PS
-    # Sign-off configurations fail a build whose keeper widths differ from
-    # the bisection; cross-check configurations run the sweep alone.
+    # Only a sign-off configuration writes views, keeps signoff's pending
+    # keys and checks the keeper widths; tables = false runs the sweep alone.
     sign_off:    bool  = False
-    views:       bool  = True
+    tables:      bool  = True
 
 
 def _required(table, key, label):
@@ -181,7 +191,7 @@ def _text(table, key):
     return value
 
 
-def _axis(grid, label):
+def _axis(grid, label, bound, unit):
     values = _required(grid, label, f"grid.{label}")
     if not isinstance(values, list) or len(values) < 2:
         raise ConfigError(f"grid.{label} needs at least two values")
@@ -194,10 +204,13 @@ def _axis(grid, label):
         raise ConfigError(f"grid.{label} holds a value that is not finite")
     if any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] <= 0:
         raise ConfigError(f"grid.{label} must be positive and increasing")
+    if axis[-1] > bound:
+        raise ConfigError(f"grid.{label} holds {axis[-1]:g} {unit}, past the bound of "
+                          f"{bound:g} {unit}")
     return axis
 
 
-KEYS = {"name", "corner", "options", "grid", "max_step_ps", "sign_off", "views"}
+KEYS = {"name", "corner", "options", "grid", "max_step_ps", "sign_off", "tables"}
 
 
 def _flag(data, key, default):
@@ -211,12 +224,21 @@ def _step(data):
     value = data.get("max_step_ps", MAX_STEP_PS)
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ConfigError(f"max_step_ps is not a number ({value!r})")
-    if not math.isfinite(value) or value < 1:
-        raise ConfigError(f"max_step_ps {value!r} is below the 1 ps step")
+    low, high = STEP_BOUNDS_PS
+    if not math.isfinite(value) or value < low:
+        raise ConfigError(f"max_step_ps {value!r} is below the {low:g} ps step")
+    if value > high:
+        raise ConfigError(f"max_step_ps {value!r} is past the bound of {high:g} ps")
     return float(value)
 
 
+NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*", re.ASCII)
+
+
 def load(name, root=ROOT):
+    if not isinstance(name, str) or not NAME.fullmatch(name):
+        raise ConfigError(f"configuration name {name!r} may hold only letters, digits "
+                          "and _ . - (it names a file and keys pending rows)")
     path  = Path(root) / "configs" / f"{name}.toml"
     label = f"configs/{path.name}"
     if not path.is_file():
@@ -231,15 +253,18 @@ def load(name, root=ROOT):
             raise ConfigError("grid is not a table")
         options = data.get("options", "")
         parse_options(options)
+        named = _text(data, "name")
+        if named != name:
+            raise ConfigError(f"name {named!r} differs from the file's name {name!r}")
         return Config(
-            name     = _text(data, "name"),
-            corner   = corner(_text(data, "corner")),
-            options  = " ".join(options.split()),
-            slews_ns    = _axis(grid, "slews_ns"),
-            loads_ff    = _axis(grid, "loads_ff"),
+            name        = named,
+            corner      = corner(_text(data, "corner")),
+            options     = " ".join(options.split()),
+            slews_ns    = _axis(grid, "slews_ns", SLEW_BOUND_NS, "ns"),
+            loads_ff    = _axis(grid, "loads_ff", LOAD_BOUND_FF, "fF"),
             max_step_ps = _step(data),
             sign_off    = _flag(data, "sign_off", False),
-            views       = _flag(data, "views", True),
+            tables      = _flag(data, "tables", True),
         )
     except (ConfigError, OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
         raise ConfigError(f"{label}: {err}") from None

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tethra import cells, config, gates, templates, walk
-from tethra.ngspice import Expect
+from tethra.ngspice import SOURCE_ROOT, Expect
 
 # ----------------------------------------------------------------------------
 # Stimulus timing
@@ -78,6 +78,16 @@ def fmt(value):
 
 def ns(value):
     return f"{value:.6g}n"
+
+
+def source_path(path):
+    """A netlist's path as a deck names it: relative to the project's root where it
+    lies inside the project, so that a moved tree renders the same deck."""
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(SOURCE_ROOT).as_posix()
+    except ValueError:
+        return str(path)
 
 
 def step_text(tmax_ps=None):
@@ -329,7 +339,8 @@ def render(cell, cfg, header, netlist=None, points=None, models=None, with_sweep
 
     deck = templates.render(
         "spice/session.sp.j2",
-        cell=cell.name, corner=corner, models=models, netlist=cell.netlist, options=cfg.options,
+        cell=cell.name, corner=corner, models=models, netlist=source_path(cell.netlist),
+        options=cfg.options,
         vdd=fmt(vdd), pins=pins, ports=cell.connection(),
         first_load=f"{fmt(cfg.loads_ff[0])}f", sweep=sweep, points=rendered,
         tstep=tstep, tmax=tmax, method=method, widths=widths,

@@ -5,6 +5,8 @@ from __future__ import annotations
 
 import fcntl
 import os
+import re
+import signal
 import sys
 import time
 from collections import defaultdict, deque
@@ -15,8 +17,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tethra.cache import Cache, CacheCorrupt, IncludeError, key as cache_key
-from tethra.ngspice import (Expect, Record, RunFailure, Session, echo_matches, ngspice_version,
-                            run, shown)
+from tethra.ngspice import (Expect, Record, RunFailure, Session, death_signal, echo_matches,
+                            end_with_parent, ngspice_version, run, shown, signal_text)
 
 
 # ----------------------------------------------------------------------------
@@ -86,40 +88,113 @@ class BuildLocked(Exception):
     """Another build holds the lock on the same build folder."""
 
 
+class BuildFolderError(Exception):
+    """The build folder cannot be made, or cannot hold its lock file."""
+
+
+# lock descriptors, closed in pool workers
+_held: set[int] = set()
+
+
+def _ended(pid: int) -> bool:
+    """True when pid has exited; a zombie has already closed its descriptors."""
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return True
+    except PermissionError:
+        pass
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except (OSError, IndexError):
+        return False
+    return state == "Z"
+
+
+def _held_by(path: Path, content: bytes) -> str:
+    """Message of a lock that another open file holds; content is the lock file's."""
+    # seven digits hold any Linux pid (pid_max is at most 2**22)
+    text = content.decode(errors="replace").strip()
+    if not re.fullmatch(r"[1-9][0-9]{0,6}", text):
+        return (f"{path} is held by another tethra build whose pid cannot be read from the "
+                f"file ({text!r}); find the holder with `fuser -v {path}`")
+    pid = int(text)
+    if _ended(pid):
+        return (f"{path} is held although the tethra build that took it, pid {pid}, has "
+                f"ended: a process it started still holds the lock; find it with "
+                f"`fuser -v {path}`")
+    # a reused pid reads as running
+    return (f"{path} is held by another tethra build (pid {pid}, running); "
+            "wait for it to finish")
+
+
 @contextmanager
 def build_lock(root):
     """Hold an exclusive lock on root/.lock for the duration of a build.
 
-    The kernel drops the lock when its holder exits, however it exits, so a
-    pid left in the file by a crashed build never blocks the next one.
+    The kernel drops the lock when the last descriptor of its open file is
+    closed, however its holder exits, so a pid left in the file by a crashed
+    build never blocks the next one. Pool workers inherit the descriptor at
+    fork and close it at once (see _start_worker).
     """
     root = Path(root)
-    root.mkdir(parents=True, exist_ok=True)
-    path       = root / ".lock"
-    descriptor = os.open(path, os.O_RDWR | os.O_CREAT, 0o644)
+    path = root / ".lock"
+    try:
+        root.mkdir(parents=True, exist_ok=True)
+    except OSError as exc:
+        raise BuildFolderError(f"build folder {root} cannot be made: "
+                               f"{exc.strerror or exc}") from None
+    try:
+        descriptor = os.open(path, os.O_RDWR | os.O_CREAT, 0o644)
+    except OSError as exc:
+        raise BuildFolderError(f"build folder {root} cannot hold its lock file {path.name}: "
+                               f"{exc.strerror or exc}") from None
+
+    _held.add(descriptor)
     try:
         try:
             fcntl.flock(descriptor, fcntl.LOCK_EX | fcntl.LOCK_NB)
         except BlockingIOError:
-            holder = os.pread(descriptor, 64, 0).decode(errors="replace").strip()
-            holder = holder if holder.isdigit() else "unknown"
-            raise BuildLocked(f"{path} is held by another tethra build (pid {holder}); "
-                              "wait for it to finish") from None
+            raise BuildLocked(_held_by(path, os.pread(descriptor, 64, 0))) from None
+        except OSError as exc:
+            raise BuildFolderError(f"build folder {root} cannot lock {path.name}: "
+                                   f"{exc.strerror or exc}") from None
 
-        os.ftruncate(descriptor, 0)
-        os.pwrite(descriptor, f"{os.getpid()}\n".encode(), 0)
+        try:
+            os.ftruncate(descriptor, 0)
+            os.pwrite(descriptor, f"{os.getpid()}\n".encode(), 0)
+        except OSError as exc:
+            raise BuildFolderError(f"build folder {root} cannot hold its lock file {path.name}: "
+                                   f"{exc.strerror or exc}") from None
         try:
             yield path
         finally:
             os.ftruncate(descriptor, 0)
             fcntl.flock(descriptor, fcntl.LOCK_UN)
     finally:
+        _held.discard(descriptor)
         os.close(descriptor)
 
 
 # ----------------------------------------------------------------------------
 # Worker side
 # ----------------------------------------------------------------------------
+def _start_worker(parent: int):
+    """Pool initializer: end with the build, and let go of its lock.
+
+    A worker blocked on ngspice would otherwise outlive a killed build and keep
+    its lock, since a flock lasts while any copy of the descriptor is open.
+    Closing the worker's copy leaves the build's own lock in place.
+    """
+    end_with_parent(parent)
+    for descriptor in list(_held):
+        try:
+            os.close(descriptor)
+        except OSError:
+            pass
+    _held.clear()
+
+
 def _execute(job: Job, job_key: str, cache_root: str, runs_root: str, version: str):
     start = time.monotonic()
     try:
@@ -154,6 +229,22 @@ def _execute(job: Job, job_key: str, cache_root: str, runs_root: str, version: s
 # ----------------------------------------------------------------------------
 def _progress(line: str):
     print(line, file=sys.stderr, flush=True)
+
+
+def _broken(executor, exc) -> str:
+    """Why the pool broke: the signal of a dead worker, where the executor shows one."""
+    # _processes is private: any surprise falls back to the executor's own text
+    try:
+        codes = [process.exitcode for process in list(executor._processes.values())]
+    except Exception:
+        codes = []
+    signals = [-code for code in codes if isinstance(code, int) and code < 0]
+
+    # the executor ends the other workers with SIGTERM once one has died
+    killed = [number for number in signals if number != signal.SIGTERM] or signals
+    if not killed:
+        return f"worker pool broken: {exc}"
+    return f"worker pool broken: a worker was killed by {signal_text(killed[0])}"
 
 
 def _reason(failure: RunFailure) -> str:
@@ -194,6 +285,7 @@ def run_jobs(jobs, workers=None, cache_root=None, runs_root=None,
 
     store    = Cache(cache_root)
     version  = ngspice_version()
+    death_signal()   # off Linux, one error before any fork
     total    = len(jobs)
     results  = {}
     finished = 0
@@ -228,7 +320,8 @@ def run_jobs(jobs, workers=None, cache_root=None, runs_root=None,
     in_flight = {}
     busy      = set()
     blocked   = defaultdict(deque)
-    executor  = ProcessPoolExecutor(max_workers=min(workers, total))
+    executor  = ProcessPoolExecutor(max_workers=min(workers, total), initializer=_start_worker,
+                                    initargs=(os.getpid(),))
 
     def dispatch():
         while waiting and len(in_flight) < workers:
@@ -258,7 +351,7 @@ def run_jobs(jobs, workers=None, cache_root=None, runs_root=None,
                 future = executor.submit(_execute, job, job_key, str(cache_root),
                                          str(runs_root), version)
             except BrokenProcessPool as exc:
-                fail(job, RunFailure(job.cell, job.corner, None, f"worker pool broken: {exc}",
+                fail(job, RunFailure(job.cell, job.corner, None, _broken(executor, exc),
                                      run_dir=Path(runs_root) / job_key))
                 continue
             in_flight[future] = (job, job_key)
@@ -274,6 +367,10 @@ def run_jobs(jobs, workers=None, cache_root=None, runs_root=None,
                 waiting.extendleft(reversed(blocked.pop(job_key, deque())))
                 try:
                     outcome, elapsed, note = future.result()
+                except BrokenProcessPool as exc:
+                    fail(job, RunFailure(job.cell, job.corner, None, _broken(executor, exc),
+                                         run_dir=Path(runs_root) / job_key))
+                    continue
                 except Exception as exc:
                     fail(job, RunFailure(job.cell, job.corner, None,
                                          f"worker error: {type(exc).__name__}: {exc}",

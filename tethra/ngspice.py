@@ -3,15 +3,20 @@
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
+import ctypes
 import math
 import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
 import threading
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from tethra.config import ROOT as SOURCE_ROOT
 
 
 # ----------------------------------------------------------------------------
@@ -24,6 +29,11 @@ ECHO_TOLERANCE = 0.01
 ECHO_SLACK     = 1e-9
 
 SPICEINIT      = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset nomoremode\n"
+
+# Decks name the project's own netlists by their path inside the project, so
+# that a deck and its cache key stay the same when the tree is copied or moved;
+# ngspice finds them through sourcepath.
+SOURCEPATH     = f'set sourcepath = ( "{SOURCE_ROOT}" )\n'
 DECK_NAME      = "deck.sp"
 OUTPUT_NAME    = "output.txt"
 STDOUT_NAME    = "stdout.txt"
@@ -88,6 +98,10 @@ def shown(path) -> str:
 
 class ToolMissing(RunFailure):
     """ngspice cannot be found or does not identify itself."""
+
+
+class NoDeathSignal(ToolMissing):
+    """prctl(PR_SET_PDEATHSIG) is missing, so children could outlive a killed build."""
 
 
 # ----------------------------------------------------------------------------
@@ -442,6 +456,60 @@ def ngspice_version() -> str:
 
 
 # ----------------------------------------------------------------------------
+# Death signal
+# ----------------------------------------------------------------------------
+PR_SET_PDEATHSIG = 1
+
+
+def signal_text(number: int) -> str:
+    """'signal SIGKILL (9)', or 'signal 70' for a number with no name."""
+    try:
+        return f"signal {signal.Signals(number).name} ({number})"
+    except ValueError:
+        return f"signal {number}"
+
+
+def death_signal(cell=None, corner=None):
+    """libc's prctl, ready for PR_SET_PDEATHSIG, or NoDeathSignal where there is none."""
+    try:
+        if not sys.platform.startswith("linux"):
+            raise OSError(f"the system is {sys.platform}")
+        prctl = ctypes.CDLL(None, use_errno=True).prctl
+    except (OSError, AttributeError) as exc:
+        raise NoDeathSignal(cell, corner, None,
+                            f"prctl(PR_SET_PDEATHSIG) is not available ({exc}); tethra runs on "
+                            "Linux only, where it ends ngspice and pool workers with the "
+                            "build that started them") from None
+    prctl.argtypes = [ctypes.c_int] + [ctypes.c_ulong] * 4
+    prctl.restype  = ctypes.c_int
+    return prctl
+
+
+def end_with_parent(parent: int, prctl=None):
+    """In a new child: take SIGKILL when the parent ends, and exit at once if it
+    ended before this call.
+
+    The signal comes when the thread that forked the child ends, not only the
+    process, so a child must be started from a thread that outlives it.
+    """
+    if prctl is None:
+        prctl = death_signal()
+    if prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        number = ctypes.get_errno()
+        raise OSError(number, f"prctl(PR_SET_PDEATHSIG): {os.strerror(number)}")
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+def _guard(cell, corner):
+    """preexec_fn of an ngspice process: it ends with the process that starts it."""
+    # resolved here, since a forked child must not load symbols
+    prctl  = death_signal(cell, corner)
+    parent = os.getpid()
+    return lambda: end_with_parent(parent, prctl)
+
+
+# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 def _fresh(run_dir, deck_text):
@@ -452,13 +520,14 @@ def _fresh(run_dir, deck_text):
         run_dir.unlink()
     run_dir.mkdir(parents=True)
     (run_dir / DECK_NAME).write_text(deck_text)
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    (run_dir / ".spiceinit").write_text(SPICEINIT + SOURCEPATH)
     return run_dir
 
 
 def run(deck_text: str, run_dir, expects, cell: str, corner: str) -> list[Record]:
     """Run one deck in a fresh run_dir and parse its output."""
     binary  = _binary(cell, corner)
+    guard   = _guard(cell, corner)
     run_dir = _fresh(run_dir, deck_text)
 
     # simulation
@@ -472,7 +541,7 @@ def run(deck_text: str, run_dir, expects, cell: str, corner: str) -> list[Record
         try:
             status = subprocess.run([binary, "-b", "-o", OUTPUT_NAME, DECK_NAME], cwd=run_dir,
                                     env=environment, stdin=subprocess.DEVNULL, stdout=out,
-                                    stderr=err).returncode
+                                    stderr=err, preexec_fn=guard).returncode
         except OSError as exc:
             raise RunFailure(cell, corner, None, f"ngspice could not start: {exc}",
                              run_dir=run_dir) from exc
@@ -486,7 +555,7 @@ def run(deck_text: str, run_dir, expects, cell: str, corner: str) -> list[Record
         if aborted is not None:
             raise RunFailure(cell, corner, *aborted, run_dir=run_dir)
         if status < 0:
-            message = f"ngspice killed by signal {-status}"
+            message = f"ngspice killed by {signal_text(-status)}"
         else:
             message = f"ngspice exited with status {status}"
         first = first_error(stderr.splitlines() + output.splitlines())
@@ -515,6 +584,7 @@ class Session:
     def __init__(self, deck_text, run_dir, cell, corner):
         self.cell, self.corner = cell, corner
         self.binary  = _binary(cell, corner)
+        guard        = _guard(cell, corner)
         self.run_dir = _fresh(run_dir, deck_text)
         self.round   = 0
         self.log     = open(self.run_dir / STDOUT_NAME, "w")
@@ -526,12 +596,17 @@ class Session:
             self.process = subprocess.Popen(
                 [self.binary, "-p", DECK_NAME], cwd=self.run_dir, env=environment,
                 stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                text=True, errors="replace", bufsize=1)
+                text=True, errors="replace", bufsize=1, preexec_fn=guard)
         except OSError as exc:
             self.log.close()
             raise self._failure(None, f"ngspice could not start: {exc}") from exc
-        self.process.stdin.write(f'echo "{SYNC} 0"\n')
-        self.process.stdin.flush()
+
+        # an ngspice that ended at once is reported by the first round
+        try:
+            self.process.stdin.write(f'echo "{SYNC} 0"\n')
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
 
     def __enter__(self):
         return self
@@ -557,9 +632,11 @@ class Session:
                     lines.append(text[:-len(tag)] + "\n")
                 return "".join(lines)
             lines.append(line)
-        self.process.wait()
-        first = first_error(lines)
+        status  = self.process.wait()
+        first   = first_error(lines)
         message = f"ngspice ended before round {self.round} finished"
+        if status < 0:
+            message = f"{message}, killed by {signal_text(-status)}"
         raise self._failure(None, f"{message} ({first})" if first else message)
 
     def start(self, expects):
@@ -593,8 +670,16 @@ class Session:
         return parse(output, "", expects, self.cell, self.corner, run_dir=self.run_dir)
 
     def close(self):
-        self.process.stdin.write("quit\n")
-        self.process.stdin.close()
+        # ngspice may have ended already; close still closes after a failed flush
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        try:
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
         lines = []
         for line in self.process.stdout:
             self.log.write(line)
@@ -602,5 +687,6 @@ class Session:
         status = self.process.wait()
         bad = first_error(lines)
         if status != 0 or bad:
-            raise self._failure(None, f"ngspice closed with status {status}"
-                                      + (f" ({bad})" if bad else ""))
+            closed = f"ngspice killed by {signal_text(-status)} as it closed" if status < 0 \
+                else f"ngspice closed with status {status}"
+            raise self._failure(None, closed + (f" ({bad})" if bad else ""))

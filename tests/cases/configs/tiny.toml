@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
 # tiny.toml: two-by-two grid for fast flow tests
 # ----------------------------------------------------------------------------
-name    = "tiny"
-corner  = "tt_025C_1v80"
-options = ""
+name     = "tiny"
+corner   = "tt_025C_1v80"
+options  = ""
+sign_off = true
 
 [grid]
 slews_ns = [0.0192, 0.136]

@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
 # tiny_ss.toml: two-by-two grid at the slow corner
 # ----------------------------------------------------------------------------
-name    = "tiny_ss"
-corner  = "ss_125C_1v60"
-options = ""
+name     = "tiny_ss"
+corner   = "ss_125C_1v60"
+options  = ""
+sign_off = true
 
 [grid]
 slews_ns = [0.0192, 0.136]

@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# keeper_check.py: keeper widths of a build over the three corners
+# ----------------------------------------------------------------------------
+from tethra import cells, keeper, pending
+
+SKIP_OPTION = "--skip-keeper-check"
+
+
+def lacking(built, cfgs, names, netlists, skip):
+    """The keeper check of a sign-off build that lacks a keeper corner fails, or is skipped."""
+    signing = {cfg.corner.name for cfg in cfgs if cfg.sign_off}
+    absent = [corner for corner in keeper.LIMIT_CORNERS if corner not in signing]
+    if not signing or not absent:
+        return
+    for name in names:
+        cell = cells.cell(name, netlists.get(name))
+        if not cell.gate.hysteresis or not cells.keepers(cell):
+            continue
+        lacks = f"the build lacks a sign-off configuration at {', '.join(absent)}"
+        if skip:
+            built.notes.append(f"keeper check skipped: {name}: {lacks}")
+        else:
+            built.checks.append((name, None, f"not made, {lacks}; {SKIP_OPTION} builds "
+                                             "without it"))
+
+
+def combine(built, cfgs, netlists):
+    """Chosen keeper widths, keeper checks and rows of every cell built at all three corners."""
+    # a sign-off configuration wins over another one at its corner
+    by_corner = {cfg.corner.name: (cfg, built.results[cfg.name])
+                 for cfg in sorted(cfgs, key=lambda cfg: cfg.sign_off) if cfg.tables}
+    if any(corner not in by_corner for corner in keeper.LIMIT_CORNERS):
+        return
+    names = {name for _, results in by_corner.values() for name in results}
+    for name in sorted(names):
+        found = {c: by_corner[c][1].get(name) for c in keeper.LIMIT_CORNERS}
+        if any(r is None or r.keeper is None or not r.keeper.devices for r in found.values()):
+            continue
+        cell = cells.cell(name, netlists.get(name))
+        choices = keeper.combine(cell, {c: r.keeper for c, r in found.items()})
+        built.keepers[name] = choices
+        rows = [(pending.keeper_key(name, c.keeper.param), f"measured miss: {c.miss}")
+                for c in choices if c.miss]
+        if all(by_corner[c][0].sign_off for c in keeper.LIMIT_CORNERS):
+            failed = [(c, f"bisection gives {c.chosen:.2f} um, the netlist "
+                           f"{c.keeper.width:.2f} um; run tethra keeper {name} --write")
+                      for c in keeper.mismatches(choices)]
+            failed += [(c, f"confirmation contradicts the bracket, {'; '.join(c.contradictions)}")
+                       for c in keeper.contradicted(choices)]
+            for choice, text in failed:
+                built.checks.append((name, choice, text))
+                rows.append((pending.keeper_key(name, choice.keeper.param),
+                             f"keeper check: {text}"))
+        built.rows[name] = rows

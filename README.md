@@ -28,13 +28,15 @@ The variables that change the set-up are listed below. Each can be given on the 
 | JOBS | empty | worker count passed as `--jobs` (when empty, no `--jobs` is passed and tethra sizes its pool by its CPU affinity set) |
 | CELLS | inv th12 th22 th23 th33 th34w2 | cells of the build |
 | SCOPE | full | `sample` makes `make check` build and judge the CI sample |
-| CONFIGS | signoff-typical slow-sign-off keeper-flip | configurations that write Liberty |
+| CONFIGS | signoff-typical slow-sign-off keeper-flip | sign-off configurations, which write Liberty |
 | CROSS | cross-sf-hot cross-fs-hot cross-sf-cold cross-fs-cold | sweep-only cross-check configurations |
 
-`.ci/run` installs what is missing (section 2) and runs `make check SCOPE=sample` on a clean clone, because the whole library takes longer than CI's budget of 45 minutes on two cores. It prints signoff/pending and its own run time, and it exits non-zero when any step fails. A release needs `make check` on a full build.
+Only a configuration with `sign_off = true` writes Liberty and Verilog. Any other configuration writes its report under its own name and keys its pending rows `config:NAME:CELL/CORNER`, so it never touches the committed views of its corner. A configuration's `name` must equal its file's name, its maximum step must lie between 1 and 50 ps, and its grid must stay within 500 fF and 5 ns (the method, section 11). A build of some cells replaces only their rows in the reports and keeps every other cell's rows.
+
+`.ci/run` installs what is missing (section 2) and runs `make check SCOPE=sample` on a clean clone, because CI's whole time must stay within 24 minutes alone on two cores. It prints signoff/pending and its own run time, and it exits non-zero when any step fails. A release needs `make check` on a full build.
 `signoff run signoff/tethra.toml -D libdir=lib` judges the committed libraries in place of build/lib.
 
-Further commands print figures that the documents quote. `.venv/bin/python -m tethra capacitance CELL PIN` measures one pin's capacitance by both methods and exits 1 when they differ by more than 5 %. `.venv/bin/python -m tethra keeper CELL` runs (or takes from the cache) the cell's three sign-off sessions and prints the keeper widths that the bisection chooses, and `--write` writes them into cells/CELL.sp. `.venv/bin/python bench/max_step.py CELL --config NAME` compares delays and slews at several maximum transient steps with a 1 ps step, and `.venv/bin/python bench/keeper_length.py CELL --report reports/keeper_length_CELL.md` bisects the keepers at several lengths and writes the length study of one cell. `.venv/bin/python bench/point_start.py th34w2 --config slow-sign-off` times the first table round of a session started the old way (walk from NULL, vectors kept) against the forced start with cleared plots and prints their ratio, peak memory and largest delay and slew difference. `.venv/bin/python bench/history.py --jobs 2 --report FILE` measures the history effect (delay from an operating point in the held state less the forced start) on every arc of every hysteresis gate at the three sign-off corners, with its charge-sharing hand check. `.venv/bin/python bench/liberty_change.py --old DIR --new DIR --markdown` prints the largest change of every arc's tables between two Liberty trees. `tethra build` exits 0 when every cell ran, 1 after a run failure, a keeper width that differs from its netlist by more than 0.01 um or a keeper confirmation probe that contradicts its bracket, and 2 after an input error or a user error such as an unknown cell or configuration.
+Further commands print figures that the documents quote. `.venv/bin/python -m tethra capacitance CELL PIN` measures one pin's capacitance by both methods and exits 1 when they differ by more than 5 %. `.venv/bin/python -m tethra keeper CELL` runs (or takes from the cache) the cell's three sign-off sessions and prints the keeper widths that the bisection chooses, and `--write` writes them into cells/CELL.sp. `.venv/bin/python bench/max_step.py CELL --config NAME` compares delays and slews at several maximum transient steps with a 1 ps step, and `.venv/bin/python bench/keeper_length.py CELL --report reports/keeper_length_CELL.md` bisects the keepers at several lengths and writes the length study of one cell. `.venv/bin/python bench/point_start.py th34w2 --config slow-sign-off` times the first table round of a session started the old way (walk from NULL, vectors kept) against the forced start with cleared plots and prints their ratio, peak memory and largest delay and slew difference. `.venv/bin/python bench/history.py --jobs 2 --report FILE` measures the history effect (delay from an operating point in the held state less the forced start) on every arc of every hysteresis gate at the three sign-off corners, with its charge-sharing hand check. `.venv/bin/python bench/liberty_change.py --old DIR --new DIR --markdown` prints the largest change of every arc's tables between two Liberty trees. `tethra build` exits 0 when every cell ran, 1 after a run failure, a keeper width that differs from its netlist by more than 0.01 um, a keeper confirmation probe that contradicts its bracket, or a sign-off build of a keeper gate that lacks one of the three sign-off configurations, and 2 after an input error (a netlist that does not parse or a device outside the kit's model bins) or a user error such as an unknown cell or configuration. An input or user error ends in one line before any session runs and before any view, report or pending row is touched. `--skip-keeper-check` builds keeper gates at fewer than three sign-off corners and prints the skipped check on its own line. `make fault-lib` passes it for the widened-keeper fault, which rebuilds th22 at one corner, and `make` and `make check` never do.
 
 ## 2 Tools
 
@@ -48,6 +50,7 @@ The tools the project needs are listed below with where each comes from. signoff
 | sky130A in `$PDK_ROOT` | the machine | device models (libs.tech/combined) and the kit Liberty header |
 | GNU Make and Git | Debian (make, git) | the commands of section 1 and the comparison with the committed views |
 | Icarus Verilog | Debian (iverilog) | runs the Verilog views in the tests |
+| GNU patch | Debian (patch) | applies the planted faults in the tests and in signoff's fault runs |
 | Python 3.11 with its venv module | Debian (python3.11, python3.11-venv) | creates the venv |
 | numpy, scipy, lmfit, liberty-parser, jinja2, matplotlib and pytest | PyPI, pinned in pyproject.toml | installed into the venv by `make` |
 
