@@ -932,7 +932,8 @@ table says otherwise.
        widened-keeper fault's rebuild (``make fault-lib``), which signoff
        runs in CI, does pass it, because that rebuild is th22 at its binding
        corner alone by design and signoff counts a build that exits non-zero
-       as no catch.
+       as no catch. That use stands in signoff/pending as
+       plan:ci:fault-build-skips-keeper-check.
      - tests/test_build.py::test_sign_off_build_without_all_three_corners_fails_its_keeper_check
        (with and without the option),
        ::test_build_without_a_sign_off_configuration_makes_no_keeper_check

@@ -13,22 +13,23 @@ by bisection over the three corners.
 
 The stages and their modules are listed in the table below.
 
-==============  ==========================================================
+==============  ===========================================================================================
 Stage           Modules
-==============  ==========================================================
+==============  ===========================================================================================
+Request         tethra/request.py (names, configurations and output folders checked before any session)
 Configuration   tethra/config.py, tethra/kit.py
 Cells           tethra/cells.py (netlist path, port map, gate model), tethra/netlist.py
 Gate model      tethra/gates.py, tethra/walk.py
 Decks           tethra/decks.py, tethra/templates.py (one Jinja environment)
 Simulation      tethra/ngspice.py, tethra/cache.py, tethra/jobs.py, tethra/session.py (later rounds)
 Function        tethra/truth.py
-Keeper          tethra/keeper.py
+Keeper          tethra/keeper.py, tethra/keeper_check.py (widths of a build over the three corners)
 Analysis        tethra/analysis.py (one session's records into results and views)
 Tables          tethra/tables.py, tethra/refine.py, tethra/capacitance.py
 Views           tethra/liberty.py, tethra/verilog.py
 Pending         tethra/pending.py
 Reports         tethra/report.py
-==============  ==========================================================
+==============  ===========================================================================================
 
 1 Cells
 -------

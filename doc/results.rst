@@ -18,57 +18,74 @@ machine on two cores (``taskset -c 0,1``) unless a table says otherwise.
 ----------
 
 CI builds the sample of every cell but th23 at every corner (``make check
-SCOPE=sample``, judged by signoff/tethra-sample.toml), because the CI budget
-is counted in minutes on two cores. The run times of the continuous-integration
-run are listed in the table below. They come from ``CI=true HOME=$(mktemp -d)
-/usr/bin/time -v taskset -c 0,1 bash .ci/run`` on a clean clone of the commit
-"Forced start from signoff's forcing vector, cleared plots after every point
-and probe, ...", alone on the machine. The build is the no-cache build of
-build-check, which runs every sign-off and cross-check configuration of the
-five sample cells in one pool of two workers, longest session first. The
-signoff times are the seconds that signoff printed for its checks.
+SCOPE=sample``, judged by signoff/tethra-sample.toml), because CI's whole
+time must stay within 24 minutes alone on two cores. The run times of the
+continuous-integration run of this step are listed in the table below, beside
+those of step 2c. They come from ``CI=true HOME=$(mktemp -d) /usr/bin/time -v
+taskset -c 0,1 bash .ci/run`` on a clean clone of the commit "Repairs from the
+review of steps 2a and 2b: ...", alone on the machine, and for step 2c from the
+same command on a clean clone of the commit "Forced start from signoff's
+forcing vector, cleared plots after every point and probe, ..." on the machine
+of that step. The build is the no-cache build of build-check, which runs every
+sign-off and cross-check configuration of the five sample cells in one pool of
+two workers, longest session first. The signoff times are the seconds that
+signoff printed for its checks.
 
-=============================================  =========
-Step                                           Time
-=============================================  =========
-pytest, 957 tests                              85.1 s
-build-check, 35 sessions, two workers          562.6 s
-signoff checks rebuilt, liberty, logic, arcs   32 s
-signoff check faults (widened keeper)          38 s
-venv, pip and the rest                         15 s
-.ci/run, whole                                 733 s
-=============================================  =========
+=============================================  ===================  ==================
+Step                                           This step            Step 2c
+=============================================  ===================  ==================
+pytest                                         212.9 s (1058)       85.1 s (957)
+build-check, 35 sessions, two workers          1049.4 s             562.6 s
+signoff checks rebuilt, liberty, logic, arcs   53 s                 32 s
+signoff check faults (widened keeper)          75 s                 38 s
+venv, pip and the rest                         28 s                 15 s
+.ci/run, whole                                 1418 s               733 s
+=============================================  ===================  ==================
+
+The whole run took 1418 s (23.6 minutes), inside the 24 minutes alone on two
+cores, and its largest process held 590 MB. The machine of this step runs the
+same sessions about 1.8 times slower than that of step 2c. The 35 sessions
+took 2059.5 s of ngspice against 1103.2 s, although no session's points or
+probes changed, and the committed Liberty came out byte-identical. The repairs
+themselves leave a session's time within the spread of repeated runs: th12 at
+tt_025C_1v80, built alone on core 7 by ``tethra build th12 --config
+signoff-typical --no-cache --jobs 1`` one run after the other, took 60.0 s and
+53.5 s at the commit before the repairs and 54.4 s and 58.3 s at this one.
+th22 at tt_025C_1v80, built the same way on cores 6 and 7 with the two
+commits side by side and then on the swapped cores, twice, took 56.4 to
+62.6 s before (probe phase 5.6 to 6.0 s) and 58.3 to 63.7 s after (5.4 to
+6.4 s). The model load of a deck that includes a netlist by its path from
+the project's root through ``sourcepath`` took 8.04 s on average over six
+runs, against 8.26 s with the absolute path.
 
 The session seconds of every cell and corner are listed in the table below.
-The five sample cells come from that CI build on two workers. th23 is not in
-the sample, so its figures come from the no-cache build of ``make check
-JOBS=6`` on a clean clone (cores 2 to 7), below. A cross-check session runs
-only the corner witness and the sweep.
+The five sample cells come from the CI build of this step on two workers. th23
+is not in the sample, so its figures come from the no-cache build of ``make lib
+JOBS=5`` of this step on five cores, alone on the machine. A cross-check
+session runs only the corner witness and the sweep.
 
 ======  ================  ================  ================  =======================
 Cell    tt_025C_1v80      ss_125C_1v60      ff_n40C_1v95      Cross-check (each)
 ======  ================  ================  ================  =======================
-inv     13.1 s            9.7 s             13.4 s            3.3 to 3.5 s
-th12    32.2 s            28.6 s            29.4 s            3.7 to 4.7 s
-th22    33.0 s            36.2 s            38.9 s            4.0 to 5.3 s
-th23    77.8 s (six)      77.1 s (six)      77.6 s (six)      4.7 to 5.8 s (six)
-th33    85.3 s            93.5 s            75.8 s            5.4 to 6.2 s
-th34w2  157.1 s           153.7 s           187.4 s           10.8 to 12.1 s
+inv     22.2 s            17.8 s            24.6 s            7.8 to 8.8 s
+th12    54.5 s            57.4 s            56.5 s            7.8 to 8.2 s
+th22    72.1 s            70.1 s            63.6 s            7.5 to 9.3 s
+th23    179.5 s (five)    178.4 s (five)    190.0 s (five)    12.9 to 15.4 s (five)
+th33    149.2 s           165.6 s           145.1 s           11.1 to 14.4 s
+th34w2  295.2 s           296.0 s           325.7 s           23.2 to 24.6 s
 ======  ================  ================  ================  =======================
 
-The 35 sessions of the CI build took 1103.2 s of ngspice in all, which is
-551.6 s over two workers, and the build took 562.6 s, 1.02 times that. The
-whole run took 733 s (12.2 minutes), inside the 30 minutes that leave CI's
-45-minute budget room for the releases still to come, and its
-largest process held 589 MB. In release step 2 the same check took 2281 to
-2803 s, with th34w2 at 606 to 788 s a corner. th34w2's sessions now take 154
-to 187 s a corner on two workers, against the step's bound of 350 s and the
-plan's 5 minutes. pytest took 85 s against 412.6 s in the CI run of release
-step 2, because the tests that run ngspice now share their sessions and run
-them on the CPUs of the affinity set ahead of the tests that read them.
+In step 2c the same check took 733 s on its machine, with th34w2 at 154 to
+187 s a corner on two workers. pytest took 85 s there, because the tests that
+run ngspice share their sessions and run them on the CPUs of the affinity set
+ahead of the tests that read them. On this step's machine the whole test
+suite of the commit before the repairs (960 tests) and of this step (1058
+tests) took 220.5 s and 221.1 s on two cores each, run side by side on cores
+0 and 1 and cores 2 and 3, so the tests added by the repairs cost no
+measurable time.
 
-``make check JOBS=6`` on a clean clone of the same commit, with an
-empty HOME, on cores 2 to 7, ran the tests (957 in 43.9 s), the no-cache build
+In step 2c, ``make check JOBS=6`` on a clean clone of its commit, with an
+empty HOME, on cores 2 to 7 of its machine, ran the tests (957 in 43.9 s), the no-cache build
 of all six cells at the seven corners (42 sessions, 1238.8 s of ngspice, 218.2 s
 on six workers), the comparison of pending rows and Verilog, and ``signoff run
 signoff/tethra.toml`` whole, in 5 minutes 29 s. The whole library therefore
@@ -158,10 +175,12 @@ bisection costs no session of its own. Its probes run inside the gates'
 sessions: 24, 28 and 26 probes at tt, ss and ff for every gate, each count
 including the two confirmation probes of each device. Flip probes walk in
 0.5 ns steps and keep 2 ns for each fighting change, so the probe phase took
-3.4 to 3.5 s a corner for th22, 8.4 to 9.4 s for th23, 6.5 to 9.1 s for th33
-and 21.3 to 23.1 s for th34w2 in ``make lib JOBS=5`` (reports/keeper.md),
-against 9.1 to 12.4 s for th22 and 100.2 to 104.6 s for th34w2 with 2 ns walk
-steps in the CI build of release step 2. Each flip limit took two to five
+7.3 to 8.4 s a corner for th22, 20.6 to 24.0 s for th23, 17.3 to 18.4 s for
+th33 and 57.4 to 61.4 s for th34w2 in the no-cache ``make lib JOBS=5`` of this
+step on five busy workers (reports/keeper.md). The same build of step 2c, on
+its faster machine, gave 3.4 to 3.5 s, 8.4 to 9.4 s, 6.5 to 9.1 s and 21.3 to
+23.1 s, against 9.1 to 12.4 s for th22 and 100.2 to 104.6 s for th34w2 with
+2 ns walk steps in the CI build of release step 2. Each flip limit took two to five
 widths of the doubling and then 6 to 9 bisection steps, under the limit of 12.
 
 No bracket moved. The shorter walk steps gave every bracket of the table above
@@ -214,7 +233,7 @@ or 2 ps. The widened-keeper fault turned the item
 liberty:th22/ss_125C_1v60/present from pass to fail. The figures were read
 from build/signoff/tethra-sample/report.json of that run.
 
-``signoff run signoff/tethra.toml`` whole, in the full ``make check`` above,
+``signoff run signoff/tethra.toml`` whole, in the full ``make check`` of step 2c above,
 ended with SIGNOFF PASS for all six cells at the three corners: lock 2 of 2,
 rebuilt 18 of 18, liberty 72 of 72, arcs 405 of 405, logic 36 of 36 and faults
 1 of 1, with spec, reference and goals not applicable (no kit cell is built
@@ -243,9 +262,17 @@ checks were not run in them.
 4 Changes of the tables
 -----------------------
 
-The forced start changed only the tables of the hysteresis gates, and only
-their falling arcs by more than 0.3 ps. The largest change of each cell and
-corner against the tables of release step 2 is listed in the table below. It
+The repairs of this step changed no table. Two no-cache builds of the whole
+library at the seven configurations, ``make lib JOBS=8`` while other runs
+shared the machine and ``make lib JOBS=5`` alone (42 sessions, 2876.6 s of
+ngspice, 600.1 s on five workers), each left lib/, verilog/ and the block of
+signoff/pending byte-identical to the commit before the repairs, whose decks
+named the netlists by their absolute paths. Only the reports changed, in
+their wording and in reports/keeper.md's probe seconds and row order.
+
+The forced start of step 2c changed only the tables of the hysteresis gates,
+and only their falling arcs by more than 0.3 ps. The largest change of each
+cell and corner against the tables of release step 2 is listed in the table below. It
 comes from ``.venv/bin/python bench/liberty_change.py --old OLD --new lib
 --markdown``, where OLD holds the Liberty of the commit "CI time over its
 budget in the last run, in pending and the results", compared at every grid

@@ -54,18 +54,18 @@ The probes of each session are counted below, with the seconds that the probe ph
 
 | Cell | Corner | Probes | Probe seconds | Held states at committed width |
 | --- | --- | --- | --- | --- |
-| th22 | tt_025C_1v80 | 24 | 10.0 | not judged at this corner |
-| th22 | ss_125C_1v60 | 28 | 10.6 | 01 Z=0: 0.000 V, 10 Z=0: 0.000 V, 01 Z=1: 1.600 V, 10 Z=1: 1.600 V |
-| th22 | ff_n40C_1v95 | 26 | 10.0 | not judged at this corner |
-| th23 | tt_025C_1v80 | 24 | 25.8 | not judged at this corner |
-| th23 | ss_125C_1v60 | 28 | 27.2 | 001 Z=0: 0.000 V, 010 Z=0: 0.000 V, 100 Z=0: 0.000 V, 001 Z=1: 1.600 V, 010 Z=1: 1.600 V, 100 Z=1: 1.600 V |
-| th23 | ff_n40C_1v95 | 26 | 27.2 | not judged at this corner |
-| th33 | tt_025C_1v80 | 24 | 19.4 | not judged at this corner |
-| th33 | ss_125C_1v60 | 28 | 20.7 | 001 Z=0: 0.000 V, 010 Z=0: 0.000 V, 011 Z=0: 0.000 V, 100 Z=0: 0.000 V, 101 Z=0: 0.000 V, 110 Z=0: 0.000 V, 001 Z=1: 1.600 V, 010 Z=1: 1.600 V, 011 Z=1: 1.600 V, 100 Z=1: 1.600 V, 101 Z=1: 1.600 V, 110 Z=1: 1.600 V |
-| th33 | ff_n40C_1v95 | 26 | 25.0 | not judged at this corner |
-| th34w2 | tt_025C_1v80 | 24 | 68.6 | not judged at this corner |
-| th34w2 | ss_125C_1v60 | 28 | 72.0 | 0001 Z=0: 0.000 V, 0010 Z=0: 0.000 V, 0011 Z=0: 0.000 V, 0100 Z=0: 0.000 V, 0101 Z=0: 0.000 V, 0110 Z=0: 0.000 V, 1000 Z=0: 0.000 V, 0001 Z=1: 1.600 V, 0010 Z=1: 1.600 V, 0011 Z=1: 1.600 V, 0100 Z=1: 1.600 V, 0101 Z=1: 1.600 V, 0110 Z=1: 1.600 V, 1000 Z=1: 1.600 V |
-| th34w2 | ff_n40C_1v95 | 26 | 75.8 | not judged at this corner |
+| th22 | tt_025C_1v80 | 24 | 7.3 | not judged at this corner |
+| th22 | ss_125C_1v60 | 28 | 8.4 | 01 Z=0: 0.000 V, 10 Z=0: 0.000 V, 01 Z=1: 1.600 V, 10 Z=1: 1.600 V |
+| th22 | ff_n40C_1v95 | 26 | 7.9 | not judged at this corner |
+| th23 | tt_025C_1v80 | 24 | 20.6 | not judged at this corner |
+| th23 | ss_125C_1v60 | 28 | 22.1 | 001 Z=0: 0.000 V, 010 Z=0: 0.000 V, 100 Z=0: 0.000 V, 001 Z=1: 1.600 V, 010 Z=1: 1.600 V, 100 Z=1: 1.600 V |
+| th23 | ff_n40C_1v95 | 26 | 24.0 | not judged at this corner |
+| th33 | tt_025C_1v80 | 24 | 17.5 | not judged at this corner |
+| th33 | ss_125C_1v60 | 28 | 17.3 | 001 Z=0: 0.000 V, 010 Z=0: 0.000 V, 011 Z=0: 0.000 V, 100 Z=0: 0.000 V, 101 Z=0: 0.000 V, 110 Z=0: 0.000 V, 001 Z=1: 1.600 V, 010 Z=1: 1.600 V, 011 Z=1: 1.600 V, 100 Z=1: 1.600 V, 101 Z=1: 1.600 V, 110 Z=1: 1.600 V |
+| th33 | ff_n40C_1v95 | 26 | 18.4 | not judged at this corner |
+| th34w2 | tt_025C_1v80 | 24 | 57.4 | not judged at this corner |
+| th34w2 | ss_125C_1v60 | 28 | 60.1 | 0001 Z=0: 0.000 V, 0010 Z=0: 0.000 V, 0011 Z=0: 0.000 V, 0100 Z=0: 0.000 V, 0101 Z=0: 0.000 V, 0110 Z=0: 0.000 V, 1000 Z=0: 0.000 V, 0001 Z=1: 1.600 V, 0010 Z=1: 1.600 V, 0011 Z=1: 1.600 V, 0100 Z=1: 1.600 V, 0101 Z=1: 1.600 V, 0110 Z=1: 1.600 V, 1000 Z=1: 1.600 V |
+| th34w2 | ff_n40C_1v95 | 26 | 61.4 | not judged at this corner |
 
 ## 4 Lengths
 
