@@ -870,7 +870,7 @@ table says otherwise.
        slews up to 5 ns, each bound with its reason in the method, section
        11. A configuration's ``name`` must equal its file's name, which may
        hold only letters, digits and ``_ . -``.
-     - tests/test_config.py::test_max_step_just_past_its_upper_bound,
+     - tests/test_config.py::test_max_step_just_past_either_bound,
        ::test_grid_just_past_its_upper_bounds,
        ::test_name_must_equal_the_files_name,
        tests/test_cli.py::test_maximum_step_past_its_bound_leaves_the_liberty,

@@ -343,12 +343,15 @@ def with_line(tmp_path, name, line):
 
 
 @pytest.mark.parametrize("line, accepted", [
-    ("max_step_ps = 1", 1.0), ("max_step_ps = 0.999", None), ("max_step_ps = 20", 20.0),
-    ('max_step_ps = "3"', None), ("max_step_ps = true", None), ("max_step_ps = nan", None)])
-def test_max_step_just_below_the_one_picosecond_step(tmp_path, line, accepted):
+    ("max_step_ps = 1", 1.0), ("max_step_ps = 0.999", "below the 1 ps step"),
+    ("max_step_ps = 20", 20.0), ('max_step_ps = "3"', "is not a number"),
+    ("max_step_ps = true", "is not a number"), ("max_step_ps = nan", "below the 1 ps step"),
+    ("max_step_ps = 50", 50.0), ("max_step_ps = 50.001", "is past the bound of 50 ps"),
+    ("max_step_ps = 1e9", "is past the bound of 50 ps")])
+def test_max_step_just_past_either_bound(tmp_path, line, accepted):
     with_line(tmp_path, "step", line)
-    if accepted is None:
-        with pytest.raises(ConfigError, match="configs/step.toml: max_step_ps"):
+    if isinstance(accepted, str):
+        with pytest.raises(ConfigError, match=f"configs/step.toml: max_step_ps .*{accepted}"):
             config.load("step", root=tmp_path)
     else:
         assert config.load("step", root=tmp_path).max_step_ps == accepted
@@ -370,17 +373,6 @@ def test_unknown_key_is_refused(tmp_path):
 # ----------------------------------------------------------------------------
 # Bounds and names
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("line, accepted", [
-    ("max_step_ps = 50", 50.0), ("max_step_ps = 50.001", None), ("max_step_ps = 1e9", None)])
-def test_max_step_just_past_its_upper_bound(tmp_path, line, accepted):
-    with_line(tmp_path, "step", line)
-    if accepted is None:
-        with pytest.raises(ConfigError, match="max_step_ps .* is past the bound of 50 ps"):
-            config.load("step", root=tmp_path)
-    else:
-        assert config.load("step", root=tmp_path).max_step_ps == accepted
-
-
 @pytest.mark.parametrize("slews, loads, refused", [
     ("[0.01, 5.0]", "[1.4, 500.0]", None),
     ("[0.01, 5.001]", LOADS, "grid.slews_ns holds 5.001 ns, past the bound of 5 ns"),
