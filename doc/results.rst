@@ -43,7 +43,12 @@ venv, pip and the rest                         28 s                 15 s
 =============================================  ===================  ==================
 
 The whole run took 1418 s (23.6 minutes), inside the 24 minutes alone on two
-cores, and its largest process held 590 MB. The machine of this step runs the
+cores, and its largest process held 590 MB. The same command on a clean clone
+of the step's last commit, "One test for both bounds of the maximum step",
+which adds one test file and documents, took 1322 s (22.0 minutes) alone:
+pytest 207.3 s for 1068 tests, the build 966.8 s (1897.7 s of ngspice), the
+four checks 48 s and the fault 69 s, with SIGNOFF PASS tethra-sample and the
+same items. The machine of this step runs the
 same sessions about 1.8 times slower than that of step 2c. The 35 sessions
 took 2059.5 s of ngspice against 1103.2 s, although no session's points or
 probes changed, and the committed Liberty came out byte-identical. The repairs
