@@ -75,13 +75,15 @@ def _rows(results, config_name=None):
 def _jobs(names, cfgs, header, netlists):
     """Session decks and jobs of every cell at every configuration; an input error
     stops the build here, before anything is touched."""
-    sessions, jobs = {}, []
+    sessions, jobs, found = {}, [], {}
     for cfg in cfgs:
         for name in names:
             try:
-                cell = cells.cell(name, netlists.get(name))
-                area = netlist.area(cell.netlist, name)
-                cells.check_sizes(cell)
+                if name not in found:
+                    cell = cells.cell(name, netlists.get(name))
+                    cells.check_sizes(cell)
+                    found[name] = cell, netlist.area(cell.netlist, name)
+                cell, area = found[name]
                 deck = decks.render(cell, cfg, header, method=METHOD, probes=cfg.tables,
                                     points=None if cfg.tables else [])
             except INPUT_ERRORS as error:
