@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from tethra import cells, config, decks, keeper, kit
+from tethra import cells, config, decks, keeper, kit, session
 from tethra.jobs import Job, default_workers, run_jobs
 from tethra.ngspice import RunFailure, ToolMissing
 
@@ -28,10 +28,10 @@ class Probes:
     def __init__(self, deck, cfg):
         self.deck, self.cfg = deck, cfg
 
-    def __call__(self, session, records):
-        later = keeper.probe_session(self.deck.cell, self.cfg, session)
+    def __call__(self, open_session, records):
+        later = keeper.probe_session(self.deck.cell, self.cfg, open_session)
         if self.deck.later and self.deck.later[1]:
-            later += session.send(*self.deck.later)
+            later += open_session.send(*self.deck.later)
         return later
 
 
@@ -135,7 +135,7 @@ def main(argv=None):
                                 method=keeper.METHOD)
             jobs.append(Job(cell.name, cfg.corner.name, deck.deck, deck.expects,
                             f"lp{lp:g} ln{ln:g} {cfg.corner.name}", Probes(deck, cfg),
-                            weight=keeper.weight(deck),
+                            weight=session.weight(deck),
                             later=deck.later[0] + keeper.template_text()))
     workers = args.jobs or default_workers()
     print(f"{args.cell}: {len(variants)} length pairs at {len(cfgs)} corners, {workers} workers",

@@ -8,6 +8,7 @@ import pytest
 
 from conftest import ahead, kit_header
 from tethra import capacitance, config, gates
+from tethra.ngspice import Record
 
 VDD = 1.8
 
@@ -50,7 +51,6 @@ def test_pin_values_take_the_largest_state_in_either_order():
 
 
 def test_pins_take_every_side_state_and_fail_on_a_missing_record():
-    from tethra.ngspice import Record
     gate = gates.gate("th22")
     records = {}
     for arc in gate.arcs():
@@ -80,9 +80,24 @@ def test_second_method_deck_with_a_missing_file_fails(typical, header, tmp_path)
 
 
 def test_second_method_needs_both_edges():
-    from tethra.ngspice import Record
     with pytest.raises(capacitance.CapacitanceError):
         capacitance.second_method([Record("second_method", "rise", {"q_loaded": -6e-15, "q_bare": -1e-15})], VDD)
+
+
+def test_second_method_refuses_two_records_for_one_edge():
+    rise = Record("second_method", "rise", {"q_loaded": -6e-15, "q_bare": -1e-15})
+    other = Record("second_method", "rise", {"q_loaded": -9e-15, "q_bare": -1e-15})
+    fall = Record("second_method", "fall", {"q_loaded": 6e-15, "q_bare": 1e-15})
+    for records in ([rise, other, fall], [other, rise, fall]):
+        with pytest.raises(capacitance.CapacitanceError, match="two records for the rise edge"):
+            capacitance.second_method(records, VDD)
+
+
+def test_second_method_refuses_a_record_without_its_charge():
+    rise = Record("second_method", "rise", {"q_loaded": -6e-15})
+    fall = Record("second_method", "fall", {"q_loaded": 6e-15, "q_bare": 1e-15})
+    with pytest.raises(capacitance.CapacitanceError, match="rise holds no q_bare"):
+        capacitance.second_method([rise, fall], VDD)
 
 
 @ahead()
@@ -141,7 +156,6 @@ def test_agreement_needs_both_edges_and_a_positive_first_value():
 
 
 def test_first_method_reads_one_charge_record_an_edge():
-    from tethra.ngspice import Record
     gate = gates.gate("th22")
     rise = Record("point", "A.rise.B1.s0.0707.l8.37", {"q": -5.4e-15})
     fall = Record("point", "A.fall.B0.s0.0707.l8.37", {"q": 5.4e-15})

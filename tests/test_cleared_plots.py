@@ -70,4 +70,4 @@ def test_shortened_walk_that_misses_its_start_state_is_a_probe_error(rounds):
     *_, shortened = rounds
     found = cells.keepers(cells.cell("th22"))
     with pytest.raises(keeper.KeeperError, match="held state 1 not reached"):
-        keeper.flip_outcome(shortened, found[0], VDD)
+        keeper.flip_outcome(shortened, found[0], VDD, 2)

@@ -137,6 +137,13 @@ def test_no_hold_up_to_the_last_doubling():
     assert keeper.hold_width(holds_above(1000.0), 0.42) == keeper.Hold(None, False)
 
 
+def test_hold_just_inside_and_just_past_the_last_doubling():
+    last = 0.42 * 2 ** keeper.MAX_DOUBLINGS
+    inside = keeper.hold_width(holds_above(last), 0.42)
+    assert not inside.minimum and last - keeper.RESOLUTION_UM < inside.width <= last
+    assert keeper.hold_width(holds_above(last + 0.001), 0.42) == keeper.Hold(None, False)
+
+
 def test_round_up_to_the_hundredth():
     assert keeper.round_up(0.42) == pytest.approx(0.42)
     assert keeper.round_up(0.4201) == pytest.approx(0.43)
@@ -157,14 +164,30 @@ def flip_record(*levels):
 
 
 def test_flip_needs_every_change_within_the_band():
-    assert keeper.flip_outcome(flip_record((0.0, 1.45), (0.0, 1.6)), PMOS, 1.6)
-    assert not keeper.flip_outcome(flip_record((0.0, 1.43), (0.0, 1.6)), PMOS, 1.6)
-    assert not keeper.flip_outcome(flip_record((0.0, 1.6), (0.0, 1.43)), PMOS, 1.6)
+    assert keeper.flip_outcome(flip_record((0.0, 1.45), (0.0, 1.6)), PMOS, 1.6, 2)
+    assert not keeper.flip_outcome(flip_record((0.0, 1.43), (0.0, 1.6)), PMOS, 1.6, 2)
+    assert not keeper.flip_outcome(flip_record((0.0, 1.6), (0.0, 1.43)), PMOS, 1.6, 2)
 
 
 def test_flip_with_its_start_state_missed_is_refused():
     with pytest.raises(keeper.KeeperError, match="held state 1 not reached"):
-        keeper.flip_outcome(flip_record((0.0, 1.6), (0.17, 1.6)), PMOS, 1.6)
+        keeper.flip_outcome(flip_record((0.0, 1.6), (0.17, 1.6)), PMOS, 1.6, 2)
+
+
+@pytest.mark.parametrize("levels, checks, missing", [
+    ((), 2, "s0"),
+    (((0.0, 1.6),), 2, "s1"),
+    (((0.0, 1.6), (0.0, 1.6)), 0, "no fighting change")])
+def test_flip_record_without_its_levels_is_a_run_failure(levels, checks, missing):
+    with pytest.raises(RunFailure, match=missing):
+        keeper.flip_outcome(flip_record(*levels), PMOS, 1.6, checks)
+
+
+def test_flip_record_missing_one_end_level_is_a_run_failure():
+    record = flip_record((0.0, 1.6), (0.0, 1.6))
+    del record.values["e1"]
+    with pytest.raises(RunFailure, match="holds no e1"):
+        keeper.flip_outcome(record, PMOS, 1.6, 2)
 
 
 def test_walk_steps_are_short_and_fighting_steps_whole():
@@ -194,6 +217,13 @@ def test_hold_outcome_band_edges():
     assert not keeper.hold_outcome(hold(0.161), 0, 1.6)
     assert keeper.hold_outcome(hold(1.441), 1, 1.6)
     assert not keeper.hold_outcome(hold(1.439), 1, 1.6)
+
+
+def test_hold_without_records_or_levels_is_a_run_failure():
+    with pytest.raises(RunFailure, match="no record"):
+        keeper.hold_outcome([], 0, 1.6)
+    with pytest.raises(RunFailure, match="holds no z"):
+        keeper.hold_outcome([Record("hold", "x.10", {"w_xkp": 4.2e-7})], 0, 1.6)
 
 
 # ----------------------------------------------------------------------------
@@ -373,6 +403,23 @@ def test_minimum_that_does_not_flip_is_an_empty_bracket():
     assert "below the minimum" in choice.miss and choice.binding == "ff_n40C_1v95"
 
 
+def test_probe_miss_at_one_corner_leaves_the_device_unchosen():
+    found = corner_results({c: keeper.Limit(5.0, 5.01) for c in keeper.LIMIT_CORNERS})
+    found["ff_n40C_1v95"].devices[0].miss = "flip probe keeper_wp.0.4200: held state 1 not reached"
+    choice, other = keeper.combine(TH22, found)
+    assert choice.miss == "ff_n40C_1v95: flip probe keeper_wp.0.4200: held state 1 not reached"
+    assert choice.chosen is None and choice.binding is None
+    assert other.miss is None and other.chosen == pytest.approx(0.42)
+
+
+def test_no_holding_width_leaves_the_device_unchosen():
+    limits = {c: keeper.Limit(5.0, 5.01) for c in keeper.LIMIT_CORNERS}
+    choice = keeper.combine(TH22, corner_results(limits, keeper.Hold(None, False)))[0]
+    last = 0.42 * 2 ** keeper.MAX_DOUBLINGS
+    assert choice.miss == f"no width up to {last:g} um holds" and choice.chosen is None
+    assert keeper.mismatches([choice]) == []
+
+
 def test_combination_needs_all_three_corners():
     found = corner_results({c: keeper.Limit(5.0, 5.01) for c in keeper.LIMIT_CORNERS})
     del found["tt_025C_1v80"]
@@ -457,13 +504,3 @@ def test_hysteresis_gate_without_node_n_is_refused(tmp_path):
     with pytest.raises(cells.CellError, match="th22 has no internal node n"):
         cells.check_node(cell)
     cells.check_node(TH22)
-
-
-def test_session_weight_counts_keeper_devices_only_where_they_are():
-    from tethra import kit
-    header = kit.read_header(kit.kit_liberty())
-    inv = decks.render(cells.cell("inv"), TT, header)
-    th22 = decks.render(TH22, TT, header, probes=True)
-    assert inv.keepers == () and len(th22.keepers) == 2
-    assert keeper.weight(inv) == len(inv.expects)
-    assert keeper.weight(th22) == len(th22.expects) + len(th22.later[1]) + 2 * keeper.PROBE_WEIGHT

@@ -77,7 +77,7 @@ def test_replay_of_a_missing_point_fails():
     gate = gates.gate("inv")
     measure = measurer(lambda s, l: 0.01 + 0.004 * l + 0.5 * s * s)
     measured = measure(decks.grid_points(gate, SLEWS, LOADS) + decks.centre_points(gate, SLEWS, LOADS))
-    with pytest.raises(RunFailure, match="refinement point missing"):
+    with pytest.raises(RunFailure, match="point missing from the session"):
         refine.refine(gate, SLEWS, LOADS, measured, refine.replay(measured), VDD)
 
 
@@ -116,6 +116,25 @@ def test_edge_ratios_along_each_axis():
     along_slew, along_load = refine.edge_ratios(measured, m, slews, loads, VDD)
     assert along_load == pytest.approx(0.0, abs=1e-9)
     assert along_slew > 1
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_edge_ratios_take_the_larger_edge_in_both_orders(order):
+    gate = gates.gate("inv")
+    arc = gate.arcs()[0]
+    slews, loads = [0.01, 0.03], [1.0, 3.0]
+    bends = (0.004, 0.001) if order == 0 else (0.001, 0.004)
+
+    # curved along slew, more at one load than at the other
+    def value(s, l):
+        return 0.05 + 0.01 * l + bends[loads.index(l) if l in loads else 0] * (100 * s) ** 2
+    measured = measurer(value)(decks.grid_points(gate, slews + [0.02], loads + [2.0]))
+    m = tables.Misfit(arc, 0, 0, 0.02, 2.0, "delay", 2.0, 1.0, 1.0)
+    along_slew, _ = refine.edge_ratios(measured, m, slews, loads, VDD)
+    ratios = [tables.ratio(value(0.02, l) - (value(0.01, l) + value(0.03, l)) / 2, value(0.02, l))
+              for l in loads]
+    assert ratios[0] != pytest.approx(ratios[1])
+    assert along_slew == pytest.approx(max(ratios))
 
 
 @pytest.mark.parametrize("order", [0, 1])

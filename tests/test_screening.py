@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from tethra import config, decks, gates, screening, tables
-from tethra.ngspice import Record
+from tethra import analysis, cells, config, decks, gates, kit, screening, session, tables
+from tethra.ngspice import Record, RunFailure
 
 CFG   = config.load("signoff-typical")
 TH23  = gates.gate("th23")
@@ -78,7 +78,6 @@ def test_points_saved_count_every_dropped_state_off_the_five_places():
     one = screen_of({states[0]: [2e-11] * 5, states[1]: [1e-11] * 5})
     both = screen_of({states[0]: [2e-11] * 4 + [1e-11], states[1]: [1e-11] * 4 + [2e-11]})
     assert one.saved == 49 + 36 - 5 and both.saved == 0
-    assert screening.saved({("A", "rise"): one, ("B", "rise"): both}) == 80
 
 
 def test_first_points_screen_only_arcs_with_several_states():
@@ -105,7 +104,42 @@ def test_screened_gate_cuts_only_the_screened_arcs():
     assert gate.name == "th23" and gate.inputs == ("A", "B", "C")
 
 
-def test_least_rest_counts_one_state_of_every_screened_arc():
-    assert screening.least_rest(gates.gate("th22"), CFG) == 0
-    assert screening.least_rest(gates.gate("th23"), CFG) == 3 * 80
-    assert screening.least_rest(gates.gate("th34w2"), CFG) == 4 * 80
+# ----------------------------------------------------------------------------
+# Session weight
+# ----------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def header():
+    return kit.read_header(kit.kit_liberty())
+
+
+def test_session_weight_counts_keeper_devices_only_where_they_are(header):
+    inv = decks.render(cells.cell("inv"), CFG, header)
+    th22 = decks.render(cells.cell("th22"), CFG, header, probes=True)
+    assert inv.keepers == () and len(th22.keepers) == 2
+    assert session.weight(inv) == session.weight(inv, CFG) == len(inv.expects)
+    assert session.weight(th22) == session.weight(th22, CFG) == \
+        len(th22.expects) + len(th22.later[1]) + 2 * session.PROBE_WEIGHT
+
+
+def test_session_weight_counts_one_state_of_every_screened_arc(header):
+    for name, screened in (("th23", 3), ("th34w2", 4)):
+        deck = decks.render(cells.cell(name), CFG, header, probes=True)
+        assert session.weight(deck, CFG) - session.weight(deck) == screened * 80
+    sweep_only = config.load("cross-sf-hot")
+    deck = decks.render(cells.cell("th23"), sweep_only, header, probes=False, points=[])
+    assert not sweep_only.tables and session.weight(deck, sweep_only) == session.weight(deck)
+
+
+# ----------------------------------------------------------------------------
+# Replay
+# ----------------------------------------------------------------------------
+def test_replay_without_a_screened_rest_point_names_the_point():
+    states = A_UP.side_states
+    measured = measured_with({states[0]: [2e-11] * 5, states[1]: [1e-11] * 5})
+    screens = screening.decide(TH23, measured, CFG.slews_ns, CFG.loads_ff)
+    first = screening.rest_points(screens, CFG)[0]
+    with pytest.raises(RunFailure) as failure:
+        analysis.replayed_grid("th23", TH23, CFG, measured)
+    text = str(failure.value)
+    assert text == (f"th23 tt_025C_1v80 point {first.id}: "
+                    "point missing from the session's records")

@@ -46,6 +46,23 @@ def timings(cell, corner, measured, slews, loads, vdd, charge, gate=None, config
 
 
 # ----------------------------------------------------------------------------
+# Replayed grid
+# ----------------------------------------------------------------------------
+def replayed_grid(name, gate, cfg, measured):
+    """Screens, screened gate and grid that the session ran, from its point records;
+    a screened or refinement point missing from them is a run failure naming it."""
+    corner = cfg.corner.name
+    replay = refine.replay(measured, name, corner)
+    screens = screening.decide(gate, measured, cfg.slews_ns, cfg.loads_ff)
+    replay(screening.rest_points(screens, cfg))
+    screened = screening.ScreenedGate(gate, screens)
+    slews, loads, added_slews, added_loads, rounds = refine.refine(
+        screened, cfg.slews_ns, cfg.loads_ff, measured, replay, cfg.corner.vdd)
+    grid = Grid(tuple(slews), tuple(loads), tuple(added_slews), tuple(added_loads), rounds)
+    return screens, screened, grid
+
+
+# ----------------------------------------------------------------------------
 # One cell
 # ----------------------------------------------------------------------------
 def analyse(deck, cfg, header, records, area):
@@ -86,11 +103,8 @@ def analyse(deck, cfg, header, records, area):
 
     # screening and refinement that the session ran, replayed from its records
     measured = refine.measured_from(gate, records)
-    result.screens = screening.decide(gate, measured, cfg.slews_ns, cfg.loads_ff)
-    screened = screening.ScreenedGate(gate, result.screens)
-    slews, loads, added_slews, added_loads, rounds = refine.refine(
-        screened, cfg.slews_ns, cfg.loads_ff, measured, refine.replay(measured), vdd)
-    result.grid = Grid(tuple(slews), tuple(loads), tuple(added_slews), tuple(added_loads), rounds)
+    result.screens, screened, result.grid = replayed_grid(cell.name, gate, cfg, measured)
+    slews, loads = result.grid.slews_ns, result.grid.loads_ff
 
     # tables and capacitance
     charge = decks.charge_point(cfg)

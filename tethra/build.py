@@ -14,7 +14,7 @@ from tethra.report import CellResult
 INPUT_ERRORS    = (cells.CellError, netlist.NetlistError)
 ANALYSIS_ERRORS = (RunFailure, tables.PointFailure, truth.SweepError,
                    capacitance.CapacitanceError, keeper.KeeperError)
-METHOD          = f"{refine.METHOD}; {keeper.METHOD}"
+METHOD          = f"{screening.METHOD}; {refine.METHOD}; {keeper.METHOD}"
 VERILOG_CORNER  = "tt_025C_1v80"
 
 
@@ -92,8 +92,7 @@ def _jobs(names, cfgs, header, netlists):
             sessions[label] = (cfg, deck, area)
             jobs.append(Job(name, cfg.corner.name, deck.deck, deck.expects, label,
                             session.Rounds(deck, cfg, header) if cfg.tables else None,
-                            weight=keeper.weight(deck)
-                            + (screening.least_rest(cell.gate, cfg) if cfg.tables else 0),
+                            weight=session.weight(deck, cfg),
                             later=deck.later[0] + keeper.template_text() if deck.later
                             else ""))
     return sessions, jobs

@@ -138,6 +138,11 @@ def second_method(records, vdd):
     for record in records:
         if record.kind != "second_method":
             continue
+        if record.id in values:
+            raise CapacitanceError(f"second method: two records for the {record.id} edge")
+        absent = [name for name in ("q_loaded", "q_bare") if name not in record.values]
+        if absent:
+            raise CapacitanceError(f"second method: record {record.id} holds no {absent[0]}")
         difference = record.values["q_loaded"] - record.values["q_bare"]
         values[record.id] = from_charge(difference, record.id, vdd)
     if set(values) != {"rise", "fall"}:

@@ -18,7 +18,6 @@ RESOLUTION_UM    = 0.01
 MAX_DOUBLINGS    = 7
 DIGITS           = 4
 CHECK_UM         = 0.01
-PROBE_WEIGHT     = 60
 RAIL_BAND        = truth.RAIL_BAND
 FIGHT_STEP       = decks.SWEEP_STEP
 WALK_STEP        = 0.5
@@ -108,13 +107,6 @@ def _probe(cell, keepers_, widths, rail, identifier):
 
 def _width_echo(keepers_, widths):
     return {k.field: widths[k.param] * 1e-6 for k in keepers_}
-
-
-def weight(deck):
-    """Records a session will print, counting each keeper device's probes as a
-    th22 at ss_125C_1v60 needs them (about 15, each about four sweep steps long)."""
-    later = len(deck.later[1]) if deck.later else 0
-    return len(deck.expects) + later + PROBE_WEIGHT * len(deck.keepers)
 
 
 def template_text():
@@ -209,11 +201,18 @@ def on_rail(level, rail_high, vdd):
     return truth.on_rail(level, rail_high, vdd, RAIL_BAND)
 
 
-def flip_outcome(record, keeper, vdd):
-    """True when every fighting change flipped Z; KeeperError when a start state
-    was not reached, because the probe then says nothing about the keeper."""
-    count = sum(1 for name in record.values if name.startswith("e"))
-    for n in range(count):
+def flip_outcome(record, keeper, vdd, checks):
+    """True when every one of the probe's `checks` fighting changes flipped Z;
+    KeeperError when a start state was not reached, because the probe then says
+    nothing about the keeper. A record without the start and end level of every
+    change is a run failure."""
+    if checks < 1:
+        raise RunFailure(None, None, record.point, "flip probe has no fighting change to judge")
+    absent = [name for n in range(checks) for name in (f"s{n}", f"e{n}")
+              if name not in record.values]
+    if absent:
+        raise RunFailure(None, None, record.point, f"flip probe record holds no {absent[0]}")
+    for n in range(checks):
         start, end = record.values[f"s{n}"], record.values[f"e{n}"]
         if not on_rail(start, keeper.held, vdd):
             raise KeeperError(f"flip probe {record.id}: held state {n} not reached "
@@ -224,6 +223,13 @@ def flip_outcome(record, keeper, vdd):
 
 
 def hold_outcome(records, level, vdd):
+    """True when every held state's DC point leaves Z on the held rail; no record,
+    or one without z, is a run failure."""
+    if not records:
+        raise RunFailure(None, None, None, f"hold probe of level {level} returned no record")
+    for record in records:
+        if "z" not in record.values:
+            raise RunFailure(None, None, record.point, "hold probe record holds no z")
     return all(on_rail(r.values["z"], level, vdd) for r in records)
 
 
@@ -355,6 +361,7 @@ def _drive(cell, cfg, send):
 
     for keeper in keepers_:
         device = DeviceResult(keeper)
+        checks = len(fighting_changes(gate, keeper.held))
 
         def hold(width):
             device.probes += 1
@@ -366,7 +373,7 @@ def _drive(cell, cfg, send):
         def flip(width, tag=None):
             device.probes += 1
             found = send(*flip_probe(cell, keepers_, keeper, width, vdd, cfg.max_step_ps, tag))
-            return flip_outcome(found[0], keeper, vdd)
+            return flip_outcome(found[0], keeper, vdd, checks)
 
         try:
             if corner == HOLD_CORNER:

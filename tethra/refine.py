@@ -141,11 +141,11 @@ class SessionRefinement:
         return later
 
 
-def replay(measured):
+def replay(measured, cell=None, corner=None):
     """measure() for a rebuild from records: every point must already be there."""
     def measure(points):
         absent = [p.id for p in points if tables.point_key(*p.key) not in measured]
         if absent:
-            raise RunFailure(None, None, absent[0], "refinement point missing from the session's records")
+            raise RunFailure(cell, corner, absent[0], "point missing from the session's records")
         return {}
     return measure

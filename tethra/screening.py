@@ -5,6 +5,9 @@ from dataclasses import dataclass, replace
 
 from tethra import decks, tables
 
+METHOD = ("side states screened at the four grid corners and the centre, one kept where it "
+          "is the slowest at all five, every state run otherwise")
+
 
 @dataclass(frozen=True)
 class Screen:
@@ -29,7 +32,7 @@ def _slowest(measured, arc, slew, load):
     return best
 
 
-def _beyond_screening(slews, loads):
+def points_beyond(slews, loads):
     """Grid points and cell centres of one state outside the five screening points."""
     return len(slews) * len(loads) + (len(slews) - 1) * (len(loads) - 1) - \
         len(decks.screening_places(slews, loads))
@@ -38,7 +41,7 @@ def _beyond_screening(slews, loads):
 def decide(gate, measured, slews, loads):
     """Screen of every arc from the records of its screening points."""
     places = decks.screening_places(slews, loads)
-    per_state = _beyond_screening(slews, loads)
+    per_state = points_beyond(slews, loads)
     screens = {}
     for arc in gate.arcs():
         key = (arc.pin, arc.input_edge)
@@ -66,18 +69,6 @@ def rest_points(screens, cfg):
     """Points still to run for every screened arc."""
     return [point for screen in screens.values() if len(screen.arc.side_states) > 1
             for point in decks.rest_points(screen.arc, screen.states, cfg)]
-
-
-def least_rest(gate, cfg):
-    """Points that the screened arcs will run at least (one state each), for the
-    weight that orders the sessions."""
-    per_state = _beyond_screening(cfg.slews_ns, cfg.loads_ff)
-    return per_state * sum(1 for arc in gate.arcs() if len(arc.side_states) > 1)
-
-
-def saved(screens):
-    """Points that screening did not run, against every state at every point."""
-    return sum(screen.saved for screen in screens.values())
 
 
 class ScreenedGate:

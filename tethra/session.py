@@ -1,7 +1,25 @@
 # ----------------------------------------------------------------------------
-# session.py: later rounds of one cell's session
+# session.py: later rounds and weight of one cell's session
 # ----------------------------------------------------------------------------
 from tethra import decks, keeper, refine, screening
+
+# Records that one keeper device's probes print, as a th22 at ss_125C_1v60
+# needs them: about 15 probes, each about four sweep steps long.
+PROBE_WEIGHT = 60
+
+
+def weight(deck, cfg=None):
+    """Records a session will print, by which the jobs are ordered longest first.
+
+    With a configuration that runs tables, every arc with several side states
+    counts one state over the rest of its grid, the least that screening keeps.
+    """
+    later = len(deck.later[1]) if deck.later else 0
+    rest = 0
+    if cfg is not None and cfg.tables:
+        rest = screening.points_beyond(cfg.slews_ns, cfg.loads_ff) * \
+            sum(1 for arc in deck.gate.arcs() if len(arc.side_states) > 1)
+    return len(deck.expects) + later + PROBE_WEIGHT * len(deck.keepers) + rest
 
 
 class Rounds:
