@@ -115,7 +115,9 @@ def analyse(deck, cfg, header, records, area):
                       for p in deck.points if p.charge}
     result.capacitance_pf = capacitance.pins(gate, charge_records, vdd)
     if not groups:
-        result.misses.append(Miss(cell_key, "every arc of the cell is left out"))
+        first = misses[0]
+        result.misses.append(Miss(cell_key, f"every arc of the cell is left out, first "
+                                            f"{first.key}: {first.reason}"))
         return result, None
 
     view = liberty.CellView(cell.name, cfg.corner, gate, area, result.capacitance_pf, groups,
