@@ -46,11 +46,11 @@ def _views(results, views, corner, lib_root, verilog_root):
     The Verilog view carries typical delays, so only the typical corner writes
     or removes it; another corner's miss leaves it to that corner's Liberty.
     """
-    for name, result in results.items():
-        targets = [Path(lib_root) / corner / f"{name}.lib"]
+    for cell_name, result in results.items():
+        targets = [Path(lib_root) / corner / f"{cell_name}.lib"]
         if verilog_root is not None and corner == VERILOG_CORNER:
-            targets.append(Path(verilog_root) / f"{name}.v")
-        texts = views.get(name)
+            targets.append(Path(verilog_root) / f"{cell_name}.v")
+        texts = views.get(cell_name)
         for number, path in enumerate(targets):
             if texts is None:
                 path.unlink(missing_ok=True)
@@ -61,10 +61,10 @@ def _views(results, views, corner, lib_root, verilog_root):
 
 def _rows(results, config_name=None):
     rows = []
-    for name, result in results.items():
+    for cell_name, result in results.items():
         rows += [(m.key, f"measured miss: {m.reason}") for m in result.misses]
         if result.failure is not None:
-            rows.append((pending.cell_key(name, result.corner, config_name),
+            rows.append((pending.cell_key(cell_name, result.corner, config_name),
                          f"run failure: {result.failure}"))
     return rows
 
@@ -72,25 +72,25 @@ def _rows(results, config_name=None):
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-def _jobs(names, cfgs, header, netlists):
+def _jobs(cell_names, configs, header, netlists):
     """Session decks and jobs of every cell at every configuration; an input error
     stops the build here, before anything is touched."""
     sessions, jobs, found = {}, [], {}
-    for cfg in cfgs:
-        for name in names:
+    for cfg in configs:
+        for cell_name in cell_names:
             try:
-                if name not in found:
-                    cell = cells.cell(name, netlists.get(name))
+                if cell_name not in found:
+                    cell = cells.cell(cell_name, netlists.get(cell_name))
                     cells.check_sizes(cell)
-                    found[name] = cell, netlist.area(cell.netlist, name)
-                cell, area = found[name]
+                    found[cell_name] = cell, netlist.area(cell.netlist, cell_name)
+                cell, area = found[cell_name]
                 deck = decks.render(cell, cfg, header, method=METHOD, probes=cfg.tables,
                                     points=None if cfg.tables else [])
             except INPUT_ERRORS as error:
                 raise request.InputError(str(error)) from None
-            label = f"{name}@{cfg.name}"
+            label = f"{cell_name}@{cfg.name}"
             sessions[label] = (cfg, deck, area)
-            jobs.append(Job(name, cfg.corner.name, deck.deck, deck.expects, label,
+            jobs.append(Job(cell_name, cfg.corner.name, deck.deck, deck.expects, label,
                             session.Rounds(deck, cfg, header) if cfg.tables else None,
                             weight=session.weight(deck, cfg),
                             later=deck.later[0] + keeper.template_text() if deck.later
@@ -98,9 +98,9 @@ def _jobs(names, cfgs, header, netlists):
     return sessions, jobs
 
 
-def _reports(cfgs, summary_root, report_root):
+def _reports(configs, summary_root, report_root):
     """Refuse a report that this build could not merge its rows into."""
-    for cfg in cfgs:
+    for cfg in configs:
         if summary_root is not None:
             report.check(Path(summary_root) / f"{cfg.name}.json", "summary")
         if report_root is not None:
@@ -109,34 +109,36 @@ def _reports(cfgs, summary_root, report_root):
         report.check(Path(report_root) / "keeper.md", "keeper")
 
 
-def build(names, configs=("signoff-typical",), lib_root=None, verilog_root=None,
+def build(cell_names, config_names=("signoff-typical",), lib_root=None, verilog_root=None,
           pending_path=None, use_cache=True, workers=None, netlists=None, build_root=None,
           config_root=None, summary_root=None, report_root=None, skip_keeper_check=False):
     """Characterise cells at one or more configurations; returns a Built."""
-    names = list(names)
-    request.once(names, "cell")
-    for name in names:
-        cells.check_name(name)
-    configs = [configs] if isinstance(configs, str) else list(configs)
-    request.once(configs, "configuration")
-    cfgs = [config.load(name, config_root or config.ROOT) for name in configs]
-    request.one_per_corner(cfgs)
+    cell_names = list(cell_names)
+    request.once(cell_names, "cell")
+    for cell_name in cell_names:
+        cells.check_name(cell_name)
+    if isinstance(config_names, str):
+        config_names = [config_names]
+    request.once(list(config_names), "configuration")
+    configs = [config.load(config_name, config_root or config.ROOT)
+               for config_name in config_names]
+    request.one_per_corner(configs)
     header = kit.read_header(kit.kit_liberty())
     ngspice_version()
     build_root = Path(build_root or config.ROOT / "build")
     lib_root = Path(lib_root or config.ROOT / "lib")
     netlists = netlists or {}
     chosen = workers or default_workers()
-    built = Built(configs={cfg.name: cfg for cfg in cfgs})
+    built = Built(configs={cfg.name: cfg for cfg in configs})
 
     # inputs and reports, before the lock
-    sessions, jobs = _jobs(names, cfgs, header, netlists)
-    _reports(cfgs, summary_root, report_root)
+    sessions, jobs = _jobs(cell_names, configs, header, netlists)
+    _reports(configs, summary_root, report_root)
 
     with build_lock(build_root):
-        request.outputs(cfgs, lib_root, verilog_root, pending_path, summary_root, report_root)
+        request.outputs(configs, lib_root, verilog_root, pending_path, summary_root, report_root)
         source = "--jobs" if workers else "the CPU affinity set"
-        corners = ", ".join(f"{cfg.name} at {cfg.corner.name}" for cfg in cfgs)
+        corners = ", ".join(f"{cfg.name} at {cfg.corner.name}" for cfg in configs)
         print(f"tethra: {corners}, {chosen} workers ({source})", flush=True)
 
         # sessions and analysis
@@ -144,47 +146,48 @@ def build(names, configs=("signoff-typical",), lib_root=None, verilog_root=None,
         outcomes = run_jobs(jobs, workers=chosen, cache_root=build_root / "cache",
                             runs_root=build_root / "runs", use_cache=use_cache,
                             seconds=built.seconds)
-        views = {cfg.name: {} for cfg in cfgs}
-        for cfg in cfgs:
+        views = {cfg.name: {} for cfg in configs}
+        for cfg in configs:
             built.results[cfg.name] = {}
         for label, (cfg, deck, area) in sessions.items():
-            name, corner, outcome = deck.cell.name, cfg.corner.name, outcomes[label]
+            cell_name, corner, outcome = deck.cell.name, cfg.corner.name, outcomes[label]
             results = built.results[cfg.name]
             if isinstance(outcome, RunFailure):
-                results[name] = CellResult(name, corner, failure=outcome)
+                results[cell_name] = CellResult(cell_name, corner, failure=outcome)
                 continue
             try:
-                results[name], views[cfg.name][name] = analysis.analyse(
+                results[cell_name], views[cfg.name][cell_name] = analysis.analyse(
                     deck, cfg, header, outcome, area)
             except ANALYSIS_ERRORS as error:
                 failure = error if isinstance(error, RunFailure) else \
-                    RunFailure(name, corner, None, str(error))
-                results[name] = CellResult(name, corner, failure=failure)
+                    RunFailure(cell_name, corner, None, str(error))
+                results[cell_name] = CellResult(cell_name, corner, failure=failure)
 
         # views, pending rows and reports of every configuration
         # Only a sign-off configuration writes views; another one keys its
         # pending rows and its report under its own name.
-        for cfg in cfgs:
-            results = {name: built.results[cfg.name][name] for name in names}
+        for cfg in configs:
+            results = {cell_name: built.results[cfg.name][cell_name] for cell_name in cell_names}
             built.results[cfg.name] = results
             own = None if cfg.sign_off else cfg.name
             if cfg.sign_off:
                 _views(results, views[cfg.name], cfg.corner.name, lib_root, verilog_root)
             if pending_path is not None:
                 pending.write(pending_path, _rows(results, own),
-                              [pending.cell_scope(name, cfg.corner.name, own) for name in names])
+                              [pending.cell_scope(cell_name, cfg.corner.name, own)
+                               for cell_name in cell_names])
             if summary_root is not None:
                 report.write_summary(Path(summary_root) / f"{cfg.name}.json", results)
             if report_root is not None:
                 report.write(Path(report_root) / f"{cfg.name}.md", results, cfg.name)
 
         # keeper widths of the three corners
-        keeper_check.lacking(built, cfgs, names, netlists, skip_keeper_check)
-        keeper_check.combine(built, cfgs, netlists)
+        keeper_check.lacking(built, configs, cell_names, netlists, skip_keeper_check)
+        keeper_check.combine(built, configs, netlists)
         if pending_path is not None and built.keepers:
             pending.write(pending_path, [row for rows in built.rows.values() for row in rows],
-                          [pending.keeper_scope(name, c.keeper.param)
-                           for name, choices in built.keepers.items() for c in choices])
+                          [pending.keeper_scope(cell_name, c.keeper.param)
+                           for cell_name, choices in built.keepers.items() for c in choices])
         if report_root is not None and built.keepers:
-            report.write_keeper(Path(report_root) / "keeper.md", built, cfgs)
+            report.write_keeper(Path(report_root) / "keeper.md", built, configs)
     return built

@@ -6,9 +6,9 @@ from tethra import cells, keeper, pending
 SKIP_OPTION = "--skip-keeper-check"
 
 
-def lacking(built, cfgs, names, netlists, skip):
+def lacking(built, configs, names, netlists, skip):
     """The keeper check of a sign-off build that lacks a keeper corner fails, or is skipped."""
-    signing = {cfg.corner.name for cfg in cfgs if cfg.sign_off}
+    signing = {cfg.corner.name for cfg in configs if cfg.sign_off}
     absent = [corner for corner in keeper.LIMIT_CORNERS if corner not in signing]
     if not signing or not absent:
         return
@@ -24,11 +24,11 @@ def lacking(built, cfgs, names, netlists, skip):
                                              "without it"))
 
 
-def combine(built, cfgs, netlists):
+def combine(built, configs, netlists):
     """Chosen keeper widths, keeper checks and rows of every cell built at all three corners."""
     # a sign-off configuration wins over another one at its corner
     by_corner = {cfg.corner.name: (cfg, built.results[cfg.name])
-                 for cfg in sorted(cfgs, key=lambda cfg: cfg.sign_off) if cfg.tables}
+                 for cfg in sorted(configs, key=lambda cfg: cfg.sign_off) if cfg.tables}
     if any(corner not in by_corner for corner in keeper.LIMIT_CORNERS):
         return
     names = {name for _, results in by_corner.values() for name in results}

@@ -339,9 +339,9 @@ def _bin(keeper_, width):
     return f"{width:.4g}: {kit.model_bin(keeper_.model, width, keeper_.length).name}"
 
 
-def _keeper_layout(built, cfgs):
+def _keeper_layout(built, configs):
     corners = ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
-    names = ", ".join(cfg.name for cfg in cfgs)
+    names = ", ".join(cfg.name for cfg in configs)
     head = [
         "# Keeper widths",
         "",
@@ -405,7 +405,7 @@ def _keeper_layout(built, cfgs):
         "The probes of each session are counted below, with the seconds that the probe "
         "phase took in the session that made the records.",
         ("Cell", "Corner", "Probes", "Probe seconds", "Held states at committed width"))
-    for cfg in cfgs:
+    for cfg in configs:
         for name, result in built.results.get(cfg.name, {}).items():
             found = result.keeper
             if found is None:
@@ -422,13 +422,13 @@ def _keeper_layout(built, cfgs):
     return head, [brackets, bins, cost, lengths]
 
 
-def render_keeper(built, cfgs):
-    return _text(*_keeper_layout(built, cfgs))
+def render_keeper(built, configs):
+    return _text(*_keeper_layout(built, configs))
 
 
-def write_keeper(path, built, cfgs):
+def write_keeper(path, built, configs):
     path = Path(path)
-    head, sections = _keeper_layout(built, cfgs)
+    head, sections = _keeper_layout(built, configs)
     sections = _merge(path, sections, set(built.keepers))
     path.parent.mkdir(parents=True, exist_ok=True)
     _write_atomic(path, _text(head, sections))
