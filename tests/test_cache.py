@@ -284,6 +284,56 @@ def test_old_schema_without_checksum_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Record shape
+# ----------------------------------------------------------------------------
+# Edits here carry a fresh checksum, so only the decoding of records is tried.
+@pytest.mark.parametrize("edit, words", [
+    (lambda items: items[0]["values"].update(delay=True),      "is not a number"),
+    (lambda items: items[0]["values"].update(delay="fast"),    "is not a number"),
+    (lambda items: items[0]["values"].update(delay=10 ** 309), "out of float range"),
+    (lambda items: items[1].update(failed=["late", "late"]),   "malformed failed list"),
+    (lambda items: items[1].update(failed="late"),             "malformed values or failed"),
+    (lambda items: items[2].update(id=3),                      "kind or id is not a string"),
+    (lambda items: items[2].pop("failed"),                     "not an object with kind"),
+])
+def test_garbled_record_with_a_fresh_checksum_fails(tmp_path, edit, words):
+    store    = Cache(tmp_path)
+    path     = store.put(ENTRY_KEY, RECORDS, META)
+    document = json.loads(path.read_text())
+    edit(document["records"])
+    document["records_sha256"] = canonical_digest(document["records"])
+    path.write_text(json.dumps(document))
+
+    with pytest.raises(CacheCorrupt) as caught:
+        store.get(ENTRY_KEY)
+    assert words in caught.value.reason and "th22 tt_025C_1v80" in str(caught.value)
+
+
+def test_largest_float_still_decodes(tmp_path):
+    store    = Cache(tmp_path)
+    path     = store.put(ENTRY_KEY, RECORDS, META)
+    document = json.loads(path.read_text())
+    document["records"][0]["values"]["delay"] = 10 ** 308
+    document["records_sha256"] = canonical_digest(document["records"])
+    path.write_text(json.dumps(document))
+
+    assert store.get(ENTRY_KEY)[0].values["delay"] == 1e308
+
+
+@pytest.mark.parametrize("value", [float("inf"), float("-inf"), float("nan")])
+def test_non_finite_value_fails_before_decoding(tmp_path, value):
+    store    = Cache(tmp_path)
+    path     = store.put(ENTRY_KEY, RECORDS, META)
+    document = json.loads(path.read_text())
+    document["records"][0]["values"]["delay"] = value
+    path.write_text(json.dumps(document))
+
+    with pytest.raises(CacheCorrupt) as caught:
+        store.get(ENTRY_KEY)
+    assert "cannot be checksummed" in caught.value.reason
+
+
+# ----------------------------------------------------------------------------
 # Quarantine
 # ----------------------------------------------------------------------------
 def test_quarantine_moves_entry_aside(tmp_path):

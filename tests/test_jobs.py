@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_jobs.py: parallel jobs, caching and progress
 # ----------------------------------------------------------------------------
+import json
+import math
 import os
 import shutil
 import signal
@@ -13,8 +15,8 @@ import pytest
 
 from tethra import jobs as jobs_module
 from tethra.cache import Cache, key
-from tethra.jobs import BuildLocked, Job, build_lock, conforms, default_workers, run_jobs
-from tethra.ngspice import Expect, Record, RunFailure, ngspice_version
+from tethra.jobs import BuildLocked, Job, build_lock, default_workers, mismatch, run_jobs
+from tethra.ngspice import Expect, Record, RunFailure, contract, ngspice_version
 
 
 # ----------------------------------------------------------------------------
@@ -184,8 +186,9 @@ def replace_first(**changes):
 
 
 def test_conforming_records_pass():
-    assert conforms(STORED, RC_EXPECTS)
-    assert conforms(STORED + [Record("follow", "r1", {"delay": 1.0})], RC_EXPECTS, prefix=True)
+    assert mismatch(STORED, RC_EXPECTS) is None
+    assert mismatch(STORED + [Record("follow", "r1", {"delay": 1.0})], RC_EXPECTS,
+                    prefix=True) is None
 
 
 @pytest.mark.parametrize("records", [
@@ -202,13 +205,133 @@ def test_conforming_records_pass():
     STORED + [Record("follow", "r1", {"delay": 1.0})],
 ])
 def test_nonconforming_records_refused(records):
-    assert not conforms(records, RC_EXPECTS)
-    assert jobs_module.mismatch(records, RC_EXPECTS) is not None
+    assert mismatch(records, RC_EXPECTS) is not None
+
+
+# one case of each rule of the record contract
+BROKEN = {
+    "missing field":  replace_first(values={"cload": 10e-15, "delay": 1e-11}),
+    "extra field":    replace_first(values={**STORED[0].values, "extra": 1.0}),
+    "failed value":   STORED[:1] + [Record("grid", "s2", {"cload": 10e-15, "late": 3e-11},
+                                           frozenset({"late"}))],
+    "failed measure": replace_first(values={"cload": 10e-15, "delay": 1e-11},
+                                    failed=frozenset({"slew"})),
+    "echo past":      replace_first(values={**STORED[0].values, "cload": 10.101e-15}),
+    "echo below":     replace_first(values={**STORED[0].values, "cload": 9.899e-15}),
+    "infinite":       replace_first(values={**STORED[0].values, "delay": float("inf")}),
+    "nan":            replace_first(values={**STORED[0].values, "delay": float("nan")}),
+    "wrong kind":     replace_first(kind="tran"),
+    "wrong id":       replace_first(id="s9"),
+}
+
+
+@pytest.mark.parametrize("case", BROKEN)
+def test_job_check_refuses_through_the_contract(case):
+    records       = BROKEN[case]
+    reasons       = [(record.point, contract(record, expect))
+                     for record, expect in zip(records, RC_EXPECTS)]
+    point, reason = next(pair for pair in reasons if pair[1] is not None)
+
+    assert mismatch(records, RC_EXPECTS) == f"record {point}: {reason}"
+    assert mismatch(records, RC_EXPECTS, prefix=True) == f"record {point}: {reason}"
+
+
+def test_job_check_asks_the_contract_of_every_expected_record(monkeypatch):
+    asked = []
+
+    def refuse_s2(record, expect):
+        asked.append((record.point, expect.point))
+        return "refused by the contract" if record.id == "s2" else None
+
+    monkeypatch.setattr(jobs_module, "contract", refuse_s2)
+
+    assert mismatch(STORED + [Record("follow", "r1", {"delay": 1.0})], RC_EXPECTS,
+                    prefix=True) == "record grid/s2: refused by the contract"
+    assert asked == [("grid/s1", "grid/s1"), ("grid/s2", "grid/s2")]
 
 
 def test_echo_just_inside_tolerance_conforms():
-    assert conforms(replace_first(values={"cload": 10.09e-15, "delay": 1e-11, "slew": 6e-11}),
-                    RC_EXPECTS)
+    assert mismatch(replace_first(values={"cload": 10.09e-15, "delay": 1e-11, "slew": 6e-11}),
+                    RC_EXPECTS) is None
+
+
+# ----------------------------------------------------------------------------
+# Cache entries against the record contract
+# ----------------------------------------------------------------------------
+# The fake ngspice answers -v and writes FRESH as the output of any deck, so a
+# job whose entry is set aside runs again without a simulation.
+FAKE_NGSPICE = ("#!/bin/sh\n"
+                "if [ \"$1\" = -v ]; then echo 'ngspice-45 : fake'; exit 0; fi\n"
+                "printf '%s\\n' '@@ grid id=s1 cload=1e-14 delay=1e-11 slew=6e-11' \\\n"
+                "    '@@ grid id=s2 cload=1e-14 late=3e-11' > \"$3\"\n")
+FRESH = [Record("grid", "s1", {"cload": 1e-14, "delay": 1e-11, "slew": 6e-11}),
+         Record("grid", "s2", {"cload": 1e-14, "late": 3e-11})]
+
+
+@pytest.fixture
+def entry(tmp_path, monkeypatch):
+    """A job run by the fake ngspice, and its cache key."""
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(FAKE_NGSPICE)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    job = Job("th22", CORNER, "* contract deck\n.end\n", RC_EXPECTS, "entry")
+    return job, key(job.deck_text, ngspice_version())
+
+
+def test_fake_run_keeps_the_contract(tmp_path, entry):
+    job, _ = entry
+
+    assert run_jobs([job], 1, tmp_path / "cache", tmp_path / "runs")["entry"] == FRESH
+
+
+@pytest.mark.parametrize("case", BROKEN)
+def test_cache_entry_breaking_the_contract_is_set_aside(tmp_path, capsys, entry, case):
+    job, entry_key = entry
+    records        = BROKEN[case]
+    store          = Cache(tmp_path / "cache")
+    finite         = all(math.isfinite(value) for record in records
+                         for value in record.values.values())
+
+    # Cache.put and the records checksum both refuse a non-finite value, so such
+    # an entry is written by hand and is set aside before the contract is asked.
+    if not finite:
+        path = store.put(entry_key, STORED, {"cell": "th22", "corner": CORNER})
+        document = json.loads(path.read_text())
+        document["records"] = [{"kind": record.kind, "id": record.id,
+                                "values": record.values, "failed": sorted(record.failed)}
+                               for record in records]
+        path.write_text(json.dumps(document))
+    else:
+        path = store.put(entry_key, records, {"cell": "th22", "corner": CORNER})
+    written = path.read_text()
+    capsys.readouterr()
+
+    results = run_jobs([job], 1, tmp_path / "cache", tmp_path / "runs")
+
+    assert results["entry"] == FRESH
+    assert (tmp_path / "cache" / "corrupt" / path.name).read_text() == written
+    assert store.get(entry_key) == FRESH
+    [notice] = notices(capsys.readouterr())
+    assert "is corrupt" in notice and str(path) in notice
+    if finite:
+        assert mismatch(records, RC_EXPECTS) in notice
+    else:
+        assert "cannot be checksummed" in notice
+
+
+def test_cache_entry_echo_just_inside_is_served(tmp_path, capsys, entry):
+    job, entry_key = entry
+    inside         = replace_first(values={**STORED[0].values, "cload": 10.099e-15})
+    Cache(tmp_path / "cache").put(entry_key, inside, {"cell": "th22", "corner": CORNER})
+
+    results = run_jobs([job], 1, tmp_path / "cache", tmp_path / "runs")
+
+    assert results["entry"] == inside
+    assert not (tmp_path / "cache" / "corrupt").exists()
+    assert not (tmp_path / "runs").exists()
+    assert progress(capsys.readouterr())[0].endswith(" cached")
 
 
 def test_missing_include_fails_only_that_job(tmp_path):

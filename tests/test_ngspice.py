@@ -10,8 +10,8 @@ from pathlib import Path
 import pytest
 
 from tethra import ngspice
-from tethra.ngspice import (Expect, RunFailure, ToolMissing, echo_matches, ngspice_version,
-                            parse, run)
+from tethra.ngspice import (Expect, Record, RunFailure, ToolMissing, contract, echo_matches,
+                            ngspice_version, parse, run)
 
 
 # ----------------------------------------------------------------------------
@@ -335,6 +335,81 @@ def test_recovered_gmin_stepping_is_no_abort():
 def test_expect_rejects_echo_outside_fields():
     with pytest.raises(ValueError):
         Expect("grid", "s1", ("delay",), echo={"cload": 1e-14})
+
+
+# ----------------------------------------------------------------------------
+# Record contract
+# ----------------------------------------------------------------------------
+FIRST, SECOND = EXPECTS[:2]
+
+
+@pytest.mark.parametrize("record, expect, words", [
+    (Record("grid", "s1", {"cload": 1e-14}),                       FIRST,  "missing field: delay"),
+    (Record("grid", "s1", {"cload": 1e-14, "delay": 1e-11, "extra": 1.0}),
+     FIRST, "unexpected field: extra"),
+    (Record("grid", "s2", {"cload": 1e-14, "late": 3e-11}, frozenset({"late"})),
+     SECOND, "value for failed measure late"),
+    (Record("grid", "s1", {"cload": 1e-14}, frozenset({"delay"})), FIRST,  "measure delay failed"),
+    (Record("grid", "s1", {"cload": 1.0101e-14, "delay": 1e-11}),  FIRST,  "echo cload"),
+    (Record("grid", "s1", {"cload": 0.9899e-14, "delay": 1e-11}),  FIRST,  "echo cload"),
+    (Record("grid", "s1", {"cload": 1e-14, "delay": math.inf}),    FIRST,  "not finite"),
+    (Record("grid", "s1", {"cload": 1e-14, "delay": math.nan}),    FIRST,  "not finite"),
+    (Record("grid", "s1", {"cload": 1e-14, "delay": "fast"}),      FIRST,  "not a float"),
+    (Record("tran", "s1", {"cload": 1e-14, "delay": 1e-11}),       FIRST,  "grid/s1"),
+    (Record("grid", "s9", {"cload": 1e-14, "delay": 1e-11}),       FIRST,  "grid/s1"),
+])
+def test_contract_refuses(record, expect, words):
+    assert words in contract(record, expect)
+
+
+@pytest.mark.parametrize("record, expect", [
+    (Record("grid", "s1", {"cload": 1.0099e-14, "delay": 1e-11}), FIRST),
+    (Record("grid", "s1", {"cload": 0.9901e-14, "delay": 1e-11}), FIRST),
+    (Record("grid", "s2", {"cload": 1e-14}, frozenset({"late"})), SECOND),
+    (Record("grid", "s2", {"cload": 1e-14, "late": 3e-11}),       SECOND),
+])
+def test_contract_accepts(record, expect):
+    assert contract(record, expect) is None
+
+
+DELAY_MISS = " meas tran delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 rise=1 failed!"
+
+
+@pytest.mark.parametrize("lines, point, words", [
+    ((S1, "@@ grid id=s2 cload=1E-14", S3),                  "grid/s2", "missing field: late"),
+    ((S1, S2 + " extra=1", S3),                              "grid/s2", "unexpected field"),
+    ((S1, S2, DELAY_MISS, S3),                               "grid/s3", "measure delay failed"),
+    (("@@ grid id=s1 cload=1.0101E-14 delay=1E-11", S2, S3), "grid/s1", "echo cload"),
+    (("@@ grid id=s1 cload=9.899E-15 delay=1E-11", S2, S3),  "grid/s1", "echo cload"),
+    ((S1, "@@ grid id=s2 cload=1E-14 late=INF", S3),         "grid/s2", "not finite"),
+    ((S1, "@@ tran id=s2 cload=1E-14 late=1E-11", S3),       "tran/s2", "unexpected record"),
+    ((S1, "@@ grid id=s9 cload=1E-14 late=1E-11", S3),       "grid/s9", "unexpected record"),
+    ((S1, MISS_OUT, "@@ grid id=s2 cload=1E-14", S3),        "grid/s2", "failed measure late"),
+])
+def test_parse_refuses_a_record_breaking_the_contract(lines, point, words):
+    caught = failure(*lines)
+
+    assert caught.point == point and words in caught.message
+
+
+def test_parse_keeps_no_value_for_a_failed_measure():
+    records = parse_lines(S1, MISS_OUT, "@@ grid id=s2 cload=1.0099E-14 late=0", S3,
+                          stderr=MISS_ERR + "\n")
+
+    assert records[1] == Record("grid", "s2", {"cload": 1.0099e-14}, frozenset({"late"}))
+    assert [contract(record, expect) for record, expect in zip(records, EXPECTS)] == [None] * 3
+
+
+def test_parse_and_abort_point_ask_the_one_contract(monkeypatch):
+    def refuse_s2(record, expect):
+        return "refused by the contract" if record.id == "s2" else None
+
+    assert failure(TIMESTEP, S1, S2, S3).point == "grid/s1"
+    monkeypatch.setattr(ngspice, "contract", refuse_s2)
+
+    caught = failure(S1, S2, S3)
+    assert caught.point == "grid/s2" and caught.message == "refused by the contract"
+    assert failure(TIMESTEP, S1, S2, S3).point == "grid/s2"
 
 
 # ----------------------------------------------------------------------------

@@ -176,6 +176,32 @@ def test_sync_after_a_message_without_newline(tmp_path, monkeypatch):
     assert "Note: cut short@@sync 0" in (tmp_path / "run" / "stdout.txt").read_text()
 
 
+@pytest.mark.parametrize("line, words", [
+    ("@@ point id=first t50=1.7e-09",                    "missing field: cl"),
+    ("@@ point id=first t50=1.7e-09 cl=1e-12 extra=1",   "unexpected field: extra"),
+    ("@@ point id=first t50=1.7e-09 cl=1.0101e-12",      "echo cl"),
+    ("@@ point id=first t50=1.7e-09 cl=0.9899e-12",      "echo cl"),
+    ("@@ point id=first t50=inf cl=1e-12",               "not finite"),
+    ("@@ point id=second t50=1.7e-09 cl=1e-12",          "unexpected record"),
+    ("@@ dot id=first t50=1.7e-09 cl=1e-12",             "unexpected record"),
+    ("@@ point id=first t50=1.7e-09 cl=1.0099e-12",      None),
+])
+def test_a_round_holds_its_records_to_the_contract(tmp_path, monkeypatch, line, words):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\nread line\necho '{line}'\necho '@@sync 0'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+
+    with Session(DECK, tmp_path / "run", "rc", "tt") as session:
+        if words is None:
+            assert session.start([_expect("first", 1e-12)])[0].values["cl"] == 1.0099e-12
+        else:
+            with pytest.raises(RunFailure) as caught:
+                session.start([_expect("first", 1e-12)])
+            assert words in caught.value.message
+
+
 # ----------------------------------------------------------------------------
 # ngspice killed by a signal
 # ----------------------------------------------------------------------------

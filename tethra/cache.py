@@ -6,7 +6,6 @@ from __future__ import annotations
 import hashlib
 import itertools
 import json
-import math
 import os
 import re
 import tempfile
@@ -183,16 +182,20 @@ def _decode(item) -> Record:
         raise ValueError("record kind or id is not a string")
     if not isinstance(values, dict) or not isinstance(failed, list):
         raise ValueError(f"record {kind}/{ident} has malformed values or failed")
+    numbers = {}
     for name, value in values.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value):
-            raise ValueError(f"record {kind}/{ident} value {name} is not a finite number")
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ValueError(f"record {kind}/{ident} value {name} is not a number")
+
+        # JSON integers have no bound, so one past the float range is refused here.
+        try:
+            numbers[name] = float(value)
+        except OverflowError:
+            raise ValueError(f"record {kind}/{ident} value {name} is out of float range") \
+                from None
     if not all(isinstance(name, str) for name in failed) or len(set(failed)) != len(failed):
         raise ValueError(f"record {kind}/{ident} has a malformed failed list")
-    if set(failed) & set(values):
-        raise ValueError(f"record {kind}/{ident} has a value for a failed field")
-    return Record(kind, ident, {name: float(value) for name, value in values.items()},
-                  frozenset(failed))
+    return Record(kind, ident, numbers, frozenset(failed))
 
 
 def _digest(items) -> str:

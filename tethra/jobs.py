@@ -17,7 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tethra.cache import Cache, CacheCorrupt, IncludeError, key as cache_key
-from tethra.ngspice import (Expect, Record, RunFailure, Session, death_signal, echo_matches,
+from tethra.ngspice import (Expect, Record, RunFailure, Session, contract, death_signal,
                             end_with_parent, ngspice_version, run, shown, signal_text)
 
 
@@ -49,29 +49,10 @@ def mismatch(records: list[Record], expects: list[Expect], prefix=False) -> str 
     if len(records) < len(expects) or (not prefix and len(records) != len(expects)):
         return f"{len(records)} records where {len(expects)} are expected"
     for record, expect in zip(records, expects):
-        if (record.kind, record.id) != (expect.kind, expect.id):
-            return f"record {record.point} where {expect.point} is expected"
-        if record.failed & set(record.values):
-            return f"record {record.point} has a value for a failed measure"
-        held = set(record.values) | record.failed
-        if held != set(expect.fields):
-            return (f"record {record.point} holds {', '.join(sorted(held))} "
-                    f"where {', '.join(sorted(expect.fields))} are expected")
-        if not record.failed <= expect.may_fail:
-            unexpected = ", ".join(sorted(record.failed - expect.may_fail))
-            return f"record {record.point} misses {unexpected}"
-        for name, requested in expect.echo.items():
-            if name not in record.values:
-                return f"record {record.point} has no echo {name}"
-            if not echo_matches(requested, record.values[name], expect.zero_tolerance):
-                return (f"record {record.point} echoes {name}={record.values[name]:g} "
-                        f"for {requested:g}")
+        reason = contract(record, expect)
+        if reason is not None:
+            return f"record {record.point}: {reason}"
     return None
-
-
-def conforms(records: list[Record], expects: list[Expect], prefix=False) -> bool:
-    """True when stored records could have come from parsing with these expects."""
-    return mismatch(records, expects, prefix) is None
 
 
 def default_workers() -> int:

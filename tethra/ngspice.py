@@ -159,7 +159,7 @@ class Record:
 
 
 # ----------------------------------------------------------------------------
-# Parsing
+# Record contract
 # ----------------------------------------------------------------------------
 def echo_matches(requested: float, echoed: float, zero_tolerance: float) -> bool:
     if requested == 0.0:
@@ -168,6 +168,47 @@ def echo_matches(requested: float, echoed: float, zero_tolerance: float) -> bool
     return abs(echoed - requested) <= limit
 
 
+def contract(record: Record, expect: Expect) -> str | None:
+    """Why a record could not have come from a run with this expect, or None."""
+    if (record.kind, record.id) != (expect.kind, expect.id):
+        return f"not the expected record {expect.point}"
+
+    # fields
+    both = sorted(record.failed & set(record.values))
+    if both:
+        return f"value for failed measure {', '.join(both)}"
+    held   = [*record.values, *sorted(record.failed)]
+    absent = [name for name in expect.fields if name not in held]
+    if absent:
+        return f"missing field: {', '.join(absent)}"
+    extra = [name for name in held if name not in expect.fields]
+    if extra:
+        return f"unexpected field: {', '.join(extra)}"
+
+    # failed measures
+    outside = sorted(record.failed - expect.may_fail)
+    if outside:
+        return f"measure {', '.join(outside)} failed"
+
+    # values
+    for name, value in record.values.items():
+        if not isinstance(value, float):
+            return f"field {name} is not a float ({value!r})"
+        if not math.isfinite(value):
+            return f"field {name} is not finite ({value})"
+
+    # echoes
+    for name, requested in expect.echo.items():
+        echoed = record.values[name]
+        if not echo_matches(requested, echoed, expect.zero_tolerance):
+            return (f"echo {name}={echoed:.6g} differs from the requested "
+                    f"{requested:.6g} by more than 1 %")
+    return None
+
+
+# ----------------------------------------------------------------------------
+# Parsing
+# ----------------------------------------------------------------------------
 def _value(text: str) -> float:
     if text == "":
         raise ValueError("is empty")
@@ -186,19 +227,31 @@ def _line_key(line: str):
     return (match.group(1), match.group(2)) if match else None
 
 
+def _line_values(match) -> dict[str, float]:
+    """Values of a record line, in its order; ValueError names a repeated or garbled field."""
+    pairs    = FIELD_RE.findall(match["body"])
+    names    = [name for name, _ in pairs]
+    repeated = sorted(name for name, count in Counter(names).items() if count > 1)
+    if repeated:
+        raise ValueError(f"field repeated: {', '.join(repeated)}")
+    values = {}
+    for name, text in pairs:
+        try:
+            values[name] = _value(text)
+        except ValueError as exc:
+            raise ValueError(f"field {name} {exc}") from None
+    return values
+
+
 def _intact(line: str, expect: Expect) -> bool:
     match = RECORD_RE.fullmatch(line)
-    if match is None or (match["kind"], match["id"]) != (expect.kind, expect.id):
-        return False
-    pairs = FIELD_RE.findall(match["body"])
-    if sorted(name for name, _ in pairs) != sorted(expect.fields):
+    if match is None:
         return False
     try:
-        values = {name: _value(text) for name, text in pairs}
+        values = _line_values(match)
     except ValueError:
         return False
-    return all(echo_matches(requested, values[name], expect.zero_tolerance)
-               for name, requested in expect.echo.items())
+    return contract(Record(match["kind"], match["id"], values), expect) is None
 
 
 def _first_broken(lines, expects, position):
@@ -362,48 +415,31 @@ def parse(output: str, stderr: str, expects, cell: str, corner: str,
                 raise failure(point, f"record out of order (expected {expect.point})")
             raise failure(expect.point, "missing record")
 
-        # fields
-        pairs = FIELD_RE.findall(match["body"])
-        names = [name for name, _ in pairs]
-        repeated = sorted(name for name, count in Counter(names).items() if count > 1)
-        if repeated:
-            raise failure(point, f"field repeated: {', '.join(repeated)}")
-        absent = [name for name in expect.fields if name not in names]
-        if absent:
-            raise failure(point, f"missing field: {', '.join(absent)}")
-        extra = [name for name in names if name not in expect.fields]
-        if extra:
-            raise failure(point, f"unexpected field: {', '.join(extra)}")
+        # values of the line
+        try:
+            values = _line_values(match)
+        except ValueError as exc:
+            raise failure(point, str(exc)) from None
 
         # failed measures
         failed_here = set()
         for name in announced:
-            if name not in expect.fields:
+            if name not in values:
                 raise failure(point, f"failed measure {name} matches no field of the record")
             if name in failed_here:
                 raise failure(point, f"measure {name} failed twice")
-            if name not in expect.may_fail:
-                raise failure(point, f"measure {name} failed")
             failed_here.add(name)
         announced = []
 
-        # values
-        values = {}
-        for name, text in pairs:
-            try:
-                value = _value(text)
-            except ValueError as exc:
-                raise failure(point, f"field {name} {exc}") from None
-            if name not in failed_here:
-                values[name] = value
+        # record against its expect
+        record = Record(key[0], key[1],
+                        {name: value for name, value in values.items() if name not in failed_here},
+                        frozenset(failed_here))
+        reason = contract(record, expect)
+        if reason is not None:
+            raise failure(point, reason)
 
-        # echoes
-        for name, requested in expect.echo.items():
-            if not echo_matches(requested, values[name], expect.zero_tolerance):
-                raise failure(point, f"echo {name}={values[name]:.6g} differs from "
-                                     f"the requested {requested:.6g} by more than 1 %")
-
-        records.append(Record(key[0], key[1], values, frozenset(failed_here)))
+        records.append(record)
         seen.add(key)
 
     if announced:
