@@ -195,9 +195,8 @@ def capacitance_round(cell, cfg, nodes):
     """Operating point in the arc's start state and the capacitance of each node."""
     point = hand_place(cell, cfg)
     vdd = cfg.corner.vdd
-    start = dict(zip(cell.gate.inputs, cell.gate.start_vector(point.arc, point.side)))
-    lines = [f"alter @v{pin}[pwl] = [ 0 {decks.fmt(start[pin] * vdd)} 1n "
-             f"{decks.fmt(start[pin] * vdd)} ]" for pin in cell.gate.inputs]
+    held = decks.Stimulus.held(cell.gate.inputs, cell.gate.start_vector(point.arc, point.side))
+    lines = [f"alter @v{pin}[pwl] = [ {held.pwl(pin, vdd)} ]" for pin in cell.gate.inputs]
     lines.append("op")
     names = []
     for node in nodes:

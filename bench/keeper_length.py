@@ -136,7 +136,7 @@ def main(argv=None):
             jobs.append(Job(cell.name, cfg.corner.name, deck.deck, deck.expects,
                             f"lp{lp:g} ln{ln:g} {cfg.corner.name}", Probes(deck, cfg),
                             weight=session.weight(deck),
-                            later=deck.later[0] + keeper.template_text()))
+                            later=deck.later[0] + decks.probe_template_text()))
     workers = args.jobs or default_workers()
     print(f"{args.cell}: {len(variants)} length pairs at {len(cfgs)} corners, {workers} workers",
           flush=True)

@@ -23,6 +23,13 @@ echo "@@ load id=op supply=$&v(vpwr)"
 """
 
 
+RESET_ROUND = """alterparam {cell} {param}={width}
+reset
+let done = {index}
+echo "@@ reset id=r{index} done=$&done"
+"""
+
+
 def _timed(action):
     start = time.monotonic()
     result = action()
@@ -33,6 +40,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("cells", nargs="*", default=["inv", "th22"])
     parser.add_argument("--sample", type=int, default=4, help="points run one deck each")
+    parser.add_argument("--resets", type=int, default=0,
+                        help="time this many alterparam and reset rounds alone")
     args = parser.parse_args()
 
     cfg = config.load("signoff-typical")
@@ -44,6 +53,10 @@ def main():
     load_s, _ = _timed(lambda: run(deck, work / "load", [Expect("load", "op", ("supply",))],
                                    "load", "tt_025C_1v80"))
     print(f"model load                         {load_s:8.2f} s")
+
+    if args.resets:
+        reset_cost(args.cells, args.resets, cfg, header, work)
+        return
 
     for cell in args.cells:
         record = cells.cell(cell)
@@ -78,6 +91,25 @@ def main():
         print(f"{cell:6s} one deck a point, mean      {single_s:8.2f} s  (sample of {len(singles)})")
         print(f"{cell:6s} one deck a point, all       {single_s * points:8.1f} s  "
               f"ratio {single_s * points / session_s:.1f}")
+
+
+def reset_cost(names, count, cfg, header, work):
+    """Mean time of one alterparam and reset round in an open session, as the keeper
+    probes use them: the round before the first is timed apart and left out."""
+    for cell in names:
+        record = cells.cell(cell)
+        keeper = cells.keepers(record)[0]
+        session = decks.render(record, cfg, header, points=[], with_sweep=False)
+        rounds = [(RESET_ROUND.format(cell=cell, param=keeper.param, width=keeper.width, index=k),
+                   [Expect("reset", f"r{k}", ("done",), {"done": k}, zero_tolerance=0.5)])
+                  for k in range(count + 1)]
+        with Session(session.deck, work / f"{cell}-reset", cell, cfg.corner.name) as open_session:
+            open_session.start(session.expects)
+            open_session.send(*rounds[0])
+            seconds, _ = _timed(lambda: [open_session.send(*r) for r in rounds[1:]])
+            open_session.close()
+        print(f"{cell:6s} alterparam and reset, mean  {seconds / count:8.3f} s  "
+              f"({count} rounds at {cfg.corner.name})")
 
 
 if __name__ == "__main__":

@@ -245,7 +245,9 @@ the parts are not built. The findings are listed in the table below.
        fault without their cells, and stale Liberty could ship.
      - serious
      - The sample must hold those cells and a release needs a full build
-       (the method, section 12). CI builds every cell today.
+       (the method, section 12). Since release step 2c CI builds a sample
+       of five cells (inv, th12, th22, th33 and th34w2), which leaves th23
+       out, and a release needs the full build (``make lib``).
      - Not built. Row plan:ci:sample-cells.
 
 4 Where the plan was found wrong

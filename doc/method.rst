@@ -103,7 +103,11 @@ of the grid for the side states that the screening keeps, and the table
 refinement of section 7. For the inverter and th12, which hold no state, the
 points stand in the deck itself. A later round may not load models or quit,
 and tethra/ngspice.py refuses one that tries. It may ``reset``, which re-reads
-the deck held in memory in about 0.1 s and not the model files.
+the deck held in memory and not the model files. One ``alterparam`` and
+``reset`` round took 0.042 s in th22's session and 0.045 s in th34w2's at
+tt_025C_1v80, the mean of 20 rounds that
+``taskset -c 6 .venv/bin/python bench/session_cost.py th22 th34w2 --resets 20``
+timed on one core.
 
 Each point changes the input sources with ``alter @VX[pwl]`` and the load with
 ``alter cl capacitance``, runs ``tran 1p STOP 0 MAX`` with the configuration's

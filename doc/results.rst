@@ -200,14 +200,31 @@ walk step of 0.2 ns is too short for th22 at ss_125C_1v60 (Z at 0.358 V before
 the second fighting change), and such a probe fails as a probe error, not as
 a flip (tests/test_cleared_plots.py).
 
-The flip limit of th22's keeper PMOS was checked by hand at its binding
-corner. At ss_125C_1v60 the output inverter switches at 0.744 V, the set stack
-(both inputs high) sinks 136.9 uA from n held at that voltage, and a keeper
-PMOS of the bisected 1.903 um sources 149.1 uA there with its gate at 0 V,
-which is 78.4 uA/um. The width whose current equals the set stack's is
-therefore 1.747 um, and the bisected limit is 1.09 times that (the bound is a
-factor of 1.5 either way). These figures come from the decks of
-tests/test_keeper_runs.py, run once more by hand to print them.
+Each keeper device's flip limit is compared at its binding corner with a
+DC-current hand width, the width at which the keeper's current equals the
+opposing stack's with n at the output inverter's switching voltage. The bound
+is a factor of 1.5 either way. The table below gives the figures that
+``.venv/bin/python -m pytest -q -s tests/test_keeper_runs.py -k "hand or held"``
+printed in this step, from th22's bisection in the same file.
+
+======  ============  ===========  ==============  ====================  ==========  =====
+Device  Corner        n at         Opposing stack  Keeper at low end     Hand width  Ratio
+======  ============  ===========  ==============  ====================  ==========  =====
+XKP     ss_125C_1v60  0.7442 V     136.95 uA       149.15 uA, 1.9031 um  1.7474 um   1.089
+XKN     ff_n40C_1v95  0.8404 V     111.39 uA       124.49 uA, 0.6628 um  0.5930 um   1.118
+======  ============  ===========  ==============  ====================  ==========  =====
+
+The set stack of XKP has both inputs high and the keeper PMOS its gate at 0 V.
+The go-to-null stack of XKN has both inputs low and the keeper NMOS its gate at
+VDD. Both decks print the raw branch currents, and the tests refuse a pair whose
+signs do not fight, because at the bisected width a swapped pair would only
+invert the ratio.
+
+The same run compares the hold voltage of one held state with a second
+operating point. In state A=0, B=1 (Z = 0) at ss_125C_1v60 and the committed
+widths, the probe session's DC point gave Z = 1.13553e-08 V, and an ``op`` of
+th22 alone, written apart from the probe template with ``.nodeset`` of n at
+VDD, gave Z = 1.13553e-08 V with n at 1.6 V (bound 1 mV).
 
 The probes and the sweep agree at the flip limits. tests/test_keeper_runs.py
 bisects each device of th22 at its binding corner and runs the whole sweep on
@@ -399,6 +416,18 @@ The seven corners are the three sign-off corners and the four skewed
 cross-check corners (sf and fs at 125 C, 1.60 V and at -40 C, 1.95 V). A th33
 whose set block takes B where it should take C fails its sweep at
 tt_025C_1v80 (tests/test_sweeps.py), and every failing step expects 0.
+
+The screening of side states was compared once with a second simulation that
+runs every state over the whole grid.
+``taskset -c 7 .venv/bin/python bench/screening.py th34w2 --config signoff-typical --pin A --edge rise``
+ran all six side states of th34w2's A rise at tt_025C_1v80 over the 49 grid
+points and 36 cell centres, 510 points in one session of 206.7 s on one core.
+The screening keeps B1C0D0, and the delay and transition tables of the kept
+state equal those of every state at every grid point and centre (exit 0). The
+same command on th34w2's B rise at ss_125C_1v60 (``--config slow-sign-off --pin
+B``, 170 points in 65.3 s) keeps A1C0D0 and also finds the tables equal at every
+point. The bench covers the base grid only. Refinement added no axis value to
+th34w2 at these corners.
 
 Pin capacitances at tt_025C_1v80 run from 2.06 fF (inv pin A) to 6.88 fF
 (th34w2 pin C, rising), and each gate's pins follow the devices that they

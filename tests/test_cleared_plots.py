@@ -29,13 +29,13 @@ def rounds(th22, tmp_path_factory):
     points = [decks.Point(arc, arc.side_states[0], 0.0368, 8.37) for arc in th22.gate.arcs()]
     text, expects = decks.render_points(th22, header, SS, points)
     found = cells.keepers(th22)
-    flip = keeper.flip_probe(th22, found, found[0], 0.42, VDD, SS.max_step_ps)
-    hold = keeper.hold_probe(th22, found, {k.param: k.width for k in found}, 0, VDD, "hold")
+    flip = decks.flip_probe(th22, found, found[0], 0.42, VDD, SS.max_step_ps)
+    hold = decks.hold_probe(th22, found, {k.param: k.width for k in found}, 0, VDD, "hold")
     text = "\n".join((text, flip[0], hold[0]))
     expects = expects + flip[1] + hold[1]
     kept = "\n".join(line for line in text.splitlines() if line.strip() != CLEAR)
-    short = keeper.flip_probe(th22, found, found[0], 0.42, VDD, SS.max_step_ps, tag="short",
-                              walk_step=SHORT_WALK)
+    short = decks.flip_probe(th22, found, found[0], 0.42, VDD, SS.max_step_ps, tag="short",
+                             walk_step=SHORT_WALK)
 
     deck = decks.render(th22, SS, header, points=[], with_sweep=False)
     with Session(deck.deck, tmp_path_factory.mktemp("cleared") / "run", "th22",

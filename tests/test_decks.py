@@ -9,6 +9,9 @@ import pytest
 from conftest import CASES
 from tethra import cache, cells, decks, gates, ngspice
 
+TH22 = cells.cell("th22")
+PMOS = cells.keepers(TH22)[0]
+
 
 @pytest.mark.parametrize("cell", ["inv", "th22"])
 def test_one_model_load_per_cell_and_corner(cell, typical, header):
@@ -226,3 +229,120 @@ def test_copied_tree_renders_the_same_deck_and_key(typical, header, tmp_path, mo
     text = (copy / "cells" / "th22.sp").read_text()
     (copy / "cells" / "th22.sp").write_text(text.replace("w=0.65", "w=0.66"))
     assert cache.key(moved, version, base_dir=copy) != before
+
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+def test_stimulus_from_vectors_ramps_each_change_at_its_time():
+    found = decks.Stimulus.from_vectors(("A", "B"), [(0, 0), (1, 0), (1, 1), (0, 1)],
+                                        [0.2, 2.2, 4.2], [0.05, 0.05, 0.1])
+    assert found.pwl("A", 1.8) == "0 0 0.2n 0 0.25n 1.8 4.2n 1.8 4.3n 0"
+    assert found.pwl("B", 1.8) == "0 0 2.2n 0 2.25n 1.8"
+    assert list(found.texts(1.6)) == ["A", "B"]
+
+
+def test_stimulus_starts_at_the_first_vector_and_holds_an_unchanged_pin():
+    found = decks.Stimulus.from_vectors(("A", "B"), [(1, 0), (0, 0)], [0.2], [0.05])
+    assert found.texts(1.6) == {"A": "0 1.6 0.2n 1.6 0.25n 0", "B": "0 0"}
+
+
+def test_held_stimulus_restates_its_level():
+    found = decks.Stimulus.held(("A", "B", "C"), (1, 0, 1))
+    assert found.texts(1.95) == {"A": "0 1.95 1n 1.95", "B": "0 0 1n 0", "C": "0 1.95 1n 1.95"}
+
+
+def test_inverted_stimulus_is_the_complement_of_every_pin():
+    found = decks.Stimulus.from_vectors(("A", "B"), [(0, 1), (1, 1), (1, 0)], [0.2, 2.2],
+                                        [0.05, 0.1])
+    inverted = found.inverted()
+    assert inverted.pwl("A", 1.8) == "0 1.8 0.2n 1.8 0.25n 0"
+    assert inverted.pwl("B", 1.8) == "0 0 2.2n 0 2.3n 1.8"
+    assert inverted.inverted() == found
+    assert decks.Stimulus.held(("A",), (1,)).inverted().pwl("A", 1.8) == "0 0 1n 0"
+
+
+@pytest.mark.parametrize("vectors, times, ramps", [
+    ([], [], []),
+    ([(0, 0), (1,)], [0.2], [0.05]),
+    ([(0, 0), (1, 0, 0)], [0.2], [0.05]),
+    ([(0, 0), (1, 0)], [], [0.05]),
+    ([(0, 0), (1, 0)], [0.2], [0.05, 0.05]),
+])
+def test_stimulus_from_garbled_vectors_fails(vectors, times, ramps):
+    with pytest.raises(ValueError):
+        decks.Stimulus.from_vectors(("A", "B"), vectors, times, ramps)
+
+
+def test_stimulus_of_an_unknown_pin_fails():
+    with pytest.raises(KeyError):
+        decks.Stimulus.held(("A", "B"), (0, 1)).pwl("C", 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Cell centres
+# ----------------------------------------------------------------------------
+def test_cell_centres_run_slew_index_outer():
+    centres = decks.cell_centres([0.1, 0.3, 0.7], [0.002, 0.01, 0.05, 0.1])
+    assert [(i, j) for i, j, _, _ in centres] == [
+        (0, 0), (0, 1), (0, 2), (1, 0), (1, 1), (1, 2)]
+    assert centres[0] == (0, 0, pytest.approx(0.2), pytest.approx(0.006))
+    assert centres[-1] == (1, 2, pytest.approx(0.5), pytest.approx(0.075))
+
+
+def test_grid_points_take_the_same_centres(typical):
+    gate = gates.gate("inv")
+    expected = [(s, l) for _, _, s, l in decks.cell_centres(typical.slews_ns, typical.loads_ff)]
+    found = [(p.slew, p.load) for p in decks.centre_points(gate, typical.slews_ns,
+                                                            typical.loads_ff)]
+    assert found == expected * 2
+
+
+@pytest.mark.parametrize("slews, loads", [
+    ([0.1, 0.1], [1.0, 2.0]),
+    ([0.1, 0.2], [2.0, 1.0]),
+    ([0.1], [1.0, 2.0]),
+    ([0.1, 0.2], []),
+    ([0.1, float("nan")], [1.0, 2.0]),
+])
+def test_cell_centres_of_a_garbled_axis_fail(slews, loads):
+    with pytest.raises(ValueError):
+        decks.cell_centres(slews, loads)
+
+
+# ----------------------------------------------------------------------------
+# Keeper probes
+# ----------------------------------------------------------------------------
+def test_walk_steps_are_short_and_fighting_steps_whole():
+    applied, ends = decks.probe_step_times(5, {2, 5})
+    steps = [end - start for start, end in zip(applied, ends)]
+    assert steps == pytest.approx([decks.WALK_STEP, decks.FIGHT_STEP, decks.WALK_STEP,
+                                   decks.WALK_STEP, decks.FIGHT_STEP])
+    assert applied[0] == pytest.approx(decks.T_START)
+    assert all(a == pytest.approx(e) for a, e in zip(applied[1:], ends))
+
+
+def test_probe_checks_sit_before_and_at_the_end_of_each_fighting_step():
+    text, _ = decks.flip_probe(TH22, cells.keepers(TH22), PMOS, 0.42, 1.6)
+    vectors, checks = TH22.gate.probe_walk(0)
+    applied, ends = decks.probe_step_times(len(vectors) - 1, set(checks))
+    starts = [float(m) for m in re.findall(r"meas tran s\d+ find v\(out\) at=([0-9.]+)n", text)]
+    finals = [float(m) for m in re.findall(r"meas tran e\d+ find v\(out\) at=([0-9.]+)n", text)]
+    assert starts == pytest.approx([applied[k - 1] - 0.01 for k in checks])
+    assert finals == pytest.approx([ends[k - 1] - 0.01 for k in checks])
+    assert all(e - s == pytest.approx(decks.FIGHT_STEP) for s, e in zip(starts, finals))
+
+
+def test_probe_holds_the_other_keeper_at_its_minimum(tmp_path):
+    path = tmp_path / "th22.sp"
+    path.write_text((cells.CELLS_DIR / "th22.sp").read_text().replace(
+        "keeper_wn=0.42", "keeper_wn=0.90"))
+    cell = cells.cell("th22", path)
+    pmos, nmos = cells.keepers(cell)
+    text, expects = decks.flip_probe(cell, (pmos, nmos), pmos, 1.5, 1.6)
+    assert "alterparam th22 keeper_wp=1.5" in text
+    assert "alterparam th22 keeper_wn=0.42" in text
+    assert expects[0].echo == {"w_xkp": pytest.approx(1.5e-6), "w_xkn": pytest.approx(0.42e-6)}
+
+    text, expects = decks.restore(cell, (pmos, nmos), 1.6)
+    assert "alterparam th22 keeper_wn=0.9" in text

@@ -384,3 +384,37 @@ def test_garbled_vector_fails(vector):
         cell.next_output(vector, 0)
     with pytest.raises(ValueError, match=r"cell 'th22': vector .* does not match inputs"):
         cell.weighted_sum(vector)
+
+
+# ----------------------------------------------------------------------------
+# States that only the keeper holds
+# ----------------------------------------------------------------------------
+def test_kept_states_and_fighting_changes_of_th22():
+    th22 = gate("th22")
+    assert [(s.vector, s.output) for s in th22.kept_states(0)] == [((0, 1), 0), ((1, 0), 0)]
+    assert [(s.vector, p) for s, p in th22.fighting_changes(0)] == [((0, 1), "A"), ((1, 0), "B")]
+    assert [(s.vector, p) for s, p in th22.fighting_changes(1)] == [((0, 1), "B"), ((1, 0), "A")]
+
+
+@pytest.mark.parametrize("name", ["inv", "th12"])
+def test_gates_without_hysteresis_keep_no_state(name):
+    model = gate(name)
+    assert model.kept_states() == ()
+    assert model.probe_walk(0) == ([model.null_vector], [])
+
+
+@pytest.mark.parametrize("name", ["th22", "th23", "th33", "th34w2"])
+@pytest.mark.parametrize("level", [0, 1])
+def test_probe_walk_reaches_each_kept_state_and_completes_its_condition(name, level):
+    model = gate(name)
+    vectors, checks = model.probe_walk(level)
+    assert vectors[0] == model.null_vector
+    assert len(checks) == len(model.fighting_changes(level))
+    output = 0
+    outputs = [0]
+    for before, after in zip(vectors, vectors[1:]):
+        assert sum(a != b for a, b in zip(before, after)) == 1
+        output = model.next_output(after, output)
+        outputs.append(output)
+    for k in checks:
+        assert outputs[k - 1] == level and outputs[k] == 1 - level

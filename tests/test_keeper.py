@@ -7,7 +7,7 @@ import shutil
 import pytest
 
 from conftest import CASES
-from tethra import cells, config, decks, gates, keeper, keeper_check, netlist
+from tethra import cells, config, keeper, keeper_check, netlist
 from tethra.ngspice import Record, RunFailure
 
 TH22 = cells.cell("th22")
@@ -25,37 +25,13 @@ def threshold(limit, seen=None):
 
 
 # ----------------------------------------------------------------------------
-# Gate model of the probes
+# Keeper devices
 # ----------------------------------------------------------------------------
 def test_th22_keepers_from_the_netlist():
     found = cells.keepers(TH22)
     assert [(k.device, k.kind, k.param, k.held) for k in found] == [
         ("XKP", "PMOS", "keeper_wp", 0, ), ("XKN", "NMOS", "keeper_wn", 1)]
     assert found[0].vector == "@m.xdut.xkp.msky130_fd_pr__pfet_01v8_hvt[w]"
-
-
-def test_held_states_and_fighting_changes_of_th22():
-    gate = gates.gate("th22")
-    assert [(s.vector, s.output) for s in keeper.held_states(gate, 0)] == [((0, 1), 0), ((1, 0), 0)]
-    assert [(s.vector, p) for s, p in keeper.fighting_changes(gate, 0)] == [((0, 1), "A"), ((1, 0), "B")]
-    assert [(s.vector, p) for s, p in keeper.fighting_changes(gate, 1)] == [((0, 1), "B"), ((1, 0), "A")]
-
-
-@pytest.mark.parametrize("name", ["th22", "th23", "th33", "th34w2"])
-@pytest.mark.parametrize("level", [0, 1])
-def test_probe_walk_reaches_each_held_state_and_completes_its_condition(name, level):
-    gate = gates.gate(name)
-    vectors, checks = keeper.probe_walk(gate, level)
-    assert vectors[0] == gate.null_vector
-    assert len(checks) == len(keeper.fighting_changes(gate, level))
-    output = 0
-    outputs = [0]
-    for before, after in zip(vectors, vectors[1:]):
-        assert sum(a != b for a, b in zip(before, after)) == 1
-        output = gate.next_output(after, output)
-        outputs.append(output)
-    for k in checks:
-        assert outputs[k - 1] == level and outputs[k] == 1 - level
 
 
 def test_keeper_gate_must_be_the_output(tmp_path):
@@ -190,26 +166,6 @@ def test_flip_record_missing_one_end_level_is_a_run_failure():
         keeper.flip_outcome(record, PMOS, 1.6, 2)
 
 
-def test_walk_steps_are_short_and_fighting_steps_whole():
-    applied, ends = keeper.step_times(5, {2, 5})
-    steps = [end - start for start, end in zip(applied, ends)]
-    assert steps == pytest.approx([keeper.WALK_STEP, keeper.FIGHT_STEP, keeper.WALK_STEP,
-                                   keeper.WALK_STEP, keeper.FIGHT_STEP])
-    assert applied[0] == pytest.approx(decks.T_START)
-    assert all(a == pytest.approx(e) for a, e in zip(applied[1:], ends))
-
-
-def test_probe_checks_sit_before_and_at_the_end_of_each_fighting_step():
-    text, _ = keeper.flip_probe(TH22, cells.keepers(TH22), PMOS, 0.42, 1.6)
-    vectors, checks = keeper.probe_walk(TH22.gate, 0)
-    applied, ends = keeper.step_times(len(vectors) - 1, set(checks))
-    starts = [float(m) for m in re.findall(r"meas tran s\d+ find v\(out\) at=([0-9.]+)n", text)]
-    finals = [float(m) for m in re.findall(r"meas tran e\d+ find v\(out\) at=([0-9.]+)n", text)]
-    assert starts == pytest.approx([applied[k - 1] - 0.01 for k in checks])
-    assert finals == pytest.approx([ends[k - 1] - 0.01 for k in checks])
-    assert all(e - s == pytest.approx(keeper.FIGHT_STEP) for s, e in zip(starts, finals))
-
-
 def test_hold_outcome_band_edges():
     def hold(z):
         return [Record("hold", "x.10", {"z": z})]
@@ -276,6 +232,23 @@ def test_replay_gives_the_session_result_and_misses_a_dropped_record():
     dropped = [r for r in records if not (r.kind == "flip" and r.id == "keeper_wp.6.7200")]
     with pytest.raises(RunFailure, match="keeper probe missing"):
         keeper.from_records(TH22, SS, dropped)
+
+
+@pytest.mark.parametrize("garble, reason", [
+    ("echo", "echo w_xkp"), ("field", "missing field: e0"), ("elapsed", "missing field: seconds")])
+def test_replay_holds_every_probe_record_to_its_expect(garble, reason):
+    session = FakeSession({"keeper_wp": 9.7345, "keeper_wn": 0.99}, SS.corner.vdd)
+    records = keeper.probe_session(TH22, SS, session)
+    probe = next(r for r in records if r.kind == "flip" and r.id.startswith("keeper_wp"))
+    if garble == "echo":
+        probe.values["w_xkp"] *= 1.02
+    elif garble == "field":
+        del probe.values["e0"]
+    else:
+        del records[-1].values["seconds"]
+    with pytest.raises(RunFailure, match=reason) as failure:
+        keeper.from_records(TH22, SS, records)
+    assert "\n" not in str(failure.value)
 
 
 def test_replay_refuses_a_probe_recorded_twice():
@@ -462,21 +435,6 @@ def test_write_refuses_a_device_with_a_miss(tmp_path):
 
 def test_no_keeper_case_has_no_keeper_device():
     assert cells.keepers(cells.cell("th22", CASES / "cells" / "th22_no_keeper.sp")) == ()
-
-
-def test_probe_holds_the_other_keeper_at_its_minimum(tmp_path):
-    path = tmp_path / "th22.sp"
-    path.write_text((cells.CELLS_DIR / "th22.sp").read_text().replace(
-        "keeper_wn=0.42", "keeper_wn=0.90"))
-    cell = cells.cell("th22", path)
-    pmos, nmos = cells.keepers(cell)
-    text, expects = keeper.flip_probe(cell, (pmos, nmos), pmos, 1.5, 1.6)
-    assert "alterparam th22 keeper_wp=1.5" in text
-    assert "alterparam th22 keeper_wn=0.42" in text
-    assert expects[0].echo == {"w_xkp": pytest.approx(1.5e-6), "w_xkn": pytest.approx(0.42e-6)}
-
-    text, expects = keeper.restore(cell, (pmos, nmos), 1.6)
-    assert "alterparam th22 keeper_wn=0.9" in text
 
 
 @pytest.mark.parametrize("name", ["th22", "th23", "th33", "th34w2"])

@@ -143,3 +143,39 @@ def test_replay_without_a_screened_rest_point_names_the_point():
     text = str(failure.value)
     assert text == (f"th23 tt_025C_1v80 point {first.id}: "
                     "point missing from the session's records")
+
+
+@pytest.fixture(scope="module")
+def th22_deck(header):
+    return decks.render(cells.cell("th22"), CFG, header, probes=True)
+
+
+def point_record(expect, **changes):
+    values = {name: expect.echo.get(name, 1e-10) for name in expect.fields}
+    values.update({"vstart": 0.0, "vend": 1.8}, **changes)
+    return Record("point", expect.id, values)
+
+
+def test_point_records_meet_their_expects_on_replay(th22_deck):
+    expects = th22_deck.later[1]
+    charged = next(e for e in expects if "q" in e.fields)
+    records = [point_record(expects[0]), point_record(charged)]
+    analysis.check_points(th22_deck, "tt_025C_1v80", records)
+
+
+@pytest.mark.parametrize("garble, reason", [
+    ("echo", "echo cl"), ("field", "missing field: slew"), ("charge", "missing field: q"),
+    ("id", "is not PIN.EDGE.SIDE")])
+def test_garbled_point_record_fails_on_replay(th22_deck, garble, reason):
+    expects = th22_deck.later[1]
+    charged = next(e for e in expects if "q" in e.fields)
+    record = point_record(charged if garble == "charge" else expects[0])
+    if garble == "echo":
+        record.values["cl"] *= 1.02
+    elif garble in ("field", "charge"):
+        del record.values["slew" if garble == "field" else "q"]
+    else:
+        record.id = "A.rise"
+    with pytest.raises(RunFailure, match=reason) as failure:
+        analysis.check_points(th22_deck, "tt_025C_1v80", [record])
+    assert "\n" not in str(failure.value)

@@ -74,6 +74,26 @@ def test_build_only_orchestrates():
     assert len(lines) < MAX_LINES_BUILD, f"build.py has {len(lines)} lines"
 
 
+def bound_names(source):
+    """Names that a source binds: arguments, assignment and loop targets."""
+    found = set()
+    for node in ast.walk(ast.parse(source)):
+        if isinstance(node, ast.arg):
+            found.add(node.arg)
+        elif isinstance(node, ast.Name) and isinstance(node.ctx, ast.Store):
+            found.add(node.id)
+    return found
+
+
+def test_build_names_cells_and_configurations_apart():
+    """name and names could mean a cell or a configuration, and cfgs stood beside
+    configs for the same list."""
+    source = (PACKAGE / "build.py").read_text()
+    assert not bound_names(source) & {"name", "names", "cfgs"}
+    assert bound_names("def f(name, cfgs):\n    for names in x:\n        pass\n") == \
+        {"name", "cfgs", "names"}
+
+
 @pytest.mark.parametrize("path", sources(), ids=lambda p: p.name)
 def test_no_stage_imports_build(path):
     modules, _ = imports(path.read_text())
@@ -108,6 +128,88 @@ def test_bench_scripts_name_only_what_the_package_has(path):
     absent = [f"{module}.{name}" for module, name in names
               if not hasattr(importlib.import_module(f"tethra.{module}"), name)]
     assert absent == [], f"{path.name} uses {', '.join(absent)}"
+
+
+# ----------------------------------------------------------------------------
+# One home for each idea
+# ----------------------------------------------------------------------------
+PROBE_NAMES = {"held_states", "fighting_changes", "probe_walk", "_toward", "_label", "_probe",
+               "_width_echo", "template_text", "probe_widths", "step_times", "flip_probe", "_dc",
+               "hold_probe", "restore", "FIGHT_STEP", "WALK_STEP", "DIGITS"}
+
+
+def definitions(source):
+    """(qualified name, node) of every function and class, and the names that the
+    module assigns at its top level."""
+    tree = ast.parse(source)
+    found, assigned = [], set()
+
+    def visit(node, prefix):
+        for child in ast.iter_child_nodes(node):
+            if isinstance(child, (ast.FunctionDef, ast.ClassDef)):
+                name = f"{prefix}{child.name}"
+                found.append((name, child))
+                visit(child, f"{name}.")
+    visit(tree, "")
+    for node in tree.body:
+        targets = node.targets if isinstance(node, ast.Assign) else \
+            [node.target] if isinstance(node, ast.AnnAssign) else []
+        assigned |= {t.id for t in targets if isinstance(t, ast.Name)}
+    return found, assigned
+
+
+def pwl_writers(source):
+    """Functions holding an f-string that starts a PWL list ("0 LEVEL") or alters a
+    source's [pwl]."""
+    found = set()
+    for name, node in definitions(source)[0]:
+        for inner in ast.walk(node):
+            if isinstance(inner, ast.JoinedStr):
+                text = "".join(v.value for v in inner.values
+                               if isinstance(v, ast.Constant) and isinstance(v.value, str))
+                first = inner.values[0] if inner.values else None
+                starts = isinstance(first, ast.Constant) and str(first.value).startswith("0 ")
+                if starts or "[pwl]" in text:
+                    found.add(name)
+    # a method's f-string also lies in its class: keep the innermost name
+    return sorted(n for n in found if not any(m.startswith(f"{n}.") for m in found))
+
+
+def test_definitions_and_pwl_writers_of_a_sample():
+    source = ('X = 1\nclass S:\n    def pwl(self, v):\n        return f"0 {v}"\n'
+              'def alter(pin, text):\n    return f"alter @v{pin}[pwl] = [ {text} ]"\n'
+              'def other(v):\n    return f"{v} 0 "\n')
+    found, assigned = definitions(source)
+    assert [name for name, _ in found] == ["S", "S.pwl", "alter", "other"]
+    assert assigned == {"X"}
+    assert pwl_writers(source) == ["S.pwl", "alter"]
+    with pytest.raises(SyntaxError):
+        pwl_writers("def pwl(:\n")
+
+
+def test_keeper_holds_no_probe_text_or_held_state_theory():
+    found, assigned = definitions((PACKAGE / "keeper.py").read_text())
+    defined = {name for name, _ in found} | assigned
+    assert defined & PROBE_NAMES == set()
+
+
+def test_only_the_stimulus_type_writes_pwl_text():
+    writers = [f"{path.stem}.{name}" for path in sources()
+               for name in pwl_writers(path.read_text())]
+    assert writers == ["decks.Stimulus.pwl"]
+
+
+def test_screening_has_no_slowest_pick_of_its_own():
+    found, _ = definitions((PACKAGE / "screening.py").read_text())
+    assert [name for name, _ in found if "slowest" in name.lower()] == []
+    _, names = imports((PACKAGE / "screening.py").read_text())
+    assert ("tables", "slowest_side") in names
+
+
+def test_one_cell_centre_function():
+    found = [f"{path.stem}.{name}" for path in sources()
+             for name, _ in definitions(path.read_text())[0] if "centres" in name]
+    assert found == ["decks.cell_centres"]
 
 
 # ----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ import pytest
 
 from tethra import decks, gates, tables
 from tethra.ngspice import Record
-from tethra.tables import Table, cell_centres, centre_error, interpolate, slowest
+from tethra.tables import Table, centre_error, interpolate, slowest
 
 # ----------------------------------------------------------------------------
 # Reference table
@@ -225,20 +225,6 @@ def test_slowest_other_grid(index_1, index_2):
 # ----------------------------------------------------------------------------
 # Cell centres
 # ----------------------------------------------------------------------------
-def test_cell_centres():
-    centres = cell_centres(INDEX_1, INDEX_2)
-    assert len(centres) == 2 * 3
-    assert centres[0]  == (0, 0, pytest.approx(0.2), pytest.approx(0.006))
-    assert centres[-1] == (1, 2, pytest.approx(0.5), pytest.approx(0.05))
-    assert [(i, j) for i, j, _, _ in centres] == [
-        (0, 0), (0, 1), (0, 2), (1, 0), (1, 1), (1, 2)]
-
-
-def test_cell_centres_garbled_axis():
-    with pytest.raises(ValueError):
-        cell_centres([0.1, 0.1], INDEX_2)
-
-
 def test_centre_error(table):
     # Centre of cell (1, 2) is x1 0.5, x2 0.05, both halfway
     interpolated = (0.132 + 0.271 + 0.171 + 0.322) / 4   # 0.224
@@ -252,7 +238,7 @@ def test_centre_error(table):
 
 
 def test_centre_error_matches_centres(table):
-    for i, j, x1, x2 in cell_centres(INDEX_1, INDEX_2):
+    for i, j, x1, x2 in decks.cell_centres(INDEX_1, INDEX_2):
         error, relative = centre_error(table, i, j, interpolate(table, x1, x2))
         assert (error, relative) == (0.0, 0.0)
 
@@ -291,6 +277,67 @@ def measured_grid(gate, delay, transition):
 def th22_arc(edge="rise"):
     gate = gates.gate("th22")
     return gate, next(a for a in gate.arcs() if a.pin == "A" and a.input_edge == edge)
+
+
+TH23_A_UP = next(a for a in gates.gate("th23").arcs() if a.pin == "A" and a.input_edge == "rise")
+
+
+def delays_at(delays, slew=SLEWS[0], load=LOADS[0]):
+    """Point records of th23's A rise at one point, delays[state] in seconds."""
+    found = {}
+    for side, delay in delays.items():
+        key = tables.point_key("A", "rise", side, slew, load)
+        found[key] = Record("point", "x", {} if delay is None else {"delay": delay})
+    return found
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_side_takes_the_larger_delay_in_both_orders(order):
+    first, second = TH23_A_UP.side_states[order], TH23_A_UP.side_states[1 - order]
+    measured = delays_at({first: 3.1e-11, second: 3.0e-11})
+    assert tables.slowest_side(measured, TH23_A_UP, SLEWS[0], LOADS[0]) == first
+    measured = delays_at({first: 3.0e-11, second: 3.1e-11})
+    assert tables.slowest_side(measured, TH23_A_UP, SLEWS[0], LOADS[0]) == second
+
+
+def test_slowest_side_ties_to_the_first_state():
+    first, second = TH23_A_UP.side_states
+    measured = delays_at({first: 3e-11, second: 3e-11})
+    assert tables.slowest_side(measured, TH23_A_UP, SLEWS[0], LOADS[0]) == first
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_side_without_a_record_or_a_delay_is_none(order):
+    first, second = TH23_A_UP.side_states[order], TH23_A_UP.side_states[1 - order]
+    measured = delays_at({first: 3e-11, second: None})
+    assert tables.slowest_side(measured, TH23_A_UP, SLEWS[0], LOADS[0]) is None
+    del measured[tables.point_key("A", "rise", second, SLEWS[0], LOADS[0])]
+    assert tables.slowest_side(measured, TH23_A_UP, SLEWS[0], LOADS[0]) is None
+    assert tables.slowest_side(measured, TH23_A_UP, SLEWS[1], LOADS[0]) is None
+
+
+def test_slowest_record_is_the_record_of_the_one_pick(monkeypatch):
+    gate = gates.gate("th23")
+    first, second = TH23_A_UP.side_states
+    measured = measured_grid(gate, lambda side, s, l: 0.08 if side == first else 0.05,
+                             lambda side, s, l: 0.03)
+    key = tables.point_key("A", "rise", second, SLEWS[1], LOADS[2])
+    assert tables.slowest_record(measured, TH23_A_UP, SLEWS[1], LOADS[2], VDD) is not \
+        measured[key]
+    monkeypatch.setattr(tables, "slowest_side", lambda *a: second)
+    assert tables.slowest_record(measured, TH23_A_UP, SLEWS[1], LOADS[2], VDD) is measured[key]
+
+
+def test_slowest_record_without_a_delay_fails():
+    gate = gates.gate("th23")
+    measured = measured_grid(gate, lambda *a: 0.08, lambda *a: 0.03)
+    key = tables.point_key("A", "rise", TH23_A_UP.side_states[1], SLEWS[1], LOADS[2])
+    del measured[key].values["delay"]
+    with pytest.raises(ValueError, match="no delay at slew 0.0192 ns, load 4.61 fF"):
+        tables.slowest_record(measured, TH23_A_UP, SLEWS[1], LOADS[2], VDD)
+    del measured[key]
+    with pytest.raises(KeyError):
+        tables.slowest_record(measured, TH23_A_UP, SLEWS[1], LOADS[2], VDD)
 
 
 @pytest.mark.parametrize("slow_first", [True, False])

@@ -1,8 +1,11 @@
 # ----------------------------------------------------------------------------
 # analysis.py: one session's records into results and views
 # ----------------------------------------------------------------------------
+from dataclasses import replace
+
 from tethra import (capacitance, decks, keeper, liberty, pending, refine, screening, tables,
                     truth, verilog)
+from tethra.ngspice import RunFailure, contract
 from tethra.pending import Miss
 from tethra.report import CellResult, Grid, Sweep, Witness
 
@@ -48,6 +51,26 @@ def timings(cell, corner, measured, slews, loads, vdd, charge, gate=None, config
 # ----------------------------------------------------------------------------
 # Replayed grid
 # ----------------------------------------------------------------------------
+def check_points(deck, corner, records):
+    """Hold every point record to the expect of its point, as the parser did, so
+    that a record of a later round read back from the cache meets the same
+    contract; the first points of the deck say where the charge is measured."""
+    cell = deck.cell
+    widths = decks.keeper_widths(cell)
+    charged = {p.key for p in deck.points if p.charge}
+    for record in records:
+        if record.kind != "point":
+            continue
+        try:
+            point = decks.point_from_id(cell.gate, record.id)
+        except ValueError as error:
+            raise RunFailure(cell.name, corner, record.point, str(error)) from None
+        point = replace(point, charge=point.key in charged)
+        reason = contract(record, decks.point_expect(point, widths))
+        if reason is not None:
+            raise RunFailure(cell.name, corner, record.point, reason)
+
+
 def replayed_grid(name, gate, cfg, measured):
     """Screens, screened gate and grid that the session ran, from its point records;
     a screened or refinement point missing from them is a run failure naming it."""
@@ -102,6 +125,7 @@ def analyse(deck, cfg, header, records, area):
             return result, None
 
     # screening and refinement that the session ran, replayed from its records
+    check_points(deck, corner, records)
     measured = refine.measured_from(gate, records)
     result.screens, screened, result.grid = replayed_grid(cell.name, gate, cfg, measured)
     slews, loads = result.grid.slews_ns, result.grid.loads_ff

@@ -93,7 +93,7 @@ def _jobs(cell_names, configs, header, netlists):
             jobs.append(Job(cell_name, cfg.corner.name, deck.deck, deck.expects, label,
                             session.Rounds(deck, cfg, header) if cfg.tables else None,
                             weight=session.weight(deck, cfg),
-                            later=deck.later[0] + keeper.template_text() if deck.later
+                            later=deck.later[0] + decks.probe_template_text() if deck.later
                             else ""))
     return sessions, jobs
 

@@ -103,12 +103,11 @@ def second_method_deck(cell, pin, cfg, header, netlist=None, driver=None, models
     edges, expects = [], []
     for arc in (a for a in gate.arcs() if a.pin == pin):
         drive_edge = decks.edge(gate, arc, arc.side_states[0], slew, load, header)
-        inverted = [(t, r, 1 - level) for t, r, level in drive_edge.changes[pin]]
+        inputs = drive_edge.stimulus
         edges.append({
             "name":   arc.input_edge,
-            "drive":  decks.pwl(inverted, vdd, level=1 - drive_edge.initial[pin]),
-            "others": {o: decks.pwl(drive_edge.changes[o], vdd, drive_edge.initial[o])
-                       for o in others},
+            "drive":  inputs.inverted().pwl(pin, vdd),
+            "others": {o: inputs.pwl(o, vdd) for o in others},
             "source": "vd" if arc.input_edge == "rise" else "vs",
             "start":  decks.ns(drive_edge.time - 0.001),
             "stop":   decks.ns(drive_edge.stop),

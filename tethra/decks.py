@@ -27,6 +27,7 @@ TSTEP_PS     = 1
 TMAX_PS      = 3
 SETTLE_BAND  = 0.02
 ECHO_ZERO    = 0.01
+DC_HOLD      = 1.0
 
 FLOAT   = r"[0-9.eE+-]+"
 POINT_ID = re.compile(rf"(?P<pin>[A-Z])\.(?P<edge>rise|fall)\.(?P<side>[A-Za-z0-9]+)"
@@ -95,28 +96,6 @@ def step_text(tmax_ps=None):
     return f"{TSTEP_PS}p", f"{tmax_ps or TMAX_PS:g}p"
 
 
-def pwl(changes, vdd, level=0):
-    """PWL text from (time_ns, ramp_ns, level) changes of one input."""
-    parts = [f"0 {fmt(level * vdd)}"]
-    for start, ramp, new in changes:
-        if new == level:
-            continue
-        parts.append(f"{ns(start)} {fmt(level * vdd)}")
-        parts.append(f"{ns(start + ramp)} {fmt(new * vdd)}")
-        level = new
-    return " ".join(parts)
-
-
-def changes(pins, vectors, times, ramps):
-    """Per-pin change list from consecutive vectors; the first holds from time 0."""
-    found = {pin: [] for pin in pins}
-    for k in range(1, len(vectors)):
-        for p, pin in enumerate(pins):
-            if vectors[k][p] != vectors[k - 1][p]:
-                found[pin].append((times[k - 1], ramps[k - 1], vectors[k][p]))
-    return found
-
-
 def side_label(side):
     if not side:
         return "none"
@@ -124,15 +103,69 @@ def side_label(side):
 
 
 # ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Stimulus:
+    """Logic level of every input pin from time 0 and its (time_ns, ramp_ns, level)
+    changes. `until` restates the last level at that time, the DC form."""
+    initial: dict
+    changes: dict
+    until:   float | None = None
+
+    @classmethod
+    def from_vectors(cls, pins, vectors, times, ramps):
+        """Consecutive vectors: the first holds from time 0, and vector k is reached
+        by a ramp of ramps[k - 1] starting at times[k - 1]."""
+        if not vectors or any(len(vector) != len(pins) for vector in vectors):
+            raise ValueError(f"vectors {vectors!r} do not match the pins {tuple(pins)}")
+        if len(times) != len(vectors) - 1 or len(ramps) != len(vectors) - 1:
+            raise ValueError(f"{len(vectors) - 1} changes need as many times and ramps, "
+                             f"not {len(times)} and {len(ramps)}")
+        found = {pin: [] for pin in pins}
+        for k in range(1, len(vectors)):
+            for p, pin in enumerate(pins):
+                if vectors[k][p] != vectors[k - 1][p]:
+                    found[pin].append((times[k - 1], ramps[k - 1], vectors[k][p]))
+        return cls(dict(zip(pins, vectors[0])), {pin: tuple(c) for pin, c in found.items()})
+
+    @classmethod
+    def held(cls, pins, vector):
+        """Every pin at its level of `vector`, for an operating point."""
+        return cls(dict(zip(pins, vector)), {pin: () for pin in pins}, DC_HOLD)
+
+    def inverted(self):
+        """The complement of every pin, as an inverter ahead of the pin must see it."""
+        return Stimulus({pin: 1 - level for pin, level in self.initial.items()},
+                        {pin: tuple((t, r, 1 - level) for t, r, level in found)
+                         for pin, found in self.changes.items()}, self.until)
+
+    def pwl(self, pin, vdd):
+        """PWL text of one pin at supply `vdd`."""
+        level = self.initial[pin]
+        parts = [f"0 {fmt(level * vdd)}"]
+        for start, ramp, new in self.changes[pin]:
+            parts.append(f"{ns(start)} {fmt(level * vdd)}")
+            parts.append(f"{ns(start + ramp)} {fmt(new * vdd)}")
+            level = new
+        if self.until is not None:
+            parts.append(f"{ns(self.until)} {fmt(level * vdd)}")
+        return " ".join(parts)
+
+    def texts(self, vdd):
+        """PWL text of every pin, in pin order."""
+        return {pin: self.pwl(pin, vdd) for pin in self.initial}
+
+
+# ----------------------------------------------------------------------------
 # Measured edge
 # ----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Edge:
-    changes: dict
-    time:    float
-    ramp:    float
-    stop:    float
-    initial: dict
+    stimulus: Stimulus
+    time:     float
+    ramp:     float
+    stop:     float
 
 
 STARTS = ("forced", "walk", "held")
@@ -188,8 +221,7 @@ def edge(gate, arc, side, slew, load, header, start=None):
     ramps = [PREP_RAMP] * (n - 1) + [ramp]
     at = times[-1]
     stop = at + WINDOW_BASE + WINDOW_PER_F * load + ramp
-    initial = dict(zip(gate.inputs, vectors[0]))
-    return Edge(changes(list(gate.inputs), vectors, times, ramps), at, ramp, stop, initial)
+    return Edge(Stimulus.from_vectors(gate.inputs, vectors, times, ramps), at, ramp, stop)
 
 
 # ----------------------------------------------------------------------------
@@ -202,15 +234,19 @@ def grid_points(gate, slews, loads, charge_at=None):
             for slew in slews for load in loads]
 
 
-def centres(slews, loads):
-    return [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+def cell_centres(slews, loads):
+    """Midpoint of every grid cell as (i, j, slew, load), slew index outer."""
+    for name, axis in (("slew", slews), ("load", loads)):
+        if len(axis) < 2 or not all(b > a for a, b in zip(axis, axis[1:])):
+            raise ValueError(f"{name} axis {list(axis)} is not 2 or more rising values")
+    return [(i, j, float((slews[i] + slews[i + 1]) / 2), float((loads[j] + loads[j + 1]) / 2))
             for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
 
 
 def centre_points(gate, slews, loads):
     return [Point(arc, side, slew, load)
             for arc in gate.arcs() for side in arc.side_states
-            for slew, load in centres(slews, loads)]
+            for _, _, slew, load in cell_centres(slews, loads)]
 
 
 def charge_point(cfg):
@@ -243,7 +279,8 @@ def first_points(gate, cfg):
                        for side in arc.side_states for slew in slews for load in loads]
     return points + [Point(arc, side, slew, load)
                      for arc in gate.arcs() if len(arc.side_states) == 1
-                     for side in arc.side_states for slew, load in centres(slews, loads)]
+                     for side in arc.side_states
+                     for _, _, slew, load in cell_centres(slews, loads)]
 
 
 def rest_points(arc, states, cfg):
@@ -252,7 +289,8 @@ def rest_points(arc, states, cfg):
     done = set(screening_places(slews, loads))
     return [Point(arc, side, slew, load) for side in states
             for slew in slews for load in loads if (slew, load) not in done] + \
-        [Point(arc, side, slew, load) for side in states for slew, load in centres(slews, loads)]
+        [Point(arc, side, slew, load) for side in states
+         for _, _, slew, load in cell_centres(slews, loads)]
 
 
 def point_from_id(gate, identifier):
@@ -308,7 +346,7 @@ def render(cell, cfg, header, netlist=None, points=None, models=None, with_sweep
     if steps:
         vectors = [gate.initial_state.vector] + [step.vector for step in steps]
         times = [T_START + k * SWEEP_STEP for k in range(len(steps))]
-        found = changes(pins, vectors, times, [SWEEP_RAMP] * len(steps))
+        found = Stimulus.from_vectors(pins, vectors, times, [SWEEP_RAMP] * len(steps))
         sweep_steps = []
         for k, step in enumerate(steps):
             at = T_START + (k + 1) * SWEEP_STEP - 0.01
@@ -317,7 +355,7 @@ def render(cell, cfg, header, netlist=None, points=None, models=None, with_sweep
             expects.append(Expect("truth", f"t{k}", ("level",) + tuple(echo), echo, frozenset(),
                                   zero_tolerance=ECHO_ZERO * vdd))
         sweep = {
-            "pwl":   {pin: pwl(found[pin], vdd) for pin in pins},
+            "pwl":   found.texts(vdd),
             "load":  f"{SWEEP_LOAD}f",
             "stop":  ns(T_START + len(steps) * SWEEP_STEP + 0.1),
             "steps": sweep_steps,
@@ -327,7 +365,7 @@ def render(cell, cfg, header, netlist=None, points=None, models=None, with_sweep
     if points is None:
         points = first_points(gate, cfg)
     rendered = [_point(point, gate, header, vdd, widths) for point in points]
-    point_expects = [_point_expect(point, widths) for point in points]
+    point_expects = [point_expect(point, widths) for point in points]
     tstep, tmax = step_text(tmax_ps)
     later = None
     if probes and gate.hysteresis:
@@ -361,8 +399,7 @@ def _point(point, gate, header, vdd, widths=(), start=None):
     return {
         "id":           point.id,
         "pin":          point.arc.pin,
-        "pwl":          {pin: pwl(drive.changes[pin], vdd, drive.initial[pin])
-                         for pin in gate.inputs},
+        "pwl":          drive.stimulus.texts(vdd),
         "load":         f"{fmt(point.load)}f",
         "stop":         ns(drive.stop),
         "end":          ns(drive.stop - 0.001),
@@ -380,7 +417,7 @@ def _point(point, gate, header, vdd, widths=(), start=None):
     }
 
 
-def _point_expect(point, widths=()):
+def point_expect(point, widths=()):
     fields = ("delay", "slew", "sin", "cl", "vstart", "vend") + (("q",) if point.charge else ()) \
         + tuple(name for name, _, _ in widths)
     echo = {"sin": point.slew * 1e-9, "cl": point.load * 1e-15,
@@ -402,4 +439,111 @@ def render_points(cell, header, cfg, points, start=None):
     tstep, tmax = step_text(cfg.max_step_ps)
     text = "\n".join(str(measure(_point(p, cell.gate, header, vdd, widths, start), tstep, tmax))
                      for p in points)
-    return text, [_point_expect(p, widths) for p in points]
+    return text, [point_expect(p, widths) for p in points]
+
+
+# ----------------------------------------------------------------------------
+# Keeper probes
+# ----------------------------------------------------------------------------
+FIGHT_STEP   = SWEEP_STEP
+WALK_STEP    = 0.5
+WIDTH_DIGITS = 4
+
+
+def _label(vector):
+    return "".join(str(bit) for bit in vector)
+
+
+def _probe(cell, keepers, widths, rail, identifier):
+    return {"cell": cell.name, "keepers": keepers, "widths": widths,
+            "nodeset": cells.NODESET, "rail": fmt(rail), "id": identifier}
+
+
+def _width_echo(keepers, widths):
+    return {k.field: widths[k.param] * 1e-6 for k in keepers}
+
+
+def probe_template_text():
+    """Source of the probe template, hashed into the session's cache key."""
+    return (templates.ROOT / "spice" / "keeper.sp.j2").read_text()
+
+
+def probe_id(keeper, width, tag=None):
+    """Record id of one probe of `keeper` at `width` um."""
+    return f"{keeper.param}.{width:.{WIDTH_DIGITS}f}" + (f".{tag}" if tag else "")
+
+
+def probe_widths(keepers, keeper, width):
+    """Widths of one probe: the probed device at `width`, every other keeper at its
+    minimum. The other keeper only helps the opposing block once Z has moved, so
+    its minimum is the harder case, and no probe depends on another device's
+    committed width (a PMOS drawn too wide would keep the NMOS probes from their
+    start states)."""
+    return {k.param: (width if k == keeper else k.minimum) for k in keepers}
+
+
+def probe_step_times(count, checks, walk_step=WALK_STEP):
+    """Time each vector 1..count is applied, and the end of its step (ns).
+
+    A fighting change keeps the whole sweep step in which Z must flip; the
+    steps between only bring the gate to the next start state, which the
+    probe confirms before each fighting change.
+    """
+    applied, ends, time = [], [], T_START
+    for k in range(1, count + 1):
+        applied.append(time)
+        time += FIGHT_STEP if k in checks else walk_step
+        ends.append(time)
+    return applied, ends
+
+
+def flip_probe(cell, keepers, keeper, width, vdd, max_step_ps=None, tag=None,
+               walk_step=WALK_STEP):
+    """Control text and expect of one flip probe of `keeper` at `width` um."""
+    gate = cell.gate
+    widths = probe_widths(keepers, keeper, width)
+    vectors, checks = gate.probe_walk(keeper.held)
+    count = len(vectors) - 1
+    applied, ends = probe_step_times(count, set(checks), walk_step)
+    found = Stimulus.from_vectors(gate.inputs, vectors, applied, [SWEEP_RAMP] * count)
+    identifier = probe_id(keeper, width, tag)
+    probe = _probe(cell, keepers, widths, vdd, identifier)
+    probe.update({
+        "pwl":    found.texts(vdd),
+        "load":   f"{fmt(SWEEP_LOAD)}f",
+        "stop":   ns(ends[-1] + 0.1),
+        "checks": [{"start": ns(applied[k - 1] - 0.01),
+                    "end":   ns(ends[k - 1] - 0.01)}
+                   for k in checks],
+    })
+    tstep, tmax = step_text(max_step_ps)
+    text = str(templates.macro_module("spice/keeper.sp.j2").flip(probe, tstep, tmax))
+    fields = tuple(k.field for k in keepers) + tuple(
+        name for n in range(len(checks)) for name in (f"s{n}", f"e{n}"))
+    return text, [Expect("flip", identifier, fields, _width_echo(keepers, widths))]
+
+
+def hold_probe(cell, keepers, widths, level, vdd, identifier):
+    """Control text and expects of DC points in the kept states of `level`, with n
+    set at the rail that it holds there."""
+    gate = cell.gate
+    states = gate.kept_states(level)
+    probe = _probe(cell, keepers, widths, vdd if level == 0 else 0.0, identifier)
+    probe["states"] = [{"label": _label(s.vector),
+                        "pwl":   Stimulus.held(gate.inputs, s.vector).texts(vdd)}
+                       for s in states]
+    text = str(templates.macro_module("spice/keeper.sp.j2").hold(probe))
+    fields = tuple(k.field for k in keepers) + ("z",)
+    expects = [Expect("hold", f"{identifier}.{_label(s.vector)}", fields,
+                      _width_echo(keepers, widths)) for s in states]
+    return text, expects
+
+
+def restore(cell, keepers, vdd):
+    """Committed widths and the nodeset of NULL, applied before the table points."""
+    widths = {k.param: k.width for k in keepers}
+    probe = _probe(cell, keepers, widths, vdd, "restored")
+    text = str(templates.macro_module("spice/keeper.sp.j2").restore(probe))
+    expects = [Expect("keeper", "restored", tuple(k.field for k in keepers),
+                      _width_echo(keepers, widths))] if keepers else []
+    return text, expects

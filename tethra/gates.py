@@ -249,11 +249,7 @@ class Gate:
         start = self.start_vector(arc, side_state)
         final = tuple(1 - bit if pin == arc.pin else bit
                       for pin, bit in zip(self.inputs, start))
-        vectors, vector = [forcing], list(forcing)
-        for k, bit in enumerate(start):
-            if vector[k] != bit:
-                vector[k] = bit
-                vectors.append(tuple(vector))
+        vectors = [forcing] + _toward(forcing, start)
         if len(vectors) == 1:
             raise RuntimeError(f"cell {self.name!r}: the forcing vector of {arc.pin} "
                                f"{arc.input_edge} is its start state")
@@ -278,6 +274,46 @@ class Gate:
                      for arc in self.arcs() for side_state in arc.side_states)
 
     # ------------------------------------------------------------------------
+    # States that only the keeper holds
+    # ------------------------------------------------------------------------
+    def kept_states(self, level: int | None = None) -> tuple[State, ...]:
+        """Held states in which neither the set nor the go-to-null condition drives
+        the output, of output `level` when it is given."""
+        if not self.hysteresis:
+            return ()
+        return tuple(s for s in self.held_states()
+                     if not self.sets(s.vector) and not self.is_null(s.vector)
+                     and (level is None or s.output == level))
+
+    def fighting_changes(self, level: int) -> tuple[tuple[State, str], ...]:
+        """(state, pin) of every change from a kept state of `level` that completes the
+        set condition (level 0) or the go-to-null condition (level 1)."""
+        found = []
+        for state in self.kept_states(level):
+            for pin in self.inputs:
+                following = self.transition(state, pin).vector
+                if (level == 0 and self.sets(following)) or \
+                        (level == 1 and self.is_null(following)):
+                    found.append((state, pin))
+        return tuple(found)
+
+    def probe_walk(self, level: int) -> tuple[list[Vector], list[int]]:
+        """Vectors from NULL through every fighting change of `level`, and the index of
+        each vector that a fighting change reaches."""
+        null = self.null_vector
+        vectors, checks = [null], []
+        for state, pin in self.fighting_changes(level):
+            # A kept state of Z=1 is reached by lowering inputs from DATA, one of
+            # Z=0 by raising them from NULL; no step on the way sets or clears Z.
+            if level == 1:
+                vectors += _toward(null, (1,) * len(null))
+            vectors += _toward(vectors[-1], state.vector)
+            vectors.append(self.transition(state, pin).vector)
+            checks.append(len(vectors) - 1)
+            vectors += _toward(vectors[-1], null)
+        return vectors, checks
+
+    # ------------------------------------------------------------------------
     # Checks
     # ------------------------------------------------------------------------
     def _check(self, vector: Vector) -> None:
@@ -288,6 +324,16 @@ class Gate:
 
 def gate(name: str) -> Gate:
     return Gate.from_name(name)
+
+
+def _toward(vector: Vector, target: Vector) -> list[Vector]:
+    """Single-input changes from vector to target, first pin first."""
+    path, vector = [], list(vector)
+    for index, bit in enumerate(target):
+        if vector[index] != bit:
+            vector[index] = bit
+            path.append(tuple(vector))
+    return path
 
 
 # ----------------------------------------------------------------------------

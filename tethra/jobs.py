@@ -212,13 +212,9 @@ def _progress(line: str):
     print(line, file=sys.stderr, flush=True)
 
 
-def _broken(executor, exc) -> str:
-    """Why the pool broke: the signal of a dead worker, where the executor shows one."""
-    # _processes is private: any surprise falls back to the executor's own text
-    try:
-        codes = [process.exitcode for process in list(executor._processes.values())]
-    except Exception:
-        codes = []
+def _broken(processes, exc) -> str:
+    """Why the pool broke: the signal of a dead worker, where one shows it."""
+    codes = [process.exitcode for process in processes]
     signals = [-code for code in codes if isinstance(code, int) and code < 0]
 
     # the executor ends the other workers with SIGTERM once one has died
@@ -226,6 +222,19 @@ def _broken(executor, exc) -> str:
     if not killed:
         return f"worker pool broken: {exc}"
     return f"worker pool broken: a worker was killed by {signal_text(killed[0])}"
+
+
+def _workers(executor, seen):
+    """Add the executor's worker processes to seen (pid -> process).
+
+    The executor drops its own list of workers once the pool breaks, so the
+    caller keeps every worker that it has seen. _processes is private: any
+    surprise adds nothing.
+    """
+    try:
+        seen.update(dict(executor._processes))
+    except Exception:
+        pass
 
 
 def _reason(failure: RunFailure) -> str:
@@ -303,6 +312,8 @@ def run_jobs(jobs, workers=None, cache_root=None, runs_root=None,
     blocked   = defaultdict(deque)
     executor  = ProcessPoolExecutor(max_workers=min(workers, total), initializer=_start_worker,
                                     initargs=(os.getpid(),))
+    seen      = {}
+    broken    = []
 
     def dispatch():
         while waiting and len(in_flight) < workers:
@@ -332,9 +343,9 @@ def run_jobs(jobs, workers=None, cache_root=None, runs_root=None,
                 future = executor.submit(_execute, job, job_key, str(cache_root),
                                          str(runs_root), version)
             except BrokenProcessPool as exc:
-                fail(job, RunFailure(job.cell, job.corner, None, _broken(executor, exc),
-                                     run_dir=Path(runs_root) / job_key))
+                broken.append((job, job_key, exc))
                 continue
+            _workers(executor, seen)
             in_flight[future] = (job, job_key)
             busy.add(job_key)
 
@@ -349,8 +360,7 @@ def run_jobs(jobs, workers=None, cache_root=None, runs_root=None,
                 try:
                     outcome, elapsed, note = future.result()
                 except BrokenProcessPool as exc:
-                    fail(job, RunFailure(job.cell, job.corner, None, _broken(executor, exc),
-                                         run_dir=Path(runs_root) / job_key))
+                    broken.append((job, job_key, exc))
                     continue
                 except Exception as exc:
                     fail(job, RunFailure(job.cell, job.corner, None,
@@ -372,4 +382,9 @@ def run_jobs(jobs, workers=None, cache_root=None, runs_root=None,
     finally:
         executor.shutdown(wait=True)
 
+    # A broken pool's workers have their exit codes only once the executor
+    # has joined them, so their jobs fail after the shutdown.
+    for job, job_key, exc in broken:
+        fail(job, RunFailure(job.cell, job.corner, None, _broken(seen.values(), exc),
+                             run_dir=Path(runs_root) / job_key))
     return {job.label: results[job.label] for job in jobs}

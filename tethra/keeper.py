@@ -7,8 +7,9 @@ import math
 import time
 from dataclasses import dataclass, field
 
-from tethra import cells, decks, netlist, templates, truth
-from tethra.ngspice import Expect, Record, RunFailure
+from tethra import cells, decks, netlist, truth
+from tethra.decks import flip_probe, hold_probe, probe_widths, restore
+from tethra.ngspice import Expect, Record, RunFailure, contract
 
 HOLD_CORNER      = "ss_125C_1v60"
 LIMIT_CORNERS    = ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
@@ -16,182 +17,22 @@ SIGN_OFF_CONFIGS = ("signoff-typical", "slow-sign-off", "keeper-flip")
 MAX_STEPS        = 12
 RESOLUTION_UM    = 0.01
 MAX_DOUBLINGS    = 7
-DIGITS           = 4
 CHECK_UM         = 0.01
 RAIL_BAND        = truth.RAIL_BAND
-FIGHT_STEP       = decks.SWEEP_STEP
-WALK_STEP        = 0.5
 CONFIRM_BELOW    = 0.9
 CONFIRM_ABOVE    = 1.1
+ELAPSED          = Expect("elapsed", "keeper", ("seconds", "probes"))
 
 METHOD = (f"keeper probes: hold at {HOLD_CORNER}, flip at {', '.join(LIMIT_CORNERS)}, "
-          f"{RAIL_BAND:g} of VDD band, flip within {FIGHT_STEP:g} ns at "
-          f"{decks.SWEEP_LOAD:g} fF, walk steps of {WALK_STEP:g} ns, {MAX_DOUBLINGS} doublings, "
+          f"{RAIL_BAND:g} of VDD band, flip within {decks.FIGHT_STEP:g} ns at "
+          f"{decks.SWEEP_LOAD:g} fF, walk steps of {decks.WALK_STEP:g} ns, "
+          f"{MAX_DOUBLINGS} doublings, "
           f"{MAX_STEPS} steps or {RESOLUTION_UM:g} um, confirmed at {CONFIRM_BELOW:g} and "
           f"{CONFIRM_ABOVE:g} times the bracket's ends")
 
 
 class KeeperError(Exception):
     """A keeper bracket that cannot be formed, or a netlist width that differs from it."""
-
-
-# ----------------------------------------------------------------------------
-# Held states
-# ----------------------------------------------------------------------------
-def held_states(gate, level=None):
-    """States that only the keeper holds: neither the set nor the go-to-null condition."""
-    if not gate.hysteresis:
-        return ()
-    return tuple(s for s in gate.held_states()
-                 if not gate.sets(s.vector) and not gate.is_null(s.vector)
-                 and (level is None or s.output == level))
-
-
-def fighting_changes(gate, level):
-    """(state, pin) of every change from a held state of `level` that completes the
-    set condition (level 0) or the go-to-null condition (level 1)."""
-    found = []
-    for state in held_states(gate, level):
-        for pin in gate.inputs:
-            following = gate.transition(state, pin).vector
-            if (level == 0 and gate.sets(following)) or (level == 1 and gate.is_null(following)):
-                found.append((state, pin))
-    return tuple(found)
-
-
-# ----------------------------------------------------------------------------
-# Probe stimulus
-# ----------------------------------------------------------------------------
-def _label(vector):
-    return "".join(str(bit) for bit in vector)
-
-
-def _toward(vector, target):
-    """Single-input changes from vector to target, first pin first."""
-    path, vector = [], list(vector)
-    for index, bit in enumerate(target):
-        if vector[index] != bit:
-            vector[index] = bit
-            path.append(tuple(vector))
-    return path
-
-
-def probe_walk(gate, level):
-    """Vectors from NULL through every fighting change of `level`, and the index of
-    each vector that a fighting change reaches."""
-    null = gate.null_vector
-    vectors, checks = [null], []
-    for state, pin in fighting_changes(gate, level):
-        # A held state of Z=1 is reached by lowering inputs from DATA, one of
-        # Z=0 by raising them from NULL; no step on the way sets or clears Z.
-        if level == 1:
-            vectors += _toward(null, (1,) * len(null))
-        vectors += _toward(vectors[-1], state.vector)
-        vectors.append(gate.transition(state, pin).vector)
-        checks.append(len(vectors) - 1)
-        vectors += _toward(vectors[-1], null)
-    return vectors, checks
-
-
-# ----------------------------------------------------------------------------
-# Probe text and expects
-# ----------------------------------------------------------------------------
-def _width(value):
-    return round(value, DIGITS)
-
-
-def _probe(cell, keepers_, widths, rail, identifier):
-    return {"cell": cell.name, "keepers": keepers_, "widths": widths,
-            "nodeset": cells.NODESET, "rail": decks.fmt(rail), "id": identifier}
-
-
-def _width_echo(keepers_, widths):
-    return {k.field: widths[k.param] * 1e-6 for k in keepers_}
-
-
-def template_text():
-    """Source of the probe template, hashed into the session's cache key."""
-    return (templates.ROOT / "spice" / "keeper.sp.j2").read_text()
-
-
-def probe_widths(keepers_, keeper, width):
-    """Widths of one probe: the probed device at `width`, every other keeper at its
-    minimum. The other keeper only helps the opposing block once Z has moved, so
-    its minimum is the harder case, and no probe depends on another device's
-    committed width (a PMOS drawn too wide would keep the NMOS probes from their
-    start states)."""
-    return {k.param: (width if k == keeper else k.minimum) for k in keepers_}
-
-
-def step_times(count, checks, walk_step=WALK_STEP):
-    """Time each vector 1..count is applied, and the end of its step (ns).
-
-    A fighting change keeps the whole sweep step in which Z must flip; the
-    steps between only bring the gate to the next start state, which the
-    probe confirms before each fighting change.
-    """
-    applied, ends, time = [], [], decks.T_START
-    for k in range(1, count + 1):
-        applied.append(time)
-        time += FIGHT_STEP if k in checks else walk_step
-        ends.append(time)
-    return applied, ends
-
-
-def flip_probe(cell, keepers_, keeper, width, vdd, max_step_ps=None, tag=None,
-               walk_step=WALK_STEP):
-    """Control text and expect of one flip probe of `keeper` at `width` um."""
-    gate = cell.gate
-    widths = probe_widths(keepers_, keeper, width)
-    vectors, checks = probe_walk(gate, keeper.held)
-    count = len(vectors) - 1
-    applied, ends = step_times(count, set(checks), walk_step)
-    found = decks.changes(list(gate.inputs), vectors, applied, [decks.SWEEP_RAMP] * count)
-    identifier = f"{keeper.param}.{width:.{DIGITS}f}" + (f".{tag}" if tag else "")
-    probe = _probe(cell, keepers_, widths, vdd, identifier)
-    probe.update({
-        "pwl":    {pin: decks.pwl(found[pin], vdd) for pin in gate.inputs},
-        "load":   f"{decks.fmt(decks.SWEEP_LOAD)}f",
-        "stop":   decks.ns(ends[-1] + 0.1),
-        "checks": [{"start": decks.ns(applied[k - 1] - 0.01),
-                    "end":   decks.ns(ends[k - 1] - 0.01)}
-                   for k in checks],
-    })
-    tstep, tmax = decks.step_text(max_step_ps)
-    text = str(templates.macro_module("spice/keeper.sp.j2").flip(probe, tstep, tmax))
-    fields = tuple(k.field for k in keepers_) + tuple(
-        name for n in range(len(checks)) for name in (f"s{n}", f"e{n}"))
-    return text, [Expect("flip", identifier, fields, _width_echo(keepers_, widths))]
-
-
-def _dc(vector, gate, vdd):
-    return {pin: f"0 {decks.fmt(bit * vdd)} 1n {decks.fmt(bit * vdd)}"
-            for pin, bit in zip(gate.inputs, vector)}
-
-
-def hold_probe(cell, keepers_, widths, level, vdd, identifier):
-    """Control text and expects of DC points in the held states of `level`, with n
-    set at the rail that it holds there."""
-    gate = cell.gate
-    states = held_states(gate, level)
-    probe = _probe(cell, keepers_, widths, vdd if level == 0 else 0.0, identifier)
-    probe["states"] = [{"label": _label(s.vector), "pwl": _dc(s.vector, gate, vdd)}
-                       for s in states]
-    text = str(templates.macro_module("spice/keeper.sp.j2").hold(probe))
-    fields = tuple(k.field for k in keepers_) + ("z",)
-    expects = [Expect("hold", f"{identifier}.{_label(s.vector)}", fields,
-                      _width_echo(keepers_, widths)) for s in states]
-    return text, expects
-
-
-def restore(cell, keepers_, vdd):
-    """Committed widths and the nodeset of NULL, applied before the table points."""
-    widths = {k.param: k.width for k in keepers_}
-    probe = _probe(cell, keepers_, widths, vdd, "restored")
-    text = str(templates.macro_module("spice/keeper.sp.j2").restore(probe))
-    expects = [Expect("keeper", "restored", tuple(k.field for k in keepers_),
-                      _width_echo(keepers_, widths))] if keepers_ else []
-    return text, expects
 
 
 # ----------------------------------------------------------------------------
@@ -264,6 +105,10 @@ def confirmation_widths(limit, minimum):
 # ----------------------------------------------------------------------------
 # Bisection
 # ----------------------------------------------------------------------------
+def _width(value):
+    return round(value, decks.WIDTH_DIGITS)
+
+
 @dataclass(frozen=True)
 class Limit:
     """Flip limit: `low` flipped (None when the minimum did not), `high` did not
@@ -361,13 +206,13 @@ def _drive(cell, cfg, send):
 
     for keeper in keepers_:
         device = DeviceResult(keeper)
-        checks = len(fighting_changes(gate, keeper.held))
+        checks = len(gate.fighting_changes(keeper.held))
 
         def hold(width):
             device.probes += 1
             widths = probe_widths(keepers_, keeper, width)
             found = send(*hold_probe(cell, keepers_, widths, keeper.held, vdd,
-                                     f"{keeper.param}.{width:.{DIGITS}f}"))
+                                     decks.probe_id(keeper, width)))
             return hold_outcome(found, keeper.held, vdd)
 
         def flip(width, tag=None):
@@ -392,7 +237,7 @@ def _drive(cell, cfg, send):
     if corner == HOLD_CORNER and gate.hysteresis:
         committed = {k.param: k.width for k in keepers_}
         for level in (0, 1):
-            if held_states(gate, level):
+            if gate.kept_states(level):
                 found = send(*hold_probe(cell, keepers_, committed, level, vdd,
                                          f"committed{level}"))
                 result.committed += [(r.id.rsplit(".", 1)[1], level, r.values["z"])
@@ -413,14 +258,16 @@ def probe_session(cell, cfg, session):
     start = time.monotonic()
     result = _drive(cell, cfg, send)
     send(*restore(cell, cells.keepers(cell), cfg.corner.vdd))
-    later.append(Record("elapsed", "keeper", {"seconds": round(time.monotonic() - start, 3),
-                                              "probes":  float(result.probes)}))
+    later.append(Record(ELAPSED.kind, ELAPSED.id,
+                        {"seconds": round(time.monotonic() - start, 3),
+                         "probes":  float(result.probes)}))
     return later
 
 
 def from_records(cell, cfg, records):
     """The corner's result replayed from a session's records; a probe record that
-    the bisection asks for and does not find is a run failure."""
+    the bisection asks for and does not find, or that breaks its expect, is a run
+    failure."""
     corner = cfg.corner.name
     by_id = {}
     for record in records:
@@ -429,19 +276,25 @@ def from_records(cell, cfg, records):
                 raise RunFailure(cell.name, corner, record.point, "keeper probe recorded twice")
             by_id[(record.kind, record.id)] = record
 
+    def checked(record, expect):
+        reason = contract(record, expect)
+        if reason is not None:
+            raise RunFailure(cell.name, corner, expect.point, reason)
+        return record
+
     def send(text, expects):
         found = []
         for expect in expects:
             if (expect.kind, expect.id) not in by_id:
                 raise RunFailure(cell.name, corner, expect.point,
                                  "keeper probe missing from the session's records")
-            found.append(by_id[(expect.kind, expect.id)])
+            found.append(checked(by_id[(expect.kind, expect.id)], expect))
         return found
 
     result = _drive(cell, cfg, send)
     elapsed = [r for r in records if r.kind == "elapsed" and r.id == "keeper"]
     if elapsed:
-        result.seconds = elapsed[-1].values["seconds"]
+        result.seconds = checked(elapsed[-1], ELAPSED).values["seconds"]
     return result
 
 
@@ -504,7 +357,7 @@ def combine(cell, results):
                            f"{corner} {shown}")
             continue
         if limits[choice.binding].high is not None:
-            choice.margin = round(lows[choice.binding] - chosen, DIGITS)
+            choice.margin = round(lows[choice.binding] - chosen, decks.WIDTH_DIGITS)
     return choices
 
 

@@ -18,20 +18,6 @@ class Screen:
     saved:  int = 0
 
 
-def _slowest(measured, arc, slew, load):
-    """Side state of the largest delay at one point (first state on a tie), or None
-    when a delay is missing there."""
-    best, worst = None, None
-    for side in arc.side_states:
-        record = measured.get(tables.point_key(arc.pin, arc.input_edge, side, slew, load))
-        if record is None or "delay" not in record.values:
-            return None
-        delay = record.values["delay"]
-        if worst is None or delay > worst:
-            best, worst = side, delay
-    return best
-
-
 def points_beyond(slews, loads):
     """Grid points and cell centres of one state outside the five screening points."""
     return len(slews) * len(loads) + (len(slews) - 1) * (len(loads) - 1) - \
@@ -48,7 +34,7 @@ def decide(gate, measured, slews, loads):
         if len(arc.side_states) == 1:
             screens[key] = Screen(arc, arc.side_states, "one side state")
             continue
-        slowest = [_slowest(measured, arc, slew, load) for slew, load in places]
+        slowest = [tables.slowest_side(measured, arc, slew, load) for slew, load in places]
         if None in slowest:
             slew, load = places[slowest.index(None)]
             screens[key] = Screen(arc, arc.side_states, (

@@ -104,65 +104,70 @@ def interpolate(table: Table, x1: float, x2: float) -> float:
 
 
 # ----------------------------------------------------------------------------
-# Side-state envelope
+# Slowest side state
 # ----------------------------------------------------------------------------
+def _first_largest(pairs):
+    """Key of the largest value among (key, value) pairs, the first key on a tie;
+    None when a value is None."""
+    best, largest = None, None
+    for key, value in pairs:
+        if value is None:
+            return None
+        if largest is None or value > largest:
+            best, largest = key, value
+    return best
+
+
+def slowest_side(measured, arc, slew, load):
+    """Side state of the largest delay at one point, the first state on a tie; None
+    when a record or its delay is missing there."""
+    def delay(side):
+        record = measured.get(point_key(arc.pin, arc.input_edge, side, slew, load))
+        return None if record is None else record.values.get("delay")
+
+    return _first_largest((side, delay(side)) for side in arc.side_states)
+
+
 def slowest(tables_by_state: Mapping[Hashable, Table]
             ) -> tuple[Table, dict[tuple[int, int], Hashable]]:
-    """Pointwise maximum over side states and the state that sets each point."""
+    """Pointwise maximum over side states and the state that sets each point, by
+    the rule of slowest_side."""
     if not tables_by_state:
         raise ValueError("no side-state tables to combine")
 
     keys = list(tables_by_state)
-    tables = [tables_by_state[key] for key in keys]
-    first = tables[0]
-    for key, table in zip(keys, tables):
-        if not table.same_grid(first):
+    first = tables_by_state[keys[0]]
+    for key in keys:
+        if not tables_by_state[key].same_grid(first):
             raise ValueError(f"table for state {key!r} is on another grid "
                              f"than state {keys[0]!r}")
 
-    # argmax returns the first maximum, so ties go to the earliest key.
-    stack = np.stack([table.values for table in tables])
-    winner = np.argmax(stack, axis=0)
-    envelope = Table(first.index_1, first.index_2, stack.max(axis=0))
-
+    values = np.empty(first.values.shape)
     states = {}
     for i in range(first.index_1.size):
         for j in range(first.index_2.size):
-            states[(i, j)] = keys[int(winner[i, j])]
-    return envelope, states
+            state = _first_largest((key, tables_by_state[key].values[i, j]) for key in keys)
+            states[(i, j)] = state
+            values[i, j] = tables_by_state[state].values[i, j]
+    return Table(first.index_1, first.index_2, values), states
 
 
 # ----------------------------------------------------------------------------
 # Cell-centre check
 # ----------------------------------------------------------------------------
-def cell_centres(index_1: Sequence[float], index_2: Sequence[float]
-                 ) -> list[tuple[int, int, float, float]]:
-    """Midpoint of every grid cell as (i, j, x1, x2)."""
-    axis_1 = _axis(index_1, "index_1")
-    axis_2 = _axis(index_2, "index_2")
-
-    centres = []
-    for i in range(axis_1.size - 1):
-        x1 = float((axis_1[i] + axis_1[i + 1]) / 2)
-        for j in range(axis_2.size - 1):
-            x2 = float((axis_2[j] + axis_2[j + 1]) / 2)
-            centres.append((i, j, x1, x2))
-    return centres
-
-
 def centre_error(table: Table, i: int, j: int, measured: float
                  ) -> tuple[float, float]:
     """Absolute (ns) and relative error of the table at a cell centre."""
-    if not (0 <= i < table.index_1.size - 1
-            and 0 <= j < table.index_2.size - 1):
+    centres = {(a, b): (x1, x2)
+               for a, b, x1, x2 in decks.cell_centres(table.index_1, table.index_2)}
+    if (i, j) not in centres:
         raise ValueError(f"cell ({i}, {j}) is outside the "
                          f"{table.index_1.size - 1} x "
                          f"{table.index_2.size - 1} cells of the table")
     if not math.isfinite(measured):
         raise ValueError(f"measured value {measured} is not finite")
 
-    x1 = (table.index_1[i] + table.index_1[i + 1]) / 2
-    x2 = (table.index_2[j] + table.index_2[j + 1]) / 2
+    x1, x2 = centres[(i, j)]
     error = abs(interpolate(table, x1, x2) - measured)
 
     if measured != 0:
@@ -249,14 +254,14 @@ def arc_tables(measured, arc, slews, loads, vdd):
 
 
 def slowest_record(measured, arc, slew, load, vdd):
-    """Record of the side state with the largest delay at one point (ties to the first)."""
-    best = None
+    """Record of the slowest side state at one point, every state's point checked."""
     for side in arc.side_states:
         record = measured[point_key(arc.pin, arc.input_edge, side, slew, load)]
         check_point(record, arc, vdd, where(side, slew, load))
-        if best is None or record.values["delay"] > best.values["delay"]:
-            best = record
-    return best
+    side = slowest_side(measured, arc, slew, load)
+    if side is None:
+        raise ValueError(f"a side state has no delay at slew {slew:g} ns, load {load:g} fF")
+    return measured[point_key(arc.pin, arc.input_edge, side, slew, load)]
 
 
 def value_at(measured, arc, slew, load, name, vdd):
@@ -290,7 +295,7 @@ def ratio(error_ns, value_ns):
 def centre_misfits(measured, arc, table_set, slews, loads, vdd):
     """Cell centres whose interpolation misses by more than half the bound."""
     found = []
-    for i, j, slew, load in cell_centres(slews, loads):
+    for i, j, slew, load in decks.cell_centres(slews, loads):
         for name, table in table_set.items():
             measured_ns = value_at(measured, arc, slew, load, name, vdd)
             error_abs, error_rel = centre_error(table, i, j, measured_ns)
