@@ -955,3 +955,178 @@ table says otherwise.
        tests/test_capacitance.py::test_second_method_runs_at_the_configurations_maximum_step,
        tests/test_decks.py::test_deck_names_the_netlist_inside_the_project_by_its_relative_path,
        ::test_copied_tree_renders_the_same_deck_and_key.
+
+11 Findings of the second review of release steps 2a and 2b
+------------------------------------------------------------
+
+A second review read the tests and documents of the keeper, corner and
+four-gate steps against the project's rules, and read the code beside
+OpenSTA, CharLib, lctime and the kit's own cell records. Its findings are rows
+RV-9 to RV-15 below, in its order. Row RV-16 is a fault found while the
+repairs were built, and row SR-5 comes from the review of the plan after
+release step 2 (a pending test that read reasons would fail a correctly
+listed miss). Every test named was also run against the code before the
+repairs (a worktree at the last commit of the previous repairs, with the new
+test files copied in) and failed there, except where the table says that it
+passes on the old code too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - RV-9
+     - Checks that passed on missing input. keeper.flip_outcome took a flip
+       record with no start or end level as flipped, keeper.hold_outcome of
+       no record held, and capacitance.second_method kept the last of two
+       records for one edge.
+     - serious
+     - A flip record must hold the start and end level of every fighting
+       change that the gate model gives, and a hold probe at least one record
+       with z. Either lack is a run failure naming the record. The second
+       method refuses a repeated edge and a record without its charges.
+       Tests were also added for keeper.combine with a probe miss and with
+       no holding width, keeper.hold_width at the last doubling, and
+       refine.edge_ratios with unequal edges in both orders.
+     - tests/test_keeper.py::test_flip_record_without_its_levels_is_a_run_failure
+       (three cases), ::test_flip_record_missing_one_end_level_is_a_run_failure,
+       ::test_hold_without_records_or_levels_is_a_run_failure,
+       tests/test_capacitance.py::test_second_method_refuses_two_records_for_one_edge
+       (both orders), ::test_second_method_refuses_a_record_without_its_charge.
+       Passing on the old code too: tests/test_keeper.py::test_probe_miss_at_one_corner_leaves_the_device_unchosen,
+       ::test_no_holding_width_leaves_the_device_unchosen,
+       ::test_hold_just_inside_and_just_past_the_last_doubling,
+       tests/test_refine.py::test_edge_ratios_take_the_larger_edge_in_both_orders.
+   * - RV-10
+     - The screening rule was not part of the cache key (build.METHOD named
+       the refinement and keeper rules only), so a changed rule would have
+       served old tables. A replay whose screened rest points were missing
+       stopped with a KeyError. The session weight was split between
+       keeper.weight and screening.least_rest, and screening.saved counted
+       for a test alone.
+     - serious
+     - screening.METHOD joins build.METHOD, which every session deck names.
+       The replay checks the rest points that the screening asks for and
+       fails with one line naming the first missing point. One function,
+       session.weight, counts a session's records, and screening.saved
+       is gone.
+     - tests/test_screening.py::test_screening_rule_is_part_of_the_cache_key,
+       ::test_replay_without_a_screened_rest_point_names_the_point,
+       ::test_session_weight_counts_keeper_devices_only_where_they_are,
+       ::test_session_weight_counts_one_state_of_every_screened_arc.
+   * - RV-11
+     - Three figures had no second simulation: the screening choice, the
+       keeper NMOS flip limit, and the hold voltages of the keeper probes.
+     - serious
+     - bench/screening.py runs every side state of one arc over the whole
+       grid and its centres and compares the screened tables with the full
+       ones. The keeper NMOS flip limit is compared with a DC-current hand
+       width at its binding corner within a factor of 1.5, and one held
+       state's hold voltage with an ``op`` written apart from the probe
+       template. Both hand decks print raw branch currents, and a pair whose
+       signs do not fight is refused, because at the bisected width a swapped
+       pair only inverts the ratio.
+     - bench/screening.py on th34w2 A rise at tt_025C_1v80 (510 points,
+       tables equal) and B rise at ss_125C_1v60 (170 points, equal), with
+       tests/test_screening_bench.py; tests/test_keeper_runs.py::test_flip_limit_of_the_keeper_nmos_within_a_factor_of_the_hand_width
+       (ratio 1.118), ::test_held_state_of_the_probe_matches_a_second_operating_point,
+       ::test_swapped_currents_fail_the_keeper_nmos_hand_check,
+       ::test_swapped_currents_fail_the_keeper_pmos_hand_check (results,
+       sections 2 and 6).
+   * - RV-12
+     - signoff/pending said that slow-sign-off was not built, and
+       plan:effort:no-class-bound named a bound instead of a part. No test
+       read the committed list.
+     - minor
+     - Rows corrected, the bound folded into plan:effort:model. pending.faults
+       judges every row by its key: a row of an accuracy gate itself
+       (tethra:reference, tethra:arcs, effort:held-out and paths:timed, whole
+       or with item ``*``) fails, a row of a named cell, arc, corner or
+       keeper device must carry a measured figure, a row that leaves a kit
+       cell out at a corner where the kit ships tables fails, a plan row
+       must be plan:AREA:ITEM and name no bound, and a key of no known form
+       fails. A cell's row for every arc left out now quotes its first arc's
+       miss.
+     - tests/test_pending.py::test_committed_pending_list_holds_no_gate_row,
+       ::test_row_of_a_gate_itself_fails (seven rows),
+       ::test_named_row_without_its_error_fails,
+       ::test_kit_cell_left_out_where_the_kit_ships_tables_fails,
+       ::test_garbled_row_fails,
+       ::test_drift_plan_rows_name_no_configuration_that_is_built.
+   * - RV-13
+     - keeper.py held six ideas. In build.py ``name`` meant a cell in one
+       place and a configuration in another, and ``configs`` and ``cfgs``
+       named the same list.
+     - minor
+     - The held-state theory (Gate.kept_states, Gate.fighting_changes,
+       Gate.probe_walk) is in tethra/gates.py, the probe deck text in
+       tethra/decks.py, and keeper.py keeps bisection, the probe outcomes,
+       the choice over corners and the netlist write. build.py says
+       ``cell_name``, ``config_names`` and ``configs``. Every rendered deck
+       was compared before and after the move (445 texts and expects,
+       identical).
+     - tests/test_structure.py::test_keeper_holds_no_probe_text_or_held_state_theory,
+       ::test_build_names_cells_and_configurations_apart.
+   * - RV-14
+     - The review section 3 said that CI builds every cell, which is false
+       since the sample. The results said that figures were checked and
+       decks run once more by hand, without the command that printed them.
+       The method gave about 0.1 s for ``reset`` without the run that made
+       it.
+     - minor
+     - Reworded. The results name the pytest command that prints the hand
+       checks, and the method gives 0.042 s and 0.045 s a round from
+       ``bench/session_cost.py th22 th34w2 --resets 20``.
+     - Documents only (results section 2, method section 3, this document
+       section 3).
+   * - RV-15
+     - The record contract was written three times (ngspice._intact, the
+       loop in ngspice.parse and jobs.mismatch), and records of later rounds
+       read back from the cache were not held to it. PWL text was built in
+       four places, and the slowest-state pick and the cell centres were
+       each computed twice.
+     - minor
+     - ngspice.contract checks a record against its expect once, for the
+       parser, the job check and the cache's acceptance of an entry, and
+       the replay holds every keeper probe, its elapsed record and every
+       point record to its expect. decks.Stimulus builds every PWL text,
+       tables.slowest_side is the one pick (first state on a tie, none where
+       a record or delay is missing), and decks.cell_centres the one centre
+       function.
+     - tests/test_ngspice.py::test_contract_refuses,
+       ::test_parse_and_abort_point_ask_the_one_contract,
+       tests/test_jobs.py::test_job_check_refuses_through_the_contract,
+       ::test_cache_entry_breaking_the_contract_is_set_aside,
+       tests/test_cache.py::test_garbled_record_with_a_fresh_checksum_fails
+       (its three float cases; the four cases of shape pass on the old code
+       too), tests/test_keeper.py::test_replay_holds_every_probe_record_to_its_expect,
+       tests/test_screening.py::test_garbled_point_record_fails_on_replay,
+       tests/test_structure.py::test_only_the_stimulus_type_writes_pwl_text,
+       ::test_screening_has_no_slowest_pick_of_its_own,
+       ::test_one_cell_centre_function,
+       tests/test_tables.py::test_slowest_side_takes_the_larger_delay_in_both_orders.
+   * - RV-16
+     - (found while building) A worker killed by a signal was named by its
+       signal only when the executor still listed it: the executor drops its
+       workers once the pool breaks, so the message fell back to Python's
+       text in 3 of 6 runs of the test on the old code.
+     - minor
+     - The build keeps every worker process it has seen and fails the jobs
+       of a broken pool after the executor has joined its workers, when
+       every exit code is known.
+     - tests/test_jobs.py::test_worker_killed_by_a_signal_names_it, 15 of 15
+       runs after the repair.
+   * - SR-5
+     - A pending test that read reasons would fail a correctly listed miss
+       (an arc that misses its held-out bound stands by name with its
+       error, and its reason names the held-out check).
+     - serious
+     - The pending check judges keys only. A gate's own key fails, and a
+       named row passes when its reason carries a measured figure.
+     - tests/test_pending.py::test_row_of_a_gate_itself_fails,
+       ::test_named_row_with_its_error_passes (the held-out arc row among
+       them), ::test_named_row_without_its_error_fails.

@@ -339,7 +339,23 @@ left-out arc gets a row under ``CELL/CORNER/PIN-OUTPUT/EDGE``, and a left-out
 cell a row under ``tethra:liberty:CELL/CORNER/present`` that says whether it
 was a measured miss or a run failure. The rows are rewritten in key order in
 the block at the end of signoff/pending, and ``make check`` fails when the
-rebuilt block differs from the committed one. A run failure caused by a
+rebuilt block differs from the committed one. A cell left out because every
+arc missed quotes the miss of its first arc.
+
+The pending list is checked by its keys (tests/test_pending.py reads the
+committed file). A row whose key stands for an accuracy gate itself fails CI:
+signoff's ``tethra:reference`` and ``tethra:arcs``, with or without an item,
+and the project's ``effort:held-out`` and ``paths:timed`` as a whole (with no
+item or with ``*``). A row keyed by a named cell, arc, corner or keeper device
+must carry its measured figure (a number with %, ps, ns, fF, pF, um, V, mV or
+uA), so that a miss listed by name stands with its error. A row that leaves a
+kit cell (``sky130_fd_sc_hd__*``), or a whole corner, out at a corner where
+the kit ships Liberty (tt_025C_1v80 and ff_n40C_1v95) fails, because
+signoff's reference check would then judge nothing there. A plan row must be
+``plan:AREA:ITEM`` and name a part, never a bound, and a row of any other form
+fails, except a ``tethra:`` row whose reason starts with ``tool:``.
+
+A run failure caused by a
 signal names it, for ngspice (``killed by signal SIGKILL (9)``) as for a pool
 worker. The Verilog view of a written cell holds a specify path for every pin
 whose rise and fall arcs both stand in its Liberty.

@@ -292,6 +292,14 @@ signoff/pending byte-identical to the commit before the repairs, whose decks
 named the netlists by their absolute paths. Only the reports changed, in
 their wording and in reports/keeper.md's probe seconds and row order.
 
+The repairs of the second review of steps 2a and 2b changed no table either.
+Every session deck names the screening rule since then, so no cache entry
+served the no-cache ``make lib JOBS=6`` that followed them (42 sessions,
+3106.5 s of ngspice, 580.2 s on six workers while nothing else ran). It left
+lib/, verilog/ and signoff/pending byte-identical to the commit before the
+repairs (``git diff`` empty). reports/keeper.md differed only in its probe
+seconds, and the committed one, whose figures section 2 quotes, was kept.
+
 The forced start of step 2c changed only the tables of the hysteresis gates,
 and only their falling arcs by more than 0.3 ps. The largest change of each
 cell and corner against the tables of release step 2 is listed in the table below. It

@@ -179,3 +179,15 @@ def test_garbled_point_record_fails_on_replay(th22_deck, garble, reason):
     with pytest.raises(RunFailure, match=reason) as failure:
         analysis.check_points(th22_deck, "tt_025C_1v80", [record])
     assert "\n" not in str(failure.value)
+
+
+def test_screening_rule_is_part_of_the_cache_key(header):
+    """The session deck names the build's method, which the cache key hashes, so a
+    change of the screening rule runs every session again."""
+    from tethra import build, cache
+    assert screening.METHOD in build.METHOD
+    deck = decks.render(cells.cell("th23"), CFG, header, method=build.METHOD, probes=True)
+    assert screening.METHOD in deck.deck
+    other = decks.render(cells.cell("th23"), CFG, header, probes=True,
+                         method=build.METHOD.replace(screening.METHOD, "every state runs"))
+    assert cache.key(deck.deck, "ngspice-45") != cache.key(other.deck, "ngspice-45")
