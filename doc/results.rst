@@ -20,53 +20,68 @@ machine on two cores (``taskset -c 0,1``) unless a table says otherwise.
 CI builds the sample of every cell but th23 at every corner (``make check
 SCOPE=sample``, judged by signoff/tethra-sample.toml), because CI's whole
 time must stay within 24 minutes alone on two cores. The run times of the
-continuous-integration run of this step are listed in the table below, beside
-those of step 2c. They come from ``CI=true HOME=$(mktemp -d) /usr/bin/time -v
-taskset -c 0,1 bash .ci/run`` on a clean clone of the commit "Repairs from the
-review of steps 2a and 2b: ...", alone on the machine, and for step 2c from the
-same command on a clean clone of the commit "Forced start from signoff's
-forcing vector, cleared plots after every point and probe, ..." on the machine
-of that step. The build is the no-cache build of build-check, which runs every
-sign-off and cross-check configuration of the five sample cells in one pool of
-two workers, longest session first. The signoff times are the seconds that
-signoff printed for its checks.
+continuous-integration runs of this step, the repairs of the second review
+of steps 2a and 2b, are listed in the table below, beside those of the repairs
+of the first review and of step 2c. They come from ``CI=true HOME=$(mktemp -d)
+/usr/bin/time -v taskset -c 0,1 bash .ci/run`` on clean clones of the commit
+"Review rows RV-9 to RV-16 and SR-5, ...", run twice one after the other alone
+on the machine, of the commit "Repairs from the review of steps 2a and 2b:
+...", alone on the machine, and for step 2c of the commit "Forced start from
+signoff's forcing vector, cleared plots after every point and probe, ..." on
+the machine of that step. The build is the no-cache build of build-check,
+which runs every sign-off and cross-check configuration of the five sample
+cells in one pool of two workers, longest session first. The signoff times
+are the seconds that signoff printed for its checks.
 
-=============================================  ===================  ==================
-Step                                           This step            Step 2c
-=============================================  ===================  ==================
-pytest                                         212.9 s (1058)       85.1 s (957)
-build-check, 35 sessions, two workers          1049.4 s             562.6 s
-signoff checks rebuilt, liberty, logic, arcs   53 s                 32 s
-signoff check faults (widened keeper)          75 s                 38 s
-venv, pip and the rest                         28 s                 15 s
-.ci/run, whole                                 1418 s               733 s
-=============================================  ===================  ==================
+============================================  =====================  ==============  ============
+Step                                          This step, two runs    First repairs   Step 2c
+============================================  =====================  ==============  ============
+pytest                                        238.9, 246.3 s (1234)  212.9 s (1058)  85.1 s (957)
+build-check, 35 sessions, two workers         1139.7, 1217.3 s       1049.4 s        562.6 s
+signoff checks rebuilt, liberty, logic, arcs  66, 64 s               53 s            32 s
+signoff check faults (widened keeper)         81, 90 s               75 s            38 s
+venv, pip and the rest                        32, 27 s               28 s            15 s
+.ci/run, whole                                1558, 1645 s           1418 s          733 s
+============================================  =====================  ==============  ============
 
-The whole run took 1418 s (23.6 minutes), inside the 24 minutes alone on two
-cores, and its largest process held 590 MB. The same command on a clean clone
-of the step's last commit, "One test for both bounds of the maximum step",
-which adds one test file and documents, took 1322 s (22.0 minutes) alone:
-pytest 207.3 s for 1068 tests, the build 966.8 s (1897.7 s of ngspice), the
-four checks 48 s and the fault 69 s, with SIGNOFF PASS tethra-sample and the
-same items. The machine of this step runs the
-same sessions about 1.8 times slower than that of step 2c. The 35 sessions
-took 2059.5 s of ngspice against 1103.2 s, although no session's points or
-probes changed, and the committed Liberty came out byte-identical. The repairs
-themselves leave a session's time within the spread of repeated runs: th12 at
+The two runs took 1558 s (26.0 minutes) and 1645 s (27.4 minutes), over the
+24 minutes alone on two cores, and the figure stands in signoff/pending
+(plan:budget:ci-two-cores). Both ended with SIGNOFF PASS tethra-sample and the
+same items as before, and the largest process held 589 MB. The repairs did
+not slow the sessions. th34w2 at tt_025C_1v80, built by ``tethra build th34w2
+--config signoff-typical --no-cache --jobs 1`` from clean clones of the commit
+before the repairs and of this one, side by side on cores 0 and 1 and then on
+the swapped cores, took 329.8 s and 340.5 s before and 330.1 s and 345.8 s
+after. The machine itself ran the same sessions slower than in the runs of the
+first repairs: the 35 sessions took 2182.8 s and 2334.8 s of ngspice against
+2059.5 s, th34w2 at tt_025C_1v80 313.5 to 329.6 s against 295.2 s, and th22
+at tt_025C_1v80 68.9 to 88.0 s against 72.1 s. The tests added by the repairs
+cost about 26 s of pytest on two cores, most of it the keeper NMOS hand check
+at ff_n40C_1v95 (one model load) and the fake-ngspice runs of the record
+contract. The faster build of release step 6b (models of the devices a cell
+uses, 8.5 s to about 0.2 s a session) is the planned remedy.
+
+The first repairs' run took 1418 s (23.6 minutes), and a second run on a
+clean clone of their last commit, "One test for both bounds of the maximum
+step", took 1322 s (22.0 minutes) alone: pytest 207.3 s for 1068 tests, the
+build 966.8 s (1897.7 s of ngspice), the four checks 48 s and the fault 69 s.
+The machine of those runs ran the same sessions about 1.8 times slower than
+that of step 2c, although no session's points or probes changed. The first
+repairs left a session's time within the spread of repeated runs: th12 at
 tt_025C_1v80, built alone on core 7 by ``tethra build th12 --config
 signoff-typical --no-cache --jobs 1`` one run after the other, took 60.0 s and
-53.5 s at the commit before the repairs and 54.4 s and 58.3 s at this one.
-th22 at tt_025C_1v80, built the same way on cores 6 and 7 with the two
-commits side by side and then on the swapped cores, twice, took 56.4 to
-62.6 s before (probe phase 5.6 to 6.0 s) and 58.3 to 63.7 s after (5.4 to
-6.4 s). The model load of a deck that includes a netlist by its path from
-the project's root through ``sourcepath`` took 8.04 s on average over six
-runs, against 8.26 s with the absolute path.
+53.5 s at the commit before them and 54.4 s and 58.3 s after. th22 at
+tt_025C_1v80, built the same way on cores 6 and 7 with the two commits side by
+side and then on the swapped cores, twice, took 56.4 to 62.6 s before (probe
+phase 5.6 to 6.0 s) and 58.3 to 63.7 s after (5.4 to 6.4 s). The model load
+of a deck that includes a netlist by its path from the project's root through
+``sourcepath`` took 8.04 s on average over six runs, against 8.26 s with the
+absolute path.
 
 The session seconds of every cell and corner are listed in the table below.
-The five sample cells come from the CI build of this step on two workers. th23
+The five sample cells come from the CI build of the first repairs on two workers. th23
 is not in the sample, so its figures come from the no-cache build of ``make lib
-JOBS=5`` of this step on five cores, alone on the machine. A cross-check
+JOBS=5`` of the first repairs on five cores, alone on the machine. A cross-check
 session runs only the corner witness and the sweep.
 
 ======  ================  ================  ================  =======================
@@ -83,10 +98,10 @@ th34w2  295.2 s           296.0 s           325.7 s           23.2 to 24.6 s
 In step 2c the same check took 733 s on its machine, with th34w2 at 154 to
 187 s a corner on two workers. pytest took 85 s there, because the tests that
 run ngspice share their sessions and run them on the CPUs of the affinity set
-ahead of the tests that read them. On this step's machine the whole test
-suite of the commit before the repairs (960 tests) and of this step (1058
+ahead of the tests that read them. On this project's machine the whole test
+suite of the commit before the first repairs (960 tests) and after them (1058
 tests) took 220.5 s and 221.1 s on two cores each, run side by side on cores
-0 and 1 and cores 2 and 3, so the tests added by the repairs cost no
+0 and 1 and cores 2 and 3, so the tests added by the first repairs cost no
 measurable time.
 
 In step 2c, ``make check JOBS=6`` on a clean clone of its commit, with an
@@ -181,8 +196,8 @@ sessions: 24, 28 and 26 probes at tt, ss and ff for every gate, each count
 including the two confirmation probes of each device. Flip probes walk in
 0.5 ns steps and keep 2 ns for each fighting change, so the probe phase took
 7.3 to 8.4 s a corner for th22, 20.6 to 24.0 s for th23, 17.3 to 18.4 s for
-th33 and 57.4 to 61.4 s for th34w2 in the no-cache ``make lib JOBS=5`` of this
-step on five busy workers (reports/keeper.md). The same build of step 2c, on
+th33 and 57.4 to 61.4 s for th34w2 in the no-cache ``make lib JOBS=5`` of the
+first repairs on five busy workers (reports/keeper.md). The same build of step 2c, on
 its faster machine, gave 3.4 to 3.5 s, 8.4 to 9.4 s, 6.5 to 9.1 s and 21.3 to
 23.1 s, against 9.1 to 12.4 s for th22 and 100.2 to 104.6 s for th34w2 with
 2 ns walk steps in the CI build of release step 2. Each flip limit took two to five
@@ -242,7 +257,7 @@ at 0.000 V, inside its band. The drawn th22 holds all four held states (Z at
 3 Accuracy against signoff
 --------------------------
 
-``signoff run signoff/tethra-sample.toml`` in the CI run above ended with
+``signoff run signoff/tethra-sample.toml`` in the CI run of the first repairs ended with
 SIGNOFF PASS for the five sample cells at the three corners. Its rebuilt check
 found the 15 committed Liberty files of the sample equal to the rebuilt ones,
 its liberty check passed 62 of 62 items, its logic check 30 of 30, and its arcs
@@ -255,6 +270,13 @@ or 2 ps. The widened-keeper fault turned the item
 liberty:th22/ss_125C_1v60/present from pass to fail. The figures were read
 from build/signoff/tethra-sample/report.json of that run.
 
+Both CI runs of the second review's repairs gave the same items, and the
+second of them the same worst errors, 2.10 % (1.40 ps, inv A to Y fall delay
+at ss_125C_1v60 between grid points) and 6.47 ps (1.77 %, th12 A to Z fall
+delay at ss_125C_1v60 between grid points), read from
+build/signoff/tethra-sample/report.json of that run (the larger ngspice value
+of each item against the table).
+
 ``signoff run signoff/tethra.toml`` whole, in the full ``make check`` of step 2c above,
 ended with SIGNOFF PASS for all six cells at the three corners: lock 2 of 2,
 rebuilt 18 of 18, liberty 72 of 72, arcs 405 of 405, logic 36 of 36 and faults
@@ -266,7 +288,7 @@ build/signoff/tethra/report.json of that run.
 
 ``signoff run signoff/tethra.toml --only liberty,logic,arcs -D libdir=lib``
 judged the committed libraries of all six cells at the three corners after
-``make lib JOBS=5`` of this step, on five cores. It passed 72 of 72 liberty
+``make lib JOBS=5`` of the first repairs, on five cores. It passed 72 of 72 liberty
 items, 36 of 36 logic items and 405 of 405 arcs items (360 delay and slew
 items and 45 pin capacitances). The worst relative error was 2.10 % (1.40 ps,
 inv A to Y fall delay at ss_125C_1v60 between grid points, slew 103.4 ps,
@@ -284,7 +306,7 @@ checks were not run in them.
 4 Changes of the tables
 -----------------------
 
-The repairs of this step changed no table. Two no-cache builds of the whole
+The first repairs changed no table. Two no-cache builds of the whole
 library at the seven configurations, ``make lib JOBS=8`` while other runs
 shared the machine and ``make lib JOBS=5`` alone (42 sessions, 2876.6 s of
 ngspice, 600.1 s on five workers), each left lib/, verilog/ and the block of
