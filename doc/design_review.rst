@@ -1073,8 +1073,8 @@ passes on the old code too.
        ::test_build_names_cells_and_configurations_apart.
    * - RV-14
      - The review section 3 said that CI builds every cell, which is false
-       since the sample. The results said that figures were checked and
-       decks run once more by hand, without the command that printed them.
+       since the sample. The results quoted the keeper PMOS hand check
+       without the command that printed its figures.
        The method gave about 0.1 s for ``reset`` without the run that made
        it.
      - minor

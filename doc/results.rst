@@ -223,7 +223,7 @@ is a factor of 1.5 either way. The table below gives the figures that
 printed in this step, from th22's bisection in the same file.
 
 ======  ============  ===========  ==============  ====================  ==========  =====
-Device  Corner        n at         Opposing stack  Keeper at low end     Hand width  Ratio
+Device  Corner        n held at    Opposing stack  Keeper at low end     Hand width  Ratio
 ======  ============  ===========  ==============  ====================  ==========  =====
 XKP     ss_125C_1v60  0.7442 V     136.95 uA       149.15 uA, 1.9031 um  1.7474 um   1.089
 XKN     ff_n40C_1v95  0.8404 V     111.39 uA       124.49 uA, 0.6628 um  0.5930 um   1.118

@@ -295,7 +295,7 @@ def test_cache_entry_breaking_the_contract_is_set_aside(tmp_path, capsys, entry,
                          for value in record.values.values())
 
     # Cache.put and the records checksum both refuse a non-finite value, so such
-    # an entry is written by hand and is set aside before the contract is asked.
+    # an entry is edited on disk here and is set aside before the contract is asked.
     if not finite:
         path = store.put(entry_key, STORED, {"cell": "th22", "corner": CORNER})
         document = json.loads(path.read_text())
