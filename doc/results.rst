@@ -26,7 +26,10 @@ of the first review and of step 2c. They come from ``CI=true HOME=$(mktemp -d)
 /usr/bin/time -v taskset -c 0,1 bash .ci/run`` on clean clones of the commit
 "Review rows RV-9 to RV-16 and SR-5, ...", run twice one after the other alone
 on the machine, and of the commit "README cites the results by title", which
-changes only documents and signoff/pending, run once alone, of the commit "Repairs from the review of steps 2a and 2b:
+changes only documents and signoff/pending, and of the commit "Third CI run
+of the second review's repairs in the results and pending", which changes
+only documents, signoff/pending and a test comment, each run once alone, of the
+commit "Repairs from the review of steps 2a and 2b:
 ...", alone on the machine, and for step 2c of the commit "Forced start from
 signoff's forcing vector, cleared plots after every point and probe, ..." on
 the machine of that step. The build is the no-cache build of build-check,
@@ -34,20 +37,22 @@ which runs every sign-off and cross-check configuration of the five sample
 cells in one pool of two workers, longest session first. The signoff times
 are the seconds that signoff printed for its checks.
 
-============================================  ========================  ==============  ============
-Step                                          This step, three runs     First repairs   Step 2c
-============================================  ========================  ==============  ============
-pytest (1234 tests)                           238.9, 246.3, 276.9 s     212.9 s (1058)  85.1 s (957)
-build-check, 35 sessions, two workers         1139.7, 1217.3, 1312.5 s  1049.4 s        562.6 s
-signoff checks rebuilt, liberty, logic, arcs  66, 64, 56 s              53 s            32 s
-signoff check faults (widened keeper)         81, 90, 85 s              75 s            38 s
-venv, pip and the rest                        32, 27, 47 s              28 s            15 s
-.ci/run, whole                                1558, 1645, 1778 s        1418 s          733 s
-============================================  ========================  ==============  ============
+============================================  ================================  ==============  ============
+Step                                          This step, four runs              First repairs   Step 2c
+============================================  ================================  ==============  ============
+pytest (1234 tests)                           238.9, 246.3, 276.9, 262.1 s      212.9 s (1058)  85.1 s (957)
+build-check, 35 sessions, two workers         1139.7, 1217.3, 1312.5, 1023.8 s  1049.4 s        562.6 s
+signoff checks rebuilt, liberty, logic, arcs  66, 64, 56, 45 s                  53 s            32 s
+signoff check faults (widened keeper)         81, 90, 85, 64 s                  75 s            38 s
+venv, pip and the rest                        32, 27, 47, 30 s                  28 s            15 s
+.ci/run, whole                                1558, 1645, 1778, 1425 s          1418 s          733 s
+============================================  ================================  ==============  ============
 
-The three runs took 1558 s (26.0 minutes), 1645 s (27.4 minutes) and 1778 s
-(29.6 minutes), over the 24 minutes alone on two cores, and the figure stands
-in signoff/pending (plan:budget:ci-two-cores). Each ended with SIGNOFF PASS
+The first three runs took 1558 s (26.0 minutes), 1645 s (27.4 minutes) and
+1778 s (29.6 minutes), over the 24 minutes alone on two cores, and the fourth
+took 1425 s (23.7 minutes), inside them. CI therefore does not stay within 24
+minutes on this machine, and the figure stands in signoff/pending
+(plan:budget:ci-two-cores). Each run ended with SIGNOFF PASS
 tethra-sample and the same items as before, and the largest process held
 589 MB. The repairs did
 not slow the sessions. th34w2 at tt_025C_1v80, built by ``tethra build th34w2
@@ -55,8 +60,9 @@ not slow the sessions. th34w2 at tt_025C_1v80, built by ``tethra build th34w2
 before the repairs and of this one, side by side on cores 0 and 1 and then on
 the swapped cores, took 329.8 s and 340.5 s before and 330.1 s and 345.8 s
 after. The machine itself ran the same sessions slower than in the runs of the
-first repairs, and slower from one run to the next: the 35 sessions took
-2182.8 s, 2334.8 s and 2526.4 s of ngspice against 2059.5 s, th34w2 at
+first repairs in the first three runs, slower from one run to the next, and
+faster in the fourth: the 35 sessions took 2182.8 s, 2334.8 s, 2526.4 s and
+1979.6 s of ngspice against 2059.5 s, th34w2 at
 tt_025C_1v80 313.5 to 329.6 s in the first two runs against 295.2 s, and th22
 at tt_025C_1v80 68.9 to 88.0 s against 72.1 s. The tests added by the repairs
 cost about 26 s of pytest on two cores, most of it the keeper NMOS hand check
