@@ -216,10 +216,10 @@ def test_stimulus_rejects_foreign_side_state():
         cell.stimulus(arc(cell, "A", "rise"), side(B=0))
 
 
-# The forcing vector of every falling arc of every hysteresis gate, written
-# out by hand from the gate's truth table: the start state with the fewest
-# further inputs that set the output, the latest pins on a tie. Every rising
-# arc starts from NULL.
+# The forcing vector of every falling arc of every hysteresis gate, listed
+# from the gate's truth table apart from the gate model: the start state with
+# the fewest further inputs that set the output, the latest pins on a tie.
+# Every rising arc starts from NULL.
 FORCING = {
     "th22":   {"A": (1, 1), "B": (1, 1)},
     "th23":   {"A": (1, 0, 1), "B": (0, 1, 1), "C": (0, 1, 1)},

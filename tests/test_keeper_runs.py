@@ -75,6 +75,22 @@ def test_drawn_keeper_holds_every_state(drawn):
 # ----------------------------------------------------------------------------
 # Flip limit against a hand estimate
 # ----------------------------------------------------------------------------
+# The output inverter's switching voltage, where both hand checks hold n and
+# nk before they read the opposing stack's current and the keeper's.
+INVERTER = """VIN vin 0 0
+XON zo vin 0 0 sky130_fd_pr__nfet_01v8 w={won} l={lon}
+XOP zo vin vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wop} l={lop}
+"""
+AT_SWITCHING = """set num_threads=1
+dc VIN 0 {vdd} 0.001
+let d = v(zo) - v(vin)
+meas dc vm when d=0
+set switching = "$&vm"
+alter VN dc=$switching
+alter VK dc=$switching
+op
+"""
+
 # The drawn th22 is solved in held state HELD by the same op as the PMOS hand
 # check, so that one model load at ss serves both checks.
 HAND = """* hand check: set stack against keeper PMOS, and th22 held at DC
@@ -83,10 +99,7 @@ HAND = """* hand check: set stack against keeper PMOS, and th22 held at DC
 .include "{netlist}"
 .nodeset v(xdut.n)={vdd}
 VDD vdd 0 {vdd}
-VIN vin 0 0
-XON zo vin 0 0 sky130_fd_pr__nfet_01v8 w={won} l={lon}
-XOP zo vin vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wop} l={lop}
-VN n 0 0
+""" + INVERTER + """VN n 0 0
 XSA n vdd sa 0 sky130_fd_pr__nfet_01v8 w={wsa} l={lsa}
 XSB sa vdd 0 0 sky130_fd_pr__nfet_01v8 w={wsb} l={lsb}
 VK nk 0 0
@@ -96,15 +109,7 @@ VGND vgnd 0 0
 {inputs}
 XDUT {ports} th22
 .control
-set num_threads=1
-dc VIN 0 {vdd} 0.001
-let d = v(zo) - v(vin)
-meas dc vm when d=0
-set switching = "$&vm"
-alter VN dc=$switching
-alter VK dc=$switching
-op
-let iset = i(vn)
+""" + AT_SWITCHING + """let iset = i(vn)
 let ik = i(vk)
 echo "@@ hand id=ss vm=$switching iset=$&iset ik=$&ik"
 let z = v(out)
@@ -119,24 +124,13 @@ NULL_HAND = """* hand check: go-to-null stack against keeper NMOS
 .lib "{models}" {process}
 .temp {temp}
 VDD vdd 0 {vdd}
-VIN vin 0 0
-XON zo vin 0 0 sky130_fd_pr__nfet_01v8 w={won} l={lon}
-XOP zo vin vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wop} l={lop}
-VN n 0 0
+""" + INVERTER + """VN n 0 0
 XGA ga 0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wga} l={lga}
 XGB n 0 ga vdd sky130_fd_pr__pfet_01v8_hvt w={wgb} l={lgb}
 VK nk 0 0
 XKN nk vdd 0 0 sky130_fd_pr__nfet_01v8 w={wkn} l={lkn}
 .control
-set num_threads=1
-dc VIN 0 {vdd} 0.001
-let d = v(zo) - v(vin)
-meas dc vm when d=0
-set switching = "$&vm"
-alter VN dc=$switching
-alter VK dc=$switching
-op
-let inull = i(vn)
+""" + AT_SWITCHING + """let inull = i(vn)
 let ik = i(vk)
 echo "@@ hand id=ff vm=$switching inull=$&inull ik=$&ik"
 .endc
