@@ -149,6 +149,7 @@ def test_named_row_with_its_error_passes(row):
 @pytest.mark.parametrize("row", [
     "effort:held-out:th12/tt_025C_1v80/A-Z/fall  misses the held-out check",
     "th12/tt_025C_1v80/A-Z/fall  measured miss: slew misses a centre",
+    "th12/tt_025C_1v80/A-Z/fall  measured miss: slew misses a centre at 1.01 of the bound",
     "tethra:liberty:th22/tt_025C_1v80/present  every arc of the cell is left out"])
 def test_named_row_without_its_error_fails(row):
     found = pending.faults(row + "\n", set(KIT))
