@@ -28,8 +28,9 @@ of the first review and of step 2c. They come from ``CI=true HOME=$(mktemp -d)
 on the machine, and of the commit "README cites the results by title", which
 changes only documents and signoff/pending, and of the commit "Third CI run
 of the second review's repairs in the results and pending", which changes
-only documents, signoff/pending and a test comment, each run once alone, of the
-commit "Repairs from the review of steps 2a and 2b:
+only documents, signoff/pending and a test comment, and of the commit
+"Pending check: a number without a unit is no measured figure", which changes
+only tests after that, each run once alone, of the commit "Repairs from the review of steps 2a and 2b:
 ...", alone on the machine, and for step 2c of the commit "Forced start from
 signoff's forcing vector, cleared plots after every point and probe, ..." on
 the machine of that step. The build is the no-cache build of build-check,
@@ -37,20 +38,21 @@ which runs every sign-off and cross-check configuration of the five sample
 cells in one pool of two workers, longest session first. The signoff times
 are the seconds that signoff printed for its checks.
 
-============================================  ================================  ==============  ============
-Step                                          This step, four runs              First repairs   Step 2c
-============================================  ================================  ==============  ============
-pytest (1234 tests)                           238.9, 246.3, 276.9, 262.1 s      212.9 s (1058)  85.1 s (957)
-build-check, 35 sessions, two workers         1139.7, 1217.3, 1312.5, 1023.8 s  1049.4 s        562.6 s
-signoff checks rebuilt, liberty, logic, arcs  66, 64, 56, 45 s                  53 s            32 s
-signoff check faults (widened keeper)         81, 90, 85, 64 s                  75 s            38 s
-venv, pip and the rest                        32, 27, 47, 30 s                  28 s            15 s
-.ci/run, whole                                1558, 1645, 1778, 1425 s          1418 s          733 s
-============================================  ================================  ==============  ============
+============================================  =======================================  ==============  ============
+Step                                          This step, five runs                     First repairs   Step 2c
+============================================  =======================================  ==============  ============
+pytest                                        238.9, 246.3, 276.9, 262.1, 181.4 s      212.9 s (1058)  85.1 s (957)
+build-check, 35 sessions, two workers         1139.7, 1217.3, 1312.5, 1023.8, 924.4 s  1049.4 s        562.6 s
+signoff checks rebuilt, liberty, logic, arcs  66, 64, 56, 45, 41 s                     53 s            32 s
+signoff check faults (widened keeper)         81, 90, 85, 64, 53 s                     75 s            38 s
+venv, pip and the rest                        32, 27, 47, 30, 31 s                     28 s            15 s
+.ci/run, whole                                1558, 1645, 1778, 1425, 1231 s           1418 s          733 s
+============================================  =======================================  ==============  ============
 
 The first three runs took 1558 s (26.0 minutes), 1645 s (27.4 minutes) and
 1778 s (29.6 minutes), over the 24 minutes alone on two cores, and the fourth
-took 1425 s (23.7 minutes), inside them. CI therefore does not stay within 24
+and fifth took 1425 s (23.7 minutes) and 1231 s (20.5 minutes), inside them.
+The pytest runs held 1234 tests, the fifth 1235. CI therefore does not stay within 24
 minutes on this machine, and the figure stands in signoff/pending
 (plan:budget:ci-two-cores). Each run ended with SIGNOFF PASS
 tethra-sample and the same items as before, and the largest process held
@@ -61,8 +63,8 @@ before the repairs and of this one, side by side on cores 0 and 1 and then on
 the swapped cores, took 329.8 s and 340.5 s before and 330.1 s and 345.8 s
 after. The machine itself ran the same sessions slower than in the runs of the
 first repairs in the first three runs, slower from one run to the next, and
-faster in the fourth: the 35 sessions took 2182.8 s, 2334.8 s, 2526.4 s and
-1979.6 s of ngspice against 2059.5 s, th34w2 at
+faster in the last two: the 35 sessions took 2182.8 s, 2334.8 s, 2526.4 s,
+1979.6 s and 1789.5 s of ngspice against 2059.5 s, th34w2 at
 tt_025C_1v80 313.5 to 329.6 s in the first two runs against 295.2 s, and th22
 at tt_025C_1v80 68.9 to 88.0 s against 72.1 s. The tests added by the repairs
 cost about 26 s of pytest on two cores, most of it the keeper NMOS hand check

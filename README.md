@@ -33,7 +33,7 @@ The variables that change the set-up are listed below. Each can be given on the 
 
 Only a configuration with `sign_off = true` writes Liberty and Verilog. Any other configuration writes its report under its own name and keys its pending rows `config:NAME:CELL/CORNER`, so it never touches the committed views of its corner. A configuration's `name` must equal its file's name, its maximum step must lie between 1 and 50 ps, and its grid must stay within 500 fF and 5 ns (the method, section 11). A build of some cells replaces only their rows in the reports and keeps every other cell's rows.
 
-`.ci/run` installs what is missing (section 2) and runs `make check SCOPE=sample` on a clean clone, because CI's whole time must stay within 24 minutes alone on two cores. Four runs of the last step took 23.7 to 29.6 minutes alone, three of them over the 24 minutes, and that miss stands in signoff/pending (the results, section 1). It prints signoff/pending and its own run time, and it exits non-zero when any step fails. The tests read signoff/pending by its keys and fail on a row that stands for an accuracy gate itself, a named cell, arc or corner listed without its measured error, or a kit cell left out where the kit ships tables (the method, section 8). A release needs `make check` on a full build.
+`.ci/run` installs what is missing (section 2) and runs `make check SCOPE=sample` on a clean clone, because CI's whole time must stay within 24 minutes alone on two cores. Five runs of the last step took 20.5 to 29.6 minutes alone, three of them over the 24 minutes, and that miss stands in signoff/pending (the results, section 1). It prints signoff/pending and its own run time, and it exits non-zero when any step fails. The tests read signoff/pending by its keys and fail on a row that stands for an accuracy gate itself, a named cell, arc or corner listed without its measured error, or a kit cell left out where the kit ships tables (the method, section 8). A release needs `make check` on a full build.
 `signoff run signoff/tethra.toml -D libdir=lib` judges the committed libraries in place of build/lib.
 
 Further commands print figures that the documents quote. `.venv/bin/python -m tethra capacitance CELL PIN` measures one pin's capacitance by both methods and exits 1 when they differ by more than 5 %. `.venv/bin/python -m tethra keeper CELL` runs (or takes from the cache) the cell's three sign-off sessions and prints the keeper widths that the bisection chooses, and `--write` writes them into cells/CELL.sp. `.venv/bin/python bench/max_step.py CELL --config NAME` compares delays and slews at several maximum transient steps with a 1 ps step, and `.venv/bin/python bench/keeper_length.py CELL --report reports/keeper_length_CELL.md` bisects the keepers at several lengths and writes the length study of one cell. `.venv/bin/python bench/point_start.py th34w2 --config slow-sign-off` times the first table round of a session started the old way (walk from NULL, vectors kept) against the forced start with cleared plots and prints their ratio, peak memory and largest delay and slew difference. `.venv/bin/python bench/history.py --jobs 2 --report FILE` measures the history effect (delay from an operating point in the held state less the forced start) on every arc of every hysteresis gate at the three sign-off corners, with its charge-sharing hand check. `.venv/bin/python bench/liberty_change.py --old DIR --new DIR --markdown` prints the largest change of every arc's tables between two Liberty trees. `.venv/bin/python bench/screening.py th34w2 --config signoff-typical --pin A --edge rise` runs every side state of one arc over the whole grid and its cell centres and exits 1 where the screened tables differ from the full ones. `.venv/bin/python bench/session_cost.py th22 --resets 20` times rounds of `alterparam` and `reset` in an open session. `tethra build` exits 0 when every cell ran, 1 after a run failure, a keeper width that differs from its netlist by more than 0.01 um, a keeper confirmation probe that contradicts its bracket, or a sign-off build of a keeper gate that lacks one of the three sign-off configurations, and 2 after an input error (a netlist that does not parse or a device outside the kit's model bins) or a user error such as an unknown cell or configuration. An input or user error ends in one line before any session runs and before any view, report or pending row is touched. `--skip-keeper-check` builds keeper gates at fewer than three sign-off corners and prints the skipped check on its own line. `make fault-lib` passes it for the widened-keeper fault, which rebuilds th22 at one corner, and `make` and `make check` never do.
