@@ -4,7 +4,8 @@
 VENV          ?= .venv
 SYSTEM_PYTHON ?= python3.11
 PYTHON        ?= $(VENV)/bin/python
-CELLS         ?= inv th12 th22 th23 th33 th34w2
+KIT_CELLS     := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nor2_1
+CELLS         ?= inv th12 th22 th23 th33 th34w2 $(KIT_CELLS)
 CONFIGS       ?= signoff-typical slow-sign-off keeper-flip
 CROSS         ?= cross-sf-hot cross-fs-hot cross-sf-cold cross-fs-cold
 JOBS          ?=
@@ -14,10 +15,11 @@ SIGNOFF       ?= signoff
 # three sign-off corners are combined and checked against the netlists
 CONFIG_OPTIONS := $(foreach name,$(CONFIGS) $(CROSS),--config $(name))
 
-# SCOPE=sample checks the CI sample (every cell but th23) with its own
-# sign-off configuration; the default checks the whole library
+# SCOPE=sample checks the CI sample (every cell but th23, with the kit
+# cells) with its own sign-off configuration; the default checks the whole
+# library
 SCOPE         ?= full
-SAMPLE_CELLS  := inv th12 th22 th33 th34w2
+SAMPLE_CELLS  := inv th12 th22 th33 th34w2 $(KIT_CELLS)
 CHECK_CELLS   := $(if $(filter sample,$(SCOPE)),$(SAMPLE_CELLS),$(CELLS))
 SIGNOFF_FILE  := $(if $(filter sample,$(SCOPE)),signoff/tethra-sample.toml,signoff/tethra.toml)
 
@@ -29,7 +31,7 @@ JOBS_OPTION := $(if $(strip $(JOBS)),--jobs $(JOBS))
 VENV_STAMP := $(VENV)/tethra.stamp
 SETUP      := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV_STAMP))
 
-.PHONY: all lib check test build-check pending-check signoff fault-lib clean
+.PHONY: all lib check test build-check pending-check signoff kit-report fault-lib clean
 
 # characterise at the three sign-off corners into lib/, verilog/ and reports/
 all: lib
@@ -57,6 +59,13 @@ pending-check:
 
 signoff:
 	$(SIGNOFF) run $(SIGNOFF_FILE)
+
+# kit cells against the kit's shipped tables, from the last signoff run's
+# reference check: reports/kit.md and one histogram a reference corner
+KIT_RUN ?= signoff run $(SIGNOFF_FILE)
+kit-report: $(SETUP)
+	$(PYTHON) -m tethra kit-report build/signoff/$(basename $(notdir $(SIGNOFF_FILE)))/models/reference.*.csv \
+	    --report reports/kit.md --figures reports --run "$(KIT_RUN)"
 
 # rebuild of a planted fault in signoff's copy: views of the named cells and
 # configurations only, into build/lib, leaving the other corners' files alone.

@@ -781,7 +781,7 @@ def main(argv=None):
 
     began = time.monotonic()
     try:
-        header = kit.read_header(kit.kit_liberty())
+        header = kit.record().header()
         plans, jobs = plan_jobs(args.cells, args.configs, header)
     except (config.ConfigError, kit.KitError, cells.CellError, netlist.NetlistError,
             HistoryError, FileNotFoundError) as error:

@@ -118,8 +118,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        header = kit.read_header(kit.kit_liberty())
-        cfgs = [config.load(name) for name in keeper.SIGN_OFF_CONFIGS]
+        header = kit.record().header()
+        cfgs = [config.load(name) for name in config.roles().flip_configs]
     except (config.ConfigError, kit.KitError) as error:
         print(f"keeper_length: {error}", file=sys.stderr)
         return 2
@@ -132,7 +132,7 @@ def main(argv=None):
         for cfg in cfgs:
             points = delay_points(cell.gate) if cfg.name == DELAY_CFG else []
             deck = decks.render(cell, cfg, header, points=points, with_sweep=False, probes=True,
-                                method=keeper.METHOD)
+                                method=keeper.method(config.roles()))
             jobs.append(Job(cell.name, cfg.corner.name, deck.deck, deck.expects,
                             f"lp{lp:g} ln{ln:g} {cfg.corner.name}", Probes(deck, cfg),
                             weight=session.weight(deck),

@@ -300,7 +300,7 @@ def main(argv=None):
 
     try:
         cfg = config.load(args.config)
-        header = kit.read_header(kit.kit_liberty())
+        header = kit.record().header()
         cell = cells.cell(args.cell)
     except (config.ConfigError, kit.KitError, cells.CellError) as error:
         print(f"point_start: {error}", file=sys.stderr)

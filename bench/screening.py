@@ -232,7 +232,7 @@ def main(argv=None):
 
     try:
         cfg = config.load(args.config)
-        header = kit.read_header(kit.kit_liberty())
+        header = kit.record().header()
         cell = cells.cell(args.cell)
         arc = arc_of(cell.gate, args.pin, args.edge)
     except (config.ConfigError, kit.KitError, cells.CellError, BenchError) as error:

@@ -45,11 +45,11 @@ def main():
     args = parser.parse_args()
 
     cfg = config.load("signoff-typical")
-    header = kit.read_header(kit.kit_liberty())
+    header = kit.record().header()
     work = Path(tempfile.mkdtemp(prefix="tethra-bench-"))
 
     # model load
-    deck = LOAD_DECK.format(models=config.model_library())
+    deck = LOAD_DECK.format(models=kit.record().model_path())
     load_s, _ = _timed(lambda: run(deck, work / "load", [Expect("load", "op", ("supply",))],
                                    "load", "tt_025C_1v80"))
     print(f"model load                         {load_s:8.2f} s")

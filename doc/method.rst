@@ -7,9 +7,10 @@ more named configurations, renders one session deck a cell and corner, runs
 every session of the build in one pool under a lock on build/, and hands their
 records to the stages in the table below. tethra/build.py only orchestrates,
 and no stage imports it or uses another stage's private names. The flow covers
-the reference inverter and the threshold gates th12, th22, th23, th33 and
-th34w2 at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, with every keeper sized
-by bisection over the three corners.
+the reference inverter, the threshold gates th12, th22, th23, th33 and th34w2
+and the kit's own sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__nor2_1 at
+tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, with every keeper sized by
+bisection over the three corners.
 
 The stages and their modules are listed in the table below.
 
@@ -75,17 +76,36 @@ outside the three devices of the library, an unknown card or a missing
 ``.ends``. The Liberty area is the sum of W x L over the devices it reads, so
 a dropped line would shrink the area without notice.
 
+The kit cells sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__nor2_1 pass
+through the same bench, so that the method is held against an independent
+reference, the kit's shipped tables. Their netlist is the kit's plain SPICE
+(libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice), which every session
+includes as it stands, with the kit's port order (inv_2: A VGND VNB VPB VPWR
+Y) and pin names. Its sizes carry SPICE suffixes (``w=650000u`` is 0.65 um
+under the model file's ``.option scale=1.0u``), which tethra/netlist.py reads
+in the kit record's unit. Their Liberty area is the kit LEF macro's width
+times height (3.7536 um2 for both), because their layout exists. The
+extraction that ``signoff extract`` writes is not used for the Liberty
+(section 11).
+
 2 Gate model
 ------------
 
 tethra/gates.py derives everything that a cell must do from its name alone
-(inv, thMN, thMNwK): the set, go-to-null and hold conditions, the held states
+(inv, thMN, thMNwK, and a kit cell LIBRARY__inv_N or LIBRARY__nor2_N of any
+drive N, whose output is Y): the set, go-to-null and hold conditions, the held states
 reachable from NULL, the timing arcs with every side state that sensitises
 them, the input sequence that brings the gate to an arc's start state, the
 Liberty statetable and the shortest input walk from NULL that takes every
 single-input change from every reachable held state. The walk is found as an
 open directed Chinese-postman problem, solved exactly. Its lengths are 2 (inv),
 8 (th12), 16 (th22), 46 (th23), 54 (th33) and 133 (th34w2) steps.
+
+A kit cell's model never comes from the kit's Liberty or netlist. The
+inverter and the NOR are one combinational model, whose output is high
+exactly when every input is low, so every arc is negative_unate. A NOR arc
+has one side state, the other input low, and the Liberty function is
+``"!A"`` or ``"!(A | B)"``.
 
 3 Sessions
 ----------
@@ -577,6 +597,50 @@ Setting              Bounds          Reason
                                      point's ramp lasts slew / 0.6.
 ===================  ==============  ==================================================
 
+Every fact of the kit lives in one declarative record, configs/kits/sky130.toml,
+read by tethra/kit.py: the model library and its sections, how it is loaded,
+the device models with their polarity and least width and length, the bins
+file, the size unit of netlists, the ngspice vector of a device's width, the
+witness devices, the supply pins by role, the kit cells' SPICE and LEF, the
+cells that the bench characterises, the kit Liberty's file name, corners and
+units, and whether the kit's Liberty carries voltage_map and pg_pin groups.
+Every size carries its unit in the record. A record that lacks a field, or
+gives one of the wrong kind, stops the build with one line naming the file
+and the field, and the units of the kit's header Liberty must equal the
+record's.
+
+The corner roles belong to the sign-off configurations, listed by
+``roles``. The keeper hold probes run at the corner of the ``keeper-hold``
+configuration, the flip probes at every ``keeper-flip`` corner, and the
+Verilog view takes the delays of the ``verilog`` configuration. The roles are
+read from every configuration in configs/, so that a build of one corner
+still knows which corners the keeper check needs. Exactly one corner holds
+``keeper-hold`` and one holds ``verilog``, the hold corner must also be a
+flip corner, and a configuration that is not a sign-off one takes no role.
+The roles of the project's configurations are listed in the table below.
+
+=================  ==============================
+Configuration      Roles
+=================  ==============================
+signoff-typical    keeper-flip, verilog
+slow-sign-off      keeper-hold, keeper-flip
+keeper-flip        keeper-flip
+=================  ==============================
+
+The kit cells are characterised at all three sign-off corners and written
+under their kit names (lib/CORNER/sky130_fd_sc_hd__inv_2.lib). signoff's
+reference check compares every entry of their tables with the kit's own where
+the kit ships Liberty, at tt_025C_1v80 and ff_n40C_1v95, and judges the median
+against 25 % for the kit's plain netlist. The kit ships no Liberty at
+ss_125C_1v60, so nothing is compared there. The capacitance-only extraction
+from ``signoff extract`` gave a median of 23.7 % at ff_n40C_1v95 on review
+against its bound of 10 %, every rising output 26 to 41 % slow, so it serves
+only as a figure (bench/kit_extracted.py, the results, section 7). A kit cell
+whose median missed would be left out at that corner and listed as
+``tethra:liberty:CELL/CORNER/present`` with its median, and the pending test
+then fails CI, because signoff's reference check would have nothing left to
+judge there.
+
 12 Rules for parts not built yet
 --------------------------------
 
@@ -593,8 +657,8 @@ releases.
 * CI sample. A CI sample build must hold every cell that the timed paths and
   the planted faults use (th12, th33 and nor2_1 besides inv, th22, th34w2 and
   inv_2), and no release is cut without a full build of every cell and corner
-  with [[rebuilt]] and signoff run on all of it. The whole library of six
-  cells no longer fits CI's budget, so CI runs ``make check SCOPE=sample``:
-  inv, th12, th22, th33 and th34w2 at every corner, judged by
-  signoff/tethra-sample.toml, whose [[rebuilt]] entries name exactly those
-  cells. inv_2 and nor2_1 must join the sample when they are built.
+  with [[rebuilt]] and signoff run on all of it. The whole library no
+  longer fits CI's budget, so CI runs ``make check SCOPE=sample``: inv, th12,
+  th22, th33, th34w2, sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__nor2_1 at
+  every corner, judged by signoff/tethra-sample.toml, whose [[rebuilt]]
+  entries name exactly those cells.

@@ -21,7 +21,7 @@ CASES = ROOT / "tests" / "cases"
 @functools.cache
 def kit_header():
     from tethra import kit
-    return kit.read_header(kit.kit_liberty())
+    return kit.record().header()
 
 
 @pytest.fixture(scope="session")

@@ -25,7 +25,7 @@ def th22():
 def rounds(th22, tmp_path_factory):
     """One th22 session at ss_125C_1v60: points and probes without cleared plots,
     the same text with them, then a flip probe on a shortened walk."""
-    header = kit.read_header(kit.kit_liberty())
+    header = kit.record().header()
     points = [decks.Point(arc, arc.side_states[0], 0.0368, 8.37) for arc in th22.gate.arcs()]
     text, expects = decks.render_points(th22, header, SS, points)
     found = cells.keepers(th22)

@@ -37,13 +37,13 @@ def test_unknown_configuration(capsys, paths):
 
 
 def test_unknown_corner(capsys, paths, monkeypatch):
-    monkeypatch.setattr(config, "ROOT", CASES)
+    monkeypatch.setattr(config, "ROOT", CASES / "bad")
     one_line_exit_2(capsys, ["build", "inv", "--config", "unknown_corner"] + paths,
                     "unknown_corner.toml", "nokit_025C_1v80")
 
 
 def test_unknown_option(capsys, paths, monkeypatch):
-    monkeypatch.setattr(config, "ROOT", CASES)
+    monkeypatch.setattr(config, "ROOT", CASES / "bad")
     one_line_exit_2(capsys, ["build", "inv", "--config", "unknown_option"] + paths,
                     "unknown_option.toml", "sprinkle")
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tethra import config
+from tethra import config, kit
 from tethra.config import ConfigError
 
 THESIS_SLEWS_NS = (0.01, 0.0192, 0.0368, 0.0707, 0.136, 0.261, 0.5)
@@ -266,7 +266,7 @@ def test_options_refused(tmp_path, value, reason):
 def test_pdk_root_unset(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(ConfigError, match="PDK_ROOT"):
-        config.model_library()
+        kit.record().model_path()
 
 
 def test_pdk_root_empty_value(monkeypatch):
@@ -278,16 +278,16 @@ def test_pdk_root_empty_value(monkeypatch):
 def test_model_library_missing(monkeypatch, tmp_path):
     (tmp_path / "sky130A" / "libs.tech").mkdir(parents=True)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(ConfigError) as error:
-        config.model_library()
+    with pytest.raises(kit.KitError) as error:
+        kit.record().model_path()
     assert str(error.value) == (f"PDK_ROOT {tmp_path}: sky130A has no "
                                 "libs.tech/combined/sky130.lib.spice")
 
 
 def test_pdk_root_without_kit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(ConfigError) as error:
-        config.model_library()
+    with pytest.raises(kit.KitError) as error:
+        kit.record().model_path()
     assert str(error.value) == f"PDK_ROOT {tmp_path} holds no sky130A"
 
 
@@ -298,17 +298,17 @@ def test_pdk_root_not_a_directory(monkeypatch, tmp_path, kind):
         root.write_text("")
     monkeypatch.setenv("PDK_ROOT", str(root))
     with pytest.raises(ConfigError) as error:
-        config.model_library()
+        kit.record().model_path()
     assert str(error.value) == f"PDK_ROOT {root} is not a directory"
 
 
 def test_model_library_unknown_kit():
-    with pytest.raises(ConfigError, match="nokit"):
-        config.model_library(kit="nokit")
+    with pytest.raises(kit.KitError, match="no kit record 'nokit'"):
+        kit.load("nokit").model_path()
 
 
 def test_model_library_found():
-    path = config.model_library()
+    path = kit.record().model_path()
     assert path.is_file()
     assert path.parts[-3:] == ("libs.tech", "combined", "sky130.lib.spice")
     assert path.parent.parent.parent == config.pdk_root() / "sky130A"
@@ -399,3 +399,74 @@ def test_name_must_equal_the_files_name(tmp_path):
 def test_configuration_name_of_a_file_and_a_key(name):
     with pytest.raises(ConfigError, match="may hold only letters, digits and _ . -"):
         config.load(name, root=CASES)
+
+
+# ----------------------------------------------------------------------------
+# Corner roles
+# ----------------------------------------------------------------------------
+ROLE_CONFIG = """\
+name     = "{name}"
+corner   = "{corner}"
+options  = ""
+sign_off = {sign_off}
+roles    = {roles}
+
+[grid]
+slews_ns = [0.01, 0.5]
+loads_ff = [1.4, 50.0]
+"""
+
+
+def role_root(root, entries):
+    for name, corner, roles, *sign_off in entries:
+        write_config(root, name, ROLE_CONFIG.format(
+            name=name, corner=corner, roles=roles,
+            sign_off=str(sign_off[0] if sign_off else True).lower()))
+    return root
+
+
+def test_project_roles():
+    roles = config.roles()
+    assert roles.hold == "ss_125C_1v60"
+    assert roles.flip == ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
+    assert roles.verilog == "tt_025C_1v80"
+    assert roles.flip_configs == ("signoff-typical", "slow-sign-off", "keeper-flip")
+
+
+def test_flip_corners_follow_the_corner_table_in_either_file_order(tmp_path):
+    for names in (("a", "b", "c"), ("c", "b", "a")):
+        (tmp_path / "".join(names)).mkdir()
+        root = role_root(tmp_path / "".join(names), [
+            (names[0], "ff_n40C_1v95", '["keeper-flip"]'),
+            (names[1], "ss_125C_1v60", '["keeper-hold", "keeper-flip"]'),
+            (names[2], "tt_025C_1v80", '["keeper-flip", "verilog"]')])
+        assert config.roles(root).flip == ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
+
+
+@pytest.mark.parametrize("entries, reason", [
+    ([("a", "tt_025C_1v80", '["keeper-flip", "verilog"]')], "no sign-off configuration has "
+                                                               "the role keeper-hold"),
+    ([("a", "tt_025C_1v80", '["keeper-hold", "keeper-flip", "verilog"]'),
+      ("b", "ss_125C_1v60", '["keeper-hold", "keeper-flip"]')],
+     "the role keeper-hold stands at more than one corner (a, b)"),
+    ([("a", "tt_025C_1v80", '["keeper-flip", "verilog"]'),
+      ("b", "ss_125C_1v60", '["keeper-hold"]')],
+     "the keeper-hold corner ss_125C_1v60 has no keeper-flip configuration"),
+])
+def test_roles_that_do_not_close_fail(tmp_path, entries, reason):
+    with pytest.raises(ConfigError) as error:
+        config.roles(role_root(tmp_path, entries))
+    assert reason in str(error.value) and "\n" not in str(error.value)
+
+
+@pytest.mark.parametrize("roles, sign_off, reason", [
+    ('["keeper-hold", "nokit"]', True, "unknown role nokit"),
+    ('["verilog", "verilog"]', True, "roles name one role twice"),
+    ('["verilog"]', False, "roles need sign_off = true"),
+    ('"verilog"', True, "roles is not a list of names"),
+])
+def test_wrong_roles_fail(tmp_path, roles, sign_off, reason):
+    role_root(tmp_path, [("a", "tt_025C_1v80", roles, sign_off)])
+    with pytest.raises(ConfigError) as error:
+        config.load("a", tmp_path)
+    assert str(error.value).startswith("configs/a.toml: ") and reason in str(error.value)

@@ -10,6 +10,8 @@ from conftest import CASES
 from tethra import cells, config, keeper, keeper_check, netlist
 from tethra.ngspice import Record, RunFailure
 
+ROLES = config.roles()
+
 TH22 = cells.cell("th22")
 SS   = config.load("slow-sign-off")
 TT   = config.load("signoff-typical")
@@ -290,7 +292,7 @@ def test_confirmation_that_contradicts_the_bracket_fails_the_keeper_check(odd):
 
     # a device that flips again past the high end, or stops flipping under the low end
     results, cfgs = {}, []
-    for name in keeper.SIGN_OFF_CONFIGS:
+    for name in config.roles().flip_configs:
         cfg = config.load(name)
         if odd == "high":
             session = FakeSession({"keeper_wp": 9.7345, "keeper_wn": 0.99}, cfg.corner.vdd,
@@ -334,9 +336,9 @@ def test_no_hold_probe_away_from_the_hold_corner():
 def corner_results(limits_wp, hold_wp=keeper.Hold(0.42, True), limits_wn=None):
     found = {}
     keepers = cells.keepers(TH22)
-    limits_wn = limits_wn or {c: keeper.Limit(0.99, 1.0) for c in keeper.LIMIT_CORNERS}
-    for corner in keeper.LIMIT_CORNERS:
-        hold = hold_wp if corner == keeper.HOLD_CORNER else None
+    limits_wn = limits_wn or {c: keeper.Limit(0.99, 1.0) for c in ROLES.flip}
+    for corner in ROLES.flip:
+        hold = hold_wp if corner == ROLES.hold else None
         found[corner] = keeper.CornerResult(corner, [
             keeper.DeviceResult(keepers[0], limits_wp[corner], hold),
             keeper.DeviceResult(keepers[1], limits_wn[corner],
@@ -350,61 +352,61 @@ def test_binding_corner_is_the_lowest_flip_limit_in_either_order(order):
     limits = {"tt_025C_1v80": keeper.Limit(8.0, 8.01),
               "ss_125C_1v60": low if order == 0 else high,
               "ff_n40C_1v95": high if order == 0 else low}
-    choice = keeper.combine(TH22, corner_results(limits))[0]
+    choice = keeper.combine(TH22, corner_results(limits), ROLES)[0]
     assert choice.binding == ("ss_125C_1v60" if order == 0 else "ff_n40C_1v95")
     assert choice.chosen == pytest.approx(0.42)
     assert choice.margin == pytest.approx(1.75 - 0.42)
 
 
 def test_hold_width_above_a_flip_limit_is_an_empty_bracket():
-    limits = {c: keeper.Limit(0.60, 0.61) for c in keeper.LIMIT_CORNERS}
-    choice = keeper.combine(TH22, corner_results(limits, keeper.Hold(0.6012, False)))[0]
+    limits = {c: keeper.Limit(0.60, 0.61) for c in ROLES.flip}
+    choice = keeper.combine(TH22, corner_results(limits, keeper.Hold(0.6012, False)), ROLES)[0]
     assert choice.chosen == pytest.approx(0.61)
     assert "bracket empty" in choice.miss
 
 
 def test_hold_width_just_under_a_flip_limit_is_chosen():
-    limits = {c: keeper.Limit(0.62, 0.63) for c in keeper.LIMIT_CORNERS}
-    choice = keeper.combine(TH22, corner_results(limits, keeper.Hold(0.6012, False)))[0]
+    limits = {c: keeper.Limit(0.62, 0.63) for c in ROLES.flip}
+    choice = keeper.combine(TH22, corner_results(limits, keeper.Hold(0.6012, False)), ROLES)[0]
     assert choice.miss is None and choice.chosen == pytest.approx(0.61)
 
 
 def test_minimum_that_does_not_flip_is_an_empty_bracket():
-    limits = {c: keeper.Limit(5.0, 5.01) for c in keeper.LIMIT_CORNERS}
+    limits = {c: keeper.Limit(5.0, 5.01) for c in ROLES.flip}
     limits["ff_n40C_1v95"] = keeper.Limit(None, 0.42)
-    choice = keeper.combine(TH22, corner_results(limits))[0]
+    choice = keeper.combine(TH22, corner_results(limits), ROLES)[0]
     assert "below the minimum" in choice.miss and choice.binding == "ff_n40C_1v95"
 
 
 def test_probe_miss_at_one_corner_leaves_the_device_unchosen():
-    found = corner_results({c: keeper.Limit(5.0, 5.01) for c in keeper.LIMIT_CORNERS})
+    found = corner_results({c: keeper.Limit(5.0, 5.01) for c in ROLES.flip})
     found["ff_n40C_1v95"].devices[0].miss = "flip probe keeper_wp.0.4200: held state 1 not reached"
-    choice, other = keeper.combine(TH22, found)
+    choice, other = keeper.combine(TH22, found, ROLES)
     assert choice.miss == "ff_n40C_1v95: flip probe keeper_wp.0.4200: held state 1 not reached"
     assert choice.chosen is None and choice.binding is None
     assert other.miss is None and other.chosen == pytest.approx(0.42)
 
 
 def test_no_holding_width_leaves_the_device_unchosen():
-    limits = {c: keeper.Limit(5.0, 5.01) for c in keeper.LIMIT_CORNERS}
-    choice = keeper.combine(TH22, corner_results(limits, keeper.Hold(None, False)))[0]
+    limits = {c: keeper.Limit(5.0, 5.01) for c in ROLES.flip}
+    choice = keeper.combine(TH22, corner_results(limits, keeper.Hold(None, False)), ROLES)[0]
     last = 0.42 * 2 ** keeper.MAX_DOUBLINGS
     assert choice.miss == f"no width up to {last:g} um holds" and choice.chosen is None
     assert keeper.mismatches([choice]) == []
 
 
 def test_combination_needs_all_three_corners():
-    found = corner_results({c: keeper.Limit(5.0, 5.01) for c in keeper.LIMIT_CORNERS})
+    found = corner_results({c: keeper.Limit(5.0, 5.01) for c in ROLES.flip})
     del found["tt_025C_1v80"]
     with pytest.raises(KeyError, match="tt_025C_1v80"):
-        keeper.combine(TH22, found)
+        keeper.combine(TH22, found, ROLES)
 
 
 def test_netlist_check_just_past_the_hundredth():
-    limits = {c: keeper.Limit(5.0, 5.01) for c in keeper.LIMIT_CORNERS}
-    near = keeper.combine(TH22, corner_results(limits, keeper.Hold(0.43, False)))
+    limits = {c: keeper.Limit(5.0, 5.01) for c in ROLES.flip}
+    near = keeper.combine(TH22, corner_results(limits, keeper.Hold(0.43, False)), ROLES)
     assert keeper.mismatches(near) == []
-    far = keeper.combine(TH22, corner_results(limits, keeper.Hold(0.4301, False)))
+    far = keeper.combine(TH22, corner_results(limits, keeper.Hold(0.4301, False)), ROLES)
     assert [c.keeper.device for c in keeper.mismatches(far)] == ["XKP"]
 
 
@@ -412,8 +414,8 @@ def test_write_sets_the_parameters_and_keeps_the_rest(tmp_path):
     path = tmp_path / "th22.sp"
     shutil.copy(cells.CELLS_DIR / "th22.sp", path)
     cell = cells.cell("th22", path)
-    limits = {c: keeper.Limit(5.0, 5.01) for c in keeper.LIMIT_CORNERS}
-    choices = keeper.combine(cell, corner_results(limits, keeper.Hold(0.5012, False)))
+    limits = {c: keeper.Limit(5.0, 5.01) for c in ROLES.flip}
+    choices = keeper.combine(cell, corner_results(limits, keeper.Hold(0.5012, False)), ROLES)
     keeper.write(cell, choices)
     assert netlist.params(path, "th22")["keeper_wp"] == pytest.approx(0.51)
     assert netlist.params(path, "th22")["keeper_wn"] == pytest.approx(0.42)
@@ -427,9 +429,9 @@ def test_write_refuses_a_device_with_a_miss(tmp_path):
     path = tmp_path / "th22.sp"
     shutil.copy(cells.CELLS_DIR / "th22.sp", path)
     cell = cells.cell("th22", path)
-    limits = {c: keeper.Limit(None, 0.42) for c in keeper.LIMIT_CORNERS}
+    limits = {c: keeper.Limit(None, 0.42) for c in ROLES.flip}
     with pytest.raises(keeper.KeeperError, match="bracket empty"):
-        keeper.write(cell, keeper.combine(cell, corner_results(limits)))
+        keeper.write(cell, keeper.combine(cell, corner_results(limits), ROLES))
     assert path.read_text() == (cells.CELLS_DIR / "th22.sp").read_text()
 
 

@@ -6,7 +6,7 @@ import re
 import pytest
 
 from conftest import CASES, ahead, kit_header
-from tethra import cells, config, decks, keeper, netlist, truth
+from tethra import cells, config, decks, keeper, kit, netlist, truth
 from tethra.ngspice import Expect, Session, run
 
 SS          = config.load("slow-sign-off")
@@ -164,7 +164,7 @@ def hand_check(root, drawn):
     widths = "\n".join(f"let {k.field} = {k.vector}" for k in keepers)
     width_fields = "".join(f" {k.field}=$&{k.field}" for k in keepers)
 
-    deck = HAND.format(models=config.model_library(), process=SS.corner.process,
+    deck = HAND.format(models=kit.record().model_path(), process=SS.corner.process,
                        temp=SS.corner.temp, vdd=VDD, netlist=cell.netlist, inputs=inputs,
                        ports=cell.connection(), held=HELD, widths=widths,
                        width_fields=width_fields, wkp=pmos.limit.low, lkp=sizes["XKP"].length,
@@ -180,7 +180,7 @@ def hand_check(root, drawn):
 def null_hand_check(root, drawn_ff):
     nmos = drawn_ff.devices[1]
     sizes = drawn_sizes()
-    deck = NULL_HAND.format(models=config.model_library(), process=FF.corner.process,
+    deck = NULL_HAND.format(models=kit.record().model_path(), process=FF.corner.process,
                             temp=FF.corner.temp, vdd=FF.corner.vdd, wkn=nmos.limit.low,
                             lkn=sizes["XKN"].length,
                             **sized(sizes, on="XON", op="XOP", ga="XGA", gb="XGB"))

@@ -383,3 +383,108 @@ def test_bins_of_a_missing_device_or_file_or_a_garbled_bin_are_refused(tmp_path)
 def test_kit_keeper_bins_at_the_bracket_ends():
     assert kit.model_bin("sky130_fd_pr__nfet_01v8", 0.6103, 1.0).name == "nshort_model.36"
     assert kit.model_bin("sky130_fd_pr__pfet_01v8_hvt", 1.87, 0.15).name == "phighvt_model.32"
+
+
+# ----------------------------------------------------------------------------
+# Kit record
+# ----------------------------------------------------------------------------
+RECORD = kit.RECORDS / "sky130.toml"
+
+
+def edited_record(tmp_path, old, new, name="sky130"):
+    text = RECORD.read_text()
+    assert text.count(old) == 1, old
+    (tmp_path / f"{name}.toml").write_text(text.replace(old, new))
+    return tmp_path
+
+
+def test_record_fields():
+    record = kit.load("sky130")
+    assert record.pdk == "sky130A"
+    assert record.model_library == "libs.tech/combined/sky130.lib.spice"
+    assert record.sections == ("tt", "ss", "ff", "sf", "fs")
+    assert record.size_unit == "um"
+    assert {m: (d.polarity, d.min_width, d.min_length) for m, d in record.devices.items()} == {
+        "sky130_fd_pr__nfet_01v8":     ("n", 0.42, 0.15),
+        "sky130_fd_pr__pfet_01v8":     ("p", 0.42, 0.15),
+        "sky130_fd_pr__pfet_01v8_hvt": ("p", 0.42, 0.15),
+    }
+    assert record.witness["p"].model == "sky130_fd_pr__pfet_01v8_hvt"
+    assert record.supplies == {"power": "VPWR", "ground": "VGND", "nwell": "VPB", "pwell": "VNB"}
+    assert record.liberty_corners == ("tt_025C_1v80", "ff_n40C_1v95")
+    assert record.bench == ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nor2_1")
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ('pdk  = "sky130A"\n', "", "missing pdk"),
+    ('polarity   = "n"\n', "", "missing device[0].polarity"),
+    ('loading  = "lib"\n', "", "missing models.loading"),
+    ('ground = "VGND"\n', "", "missing supplies.ground"),
+    ('voltage_map = true\n', "", "missing liberty.voltage_map"),
+    ('[witness.p]', '[witness.q]', "missing witness.p"),
+    ('size_unit = "um"', 'size_unit = "mil"', "models.size_unit 'mil' is not um or m"),
+    ('polarity   = "n"', 'polarity   = "x"', "device[0].polarity 'x' is not n or p"),
+    ('min_width  = { value = 0.42, unit = "um" }\nmin_length = { value = 0.15, unit = "um" }\n\n'
+     '[[device]]\nmodel      = "sky130_fd_pr__pfet_01v8"\n',
+     'min_width  = { value = 0.42 }\nmin_length = { value = 0.15, unit = "um" }\n\n'
+     '[[device]]\nmodel      = "sky130_fd_pr__pfet_01v8"\n', "missing device[0].min_width.unit"),
+    ('width  = { value = 1.00, unit = "um" }\nlength = { value = 0.15, unit = "um" }\n\n[witness.p]',
+     'width  = { value = 0.0, unit = "um" }\nlength = { value = 0.15, unit = "um" }\n\n[witness.p]',
+     "witness.n.width.value is not a positive number"),
+    ('header      = "tt_025C_1v80"', 'header      = "ss_125C_1v60"',
+     "liberty.header ss_125C_1v60 is not one of liberty.corners"),
+    ('model  = "sky130_fd_pr__pfet_01v8_hvt"\nwidth',
+     'model  = "sky130_fd_pr__nfet_01v8"\nwidth', "witness.p.model sky130_fd_pr__nfet_01v8 is no p"),
+])
+def test_record_with_a_missing_or_wrong_field_fails_in_one_line(tmp_path, old, new, reason):
+    folder = edited_record(tmp_path, old, new)
+    with pytest.raises(KitError) as error:
+        kit.load("sky130", folder)
+    message = str(error.value)
+    assert message.startswith(f"{folder / 'sky130.toml'}: "), message
+    assert reason in message and "\n" not in message
+
+
+def test_record_just_inside_its_limits_loads(tmp_path):
+    folder = edited_record(tmp_path, 'width  = { value = 1.00, unit = "um" }\nlength = { value = '
+                           '0.15, unit = "um" }\n\n[witness.p]',
+                           'width  = { value = 1e-6, unit = "m" }\nlength = { value = '
+                           '0.15, unit = "um" }\n\n[witness.p]')
+    assert kit.load("sky130", folder).witness["n"].width == pytest.approx(1.0)
+
+
+def test_record_of_a_wrong_kit_name_fails():
+    with pytest.raises(KitError) as error:
+        kit.load("nokit")
+    assert "no kit record 'nokit'" in str(error.value) and "sky130" in str(error.value)
+
+
+def test_record_whose_name_differs_from_its_file(tmp_path):
+    folder = edited_record(tmp_path, 'name = "sky130"', 'name = "nokit"')
+    with pytest.raises(KitError, match="name 'nokit' differs from the file's name 'sky130'"):
+        kit.load("sky130", folder)
+
+
+def test_header_units_must_equal_the_record(tmp_path):
+    record = kit.record()
+    units = dict(record.units, current_unit="1uA")
+    with pytest.raises(KitError, match="current_unit is 1mA, the kit record gives 1uA"):
+        read_header(HEADER, units)
+    assert read_header(HEADER, record.units).current_unit == "1mA"
+
+
+def test_kit_of_a_cell_name():
+    assert kit.kit_of("sky130_fd_sc_hd__inv_4").name == "sky130"
+    assert kit.kit_of("th22") is None
+    assert kit.kit_of("nokit__inv_2") is None
+
+
+def test_macro_area_from_the_kit_lef():
+    assert kit.record().area("sky130_fd_sc_hd__inv_2") == pytest.approx(1.38 * 2.72)
+    with pytest.raises(KitError, match="no SIZE for macro sky130_fd_sc_hd__nokit_1"):
+        kit.record().area("sky130_fd_sc_hd__nokit_1")
+
+
+def test_size_text_in_the_kit_unit():
+    assert kit.record().size_text(1.0) == "1.00"
+    assert kit.record().vector("xdut.xkp", "m1") == "@m.xdut.xkp.mm1[w]"

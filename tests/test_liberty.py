@@ -24,7 +24,7 @@ TH22_ROWS = {"L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"}
 # ----------------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def header_lines():
-    return kit.read_header(kit.kit_liberty()).liberty_lines()
+    return kit.record().header().liberty_lines()
 
 
 def make_table(seed):
@@ -52,7 +52,7 @@ def make_view(name, timings=None):
     if timings is None:
         timings = [make_timing(cell, pin, 10 * n) for n, pin in enumerate(cell.inputs)]
     return liberty.CellView(name, config.corner(CORNER), cell, AREA, pins, timings,
-                            SLEWS_NS, LOADS_PF)
+                            SLEWS_NS, LOADS_PF, supplies=kit.record().supplies)
 
 
 def six_digits(values):

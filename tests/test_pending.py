@@ -99,6 +99,7 @@ def test_configuration_at_a_sign_off_corner_keeps_the_sign_off_rows(tmp_path, or
 # ----------------------------------------------------------------------------
 ROOT = Path(__file__).resolve().parent.parent
 KIT  = ("tt_025C_1v80", "ff_n40C_1v95")
+PREFIXES = tuple(kit.load(path.stem).prefix for path in sorted(kit.RECORDS.glob("*.toml")))
 
 
 def kit_corners():
@@ -119,7 +120,8 @@ def test_kit_ships_tables_at_typical_and_fast_only():
 
 
 def test_committed_pending_list_holds_no_gate_row():
-    assert pending.faults((ROOT / "signoff" / "pending").read_text(), kit_corners()) == []
+    assert pending.faults((ROOT / "signoff" / "pending").read_text(), kit_corners(),
+                          PREFIXES) == []
 
 
 @pytest.mark.parametrize("row", [
@@ -131,7 +133,7 @@ def test_committed_pending_list_holds_no_gate_row():
     "effort:held-out:*  every arc misses by 6 %",
     "paths:timed  the paths miss by 12 %"])
 def test_row_of_a_gate_itself_fails(row):
-    found = pending.faults(row + "\n", set(KIT))
+    found = pending.faults(row + "\n", set(KIT), PREFIXES)
     assert len(found) == 1 and "gate itself" in found[0], found
 
 
@@ -143,7 +145,7 @@ def test_row_of_a_gate_itself_fails(row):
     "config:cross-sf-hot:th22/sf_125C_1v60  measured miss: truth sweep fails 2 of 54 steps, Z at 0.9 V",
     "tethra:liberty:sky130_fd_sc_hd__inv_2/ss_125C_1v60/present  measured miss: 7.1 % off"])
 def test_named_row_with_its_error_passes(row):
-    assert pending.faults(row + "\n", set(KIT)) == []
+    assert pending.faults(row + "\n", set(KIT), PREFIXES) == []
 
 
 @pytest.mark.parametrize("row", [
@@ -152,7 +154,7 @@ def test_named_row_with_its_error_passes(row):
     "th12/tt_025C_1v80/A-Z/fall  measured miss: slew misses a centre at 1.01 of the bound",
     "tethra:liberty:th22/tt_025C_1v80/present  every arc of the cell is left out"])
 def test_named_row_without_its_error_fails(row):
-    found = pending.faults(row + "\n", set(KIT))
+    found = pending.faults(row + "\n", set(KIT), PREFIXES)
     assert len(found) == 1 and "without its measured error" in found[0], found
 
 
@@ -164,15 +166,16 @@ def test_kit_cell_left_out_where_the_kit_ships_tables_fails(corner, kit_cell, fa
     rows = [f"tethra:liberty:{cell}/{corner}/present  measured miss: 26.1 % off the kit",
             f"{cell}/{corner}/A-Y/fall  measured miss: delay misses by 5.3 % (2.2 ps)"]
     for row in rows:
-        found = pending.faults(row + "\n", set(KIT))
+        found = pending.faults(row + "\n", set(KIT), PREFIXES)
         assert bool(found) == fails and all("kit cell" in f for f in found), (row, found)
 
 
 def test_whole_corner_left_out_at_a_kit_corner_fails():
-    found = pending.faults("tethra:liberty:tt_025C_1v80/present  run failure: 3.2 %\n", set(KIT))
+    found = pending.faults("tethra:liberty:tt_025C_1v80/present  run failure: 3.2 %\n",
+                           set(KIT), PREFIXES)
     assert len(found) == 1 and "kit cell" in found[0]
     assert pending.faults("tethra:liberty:ss_125C_1v60/present  measured miss: 6 % off\n",
-                          set(KIT)) == []
+                          set(KIT), PREFIXES) == []
 
 
 @pytest.mark.parametrize("row, why", [
@@ -182,14 +185,14 @@ def test_whole_corner_left_out_at_a_kit_corner_fails():
     ("effortmodel:th12  misses by 6 %", "no known form"),
     ("tethra:liberty:th12/present/x  misses by 6 %", "no known form")])
 def test_garbled_row_fails(row, why):
-    found = pending.faults(row + "\n", set(KIT))
+    found = pending.faults(row + "\n", set(KIT), PREFIXES)
     assert len(found) == 1 and why in found[0], found
 
 
 def test_plan_tool_and_comment_rows_pass():
     text = ("# comment\n\nplan:effort:model  the effort fit is not built yet\n"
             "tethra:faults  tool: signoff counts a fault build that exits 1 as no catch\n")
-    assert pending.faults(text, set(KIT)) == []
+    assert pending.faults(text, set(KIT), PREFIXES) == []
 
 
 def test_drift_plan_rows_name_no_configuration_that_is_built():
@@ -198,3 +201,16 @@ def test_drift_plan_rows_name_no_configuration_that_is_built():
         if line.startswith("plan:drift:"):
             named = {name for name in built if name in line}
             assert not named, f"{line.split()[0]} calls {', '.join(sorted(named))} not built"
+
+
+def test_kit_cell_left_out_at_a_kit_corner_fails_and_an_own_cell_does_not():
+    kit_row = "tethra:liberty:sky130_fd_sc_hd__nor2_1/ff_n40C_1v95/present  measured miss: 26.1 %"
+    own_row = "tethra:liberty:th22/ff_n40C_1v95/present  measured miss: 26.1 %"
+    assert [f.split(": ", 2)[-1] for f in pending.faults(kit_row + "\n", set(KIT), PREFIXES)] \
+        == ["leaves a kit cell out at ff_n40C_1v95, where the kit ships tables"]
+    assert pending.faults(own_row + "\n", set(KIT), PREFIXES) == []
+
+
+def test_pending_check_without_kit_prefixes_fails():
+    with pytest.raises(ValueError, match="no kit cell prefix"):
+        pending.faults("", set(KIT), ())

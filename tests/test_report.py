@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from tethra import cells, gates, keeper, report, screening
+from tethra import cells, gates, keeper, kit, report, screening
 from tethra.pending import Miss
 from tethra.report import CellResult, Grid, Sweep, Witness
 
@@ -184,7 +184,7 @@ def test_build_of_inv_after_th22_gives_the_file_of_one_build_of_both(tmp_path):
     assert path.read_text() == report.render({"inv": inv_full(), "th22": th22_result()}, CONFIG)
 
 
-def test_build_of_th22_keeps_the_five_other_cells_of_the_committed_report(tmp_path):
+def test_build_of_th22_keeps_the_other_cells_of_the_committed_report(tmp_path):
     path = tmp_path / "signoff-typical.md"
     shutil.copy(COMMITTED / "signoff-typical.md", path)
     before = path.read_text()
@@ -192,7 +192,8 @@ def test_build_of_th22_keeps_the_five_other_cells_of_the_committed_report(tmp_pa
     text = path.read_text()
 
     fresh = report.render({"th22": th22_result()}, CONFIG)
-    assert [cell_of(row) for row in section(text, "## 1 Cells")[2:]] == list(cells.OWN_CELLS)
+    assert [cell_of(row) for row in section(text, "## 1 Cells")[2:]] == \
+        list(cells.OWN_CELLS) + list(kit.record().bench)
     for title in SECTIONS:
         assert [r for r in section(text, title)[2:] if cell_of(r) != "th22"] == \
                [r for r in section(before, title)[2:] if cell_of(r) != "th22"], title
@@ -250,8 +251,10 @@ def test_side_states_section_names_the_states_run_and_why():
 # ----------------------------------------------------------------------------
 CORNERS = {"signoff-typical": "tt_025C_1v80", "slow-sign-off": "ss_125C_1v60",
            "keeper-flip":     "ff_n40C_1v95"}
-XKP     = cells.Keeper("XKP", "sky130_fd_pr__pfet_01v8_hvt", "keeper_wp", 0.42, 0.15, 0)
-XKN     = cells.Keeper("XKN", "sky130_fd_pr__nfet_01v8", "keeper_wn", 0.42, 1.0, 1)
+XKP     = cells.Keeper("XKP", "sky130_fd_pr__pfet_01v8_hvt", "keeper_wp", 0.42, 0.15, 0,
+                       "PMOS", 0.42, "@m.xdut.xkp.msky130_fd_pr__pfet_01v8_hvt[w]")
+XKN     = cells.Keeper("XKN", "sky130_fd_pr__nfet_01v8", "keeper_wn", 0.42, 1.0, 1,
+                       "NMOS", 0.42, "@m.xdut.xkn.msky130_fd_pr__nfet_01v8[w]")
 
 
 @pytest.fixture
@@ -433,7 +436,7 @@ def test_unknown_kind_is_refused(tmp_path):
 def test_committed_reports_pass_the_check():
     checked = []
     for path in sorted(COMMITTED.glob("*.md")):
-        if path.name.startswith("keeper_length"):
+        if path.name.startswith("keeper_length") or path.name == "kit.md":
             continue
         report.check(path, "keeper" if path.name == "keeper.md" else "config")
         checked.append(path.name)

@@ -109,7 +109,7 @@ def test_screened_gate_cuts_only_the_screened_arcs():
 # ----------------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def header():
-    return kit.read_header(kit.kit_liberty())
+    return kit.record().header()
 
 
 def test_session_weight_counts_keeper_devices_only_where_they_are(header):
@@ -184,10 +184,11 @@ def test_garbled_point_record_fails_on_replay(th22_deck, garble, reason):
 def test_screening_rule_is_part_of_the_cache_key(header):
     """The session deck names the build's method, which the cache key hashes, so a
     change of the screening rule runs every session again."""
-    from tethra import build, cache
-    assert screening.METHOD in build.METHOD
-    deck = decks.render(cells.cell("th23"), CFG, header, method=build.METHOD, probes=True)
+    from tethra import build, cache, config
+    method = build.method(config.roles())
+    assert screening.METHOD in method
+    deck = decks.render(cells.cell("th23"), CFG, header, method=method, probes=True)
     assert screening.METHOD in deck.deck
     other = decks.render(cells.cell("th23"), CFG, header, probes=True,
-                         method=build.METHOD.replace(screening.METHOD, "every state runs"))
+                         method=method.replace(screening.METHOD, "every state runs"))
     assert cache.key(deck.deck, "ngspice-45") != cache.key(other.deck, "ngspice-45")

@@ -4,7 +4,7 @@
 import pytest
 
 from conftest import ahead, kit_header
-from tethra import config, decks
+from tethra import config, decks, kit
 from tethra.jobs import Job, run_jobs
 from tethra.ngspice import Expect
 
@@ -33,7 +33,7 @@ echo "@@ sweep id=pmos current=$&id vds=$&vds"
 def witness_and_sweep(root):
     session = decks.render("inv", config.load("signoff-typical"), kit_header(), points=[],
                            with_sweep=False)
-    sweep = SWEEP.format(models=config.model_library())
+    sweep = SWEEP.format(models=kit.record().model_path())
     return run_jobs(
         [Job("inv", "tt_025C_1v80", session.deck, session.expects, "session"),
          Job("witness", "tt_025C_1v80", sweep,

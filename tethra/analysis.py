@@ -146,6 +146,7 @@ def analyse(deck, cfg, header, records, area):
 
     view = liberty.CellView(cell.name, cfg.corner, gate, area, result.capacitance_pf, groups,
                             tuple(slews), tuple(load / 1000 for load in loads),
+                            supplies=dict(cell.kit.supplies), pg_pins=cell.kit.voltage_map,
                             run=f"tethra build, configuration {cfg.name}")
     return result, (liberty.render(view, header.liberty_lines()),
-                    verilog.render(gate, corner, paths))
+                    verilog.render(gate, corner, paths, cell.kit.supplies))

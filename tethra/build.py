@@ -11,11 +11,14 @@ from tethra.jobs import Job, build_lock, default_workers, run_jobs
 from tethra.ngspice import RunFailure, ngspice_version
 from tethra.report import CellResult
 
-INPUT_ERRORS    = (cells.CellError, netlist.NetlistError)
+INPUT_ERRORS    = (cells.CellError, netlist.NetlistError, kit.KitError)
 ANALYSIS_ERRORS = (RunFailure, tables.PointFailure, truth.SweepError,
                    capacitance.CapacitanceError, keeper.KeeperError)
-METHOD          = f"{screening.METHOD}; {refine.METHOD}; {keeper.METHOD}"
-VERILOG_CORNER  = "tt_025C_1v80"
+
+
+def method(roles):
+    """Every method setting that a session deck names, so the cache key holds it."""
+    return f"{screening.METHOD}; {refine.METHOD}; {keeper.method(roles)}"
 
 
 @dataclass
@@ -40,15 +43,17 @@ def _write(path, text):
     temporary.replace(path)
 
 
-def _views(results, views, corner, lib_root, verilog_root):
+def _views(results, views, cfg, lib_root, verilog_root):
     """Write the views of this build and remove every view of these cells it did not write.
 
-    The Verilog view carries typical delays, so only the typical corner writes
-    or removes it; another corner's miss leaves it to that corner's Liberty.
+    The Verilog view carries the delays of the Verilog corner, so only that
+    corner writes or removes it; another corner's miss leaves it to that
+    corner's Liberty.
     """
+    corner = cfg.corner.name
     for cell_name, result in results.items():
         targets = [Path(lib_root) / corner / f"{cell_name}.lib"]
-        if verilog_root is not None and corner == VERILOG_CORNER:
+        if verilog_root is not None and config.VERILOG in cfg.roles:
             targets.append(Path(verilog_root) / f"{cell_name}.v")
         texts = views.get(cell_name)
         for number, path in enumerate(targets):
@@ -72,7 +77,7 @@ def _rows(results, config_name=None):
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-def _jobs(cell_names, configs, header, netlists):
+def _jobs(cell_names, configs, header, netlists, roles):
     """Session decks and jobs of every cell at every configuration; an input error
     stops the build here, before anything is touched."""
     sessions, jobs, found = {}, [], {}
@@ -82,9 +87,9 @@ def _jobs(cell_names, configs, header, netlists):
                 if cell_name not in found:
                     cell = cells.cell(cell_name, netlists.get(cell_name))
                     cells.check_sizes(cell)
-                    found[cell_name] = cell, netlist.area(cell.netlist, cell_name)
+                    found[cell_name] = cell, cells.area(cell)
                 cell, area = found[cell_name]
-                deck = decks.render(cell, cfg, header, method=METHOD, probes=cfg.tables,
+                deck = decks.render(cell, cfg, header, method=method(roles), probes=cfg.tables,
                                     points=None if cfg.tables else [])
             except INPUT_ERRORS as error:
                 raise request.InputError(str(error)) from None
@@ -123,7 +128,8 @@ def build(cell_names, config_names=("signoff-typical",), lib_root=None, verilog_
     configs = [config.load(config_name, config_root or config.ROOT)
                for config_name in config_names]
     request.one_per_corner(configs)
-    header = kit.read_header(kit.kit_liberty())
+    roles = config.roles(configs[0].root)
+    header = kit.record().header()
     ngspice_version()
     build_root = Path(build_root or config.ROOT / "build")
     lib_root = Path(lib_root or config.ROOT / "lib")
@@ -132,7 +138,7 @@ def build(cell_names, config_names=("signoff-typical",), lib_root=None, verilog_
     built = Built(configs={cfg.name: cfg for cfg in configs})
 
     # inputs and reports, before the lock
-    sessions, jobs = _jobs(cell_names, configs, header, netlists)
+    sessions, jobs = _jobs(cell_names, configs, header, netlists, roles)
     _reports(configs, summary_root, report_root)
 
     with build_lock(build_root):
@@ -171,7 +177,7 @@ def build(cell_names, config_names=("signoff-typical",), lib_root=None, verilog_
             built.results[cfg.name] = results
             own = None if cfg.sign_off else cfg.name
             if cfg.sign_off:
-                _views(results, views[cfg.name], cfg.corner.name, lib_root, verilog_root)
+                _views(results, views[cfg.name], cfg, lib_root, verilog_root)
             if pending_path is not None:
                 pending.write(pending_path, _rows(results, own),
                               [pending.cell_scope(cell_name, cfg.corner.name, own)

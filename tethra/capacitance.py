@@ -4,7 +4,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from tethra import cells, config, decks, templates
+from tethra import cells, decks, templates
 from tethra.jobs import Job, run_jobs
 from tethra.ngspice import Expect, RunFailure
 
@@ -88,10 +88,10 @@ def second_method_deck(cell, pin, cfg, header, netlist=None, driver=None, models
     """Deck and expects of the driver-charge measurement of one pin at the charge point."""
     corner = cfg.corner
     vdd = corner.vdd
-    models = Path(models or config.model_library())
+    target = _pin_cell(cell, pin, corner.name, netlist)
+    models = Path(models or target.kit.model_path())
     if not models.is_file():
         raise CapacitanceError(f"{cell} {corner.name}: model file {models} not found")
-    target = _pin_cell(cell, pin, corner.name, netlist)
     try:
         drive = cells.cell("inv", driver)
     except cells.CellError as error:
@@ -123,12 +123,18 @@ def second_method_deck(cell, pin, cfg, header, netlist=None, driver=None, models
         cell=cell, pin=pin, corner=corner, models=models,
         netlist=decks.source_path(target.netlist), driver=decks.source_path(drive.netlist),
         vdd=decks.fmt(vdd), others=others, ports=target.connection(),
-        loaded=drive.connection(A="drive", VGND="drv_vss_loaded", VNB="drv_vss_loaded",
-                                VPWR="drv_vdd_loaded", VPB="drv_vdd_loaded", Y=f"in_{pin}"),
-        bare=drive.connection(A="drive", VGND="drv_vss_bare", VNB="drv_vss_bare",
-                              VPWR="drv_vdd_bare", VPB="drv_vdd_bare", Y="bare"),
+        loaded=drive.connection(**_driver_nets(drive, "loaded", f"in_{pin}")),
+        bare=drive.connection(**_driver_nets(drive, "bare", "bare")),
         load=f"{decks.fmt(load)}f", edges=edges, tstep=tstep, tmax=tmax)
     return deck, expects
+
+
+def _driver_nets(drive, name, output):
+    """Driver nets with supplies of its own, whose charge is integrated."""
+    nets = {drive.gate.inputs[0]: "drive", drive.gate.output: output}
+    for role, net in (("ground", "vss"), ("pwell", "vss"), ("power", "vdd"), ("nwell", "vdd")):
+        nets[drive.supply(role)] = f"drv_{net}_{name}"
+    return nets
 
 
 def second_method(records, vdd):

@@ -10,18 +10,10 @@ from tethra import config, gates, kit, netlist
 
 CELLS_DIR     = config.ROOT / "cells"
 OWN_CELLS     = ("inv", "th12", "th22", "th23", "th33", "th34w2")
-SUPPLIES      = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 INTERNAL_NODE = "n"
 NODESET       = "tethra_nodeset_n"
 KEEPER_PREFIX = "keeper_w"
-
-# Least drawn width of each device model, the lower end of its bins in the
-# kit's model library (libs.tech/combined).
-MINIMUM_WIDTH_UM = {
-    "sky130_fd_pr__nfet_01v8":     0.42,
-    "sky130_fd_pr__pfet_01v8":     0.42,
-    "sky130_fd_pr__pfet_01v8_hvt": 0.42,
-}
+SUPPLY_NETS   = {"power": "vpwr", "nwell": "vpwr", "ground": "vgnd", "pwell": "vgnd"}
 
 
 class CellError(Exception):
@@ -41,14 +33,20 @@ class Cell:
     netlist: Path
     gate:    gates.Gate
     ports:   tuple[str, ...]
+    kit:     kit.Kit = None
+    own:     bool    = True
 
     def nets(self, **renamed) -> dict[str, str]:
         """Deck net of every port: in_PIN for inputs, out, vpwr and vgnd."""
         nets = {pin: f"in_{pin}" for pin in self.gate.inputs}
         nets[self.gate.output] = "out"
-        nets.update(SUPPLIES)
+        nets.update(supplies(self.kit))
         nets.update(renamed)
         return nets
+
+    def supply(self, role):
+        """The cell's supply pin of a role (power, ground, nwell, pwell)."""
+        return self.kit.supplies[role]
 
     def connection(self, **renamed) -> str:
         """Nets in the .subckt's port order, for an X line."""
@@ -65,9 +63,35 @@ def shown(path) -> str:
         return str(path)
 
 
+def supplies(record) -> dict[str, str]:
+    """Deck net of each supply pin of the kit."""
+    return {record.supplies[role]: net for role, net in SUPPLY_NETS.items()}
+
+
 def check_name(name: str) -> None:
-    if name not in OWN_CELLS:
-        raise UnknownCell(f"unknown cell {name!r}; cells with a netlist: {', '.join(OWN_CELLS)}")
+    """An own cell, or a kit cell whose gate model follows from its name."""
+    if name in OWN_CELLS:
+        return
+    record = kit.kit_of(name)
+    if record is None:
+        prefix = name.split("__")[0] + "__" if isinstance(name, str) and "__" in name else None
+        known = f"; no kit record has the cell prefix {prefix}" if prefix else ""
+        raise UnknownCell(f"unknown cell {name!r}{known}; cells with a netlist: "
+                          f"{', '.join(OWN_CELLS)} and the kit cells "
+                          f"{', '.join(kit.record().bench)}")
+    try:
+        gates.gate(name)
+    except ValueError:
+        raise UnknownCell(f"kit cell {name!r} has no gate model; kit cells of kind inv "
+                          f"and nor2 of any drive have one") from None
+
+
+def area(cell) -> float:
+    """Area in um2: the kit's LEF macro for a kit cell, the sum of W x L for an own cell
+    until layouts exist."""
+    if not cell.own:
+        return cell.kit.area(cell.name)
+    return netlist.area(cell.netlist, cell.name, cell.kit)
 
 
 def subckt_ports(path, name) -> tuple[str, ...]:
@@ -85,15 +109,21 @@ def subckt_ports(path, name) -> tuple[str, ...]:
 def cell(name: str, netlist=None) -> Cell:
     """The cell's record; netlist replaces cells/NAME.sp (test cases, probes)."""
     check_name(name)
-    path = Path(netlist).resolve() if netlist else CELLS_DIR / f"{name}.sp"
+    record = kit.kit_of(name)
+    own = record is None
+    record = record or kit.record()
+    if netlist:
+        path = Path(netlist).resolve()
+    else:
+        path = CELLS_DIR / f"{name}.sp" if own else record.spice_path()
     gate = gates.gate(name)
     ports = subckt_ports(path, name)
 
-    expected = set(gate.inputs) | {gate.output} | set(SUPPLIES)
+    expected = set(gate.inputs) | {gate.output} | set(record.supplies.values())
     if sorted(ports) != sorted(expected):
         raise CellError(f"{shown(path)}: ports {' '.join(ports)} of {name} do not match the "
                         f"gate model's pins {' '.join(sorted(expected))}")
-    return Cell(name, path, gate, ports)
+    return Cell(name, path, gate, ports, record, own)
 
 
 # ----------------------------------------------------------------------------
@@ -101,38 +131,29 @@ def cell(name: str, netlist=None) -> Cell:
 # ----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Keeper:
-    device: str
-    model:  str
-    param:  str
-    width:  float
-    length: float
-    held:   int
-
-    @property
-    def kind(self):
-        return "PMOS" if "pfet" in self.model else "NMOS"
+    device:   str
+    model:    str
+    param:    str
+    width:    float
+    length:   float
+    held:     int
+    kind:     str
+    minimum:  float
+    vector:   str
 
     @property
     def fights(self):
         return "set block" if self.held == 0 else "go-to-null block"
 
     @property
-    def minimum(self):
-        return MINIMUM_WIDTH_UM[self.model]
-
-    @property
     def field(self):
         return f"w_{self.device.lower()}"
-
-    @property
-    def vector(self):
-        return f"@m.xdut.{self.device.lower()}.m{self.model}[w]"
 
 
 def keepers(cell) -> tuple[Keeper, ...]:
     """Devices whose width is a keeper_w* parameter, PMOS first."""
     found = []
-    for device in netlist.devices(cell.netlist, cell.name):
+    for device in netlist.devices(cell.netlist, cell.name, cell.kit):
         if not (device.width_param or "").startswith(KEEPER_PREFIX):
             continue
         drain, gate, source, _ = device.nodes
@@ -140,9 +161,11 @@ def keepers(cell) -> tuple[Keeper, ...]:
             raise CellError(f"{shown(cell.netlist)}: keeper {device.name} of {cell.name} "
                             f"must take its gate from {cell.gate.output} and drive node "
                             f"{INTERNAL_NODE}")
-        held = 0 if "pfet" in device.model else 1
+        model = cell.kit.device(device.model)
+        held = 0 if model.polarity == "p" else 1
         found.append(Keeper(device.name, device.model, device.width_param, device.width,
-                            device.length, held))
+                            device.length, held, model.kind, model.min_width,
+                            cell.kit.vector(f"xdut.{device.name.lower()}", device.model)))
     return tuple(sorted(found, key=lambda k: k.held))
 
 
@@ -152,8 +175,8 @@ def check_sizes(cell):
     Without this a width under the kit's minimum reaches ngspice, which stops
     with "could not find a valid modelname" after the models have loaded.
     """
-    for device in netlist.devices(cell.netlist, cell.name):
-        least = MINIMUM_WIDTH_UM[device.model]
+    for device in netlist.devices(cell.netlist, cell.name, cell.kit):
+        least = cell.kit.device(device.model).min_width
         where = f"{shown(cell.netlist)}: {cell.name} device {device.name}"
         if device.width < least - 1e-9:
             raise CellError(f"{where} w={device.width:g} um is under the kit's minimum "
@@ -166,7 +189,7 @@ def check_sizes(cell):
 
 def check_node(cell):
     """A hysteresis gate must name its internal node n, where the keeper acts."""
-    for device in netlist.devices(cell.netlist, cell.name):
+    for device in netlist.devices(cell.netlist, cell.name, cell.kit):
         if INTERNAL_NODE in device.nodes:
             return
     raise CellError(f"{shown(cell.netlist)}: {cell.name} has no internal node {INTERNAL_NODE}")

@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from tethra import (build, capacitance, cells, config, decks, jobs, keeper, kit, netlist,
-                    report, request)
+                    reference, report, request)
 from tethra.ngspice import RunFailure, ToolMissing
 
 # A user error ends in one line and exit 2, before any view is touched.
@@ -69,7 +69,8 @@ def _keeper(args):
     if not cell.gate.hysteresis or not cells.keepers(cell):
         print(f"tethra: {args.cell} has no keeper device", file=sys.stderr)
         return 2
-    built = build.build([args.cell], list(keeper.SIGN_OFF_CONFIGS), lib_root=args.build / "keeper-lib",
+    built = build.build([args.cell], list(config.roles().flip_configs),
+                        lib_root=args.build / "keeper-lib",
                         workers=args.jobs, build_root=args.build)
     failures = [r.failure for results in built.results.values() for r in results.values()
                 if r.failure is not None]
@@ -104,7 +105,7 @@ def _um(value):
 
 def _capacitance(args):
     cfg = config.load(args.config)
-    header = kit.read_header(kit.kit_liberty())
+    header = kit.record().header()
     try:
         # cell, pin and files are checked before the lock creates the build folder
         capacitance.second_method_deck(args.cell, args.pin, cfg, header)
@@ -142,8 +143,16 @@ def _capacitance(args):
 
 
 def main(argv=None):
+    # the kit report parses its own arguments
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["kit-report"]:
+        return reference.main(argv[1:])
+
     parser = argparse.ArgumentParser(prog="tethra")
     commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("kit-report", add_help=False,
+                        help="kit cells against the kit's tables, from signoff's reference "
+                             "CSV files")
 
     run = commands.add_parser("build", help="characterise cells into Liberty and Verilog")
     run.add_argument("cells", nargs="+")

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # config.py: corners, named configurations and the grid
 # ----------------------------------------------------------------------------
+import functools
 import math
 import os
 import re
@@ -9,8 +10,7 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
-ROOT          = Path(__file__).resolve().parent.parent
-MODEL_LIBRARY = "libs.tech/combined/sky130.lib.spice"
+ROOT = Path(__file__).resolve().parent.parent
 
 
 class ConfigError(Exception):
@@ -176,6 +176,8 @@ class Config:
     # keys and checks the keeper widths; tables = false runs the sweep alone.
     sign_off:    bool  = False
     tables:      bool  = True
+    roles:       tuple = ()
+    root:        Path  = field(default=ROOT, compare=False)
 
 
 def _required(table, key, label):
@@ -210,7 +212,15 @@ def _axis(grid, label, bound, unit):
     return axis
 
 
-KEYS = {"name", "corner", "options", "grid", "max_step_ps", "sign_off", "tables"}
+KEYS  = {"name", "corner", "options", "grid", "max_step_ps", "sign_off", "tables", "roles"}
+
+# Corner roles of the sign-off configurations: the keeper hold probes run at
+# the hold corner, the flip probes at every flip corner, and the Verilog view
+# takes its delays from the Verilog corner.
+HOLD    = "keeper-hold"
+FLIP    = "keeper-flip"
+VERILOG = "verilog"
+ROLES   = (HOLD, FLIP, VERILOG)
 
 
 def _flag(data, key, default):
@@ -218,6 +228,20 @@ def _flag(data, key, default):
     if not isinstance(value, bool):
         raise ConfigError(f"{key} is not true or false ({value!r})")
     return value
+
+
+def _role_list(data, sign_off):
+    value = data.get("roles", [])
+    if not isinstance(value, list) or not all(isinstance(v, str) for v in value):
+        raise ConfigError(f"roles is not a list of names ({value!r})")
+    for role in value:
+        if role not in ROLES:
+            raise ConfigError(f"unknown role {role} (known: {', '.join(ROLES)})")
+    if len(set(value)) != len(value):
+        raise ConfigError("roles name one role twice")
+    if value and not sign_off:
+        raise ConfigError("roles need sign_off = true")
+    return tuple(value)
 
 
 def _step(data):
@@ -256,6 +280,7 @@ def load(name, root=ROOT):
         named = _text(data, "name")
         if named != name:
             raise ConfigError(f"name {named!r} differs from the file's name {name!r}")
+        sign_off = _flag(data, "sign_off", False)
         return Config(
             name        = named,
             corner      = corner(_text(data, "corner")),
@@ -263,11 +288,54 @@ def load(name, root=ROOT):
             slews_ns    = _axis(grid, "slews_ns", SLEW_BOUND_NS, "ns"),
             loads_ff    = _axis(grid, "loads_ff", LOAD_BOUND_FF, "fF"),
             max_step_ps = _step(data),
-            sign_off    = _flag(data, "sign_off", False),
+            sign_off    = sign_off,
             tables      = _flag(data, "tables", True),
+            roles       = _role_list(data, sign_off),
+            root        = Path(root),
         )
     except (ConfigError, OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
         raise ConfigError(f"{label}: {err}") from None
+
+
+# ----------------------------------------------------------------------------
+# Corner roles
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Roles:
+    hold:         str     # corner of the keeper hold probes
+    flip:         tuple   # corners of the keeper flip probes, in CORNERS order
+    verilog:      str     # corner whose delays the Verilog views carry
+    flip_configs: tuple   # names of the configurations at the flip corners
+
+
+def roles(root=ROOT):
+    """Corner of every role, from the configurations under root/configs."""
+    return _roles(Path(root).resolve())
+
+
+@functools.cache
+def _roles(root):
+    found = {role: {} for role in ROLES}
+    for path in sorted((root / "configs").glob("*.toml")):
+        cfg = load(path.stem, root)
+        for role in cfg.roles:
+            found[role].setdefault(cfg.corner.name, []).append(cfg.name)
+
+    # one corner to a single role; every role given
+    for role in ROLES:
+        if not found[role]:
+            raise ConfigError(f"configs: no sign-off configuration has the role {role}")
+    for role in (HOLD, VERILOG):
+        if len(found[role]) > 1:
+            names = [name for names in found[role].values() for name in names]
+            raise ConfigError(f"configs: the role {role} stands at more than one corner "
+                              f"({', '.join(names)})")
+    flip = tuple(name for name in CORNERS if name in found[FLIP])
+    if next(iter(found[HOLD])) not in flip:
+        raise ConfigError(f"configs: the {HOLD} corner {next(iter(found[HOLD]))} has no "
+                          f"{FLIP} configuration")
+    return Roles(hold=next(iter(found[HOLD])), flip=flip, verilog=next(iter(found[VERILOG])),
+                 flip_configs=tuple(found[FLIP][c][0] for c in flip))
 
 
 # ----------------------------------------------------------------------------
@@ -280,14 +348,4 @@ def pdk_root():
     path = Path(root)
     if not path.is_dir():
         raise ConfigError(f"PDK_ROOT {path} is not a directory")
-    return path
-
-
-def model_library(kit="sky130A"):
-    root = pdk_root()
-    if not (root / kit).is_dir():
-        raise ConfigError(f"PDK_ROOT {root} holds no {kit}")
-    path = root / kit / MODEL_LIBRARY
-    if not path.is_file():
-        raise ConfigError(f"PDK_ROOT {root}: {kit} has no {MODEL_LIBRARY}")
     return path

@@ -326,7 +326,7 @@ def render(cell, cfg, header, netlist=None, points=None, models=None, with_sweep
     gate = cell.gate
     corner = cfg.corner
     vdd = corner.vdd
-    models = Path(models).resolve() if models else config.model_library()
+    models = Path(models).resolve() if models else cell.kit.model_path()
     if not models.is_file():
         raise FileNotFoundError(f"{cell.name} {corner.name}: model file {models} not found")
     keepers = cells.keepers(cell) if gate.hysteresis else ()
@@ -383,6 +383,9 @@ def render(cell, cfg, header, netlist=None, points=None, models=None, with_sweep
         first_load=f"{fmt(cfg.loads_ff[0])}f", sweep=sweep, points=rendered,
         tstep=tstep, tmax=tmax, method=method, widths=widths,
         nodeset=cells.NODESET if gate.hysteresis else None, node=cells.INTERNAL_NODE,
+        witness={polarity: {"model": device.model, "w": cell.kit.size_text(device.width),
+                            "l": cell.kit.size_text(device.length)}
+                 for polarity, device in cell.kit.witness.items()},
     )
     return SessionDeck(cell, corner, deck, expects, points, steps, later, keepers)
 

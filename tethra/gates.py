@@ -21,6 +21,9 @@ FALL           = "fall"
 POSITIVE_UNATE = "positive_unate"
 NEGATIVE_UNATE = "negative_unate"
 THRESHOLD_NAME = re.compile(r"th([0-9])([0-9])(?:w([0-9]))?")
+# a kit cell: library prefix, kind and drive (sky130_fd_sc_hd__nor2_1)
+KIT_NAME       = re.compile(r"(?P<prefix>[A-Za-z0-9_]+?_)(?P<kind>inv|nor(?P<count>[2-4]))"
+                            r"_(?P<drive>[1-9][0-9]*)")
 
 Vector    = tuple[int, ...]
 SideState = tuple[tuple[str, int], ...]
@@ -93,10 +96,9 @@ class Gate:
         return sum(self.weights[pin] * bit for pin, bit in zip(self.inputs, vector))
 
     def sets(self, vector: Vector) -> bool:
-        """True when the vector drives the output high."""
+        """True when the vector drives the output high; an inverter is a NOR of one input."""
         if not self.is_threshold:
-            self._check(vector)
-            return vector[0] == 0
+            return self.is_null(vector)
         return self.weighted_sum(vector) >= self.threshold
 
     def is_null(self, vector: Vector) -> bool:
@@ -344,9 +346,17 @@ def _parse(name: str) -> Gate:
         return Gate(name="inv", inputs=("A",), output="Y", weights={"A": 1},
                     threshold=None, hysteresis=False)
 
+    # kit cells of any drive, with the kit's pin names
+    kit_match = KIT_NAME.fullmatch(name) if isinstance(name, str) else None
+    if kit_match is not None:
+        inputs = PINS[:int(kit_match["count"] or 1)]
+        return Gate(name=name, inputs=inputs, output="Y", weights={pin: 1 for pin in inputs},
+                    threshold=None, hysteresis=False)
+
     match = THRESHOLD_NAME.fullmatch(name) if isinstance(name, str) else None
     if match is None:
-        raise ValueError(f"unknown cell {name!r}, expected inv, thMN or thMNwK")
+        raise ValueError(f"unknown cell {name!r}, expected inv, thMN, thMNwK or a kit "
+                         "cell LIBRARY__inv_N or LIBRARY__norK_N")
     threshold, count = int(match[1]), int(match[2])
     weight = int(match[3]) if match[3] else 1
 

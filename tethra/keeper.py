@@ -7,13 +7,10 @@ import math
 import time
 from dataclasses import dataclass, field
 
-from tethra import cells, decks, netlist, truth
+from tethra import cells, config, decks, netlist, truth
 from tethra.decks import flip_probe, hold_probe, probe_widths, restore
 from tethra.ngspice import Expect, Record, RunFailure, contract
 
-HOLD_CORNER      = "ss_125C_1v60"
-LIMIT_CORNERS    = ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
-SIGN_OFF_CONFIGS = ("signoff-typical", "slow-sign-off", "keeper-flip")
 MAX_STEPS        = 12
 RESOLUTION_UM    = 0.01
 MAX_DOUBLINGS    = 7
@@ -23,12 +20,16 @@ CONFIRM_BELOW    = 0.9
 CONFIRM_ABOVE    = 1.1
 ELAPSED          = Expect("elapsed", "keeper", ("seconds", "probes"))
 
-METHOD = (f"keeper probes: hold at {HOLD_CORNER}, flip at {', '.join(LIMIT_CORNERS)}, "
-          f"{RAIL_BAND:g} of VDD band, flip within {decks.FIGHT_STEP:g} ns at "
-          f"{decks.SWEEP_LOAD:g} fF, walk steps of {decks.WALK_STEP:g} ns, "
-          f"{MAX_DOUBLINGS} doublings, "
-          f"{MAX_STEPS} steps or {RESOLUTION_UM:g} um, confirmed at {CONFIRM_BELOW:g} and "
-          f"{CONFIRM_ABOVE:g} times the bracket's ends")
+
+
+def method(roles):
+    """The keeper method as the session decks name it."""
+    return (f"keeper probes: hold at {roles.hold}, flip at {', '.join(roles.flip)}, "
+            f"{RAIL_BAND:g} of VDD band, flip within {decks.FIGHT_STEP:g} ns at "
+            f"{decks.SWEEP_LOAD:g} fF, walk steps of {decks.WALK_STEP:g} ns, "
+            f"{MAX_DOUBLINGS} doublings, "
+            f"{MAX_STEPS} steps or {RESOLUTION_UM:g} um, confirmed at {CONFIRM_BELOW:g} and "
+            f"{CONFIRM_ABOVE:g} times the bracket's ends")
 
 
 class KeeperError(Exception):
@@ -193,14 +194,15 @@ class CornerResult:
                 if not on_rail(z, level, vdd)]
 
 
-def probes_run(corner):
-    return corner in LIMIT_CORNERS
+def probes_run(cfg):
+    return cfg.corner.name in config.roles(cfg.root).flip
 
 
 def _drive(cell, cfg, send):
     """Bisect every keeper device at one corner; send(text, expects) gives records."""
     gate = cell.gate
     corner, vdd = cfg.corner.name, cfg.corner.vdd
+    holding = corner == config.roles(cfg.root).hold
     keepers_ = cells.keepers(cell)
     result = CornerResult(corner)
 
@@ -221,9 +223,9 @@ def _drive(cell, cfg, send):
             return flip_outcome(found[0], keeper, vdd, checks)
 
         try:
-            if corner == HOLD_CORNER:
+            if holding:
                 device.hold = hold_width(hold, keeper.minimum)
-            if probes_run(corner):
+            if probes_run(cfg):
                 device.limit = flip_limit(flip, keeper.minimum)
                 device.confirm = tuple(Confirmation(width, flips, flip(width, "confirm"))
                                        for width, flips in
@@ -234,7 +236,7 @@ def _drive(cell, cfg, send):
         result.probes += device.probes
 
     # every held state at the committed widths
-    if corner == HOLD_CORNER and gate.hysteresis:
+    if holding and gate.hysteresis:
         committed = {k.param: k.width for k in keepers_}
         for level in (0, 1):
             if gate.kept_states(level):
@@ -323,15 +325,16 @@ def round_up(width):
     return math.ceil(round(width / RESOLUTION_UM, 6)) * RESOLUTION_UM
 
 
-def combine(cell, results):
-    """Chosen width of every keeper device from its results at the three corners."""
-    absent = [c for c in LIMIT_CORNERS if c not in results]
+def combine(cell, results, roles):
+    """Chosen width of every keeper device from its results at the flip corners."""
+    corners = roles.flip
+    absent = [c for c in corners if c not in results]
     if absent:
         raise KeyError(f"{cell.name}: no keeper result at {', '.join(absent)}")
     choices = []
     for index, keeper in enumerate(cells.keepers(cell)):
-        found = {c: results[c].devices[index] for c in LIMIT_CORNERS}
-        hold = found[HOLD_CORNER].hold
+        found = {c: results[c].devices[index] for c in corners}
+        hold = found[roles.hold].hold
         limits = {c: d.limit for c, d in found.items()}
         choice = Choice(keeper, hold, limits, confirms={c: d.confirm for c, d in found.items()})
         choices.append(choice)
@@ -345,9 +348,9 @@ def combine(cell, results):
             continue
         chosen = round(round_up(hold.width), 2)
         lows = {c: (limit.low if limit.low is not None else 0.0) for c, limit in limits.items()}
-        choice.binding = min(LIMIT_CORNERS, key=lambda c: (lows[c], LIMIT_CORNERS.index(c)))
+        choice.binding = min(corners, key=lambda c: (lows[c], corners.index(c)))
         choice.chosen = chosen
-        open_corners = [c for c in LIMIT_CORNERS
+        open_corners = [c for c in corners
                         if limits[c].high is not None and chosen > lows[c] + 1e-9]
         if open_corners:
             corner = open_corners[0]

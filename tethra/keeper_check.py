@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # keeper_check.py: keeper widths of a build over the three corners
 # ----------------------------------------------------------------------------
-from tethra import cells, keeper, pending
+from tethra import cells, config, keeper, pending
 
 SKIP_OPTION = "--skip-keeper-check"
 
@@ -9,8 +9,10 @@ SKIP_OPTION = "--skip-keeper-check"
 def lacking(built, configs, names, netlists, skip):
     """The keeper check of a sign-off build that lacks a keeper corner fails, or is skipped."""
     signing = {cfg.corner.name for cfg in configs if cfg.sign_off}
-    absent = [corner for corner in keeper.LIMIT_CORNERS if corner not in signing]
-    if not signing or not absent:
+    if not signing:
+        return
+    absent = [corner for corner in config.roles(configs[0].root).flip if corner not in signing]
+    if not absent:
         return
     for name in names:
         cell = cells.cell(name, netlists.get(name))
@@ -29,19 +31,22 @@ def combine(built, configs, netlists):
     # a sign-off configuration wins over another one at its corner
     by_corner = {cfg.corner.name: (cfg, built.results[cfg.name])
                  for cfg in sorted(configs, key=lambda cfg: cfg.sign_off) if cfg.tables}
-    if any(corner not in by_corner for corner in keeper.LIMIT_CORNERS):
+    if not configs:
+        return
+    roles = config.roles(configs[0].root)
+    if any(corner not in by_corner for corner in roles.flip):
         return
     names = {name for _, results in by_corner.values() for name in results}
     for name in sorted(names):
-        found = {c: by_corner[c][1].get(name) for c in keeper.LIMIT_CORNERS}
+        found = {c: by_corner[c][1].get(name) for c in roles.flip}
         if any(r is None or r.keeper is None or not r.keeper.devices for r in found.values()):
             continue
         cell = cells.cell(name, netlists.get(name))
-        choices = keeper.combine(cell, {c: r.keeper for c, r in found.items()})
+        choices = keeper.combine(cell, {c: r.keeper for c, r in found.items()}, roles)
         built.keepers[name] = choices
         rows = [(pending.keeper_key(name, c.keeper.param), f"measured miss: {c.miss}")
                 for c in choices if c.miss]
-        if all(by_corner[c][0].sign_off for c in keeper.LIMIT_CORNERS):
+        if all(by_corner[c][0].sign_off for c in roles.flip):
             failed = [(c, f"bisection gives {c.chosen:.2f} um, the netlist "
                            f"{c.keeper.width:.2f} um; run tethra keeper {name} --write")
                       for c in keeper.mismatches(choices)]

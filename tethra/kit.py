@@ -1,16 +1,20 @@
 # ----------------------------------------------------------------------------
-# kit.py: kit Liberty header, thresholds and units
+# kit.py: kit record, Liberty header and model bins
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
+import functools
 import math
 import os
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
+
+from tethra import config
 
 # ----------------------------------------------------------------------------
 # Header attributes
@@ -34,6 +38,7 @@ UNITS = (
     "pulling_resistance_unit",
 )
 CAPACITIVE_UNIT  = "capacitive_load_unit"
+RECORD_UNITS     = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit")
 CAPACITIVE_NAMES = ("ff", "pf")
 
 PCT_MIN    = 0.0
@@ -52,13 +57,291 @@ class KitError(Exception):
 
 
 # ----------------------------------------------------------------------------
+# Kit record
+# ----------------------------------------------------------------------------
+RECORDS     = config.ROOT / "configs" / "kits"
+DEFAULT_KIT = "sky130"
+POLARITIES  = ("n", "p")
+LOADINGS    = ("lib",)
+SIZE_UNITS  = {"um": 1.0, "m": 1e6}
+SUPPLY_ROLES = ("power", "ground", "nwell", "pwell")
+
+
+@dataclass(frozen=True)
+class Device:
+    model:      str
+    polarity:   str
+    min_width:  float    # um
+    min_length: float    # um
+
+    @property
+    def kind(self):
+        return "PMOS" if self.polarity == "p" else "NMOS"
+
+
+@dataclass(frozen=True)
+class Witness:
+    model:  str
+    width:  float        # um
+    length: float        # um
+
+
+@dataclass(frozen=True)
+class Kit:
+    name:            str
+    pdk:             str
+    model_library:   str
+    sections:        tuple
+    loading:         str
+    bins:            str
+    size_unit:       str
+    vector_text:     str
+    devices:         dict
+    witness:         dict
+    supplies:        dict
+    library:         str
+    prefix:          str
+    spice:           str
+    lef:             str
+    bench:           tuple
+    liberty_file:    str
+    liberty_corners: tuple
+    header_corner:   str
+    voltage_map:     bool
+    units:           dict
+    source:          Path
+
+    # paths inside the PDK
+    def path(self, relative):
+        root = config.pdk_root()
+        if not (root / self.pdk).is_dir():
+            raise KitError(f"PDK_ROOT {root} holds no {self.pdk}")
+        return root / self.pdk / relative
+
+    def model_path(self):
+        path = self.path(self.model_library)
+        if not path.is_file():
+            raise KitError(f"PDK_ROOT {config.pdk_root()}: {self.pdk} has no "
+                           f"{self.model_library}")
+        return path
+
+    def spice_path(self):
+        return self._file(self.spice, "cell SPICE")
+
+    def lef_path(self):
+        return self._file(self.lef, "LEF")
+
+    def header(self):
+        """Thresholds, derate and units of the kit's header Liberty."""
+        return read_header(self.liberty_path(), self.units)
+
+    def liberty_path(self, corner=None):
+        return kit_liberty(self.pdk, self.library, corner or self.header_corner)
+
+    def _file(self, relative, label):
+        path = self.path(relative)
+        if not path.is_file():
+            raise KitError(f"{self.name} kit: {label} {path} not found")
+        return path
+
+    # devices
+    def device(self, model):
+        try:
+            return self.devices[model]
+        except KeyError:
+            raise KitError(f"{self.name} kit has no device {model} (devices: "
+                           f"{', '.join(self.devices)})") from None
+
+    def size_um(self, value):
+        """A netlist size in the kit's unit, in um."""
+        return value * SIZE_UNITS[self.size_unit]
+
+    def size_text(self, value_um):
+        """A size in um as a netlist in the kit's unit writes it."""
+        value = value_um / SIZE_UNITS[self.size_unit]
+        return f"{value:.2f}" if self.size_unit == "um" else f"{value:g}"
+
+    def vector(self, path, model):
+        """ngspice vector of a device's width, for an echo."""
+        return self.vector_text.format(path=path, model=model)
+
+    # cells
+    def is_cell(self, name):
+        return isinstance(name, str) and name.startswith(self.prefix)
+
+    def area(self, cell):
+        """Width times height of the cell's LEF macro in um2."""
+        path, inside, size = self.lef_path(), False, None
+        for line in path.read_text(errors="replace").splitlines():
+            words = line.split()
+            if words[:2] == ["MACRO", cell]:
+                inside = True
+            elif inside and words[:1] == ["SIZE"] and len(words) >= 4:
+                size = float(words[1]) * float(words[3])
+                break
+            elif inside and words[:2] == ["END", cell]:
+                break
+        if size is None:
+            raise KitError(f"{path}: no SIZE for macro {cell}")
+        return size
+
+
+def _field(table, key, label, kind):
+    if not isinstance(table, dict) or key not in table:
+        raise KitError(f"missing {label}{key}")
+    value = table[key]
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise KitError(f"{label}{key} is not a positive number ({value!r})")
+        return float(value)
+    if kind is list:
+        if not isinstance(value, list) or not value or \
+                not all(isinstance(v, str) and v for v in value):
+            raise KitError(f"{label}{key} is not a list of names ({value!r})")
+        return tuple(value)
+    if not isinstance(value, kind) or (kind is str and not value):
+        raise KitError(f"{label}{key} is not a {kind.__name__} ({value!r})")
+    return value
+
+
+def _size(table, key, label):
+    """A size with its unit, in um."""
+    found = _field(table, key, label, dict)
+    value = _field(found, "value", f"{label}{key}.", float)
+    unit = _field(found, "unit", f"{label}{key}.", str)
+    if unit not in SIZE_UNITS:
+        raise KitError(f"{label}{key}.unit {unit!r} is not {' or '.join(SIZE_UNITS)}")
+    return value * SIZE_UNITS[unit]
+
+
+def _record(data):
+    models, cells_, liberty = (_field(data, key, "", dict) for key in ("models", "cells", "liberty"))
+
+    # devices
+    entries = data.get("device")
+    if not isinstance(entries, list) or not entries:
+        raise KitError("missing device")
+    devices = {}
+    for number, entry in enumerate(entries):
+        label = f"device[{number}]."
+        model = _field(entry, "model", label, str)
+        polarity = _field(entry, "polarity", label, str)
+        if polarity not in POLARITIES:
+            raise KitError(f"{label}polarity {polarity!r} is not n or p")
+        if model in devices:
+            raise KitError(f"{label}model {model} given twice")
+        devices[model] = Device(model, polarity, _size(entry, "min_width", label),
+                                _size(entry, "min_length", label))
+
+    # witness and supplies
+    witness_table = _field(data, "witness", "", dict)
+    witness = {}
+    for polarity in POLARITIES:
+        entry = _field(witness_table, polarity, "witness.", dict)
+        label = f"witness.{polarity}."
+        model = _field(entry, "model", label, str)
+        if model not in devices or devices[model].polarity != polarity:
+            raise KitError(f"{label}model {model} is no {polarity} device of the record")
+        witness[polarity] = Witness(model, _size(entry, "width", label),
+                                    _size(entry, "length", label))
+    supply_table = _field(data, "supplies", "", dict)
+    supplies = {role: _field(supply_table, role, "supplies.", str) for role in SUPPLY_ROLES}
+
+    # models
+    loading = _field(models, "loading", "models.", str)
+    if loading not in LOADINGS:
+        raise KitError(f"models.loading {loading!r} is not {' or '.join(LOADINGS)}")
+    size_unit = _field(models, "size_unit", "models.", str)
+    if size_unit not in SIZE_UNITS:
+        raise KitError(f"models.size_unit {size_unit!r} is not {' or '.join(SIZE_UNITS)}")
+    vector = _field(models, "vector", "models.", str)
+    if "{path}" not in vector or "{model}" not in vector:
+        raise KitError(f"models.vector {vector!r} must hold {{path}} and {{model}}")
+
+    # cells and Liberty
+    prefix = _field(cells_, "prefix", "cells.", str)
+    bench = _field(cells_, "bench", "cells.", list)
+    for name in bench:
+        if not name.startswith(prefix):
+            raise KitError(f"cells.bench names {name}, which lacks the prefix {prefix}")
+    corners = _field(liberty, "corners", "liberty.", list)
+    header = _field(liberty, "header", "liberty.", str)
+    if header not in corners:
+        raise KitError(f"liberty.header {header} is not one of liberty.corners")
+    unit_table = _field(liberty, "units", "liberty.", dict)
+    units = {name: _field(unit_table, name, "liberty.units.", str) for name in RECORD_UNITS}
+    if CAPACITIVE_UNIT not in unit_table:
+        raise KitError(f"missing liberty.units.{CAPACITIVE_UNIT}")
+    capacitive = unit_table[CAPACITIVE_UNIT]
+    if not isinstance(capacitive, list) or len(capacitive) != 2 or isinstance(capacitive[0], bool) or \
+            not isinstance(capacitive[0], (int, float)) or not isinstance(capacitive[1], str):
+        raise KitError(f"liberty.units.{CAPACITIVE_UNIT} is not [scale, unit] ({capacitive!r})")
+    units[CAPACITIVE_UNIT] = (float(capacitive[0]), capacitive[1])
+
+    return dict(
+        name=_field(data, "name", "", str), pdk=_field(data, "pdk", "", str),
+        model_library=_field(models, "library", "models.", str),
+        sections=_field(models, "sections", "models.", list), loading=loading,
+        bins=_field(models, "bins", "models.", str), size_unit=size_unit, vector_text=vector,
+        devices=devices, witness=witness, supplies=supplies,
+        library=_field(cells_, "library", "cells.", str), prefix=prefix,
+        spice=_field(cells_, "spice", "cells.", str), lef=_field(cells_, "lef", "cells.", str),
+        bench=bench, liberty_file=_field(liberty, "file", "liberty.", str),
+        liberty_corners=corners, header_corner=header,
+        voltage_map=_field(liberty, "voltage_map", "liberty.", bool), units=units)
+
+
+def load(name=DEFAULT_KIT, folder=RECORDS):
+    """The kit record NAME.toml in folder (configs/kits)."""
+    if not isinstance(name, str) or not config.NAME.fullmatch(name):
+        raise KitError(f"kit name {name!r} may hold only letters, digits and _ . -")
+    path = Path(folder) / f"{name}.toml"
+    label = f"configs/kits/{path.name}" if Path(folder) == RECORDS else str(path)
+    if not path.is_file():
+        known = sorted(p.stem for p in Path(folder).glob("*.toml"))
+        raise KitError(f"no kit record {name!r} ({label} not found; records: "
+                       f"{', '.join(known) or 'none'})")
+    try:
+        data = tomllib.loads(path.read_text())
+        fields = _record(data)
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"{label}: {error}") from None
+    except KitError as error:
+        raise KitError(f"{label}: {error}") from None
+    if fields["name"] != name:
+        raise KitError(f"{label}: name {fields['name']!r} differs from the file's name {name!r}")
+    return Kit(**fields, source=path)
+
+
+@functools.cache
+def record(name=DEFAULT_KIT):
+    """The project's kit record by name, read once."""
+    return load(name)
+
+
+def kit_of(cell_name):
+    """The kit record whose cell prefix the name carries, or None for an own cell."""
+    for path in sorted(RECORDS.glob("*.toml")):
+        found = record(path.stem)
+        if found.is_cell(cell_name):
+            return found
+    return None
+
+
+# ----------------------------------------------------------------------------
 # Kit location
 # ----------------------------------------------------------------------------
-def kit_liberty(kit: str = "sky130A",
-                library: str = "sky130_fd_sc_hd",
-                corner: str = "tt_025C_1v80",
+def kit_liberty(kit: str | None = None,
+                library: str | None = None,
+                corner: str | None = None,
                 pdk_root: str | os.PathLike | None = None) -> Path:
-    """Path of the kit Liberty for one library and corner."""
+    """Path of the kit Liberty for one library and corner (default: the
+    project's kit record and its header corner)."""
+    if kit is None or library is None or corner is None:
+        own = record()
+        kit, library = kit or own.pdk, library or own.library
+        corner = corner or own.header_corner
     label = "PDK root"
     if pdk_root is None:
         label, pdk_root = "PDK_ROOT", os.environ.get("PDK_ROOT")
@@ -216,8 +499,9 @@ class KitHeader:
         return lines
 
 
-def read_header(path: str | os.PathLike) -> KitHeader:
-    """Thresholds, slew derate and units from a kit Liberty header."""
+def read_header(path: str | os.PathLike, units: dict | None = None) -> KitHeader:
+    """Thresholds, slew derate and units from a kit Liberty header; the units
+    must equal a kit record's where it gives them."""
     path = Path(path)
     text = _header_text(path)
 
@@ -257,6 +541,13 @@ def read_header(path: str | os.PathLike) -> KitHeader:
         raise KitError(f"{path}: {DERATE} is {fields[DERATE]}, outside "
                        f"0 (excluded) to {DERATE_MAX:g}")
 
+    for name, unit in (units or {}).items():
+        found = fields[name]
+        same = (found[0], found[1].lower()) == (unit[0], unit[1].lower()) \
+            if name == CAPACITIVE_UNIT else found == unit
+        if not same:
+            raise KitError(f"{path}: {name} is {found}, the kit record gives {unit}")
+
     return KitHeader(**fields, source=path)
 
 
@@ -265,7 +556,6 @@ def read_header(path: str | os.PathLike) -> KitHeader:
 # ----------------------------------------------------------------------------
 # The sky130 devices are subcircuits around one binned BSIM4 model each, and
 # ngspice picks the bin with min <= value < max on both length and width.
-FET_MODELS   = "continuous/models_fet.spice"
 BIN_LIMITS   = ("lmin", "lmax", "wmin", "wmax")
 SUBCKT_RE    = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 MODEL_RE     = re.compile(r"^\.model\s+(\S+)\.(\d+)\s+\w+", re.IGNORECASE)
@@ -300,8 +590,7 @@ _bins: dict = {}
 def model_bins(device, path=None):
     """Bins of the BSIM4 model inside the device subcircuit `device`."""
     if path is None:
-        from tethra import config
-        path = config.model_library().parent / FET_MODELS
+        path = record().path(record().bins)
     path = Path(path)
     if (path, device) in _bins:
         return _bins[(path, device)]

@@ -26,6 +26,8 @@ class CellView:
     timings:         list
     slews_ns:        tuple
     loads_pf:        tuple
+    supplies:        dict = field(default_factory=dict)   # role -> pin name
+    pg_pins:         bool = True                          # voltage_map and pg_pin groups
     run:             str = "tethra build"
 
 
@@ -55,7 +57,9 @@ def statetable(gate):
 def function(gate):
     """Boolean function text of a combinational gate."""
     if not gate.is_threshold:
-        return "!A"
+        if len(gate.inputs) == 1:
+            return f"!{gate.inputs[0]}"
+        return f"!({' | '.join(gate.inputs)})"
     if gate.hysteresis:
         raise ValueError(f"cell {gate.name!r} holds state, use statetable()")
 
@@ -114,5 +118,5 @@ def render(view, header_lines):
         function=None if gate.hysteresis else function(gate),
         pins=[{"name": pin, **view.pins[pin]} for pin in gate.inputs],
         max_capacitance=view.loads_pf[-1], max_transition=view.slews_ns[-1],
-        timings=timings,
+        timings=timings, supply=view.supplies, pg_pins=view.pg_pins,
     )

@@ -6,14 +6,17 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-MODELS    = ("sky130_fd_pr__nfet_01v8",
-             "sky130_fd_pr__pfet_01v8",
-             "sky130_fd_pr__pfet_01v8_hvt")
+from tethra import kit
+
 TERMINALS = 4
 SIZES     = ("w", "l")
 
 NAME      = re.compile(r"[A-Za-z_]\w*", re.ASCII)
 NUMBER    = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?", re.ASCII)
+SIZE      = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?",
+                       re.ASCII | re.IGNORECASE)
+SUFFIXES  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+             "p": 1e-12, "f": 1e-15}
 ASSIGN    = re.compile(r"\s*(\w+)\s*=\s*(\{[^{}]*\}|[^\s{}=]+)", re.ASCII)
 FIRST_KEY = re.compile(r"\s\w+\s*=", re.ASCII)
 
@@ -48,9 +51,10 @@ def _value(text, params, owner):
         if name.lower() not in params:
             raise _LineError(f"{owner} uses undefined parameter {name}")
         return params[name.lower()]
-    if not NUMBER.fullmatch(text):
+    match = SIZE.fullmatch(text)
+    if not match:
         raise _LineError(f"{owner} has unreadable size {text!r}")
-    value = float(text)
+    value = float(match[1]) * (SUFFIXES[match[2].lower()] if match[2] else 1.0)
     if not math.isfinite(value):
         raise _LineError(f"{owner} has unreadable size {text!r}")
     return value
@@ -81,7 +85,7 @@ def _param(text, params):
         params[name] = _value(value, params, f".param {name}")
 
 
-def _device(text, params, names):
+def _device(text, params, names, record):
     split = FIRST_KEY.search(text)
     head  = text[:split.start()] if split else text
     words = head.split()
@@ -91,9 +95,11 @@ def _device(text, params, names):
 
     # model and terminals
     model, nodes = words[-1].lower(), words[1:-1]
-    if model not in MODELS:
+    models = [m.lower() for m in record.devices]
+    if model not in models:
         raise _LineError(f"device {name} has model {words[-1]}, which is not one "
-                         f"of the library's devices ({', '.join(MODELS)})")
+                         f"of the library's devices ({', '.join(record.devices)})")
+    model = list(record.devices)[models.index(model)]
     if len(nodes) != TERMINALS:
         raise _LineError(f"device {name} has {len(nodes)} nodes, its model "
                          f"takes {TERMINALS}")
@@ -113,7 +119,8 @@ def _device(text, params, names):
         sizes[key] = value
     if set(sizes) != set(SIZES):
         raise _LineError(f"device {name} lacks w or l")
-    width, length = (_value(sizes[key], params, f"device {name} {key}") for key in SIZES)
+    width, length = (record.size_um(_value(sizes[key], params, f"device {name} {key}"))
+                     for key in SIZES)
     for key, size in zip(SIZES, (width, length)):
         if size <= 0:
             raise _LineError(f"device {name} {key}={sizes[key]} is not positive")
@@ -137,8 +144,10 @@ def _continuation(lines, number):
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
-def devices(path, cell):
-    """Devices of .subckt cell, with .param defaults resolved (sizes in um)."""
+def devices(path, cell, record=None):
+    """Devices of .subckt cell, with .param defaults resolved (sizes in um); the
+    kit record names the devices and the netlist's size unit."""
+    record = record or kit.record()
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{cell}: netlist {path} not found")
@@ -191,9 +200,9 @@ def devices(path, cell):
                 raise _LineError(f"card {words[0]} is not read inside .subckt {cell}")
             elif not keyword.startswith("x"):
                 raise _LineError(f"element {words[0]} is not read, only X devices "
-                                 "of sky130_fd_pr")
+                                 "of the kit")
             else:
-                found.append(_device(text, params, names))
+                found.append(_device(text, params, names, record))
         except _LineError as error:
             raise fail(number, str(error)) from None
 
@@ -255,6 +264,6 @@ def write_params(path, cell, values):
     devices(path, cell)
 
 
-def area(path, cell):
+def area(path, cell, record=None):
     """Sum of W x L in um2, the area stand-in until layouts exist."""
-    return sum(d.width * d.length for d in devices(path, cell))
+    return sum(d.width * d.length for d in devices(path, cell, record))

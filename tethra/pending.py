@@ -12,7 +12,6 @@ MARK         = "# measured misses and run failures, rewritten by tethra build (t
 # misses cannot be pending, and the project's held-out and path checks.
 SIGNOFF_GATES = (f"{SIGNOFF_NAME}:reference", f"{SIGNOFF_NAME}:arcs")
 OWN_GATES     = ("effort:held-out", "paths:timed")
-KIT_PREFIX    = "sky130_fd_sc_hd__"
 CORNER_RE     = re.compile(r"(tt|ss|ff|sf|fs)_n?\d+C_\dv\d+")
 FIGURE_RE     = re.compile(r"\d(?:\.\d+)?(?:e[-+]?\d+)?\s*(?:%|(?:ps|ns|fF|pF|um|mV|V|uA)\b)")
 
@@ -101,11 +100,14 @@ def _named(key):
     return None
 
 
-def faults(text, kit_corners):
+def faults(text, kit_corners, kit_prefixes):
     """Rows of a pending list that CI refuses, judged by their keys: a row that stands
     for an accuracy gate itself, a named row without a measured figure, a row that
-    leaves a kit cell out where the kit ships tables (kit_corners), and a row of no
-    known form. Each fault is 'line N: KEY: reason'."""
+    leaves a kit cell (a name with one of kit_prefixes) out where the kit ships
+    tables (kit_corners), and a row of no known form. Each fault is
+    'line N: KEY: reason'."""
+    if not kit_prefixes:
+        raise ValueError("no kit cell prefix given, so no kit cell could be told apart")
     found = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
@@ -137,7 +139,7 @@ def faults(text, kit_corners):
             continue
         cell, corner = named
         if not key.startswith("config:") and corner in kit_corners and \
-                (cell is None or cell.startswith(KIT_PREFIX)):
+                (cell is None or cell.startswith(tuple(kit_prefixes))):
             fault(f"leaves a kit cell out at {corner}, where the kit ships tables")
         elif not FIGURE_RE.search(reason):
             fault("names a cell, arc or corner without its measured error")

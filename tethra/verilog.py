@@ -9,8 +9,12 @@ def _set_condition(gate):
     return f"({' + '.join(terms)}) >= {gate.threshold}"
 
 
-def render(gate, corner_name, paths):
-    """paths: list of dicts pin, rise, fall (ns) taken from the cell's own tables."""
+SUPPLY_ORDER = ("power", "ground", "nwell", "pwell")
+
+
+def render(gate, corner_name, paths, supplies):
+    """paths: list of dicts pin, rise, fall (ns) taken from the cell's own tables;
+    supplies: the kit's supply pin of each role."""
     return templates.render(
         "verilog/cell.v.j2",
         cell=gate.name, corner=corner_name, ports=list(gate.inputs) + [gate.output],
@@ -19,4 +23,5 @@ def render(gate, corner_name, paths):
         null_condition=" & ".join(f"!{pin}" for pin in gate.inputs) if gate.hysteresis else "",
         function=None if gate.hysteresis else liberty.function(gate),
         paths=[{"pin": p["pin"], "rise": f"{p['rise']:.3f}", "fall": f"{p['fall']:.3f}"} for p in paths],
+        supplies=[supplies[role] for role in SUPPLY_ORDER],
     )

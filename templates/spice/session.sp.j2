@@ -35,9 +35,9 @@ CL out 0 {{ first_load }}
 
 * corner witness
 VWN wit_n 0 {{ vdd }}
-XWN wit_n wit_n 0 0 sky130_fd_pr__nfet_01v8     w=1.00 l=0.15
+XWN wit_n wit_n 0 0 {{ witness.n.model }} w={{ witness.n.w }} l={{ witness.n.l }}
 VWP wit_p 0 {{ vdd }}
-XWP 0 0 wit_p wit_p sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+XWP 0 0 wit_p wit_p {{ witness.p.model }} w={{ witness.p.w }} l={{ witness.p.l }}
 
 {% from "spice/points.sp.j2" import measure %}
 .control

@@ -5,6 +5,7 @@ name     = "tiny"
 corner   = "tt_025C_1v80"
 options  = ""
 sign_off = true
+roles    = ["keeper-flip", "verilog"]
 
 [grid]
 slews_ns = [0.0192, 0.136]

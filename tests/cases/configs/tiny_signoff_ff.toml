@@ -5,6 +5,7 @@ name     = "tiny_signoff_ff"
 corner   = "ff_n40C_1v95"
 options  = ""
 sign_off = true
+roles    = ["keeper-flip"]
 
 [grid]
 slews_ns = [0.0192, 0.136]

@@ -14,6 +14,8 @@ The cells characterised at this configuration, their sweep verdicts and corner w
 | th23 | fs_n40C_1v95 | no | 0 of 46 | 574.5 | 185.1 | - |
 | th33 | fs_n40C_1v95 | no | 0 of 54 | 574.5 | 185.1 | - |
 | th34w2 | fs_n40C_1v95 | no | 0 of 133 | 574.5 | 185.1 | - |
+| sky130_fd_sc_hd__inv_2 | fs_n40C_1v95 | no | 0 of 2 | 574.5 | 185.1 | - |
+| sky130_fd_sc_hd__nor2_1 | fs_n40C_1v95 | no | 0 of 8 | 574.5 | 185.1 | - |
 
 ## 2 Pin capacitance
 
@@ -34,6 +36,8 @@ Values added to the thesis grid by cell-centre refinement are listed below.
 | th23 | none | none |
 | th33 | none | none |
 | th34w2 | none | none |
+| sky130_fd_sc_hd__inv_2 | none | none |
+| sky130_fd_sc_hd__nor2_1 | none | none |
 
 ## 4 Side states
 

@@ -14,6 +14,8 @@ The cells characterised at this configuration, their sweep verdicts and corner w
 | th23 | fs_125C_1v60 | no | 0 of 46 | 291.6 | 130.1 | - |
 | th33 | fs_125C_1v60 | no | 0 of 54 | 291.6 | 130.1 | - |
 | th34w2 | fs_125C_1v60 | no | 0 of 133 | 291.6 | 130.1 | - |
+| sky130_fd_sc_hd__inv_2 | fs_125C_1v60 | no | 0 of 2 | 291.6 | 130.1 | - |
+| sky130_fd_sc_hd__nor2_1 | fs_125C_1v60 | no | 0 of 8 | 291.6 | 130.1 | - |
 
 ## 2 Pin capacitance
 
@@ -34,6 +36,8 @@ Values added to the thesis grid by cell-centre refinement are listed below.
 | th23 | none | none |
 | th33 | none | none |
 | th34w2 | none | none |
+| sky130_fd_sc_hd__inv_2 | none | none |
+| sky130_fd_sc_hd__nor2_1 | none | none |
 
 ## 4 Side states
 

@@ -14,6 +14,8 @@ The cells characterised at this configuration, their sweep verdicts and corner w
 | th23 | sf_125C_1v60 | no | 0 of 46 | 356.6 | 94.3 | - |
 | th33 | sf_125C_1v60 | no | 0 of 54 | 356.6 | 94.3 | - |
 | th34w2 | sf_125C_1v60 | no | 0 of 133 | 356.6 | 94.3 | - |
+| sky130_fd_sc_hd__inv_2 | sf_125C_1v60 | no | 0 of 2 | 356.6 | 94.3 | - |
+| sky130_fd_sc_hd__nor2_1 | sf_125C_1v60 | no | 0 of 8 | 356.6 | 94.3 | - |
 
 ## 2 Pin capacitance
 
@@ -34,6 +36,8 @@ Values added to the thesis grid by cell-centre refinement are listed below.
 | th23 | none | none |
 | th33 | none | none |
 | th34w2 | none | none |
+| sky130_fd_sc_hd__inv_2 | none | none |
+| sky130_fd_sc_hd__nor2_1 | none | none |
 
 ## 4 Side states
 

@@ -14,6 +14,8 @@ The cells characterised at this configuration, their sweep verdicts and corner w
 | th23 | ff_n40C_1v95 | yes | 0 of 46 | 700.6 | 164.0 | 0 |
 | th33 | ff_n40C_1v95 | yes | 0 of 54 | 700.6 | 164.0 | 0 |
 | th34w2 | ff_n40C_1v95 | yes | 0 of 133 | 700.6 | 164.0 | 0 |
+| sky130_fd_sc_hd__inv_2 | ff_n40C_1v95 | yes | 0 of 2 | 700.6 | 164.0 | 2 |
+| sky130_fd_sc_hd__nor2_1 | ff_n40C_1v95 | yes | 0 of 8 | 700.6 | 164.0 | 1 |
 
 ## 2 Pin capacitance
 
@@ -36,6 +38,9 @@ Pin capacitance is the integrated input-source charge over VDD, in fF.
 | th34w2 | B | 6.889 | 6.705 | 6.797 |
 | th34w2 | C | 7.074 | 6.253 | 6.664 |
 | th34w2 | D | 6.695 | 6.408 | 6.552 |
+| sky130_fd_sc_hd__inv_2 | A | 4.204 | 4.205 | 4.204 |
+| sky130_fd_sc_hd__nor2_1 | A | 2.071 | 2.072 | 2.072 |
+| sky130_fd_sc_hd__nor2_1 | B | 2.102 | 2.102 | 2.102 |
 
 ## 3 Table axes
 
@@ -49,6 +54,8 @@ Values added to the thesis grid by cell-centre refinement are listed below.
 | th23 | none | none |
 | th33 | none | none |
 | th34w2 | none | none |
+| sky130_fd_sc_hd__inv_2 | 0.3805, 0.1985, 0.10335 | 11.785 |
+| sky130_fd_sc_hd__nor2_1 | 0.3805, 0.1985, 0.10335 | none |
 
 ## 4 Side states
 
@@ -86,6 +93,12 @@ The side states that ran over each arc's grid are listed below. Every side state
 | th34w2 | C fall | A0B0D0 | 1 | 0 | one side state |
 | th34w2 | D rise | A0B1C1, A1B0C0 | 2 | 0 | the slowest state changes (A0B1C1 at 0.01 ns 1.4 fF, A0B1C1 at 0.01 ns 50 fF, A1B0C0 at 0.5 ns 1.4 fF, A1B0C0 at 0.5 ns 50 fF, A1B0C0 at 0.0707 ns 8.37 fF), so every state runs |
 | th34w2 | D fall | A0B0C0 | 1 | 0 | one side state |
+| sky130_fd_sc_hd__inv_2 | A rise | none | 1 | 0 | one side state |
+| sky130_fd_sc_hd__inv_2 | A fall | none | 1 | 0 | one side state |
+| sky130_fd_sc_hd__nor2_1 | A rise | B0 | 1 | 0 | one side state |
+| sky130_fd_sc_hd__nor2_1 | A fall | B0 | 1 | 0 | one side state |
+| sky130_fd_sc_hd__nor2_1 | B rise | A0 | 1 | 0 | one side state |
+| sky130_fd_sc_hd__nor2_1 | B fall | A0 | 1 | 0 | one side state |
 
 ## 5 Misses and failures
 

@@ -14,6 +14,8 @@ The cells characterised at this configuration, their sweep verdicts and corner w
 | th23 | ss_125C_1v60 | yes | 0 of 46 | 272.1 | 88.9 | 0 |
 | th33 | ss_125C_1v60 | yes | 0 of 54 | 272.1 | 88.9 | 0 |
 | th34w2 | ss_125C_1v60 | yes | 0 of 133 | 272.1 | 88.9 | 0 |
+| sky130_fd_sc_hd__inv_2 | ss_125C_1v60 | yes | 0 of 2 | 272.1 | 88.9 | 1 |
+| sky130_fd_sc_hd__nor2_1 | ss_125C_1v60 | yes | 0 of 8 | 272.1 | 88.9 | 0 |
 
 ## 2 Pin capacitance
 
@@ -36,6 +38,9 @@ Pin capacitance is the integrated input-source charge over VDD, in fF.
 | th34w2 | B | 6.598 | 6.478 | 6.538 |
 | th34w2 | C | 6.759 | 6.038 | 6.398 |
 | th34w2 | D | 6.395 | 6.175 | 6.285 |
+| sky130_fd_sc_hd__inv_2 | A | 4.070 | 4.069 | 4.070 |
+| sky130_fd_sc_hd__nor2_1 | A | 2.006 | 2.008 | 2.007 |
+| sky130_fd_sc_hd__nor2_1 | B | 2.034 | 2.034 | 2.034 |
 
 ## 3 Table axes
 
@@ -49,6 +54,8 @@ Values added to the thesis grid by cell-centre refinement are listed below.
 | th23 | none | none |
 | th33 | none | none |
 | th34w2 | none | none |
+| sky130_fd_sc_hd__inv_2 | 0.3805 | none |
+| sky130_fd_sc_hd__nor2_1 | none | none |
 
 ## 4 Side states
 
@@ -86,6 +93,12 @@ The side states that ran over each arc's grid are listed below. Every side state
 | th34w2 | C fall | A0B0D0 | 1 | 0 | one side state |
 | th34w2 | D rise | A0B1C1, A1B0C0 | 2 | 0 | the slowest state changes (A0B1C1 at 0.01 ns 1.4 fF, A0B1C1 at 0.01 ns 50 fF, A1B0C0 at 0.5 ns 1.4 fF, A1B0C0 at 0.5 ns 50 fF, A0B1C1 at 0.0707 ns 8.37 fF), so every state runs |
 | th34w2 | D fall | A0B0C0 | 1 | 0 | one side state |
+| sky130_fd_sc_hd__inv_2 | A rise | none | 1 | 0 | one side state |
+| sky130_fd_sc_hd__inv_2 | A fall | none | 1 | 0 | one side state |
+| sky130_fd_sc_hd__nor2_1 | A rise | B0 | 1 | 0 | one side state |
+| sky130_fd_sc_hd__nor2_1 | A fall | B0 | 1 | 0 | one side state |
+| sky130_fd_sc_hd__nor2_1 | B rise | A0 | 1 | 0 | one side state |
+| sky130_fd_sc_hd__nor2_1 | B fall | A0 | 1 | 0 | one side state |
 
 ## 5 Misses and failures
 
