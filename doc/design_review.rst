@@ -8,8 +8,8 @@ the review of what release step 1 landed (RR), of the review of the plan's
 changes after release step 1 (CR), of the faults found while the RR
 repairs were built (RF), of the review of the keeper plan (KR), of the
 session-cost findings of the review after release step 2 (PS), of the
-review of the forced start (FS) and of the review of release steps 2a and 2b
-(RV). In this table "the method" is the Tethra
+review of the forced start (FS), of the review of release steps 2a and 2b
+(RV) and of the faults found while the kit cells were built (KC). In this table "the method" is the Tethra
 characterisation method and "the results page" is Tethra results.
 Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. A row whose part comes in a later release
@@ -1130,3 +1130,78 @@ passes on the old code too.
      - tests/test_pending.py::test_row_of_a_gate_itself_fails,
        ::test_named_row_with_its_error_passes (the held-out arc row among
        them), ::test_named_row_without_its_error_fails.
+
+12 Kit cells of release step 3
+------------------------------
+
+Release step 3 passes the kit's sky130_fd_sc_hd__inv_2 and
+sky130_fd_sc_hd__nor2_1 through the bench and moves the kit's facts into one
+record. Row SR-4 of the review of the plan after release step 2 rejected the
+extracted netlist for them, and rows KC-1 to KC-4 are faults found while the
+step was built. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - SR-4
+     - Kit cells on the extracted netlist fail the kit median at
+       ff_n40C_1v95. Over the 588 entries of the project's 7 x 7 grid for
+       inv_2 and nor2_1, the capacitance-only extraction gave 6.0 % at
+       tt_025C_1v80 but 23.7 % at ff_n40C_1v95 against 10 %, which cannot be
+       pending.
+     - serious
+     - The kit cells use the kit's plain SPICE with the 25 % bound, and the
+       extracted netlist's medians are a figure of bench/kit_extracted.py, from
+       which no Liberty is written (the method, section 11).
+     - signoff's reference check in ``signoff run signoff/tethra.toml -D
+       libdir=lib`` on the committed Liberty (6.74 % at tt_025C_1v80, 12.96 %
+       at ff_n40C_1v95, plain) and in CI on the sample; ``bench/kit_extracted.py
+       --jobs 3`` over the 7 x 7 grid gave 6.3 % and 22.6 % for the extracted
+       netlist beside 7.3 % and 12.2 % for the plain one (the results,
+       section 7).
+   * - KC-1
+     - (found while building) signoff's ``netlist`` key of [library] applies to
+       every cell it lists, so with the own cells' ``cells/{cell}.sp`` there a
+       kit cell would be looked for as cells/sky130_fd_sc_hd__inv_2.sp and not
+       taken from the kit's SPICE.
+     - serious
+     - Each own cell takes its netlist by a [[cell]] entry, and [library]
+       names none, so the kit cells are simulated from the kit's plain SPICE,
+       which signoff's reference check classes as plain.
+     - signoff's reference check reports ``tt_025C_1v80/plain`` and
+       ``ff_n40C_1v95/plain`` in the runs above.
+   * - KC-2
+     - (found while building) The corner roles are read from every
+       configuration in the configuration folder, and the test cases'
+       folder held two configurations that are wrong on purpose (an unknown
+       corner, an unknown option), so every build over that folder failed.
+     - minor
+     - The two cases moved to tests/cases/bad/configs, which only their own
+       tests read.
+     - tests/test_cli.py::test_unknown_corner, ::test_unknown_option;
+       tests/test_config.py::test_roles_that_do_not_close_fail.
+   * - KC-3
+     - (found while building) ``signoff extract`` empties its output folder
+       first, and its default is build/signoff/tethra, where the last sign-off
+       run's report and reference CSV files stand.
+     - minor
+     - bench/kit_extracted.py passes ``--out build/kit_extracted/extract``.
+     - ``bench/kit_extracted.py --jobs 3`` ran beside ``signoff run``, whose
+       reference CSV files the kit report then read.
+   * - KC-4
+     - (found while building) The first kit report's histogram spread its
+       bins over the whole range of errors, and the few entries where the
+       kit's fall delay nears zero at a slow input and a light load (inv_2
+       cell_fall at ff_n40C_1v95, +1414 %) pressed every other entry into two
+       bins.
+     - minor
+     - The histogram spans -60 to +60 % and counts the entries past that in
+       its end bins, and its legend gives their number. The report's table
+       keeps each arc's signed worst.
+     - reports/kit_reference_ff_n40C_1v95.png (23 delay entries past 60 %).

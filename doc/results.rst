@@ -1,9 +1,9 @@
 Tethra results
 ==============
 
-Tethra characterises the reference inverter (inv) and the threshold gates
-th12, th22, th23, th33 and th34w2 at tt_025C_1v80, ss_125C_1v60 and
-ff_n40C_1v95. Each cell runs in one ngspice session a corner that loads the
+Tethra characterises the reference inverter (inv), the threshold gates
+th12, th22, th23, th33 and th34w2 and the kit's sky130_fd_sc_hd__inv_2 and
+sky130_fd_sc_hd__nor2_1 at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95. Each cell runs in one ngspice session a corner that loads the
 models once and frees every transient's vectors after its point. A hysteresis
 gate starts each point from an operating point at a forcing vector and
 reaches the arc's start state one input a step (the method, section 4). The
@@ -17,60 +17,57 @@ machine on two cores (``taskset -c 0,1``) unless a table says otherwise.
 1 Run time
 ----------
 
-CI builds the sample of every cell but th23 at every corner (``make check
-SCOPE=sample``, judged by signoff/tethra-sample.toml), because CI's whole
-time must stay within 24 minutes alone on two cores. The run times of the
-continuous-integration runs of this step, the repairs of the second review
-of steps 2a and 2b, are listed in the table below, beside those of the repairs
-of the first review and of step 2c. They come from ``CI=true HOME=$(mktemp -d)
-/usr/bin/time -v taskset -c 0,1 bash .ci/run`` on clean clones of the commit
-"Review rows RV-9 to RV-16 and SR-5, ...", run twice one after the other alone
-on the machine, and of the commit "README cites the results by title", which
-changes only documents and signoff/pending, and of the commit "Third CI run
-of the second review's repairs in the results and pending", which changes
-only documents, signoff/pending and a test comment, and of the commit
-"Pending check: a number without a unit is no measured figure", which changes
-only tests after that, each run once alone, of the commit "Repairs from the review of steps 2a and 2b:
-...", alone on the machine, and for step 2c of the commit "Forced start from
-signoff's forcing vector, cleared plots after every point and probe, ..." on
-the machine of that step. The build is the no-cache build of build-check,
-which runs every sign-off and cross-check configuration of the five sample
-cells in one pool of two workers, longest session first. The signoff times
-are the seconds that signoff printed for its checks.
+CI builds the sample of every cell but th23, with the two kit cells, at every
+corner (``make check SCOPE=sample``, judged by signoff/tethra-sample.toml),
+because CI's whole time must stay within 24 minutes alone on two cores. The
+run time of the continuous-integration run of this step, the kit cells of
+release step 3, is listed in the table below, beside those of the repairs of
+the second and first reviews of steps 2a and 2b and of step 2c. It comes from
+``CI=true HOME=$(mktemp -d) /usr/bin/time -v taskset -c 0,1 bash .ci/run`` on
+a clean clone of the commit "Kit cells inv_2 and nor2_1 through the bench;
+kit record and corner roles; ...", alone on the machine. The second review's
+repairs were run five times, on clean clones of the commit "Review rows RV-9
+to RV-16 and SR-5, ..." (twice) and of three later commits that changed only
+documents, signoff/pending and tests. The build is the no-cache build of
+build-check, which runs every sign-off and cross-check configuration of the
+sample cells in one pool of two workers, longest session first. The signoff
+times are the seconds that signoff printed for its checks.
 
-============================================  =======================================  ==============  ============
-Step                                          This step, five runs                     First repairs   Step 2c
-============================================  =======================================  ==============  ============
-pytest                                        238.9, 246.3, 276.9, 262.1, 181.4 s      212.9 s (1058)  85.1 s (957)
-build-check, 35 sessions, two workers         1139.7, 1217.3, 1312.5, 1023.8, 924.4 s  1049.4 s        562.6 s
-signoff checks rebuilt, liberty, logic, arcs  66, 64, 56, 45, 41 s                     53 s            32 s
-signoff check faults (widened keeper)         81, 90, 85, 64, 53 s                     75 s            38 s
-venv, pip and the rest                        32, 27, 47, 30, 31 s                     28 s            15 s
-.ci/run, whole                                1558, 1645, 1778, 1425, 1231 s           1418 s          733 s
-============================================  =======================================  ==============  ============
+============================================  ==============  =======================================  ==============  ============
+Step                                          This step       Second repairs, five runs                First repairs   Step 2c
+============================================  ==============  =======================================  ==============  ============
+pytest                                        199.2 s (1387)  238.9, 246.3, 276.9, 262.1, 181.4 s      212.9 s (1058)  85.1 s (957)
+build-check, two workers                      1393.2 s (49)   1139.7, 1217.3, 1312.5, 1023.8, 924.4 s  1049.4 s (35)   562.6 s
+signoff checks other than faults              73 s            66, 64, 56, 45, 41 s                     53 s            32 s
+signoff check faults (widened keeper)         81 s            81, 90, 85, 64, 53 s                     75 s            38 s
+venv, pip and the rest                        15 s            32, 27, 47, 30, 31 s                     28 s            15 s
+.ci/run, whole                                1761 s          1558, 1645, 1778, 1425, 1231 s           1418 s          733 s
+============================================  ==============  =======================================  ==============  ============
 
-The first three runs took 1558 s (26.0 minutes), 1645 s (27.4 minutes) and
-1778 s (29.6 minutes), over the 24 minutes alone on two cores, and the fourth
-and fifth took 1425 s (23.7 minutes) and 1231 s (20.5 minutes), inside them.
-The pytest runs held 1234 tests, the fifth 1235. CI therefore does not stay within 24
-minutes on this machine, and the figure stands in signoff/pending
-(plan:budget:ci-two-cores). Each run ended with SIGNOFF PASS
-tethra-sample and the same items as before, and the largest process held
-589 MB. The repairs did
-not slow the sessions. th34w2 at tt_025C_1v80, built by ``tethra build th34w2
---config signoff-typical --no-cache --jobs 1`` from clean clones of the commit
-before the repairs and of this one, side by side on cores 0 and 1 and then on
-the swapped cores, took 329.8 s and 340.5 s before and 330.1 s and 345.8 s
-after. The machine itself ran the same sessions slower than in the runs of the
-first repairs in the first three runs, slower from one run to the next, and
-faster in the last two: the 35 sessions took 2182.8 s, 2334.8 s, 2526.4 s,
-1979.6 s and 1789.5 s of ngspice against 2059.5 s, th34w2 at
-tt_025C_1v80 313.5 to 329.6 s in the first two runs against 295.2 s, and th22
-at tt_025C_1v80 68.9 to 88.0 s against 72.1 s. The tests added by the repairs
-cost about 26 s of pytest on two cores, most of it the keeper NMOS hand check
-at ff_n40C_1v95 (one model load) and the fake-ngspice runs of the record
-contract. The faster build of release step 6b (models of the devices a cell
-uses, 8.5 s to about 0.2 s a session) is the planned remedy.
+The run of this step took 1761 s (29.4 minutes), over the 24 minutes alone on
+two cores, and ended with SIGNOFF PASS tethra-sample, with its reference
+check at 6.74 % (tt_025C_1v80) and 12.96 % (ff_n40C_1v95) and the largest
+process at 594 MB. The 49 sessions took 2697.3 s of ngspice. The fourteen
+sessions of the kit cells took 421.1 s of it: nor2_1 84.6, 59.1 and 96.3 s
+at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, inv_2 38.5, 29.5 and 39.5 s,
+and their eight cross-check sweeps 8.5 to 10.6 s each. The 35 sessions of the
+own cells took 2276.2 s, inside the 1789.5 to 2526.4 s of the same sessions in
+the five runs of the second review's repairs, so the machine ran them at
+about its earlier speed, and the kit cells add about 210 s on two workers.
+CI therefore does not stay within 24 minutes on this machine, and the figure
+stands in signoff/pending (plan:budget:ci-two-cores). The faster build of
+release step 6b (models of the devices a cell uses, 8.5 s to about 0.2 s a
+session) is the planned remedy.
+
+In the five runs of the second review's repairs, the first three took 1558 s,
+1645 s and 1778 s and the last two 1425 s and 1231 s, each ending with SIGNOFF
+PASS tethra-sample. Those repairs did not slow the sessions. th34w2 at
+tt_025C_1v80, built by ``tethra build th34w2 --config signoff-typical
+--no-cache --jobs 1`` from clean clones of the commit before the repairs and
+of theirs, side by side on cores 0 and 1 and then on the swapped cores, took
+329.8 s and 340.5 s before and 330.1 s and 345.8 s after. The machine ran the
+same 35 sessions in 2182.8 s, 2334.8 s, 2526.4 s, 1979.6 s and 1789.5 s of
+ngspice against 2059.5 s in the runs of the first repairs.
 
 The first repairs' run took 1418 s (23.6 minutes), and a second run on a
 clean clone of their last commit, "One test for both bounds of the maximum
@@ -90,9 +87,10 @@ of a deck that includes a netlist by its path from the project's root through
 absolute path.
 
 The session seconds of every cell and corner are listed in the table below.
-The five sample cells come from the CI build of the first repairs on two workers. th23
-is not in the sample, so its figures come from the no-cache build of ``make lib
-JOBS=5`` of the first repairs on five cores, alone on the machine. A cross-check
+The five sample cells come from the CI build of the first repairs on two
+workers and the two kit cells from the CI build of this step. th23 is not in
+the sample, so its figures come from the no-cache build of ``make lib JOBS=5``
+of the first repairs on five cores, alone on the machine. A cross-check
 session runs only the corner witness and the sweep.
 
 ======  ================  ================  ================  =======================
@@ -104,6 +102,8 @@ th22    72.1 s            70.1 s            63.6 s            7.5 to 9.3 s
 th23    179.5 s (five)    178.4 s (five)    190.0 s (five)    12.9 to 15.4 s (five)
 th33    149.2 s           165.6 s           145.1 s           11.1 to 14.4 s
 th34w2  295.2 s           296.0 s           325.7 s           23.2 to 24.6 s
+inv_2   38.5 s            29.5 s            39.5 s            8.5 to 9.8 s
+nor2_1  84.6 s            59.1 s            96.3 s            8.5 to 10.6 s
 ======  ================  ================  ================  =======================
 
 In step 2c the same check took 733 s on its machine, with th34w2 at 154 to
@@ -478,3 +478,80 @@ one NMOS and a PMOS. th22 pin A by the second method gives 3.015 fF rising and
 (``.venv/bin/python -m tethra capacitance th22 A --jobs 2``). The
 maximum-step figures are in the method, section 3, with the commands that made
 them. The parallel-set-block verdict comes from tests/test_truth.py.
+
+7 Kit cells against the kit's tables
+------------------------------------
+
+The kit's sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__nor2_1 were
+characterised from the kit's plain SPICE at the three sign-off corners by
+``make lib JOBS=5`` on commit "Kit cells inv_2 and nor2_1 through the bench;
+kit record and corner roles; ...", which rebuilt the whole library with no
+cached session (56 sessions, 2992.7 s of ngspice, 640.9 s on five workers).
+That build left the committed Liberty and Verilog of the six own cells byte
+for byte unchanged. ``signoff run signoff/tethra.toml -D libdir=lib`` on the
+Liberty it wrote passed the liberty, logic, arcs and reference checks for
+every cell (486 arcs items). Its rebuilt and faults checks failed there,
+because no build/lib stood beside the committed Liberty, and CI's runs of
+section 1 judge both. Its reference check gave the medians in the
+table below, over every entry of the own tables, including the rows and
+columns that refinement added.
+
+=============  ===========  ========  =======  =====================================
+Corner         Netlist      Entries   Median   Bound
+=============  ===========  ========  =======  =====================================
+tt_025C_1v80   plain        784       6.74 %   25 %
+ff_n40C_1v95   plain        880       12.96 %  25 %
+ss_125C_1v60   plain        none      none     the kit ships no Liberty at this corner
+=============  ===========  ========  =======  =====================================
+
+reports/kit.md, written by ``make kit-report`` from that run's
+models/reference.CORNER.csv, gives the median and signed worst error of each
+arc and output edge, and reports/kit_reference_CORNER.png the histogram of
+each corner. Falling outputs lie close to the kit's (delay medians 5.3 to
+6.0 % at tt_025C_1v80 and 8.2 to 15.1 % at ff_n40C_1v95), and rising outputs
+come out slow (delay medians 9.6 to 12.3 % at tt_025C_1v80 and 15.0 to 22.3 %
+at ff_n40C_1v95, transitions up to 42.5 % slow at ff_n40C_1v95 and large
+loads). The largest relative errors, up to +1414 % for inv_2 cell_fall at
+ff_n40C_1v95, stand where the kit's own fall delay nears zero at the slowest
+inputs and lightest loads, so that a few picoseconds make a large ratio. One
+entry of the report is held to a hand calculation in
+tests/test_reference.py::test_hand_interpolated_inv_2_entry: inv_2 cell_fall
+at 0.0368 ns and 8.37 fF at tt_025C_1v80 against the kit's table, which the
+test interpolates bilinearly between its four neighbours (0.0231 and 0.0531
+ns, 4.36 and 12.87 fF) with its own arithmetic, compared with signoff's CSV
+row and with the median that the report prints.
+
+The pin capacitances of the kit cells at tt_025C_1v80 are 4.12 fF (inv_2 A),
+2.03 fF (nor2_1 A) and 2.06 fF (nor2_1 B) against the kit's 4.46, 2.37 and
+2.35 fF, 7.5 to 14.4 % lower. signoff's arcs check compares pin capacitance
+only within a factor of 1.35, and its reference check does not compare it.
+
+The capacitance-only extraction that ``signoff extract`` writes was
+characterised by ``.venv/bin/python bench/kit_extracted.py --jobs 3`` over the
+7 x 7 grid at the two reference corners (12 sessions, 52 s on three cores).
+The bench compares the grid points of the committed plain Liberty and of the
+extracted netlist with the kit's tables, interpolated by the bench itself, so
+its plain medians count the 49 base points of each table and differ from
+signoff's. Its medians are listed in the table below.
+
+=============  ========  =======  ===========  =====================================
+Corner         Entries   Plain    Extracted    Bound of the extracted netlist
+=============  ========  =======  ===========  =====================================
+tt_025C_1v80   588       7.3 %    6.3 %        10 %
+ff_n40C_1v95   588       12.2 %   22.6 %       10 %
+=============  ========  =======  ===========  =====================================
+
+The extracted netlist misses its bound at ff_n40C_1v95 (inv_2 19.5 %, nor2_1
+25.7 %), so no Liberty is written from it and the kit cells are signed off on
+the plain netlist.
+
+The whole library was then checked as a release would be: ``make check
+JOBS=6`` on a clean clone of the same commit, with an empty HOME and no core
+reserved, ran the tests (1387 in 118.8 s), the no-cache build of all eight
+cells at the seven corners (56 sessions, 3525.8 s of ngspice, 652.9 s on six
+workers), the comparison of pending rows and Verilog, and ``signoff run
+signoff/tethra.toml`` whole, in 15 minutes 52 s. signoff ended with SIGNOFF
+PASS tethra (rebuilt 24 items, liberty 92, logic 48, arcs 486, reference 2,
+the widened-keeper fault caught), with the same medians of 6.74 % and
+12.96 %. Its lock check had nothing to compare in the clone, which has no
+shared lock beside it.
