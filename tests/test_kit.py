@@ -421,7 +421,9 @@ def test_record_fields():
     ('loading  = "lib"\n', "", "missing models.loading"),
     ('ground = "VGND"\n', "", "missing supplies.ground"),
     ('voltage_map = true\n', "", "missing liberty.voltage_map"),
-    ('[witness.p]', '[witness.q]', "missing witness.p"),
+    ('[witness.p]', '[witness.q]', "unknown key witness.q"),
+    ('[witness.p]\nmodel  = "sky130_fd_pr__pfet_01v8_hvt"\nwidth  = { value = 1.00, unit = "um" }\n'
+     'length = { value = 0.15, unit = "um" }\n', '', "missing witness.p"),
     ('size_unit = "um"', 'size_unit = "mil"', "models.size_unit 'mil' is not um or m"),
     ('polarity   = "n"', 'polarity   = "x"', "device[0].polarity 'x' is not n or p"),
     ('min_width  = { value = 0.42, unit = "um" }\nmin_length = { value = 0.15, unit = "um" }\n\n'
@@ -435,6 +437,16 @@ def test_record_fields():
      "liberty.header ss_125C_1v60 is not one of liberty.corners"),
     ('model  = "sky130_fd_pr__pfet_01v8_hvt"\nwidth',
      'model  = "sky130_fd_pr__nfet_01v8"\nwidth', "witness.p.model sky130_fd_pr__nfet_01v8 is no p"),
+    ('pdk  = "sky130A"', 'pdk  = "sky130A"\nnotes = "nokit"', "unknown key notes"),
+    ('polarity   = "n"', 'polarity   = "n"\npolarty    = "n"', "unknown key device[0].polarty"),
+    ('ground = "VGND"', 'ground = "VGND"\nsubstrate = "VNB"', "unknown key supplies.substrate"),
+    ('min_width  = { value = 0.42, unit = "um" }\nmin_length = { value = 0.15, unit = "um" }\n\n'
+     '[[device]]\nmodel      = "sky130_fd_pr__pfet_01v8"\n',
+     'min_width  = { value = 0.42, unit = "um", scale = 1 }\nmin_length = { value = 0.15, unit = '
+     '"um" }\n\n[[device]]\nmodel      = "sky130_fd_pr__pfet_01v8"\n',
+     "unknown key device[0].min_width.scale"),
+    ('time_unit               = "1ns"', 'time_unit               = "1ns"\nlength_unit = "1um"',
+     "unknown key liberty.units.length_unit"),
 ])
 def test_record_with_a_missing_or_wrong_field_fails_in_one_line(tmp_path, old, new, reason):
     folder = edited_record(tmp_path, old, new)

@@ -215,7 +215,54 @@ def _size(table, key, label):
     return value * SIZE_UNITS[unit]
 
 
+# Keys of every table of a record; any other key is refused, so that a
+# misspelt field never passes unread.
+RECORD_KEYS = {
+    "":              {"name", "pdk", "models", "device", "witness", "supplies", "cells",
+                      "liberty"},
+    "models.":       {"library", "sections", "loading", "bins", "size_unit", "vector"},
+    "device[].":     {"model", "polarity", "min_width", "min_length"},
+    "size.":         {"value", "unit"},
+    "witness.":      set(POLARITIES),
+    "witness.n.":    {"model", "width", "length"},
+    "supplies.":     set(SUPPLY_ROLES),
+    "cells.":        {"library", "prefix", "spice", "lef", "bench"},
+    "liberty.":      {"file", "corners", "header", "voltage_map", "units"},
+    "liberty.units.": set(RECORD_UNITS) | {CAPACITIVE_UNIT},
+}
+
+
+def _unknown(table, known, label):
+    if isinstance(table, dict):
+        extra = sorted(set(table) - known)
+        if extra:
+            raise KitError(f"unknown key {label}{extra[0]} (known: {', '.join(sorted(known))})")
+
+
+def _check_keys(data):
+    _unknown(data, RECORD_KEYS[""], "")
+    for key in ("models", "supplies", "cells", "liberty", "witness"):
+        _unknown(data.get(key), RECORD_KEYS[f"{key}."], f"{key}.")
+    liberty = data.get("liberty")
+    if isinstance(liberty, dict):
+        _unknown(liberty.get("units"), RECORD_KEYS["liberty.units."], "liberty.units.")
+    sized = []
+    for number, entry in enumerate(data.get("device") or []):
+        _unknown(entry, RECORD_KEYS["device[]."], f"device[{number}].")
+        if isinstance(entry, dict):
+            sized += [(entry.get(k), f"device[{number}].{k}.") for k in ("min_width", "min_length")]
+    witness = data.get("witness")
+    for polarity in POLARITIES:
+        entry = witness.get(polarity) if isinstance(witness, dict) else None
+        _unknown(entry, RECORD_KEYS["witness.n."], f"witness.{polarity}.")
+        if isinstance(entry, dict):
+            sized += [(entry.get(k), f"witness.{polarity}.{k}.") for k in ("width", "length")]
+    for table, label in sized:
+        _unknown(table, RECORD_KEYS["size."], label)
+
+
 def _record(data):
+    _check_keys(data)
     models, cells_, liberty = (_field(data, key, "", dict) for key in ("models", "cells", "liberty"))
 
     # devices
