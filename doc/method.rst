@@ -604,9 +604,9 @@ file, the size unit of netlists, the ngspice vector of a device's width, the
 witness devices, the supply pins by role, the kit cells' SPICE and LEF, the
 cells that the bench characterises, the kit Liberty's file name, corners and
 units, and whether the kit's Liberty carries voltage_map and pg_pin groups.
-Every size carries its unit in the record. A record that lacks a field, or
-gives one of the wrong kind, stops the build with one line naming the file
-and the field, and the units of the kit's header Liberty must equal the
+Every size carries its unit in the record. A record that lacks a field,
+gives one of the wrong kind or holds a key that no field has stops the build
+with one line naming the file and the field, and the units of the kit's header Liberty must equal the
 record's.
 
 The corner roles belong to the sign-off configurations, listed by
