@@ -607,7 +607,9 @@ units, and whether the kit's Liberty carries voltage_map and pg_pin groups.
 Every size carries its unit in the record. A record that lacks a field,
 gives one of the wrong kind or holds a key that no field has stops the build
 with one line naming the file and the field, and the units of the kit's header Liberty must equal the
-record's.
+record's. A configuration whose process is no section of the record's model
+library stops before its deck is rendered, and the kit's Liberty of a corner
+is found by the record's file pattern.
 
 The corner roles belong to the sign-off configurations, listed by
 ``roles``. The keeper hold probes run at the corner of the ``keeper-hold``

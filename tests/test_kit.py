@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
-# test_kit.py: kit Liberty location and header reading
+# test_kit.py: kit record, Liberty location and header reading
 # ----------------------------------------------------------------------------
+import dataclasses
 import re
 from pathlib import Path
 
@@ -500,3 +501,25 @@ def test_macro_area_from_the_kit_lef():
 def test_size_text_in_the_kit_unit():
     assert kit.record().size_text(1.0) == "1.00"
     assert kit.record().vector("xdut.xkp", "m1") == "@m.xdut.xkp.mm1[w]"
+
+
+def test_record_liberty_is_the_kit_liberty_at_each_of_its_corners():
+    record = kit.record()
+    for corner in record.liberty_corners:
+        assert record.liberty_path(corner) == kit_liberty(corner=corner)
+    with pytest.raises(KitError, match="Liberty .*sky130_fd_sc_hd__ss_125C_1v60.lib not found"):
+        record.liberty_path("ss_125C_1v60")
+
+
+def test_record_liberty_file_must_name_the_corner(tmp_path):
+    folder = edited_record(tmp_path, 'sky130_fd_sc_hd__{corner}.lib"', 'sky130_fd_sc_hd__tt.lib"')
+    with pytest.raises(KitError, match="liberty.file .* must hold {corner}"):
+        kit.load("sky130", folder)
+
+
+def test_process_outside_the_model_sections_fails():
+    record = dataclasses.replace(kit.record(), sections=("tt", "ss"))
+    assert record.section("ss") == "ss"
+    with pytest.raises(KitError, match="process ff is no section of "
+                                       "libs.tech/combined/sky130.lib.spice"):
+        record.section("ff")

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from tethra import netlist
 from tethra.netlist import NetlistError, area, devices
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -166,3 +167,13 @@ def test_write_params_refuses_a_garbled_netlist(tmp_path):
     path.write_text((CELLS / "th22.sp").read_text().replace(".ends th22", ""))
     with pytest.raises(NetlistError, match="never closed"):
         write_params(path, "th22", {"keeper_wp": 0.5})
+
+
+def test_sizes_take_spice_suffixes_as_ngspice_does(tmp_path):
+    path = tmp_path / "suffixed.sp"
+    path.write_text(".subckt inv A VGND VNB VPB VPWR Y\n"
+                    "XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=0.15\n"
+                    "XP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=150000U\n"
+                    ".ends inv\n")
+    assert [(d.width, d.length) for d in netlist.devices(path, "inv")] == \
+        [(pytest.approx(0.65), 0.15), (1.0, pytest.approx(0.15))]

@@ -33,8 +33,8 @@ class Cell:
     netlist: Path
     gate:    gates.Gate
     ports:   tuple[str, ...]
-    kit:     kit.Kit = None
-    own:     bool    = True
+    kit:     kit.Kit
+    own:     bool
 
     def nets(self, **renamed) -> dict[str, str]:
         """Deck net of every port: in_PIN for inputs, out, vpwr and vgnd."""

@@ -95,12 +95,20 @@ NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf
                     re.IGNORECASE | re.ASCII)
 
 
-def _number(name, text):
+def spice_number(text):
+    """Exact value of a SPICE number with its scale suffix (650000u, 3p), or None."""
     match = NUMBER.fullmatch(text)
     if not match:
-        raise ConfigError(f"option {name}={text} is not a number")
+        return None
     scale = SCALES[match.group(2).lower()] if match.group(2) else Decimal(1)
     return Decimal(match.group(1)) * scale
+
+
+def _number(name, text):
+    value = spice_number(text)
+    if value is None:
+        raise ConfigError(f"option {name}={text} is not a number")
+    return value
 
 
 def _option(name, text):

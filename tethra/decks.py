@@ -326,6 +326,7 @@ def render(cell, cfg, header, netlist=None, points=None, models=None, with_sweep
     gate = cell.gate
     corner = cfg.corner
     vdd = corner.vdd
+    cell.kit.section(corner.process)
     models = Path(models).resolve() if models else cell.kit.model_path()
     if not models.is_file():
         raise FileNotFoundError(f"{cell.name} {corner.name}: model file {models} not found")

@@ -136,7 +136,16 @@ class Kit:
         return read_header(self.liberty_path(), self.units)
 
     def liberty_path(self, corner=None):
-        return kit_liberty(self.pdk, self.library, corner or self.header_corner)
+        """The kit's Liberty of a corner (default: the header corner)."""
+        return self._file(self.liberty_file.format(corner=corner or self.header_corner),
+                          "Liberty")
+
+    def section(self, process):
+        """The model library's section of a process corner."""
+        if process not in self.sections:
+            raise KitError(f"{self.name} kit: process {process} is no section of "
+                           f"{self.model_library} ({', '.join(self.sections)})")
+        return process
 
     def _file(self, relative, label):
         path = self.path(relative)
@@ -312,6 +321,9 @@ def _record(data):
     for name in bench:
         if not name.startswith(prefix):
             raise KitError(f"cells.bench names {name}, which lacks the prefix {prefix}")
+    liberty_file = _field(liberty, "file", "liberty.", str)
+    if "{corner}" not in liberty_file:
+        raise KitError(f"liberty.file {liberty_file!r} must hold {{corner}}")
     corners = _field(liberty, "corners", "liberty.", list)
     header = _field(liberty, "header", "liberty.", str)
     if header not in corners:
@@ -334,7 +346,7 @@ def _record(data):
         devices=devices, witness=witness, supplies=supplies,
         library=_field(cells_, "library", "cells.", str), prefix=prefix,
         spice=_field(cells_, "spice", "cells.", str), lef=_field(cells_, "lef", "cells.", str),
-        bench=bench, liberty_file=_field(liberty, "file", "liberty.", str),
+        bench=bench, liberty_file=liberty_file,
         liberty_corners=corners, header_corner=header,
         voltage_map=_field(liberty, "voltage_map", "liberty.", bool), units=units)
 

@@ -6,17 +6,13 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from tethra import kit
+from tethra import config, kit
 
 TERMINALS = 4
 SIZES     = ("w", "l")
 
 NAME      = re.compile(r"[A-Za-z_]\w*", re.ASCII)
 NUMBER    = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?", re.ASCII)
-SIZE      = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?",
-                       re.ASCII | re.IGNORECASE)
-SUFFIXES  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-             "p": 1e-12, "f": 1e-15}
 ASSIGN    = re.compile(r"\s*(\w+)\s*=\s*(\{[^{}]*\}|[^\s{}=]+)", re.ASCII)
 FIRST_KEY = re.compile(r"\s\w+\s*=", re.ASCII)
 
@@ -51,10 +47,10 @@ def _value(text, params, owner):
         if name.lower() not in params:
             raise _LineError(f"{owner} uses undefined parameter {name}")
         return params[name.lower()]
-    match = SIZE.fullmatch(text)
-    if not match:
+    exact = config.spice_number(text)
+    if exact is None:
         raise _LineError(f"{owner} has unreadable size {text!r}")
-    value = float(match[1]) * (SUFFIXES[match[2].lower()] if match[2] else 1.0)
+    value = float(exact)
     if not math.isfinite(value):
         raise _LineError(f"{owner} has unreadable size {text!r}")
     return value
