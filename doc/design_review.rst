@@ -1137,8 +1137,10 @@ passes on the old code too.
 Release step 3 passes the kit's sky130_fd_sc_hd__inv_2 and
 sky130_fd_sc_hd__nor2_1 through the bench and moves the kit's facts into one
 record. Row SR-4 of the review of the plan after release step 2 rejected the
-extracted netlist for them, and rows KC-1 to KC-4 are faults found while the
-step was built. The findings are listed in the table below.
+extracted netlist for them, rows KC-1 to KC-4 are faults found while the
+step was built, and KC-5 a fault of an earlier step that a CI run on a
+clone in a folder from ``mktemp -d`` showed. The findings are listed in the
+table below.
 
 .. list-table::
    :header-rows: 1
@@ -1205,3 +1207,16 @@ step was built. The findings are listed in the table below.
        its end bins, and its legend gives their number. The report's table
        keeps each arc's signed worst.
      - reports/kit_reference_ff_n40C_1v95.png (23 delay entries past 60 %).
+   * - KC-5
+     - (found by a CI run) Every session names the project's own netlists by
+       their path inside the project and finds them through ngspice's
+       ``sourcepath``, which ``set`` lowercases. In a clone under a
+       mixed-case folder (/tmp/tmp.PYOEinQz1h) every session that included a
+       cell failed with "Could not find include file cells/th22.sp", 4 tests
+       failed and 34 errored.
+     - serious
+     - The run folder's .spiceinit sets the path with ``setcs``, which keeps
+       its case.
+     - tests/test_ngspice.py::test_netlist_is_found_under_a_mixed_case_project_folder
+       (fails with ``set``, passes with ``setcs``); .ci/run on a clone in a
+       folder from ``mktemp -d``.

@@ -450,6 +450,18 @@ def test_run_rc_deck(tmp_path):
     assert not list(run_dir.glob("*.log"))
 
 
+def test_netlist_is_found_under_a_mixed_case_project_folder(tmp_path, monkeypatch):
+    root = tmp_path / "Tethra.Clone"
+    (root / "cells").mkdir(parents=True)
+    (root / "cells" / "rc.sp").write_text(".subckt rc a y\nR1 a y 1k\n.ends rc\n")
+    deck = (CASES / "rc_pwl.sp").read_text().replace(
+        "R1 a y 1k", '.include "cells/rc.sp"\nX1 a y rc')
+    monkeypatch.setattr(ngspice, "SOURCEPATH", ngspice.sourcepath(root))
+
+    records = run(deck, tmp_path / "run", RC_EXPECTS, CELL, CORNER)
+    assert 5e-12 < records[0].values["delay"] < 20e-12
+
+
 def test_run_empties_folder(tmp_path):
     run_dir = tmp_path / "run"
     run_dir.mkdir()

@@ -32,8 +32,14 @@ SPICEINIT      = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset 
 
 # Decks name the project's own netlists by their path inside the project, so
 # that a deck and its cache key stay the same when the tree is copied or moved;
-# ngspice finds them through sourcepath.
-SOURCEPATH     = f'set sourcepath = ( "{SOURCE_ROOT}" )\n'
+# ngspice finds them through sourcepath. `set` lowercases the folder, so a
+# project under a mixed-case folder (mktemp's /tmp/tmp.PYOEinQz1h) found no
+# netlist; `setcs` keeps its case.
+def sourcepath(root):
+    return f'setcs sourcepath = ( "{root}" )\n'
+
+
+SOURCEPATH     = sourcepath(SOURCE_ROOT)
 DECK_NAME      = "deck.sp"
 OUTPUT_NAME    = "output.txt"
 STDOUT_NAME    = "stdout.txt"
