@@ -25,8 +25,13 @@ release step 3, are listed in the table below, beside those of the repairs of
 the second and first reviews of steps 2a and 2b and of step 2c. They come from
 ``CI=true HOME=$(mktemp -d) /usr/bin/time -v taskset -c 0,1 bash .ci/run`` on
 clean clones of the commit "Kit cells inv_2 and nor2_1 through the bench;
-kit record and corner roles; ..." and of the commit "Kit record refuses an
-unknown key in every table", each alone on the machine. The second review's
+kit record and corner roles; ...", of the commit "Kit record refuses an
+unknown key in every table" and of the commit "Sessions keep the case of the
+project folder in sourcepath (setcs); ...", each alone on the machine. The
+third clone stood in a folder from ``mktemp -d`` (/tmp/tmp.WSiKnAymIt). A
+run on such a clone before that commit failed in pytest, because ngspice
+lowercased the folder of its ``sourcepath`` and found no cell netlist (the
+design review table, row KC-5). The second review's
 repairs were run five times, on clean clones of the commit "Review rows RV-9
 to RV-16 and SR-5, ..." (twice) and of three later commits that changed only
 documents, signoff/pending and tests. The build is the no-cache build of
@@ -34,24 +39,26 @@ build-check, which runs every sign-off and cross-check configuration of the
 sample cells in one pool of two workers, longest session first. The signoff
 times are the seconds that signoff printed for its checks.
 
-============================================  ==============  =======================================  ==============  ============
-Step                                          This step, two  Second repairs, five runs                First repairs   Step 2c
-============================================  ==============  =======================================  ==============  ============
-pytest                                        199.2, 231.4 s  238.9, 246.3, 276.9, 262.1, 181.4 s      212.9 s (1058)  85.1 s (957)
-build-check, two workers (seconds)            1393.2, 1276.1  1139.7, 1217.3, 1312.5, 1023.8, 924.4 s  1049.4 s (35)   562.6 s
-signoff checks other than faults              73, 86 s        66, 64, 56, 45, 41 s                     53 s            32 s
-signoff check faults (widened keeper)         81, 89 s        81, 90, 85, 64, 53 s                     75 s            38 s
-venv, pip and the rest                        15, 12 s        32, 27, 47, 30, 31 s                     28 s            15 s
-.ci/run, whole                                1761, 1694 s    1558, 1645, 1778, 1425, 1231 s           1418 s          733 s
-============================================  ==============  =======================================  ==============  ============
+=====================================  ========================  =======================================  ==============  ============
+Step                                   This step, three runs     Second repairs, five runs                First repairs   Step 2c
+=====================================  ========================  =======================================  ==============  ============
+pytest                                 199.2, 231.4, 265.7 s     238.9, 246.3, 276.9, 262.1, 181.4 s      212.9 s (1058)  85.1 s (957)
+build-check, two workers               1393.2, 1276.1, 1363.3 s  1139.7, 1217.3, 1312.5, 1023.8, 924.4 s  1049.4 s (35)   562.6 s
+signoff checks other than faults       73, 86, 98 s              66, 64, 56, 45, 41 s                     53 s            32 s
+signoff check faults (widened keeper)  81, 89, 77 s              81, 90, 85, 64, 53 s                     75 s            38 s
+venv, pip and the rest                 15, 12, 0 s               32, 27, 47, 30, 31 s                     28 s            15 s
+.ci/run, whole                         1761, 1694, 1804 s        1558, 1645, 1778, 1425, 1231 s           1418 s          733 s
+=====================================  ========================  =======================================  ==============  ============
 
-The runs of this step took 1761 s (29.4 minutes) and 1694 s (28.2 minutes),
-over the 24 minutes alone on two cores, and each ended with SIGNOFF PASS
-tethra-sample, with its reference check at 6.74 % (tt_025C_1v80) and 12.96 %
-(ff_n40C_1v95) and the largest process at 594 MB. The pytest runs held 1387
-and 1393 tests. The 49 sessions took 2697.3 s and 2447.1 s of ngspice. In
+The runs of this step took 1761 s (29.4 minutes), 1694 s (28.2 minutes) and
+1804 s (30.1 minutes), over the 24 minutes alone on two cores, and each ended
+with SIGNOFF PASS tethra-sample, with its reference check at 6.74 %
+(tt_025C_1v80) and 12.96 % (ff_n40C_1v95) and the largest process at 594 MB.
+The pytest runs held 1387, 1393 and 1398 tests. The 49 sessions took
+2697.3 s, 2447.1 s and 2620.6 s of ngspice. The parts of the third run add up
+to 1804 s within a second, so its row of venv and the rest shows 0 s. In
 the first run the fourteen sessions of the kit cells took 421.1 s of it
-(355.7 s in the second): nor2_1 84.6, 59.1 and 96.3 s
+(355.7 s and 385.2 s in the other two): nor2_1 84.6, 59.1 and 96.3 s
 at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, inv_2 38.5, 29.5 and 39.5 s,
 and their eight cross-check sweeps 8.5 to 10.6 s each. The 35 sessions of the
 own cells took 2276.2 s, inside the 1789.5 to 2526.4 s of the same sessions in
