@@ -7,7 +7,8 @@ PYTHON        ?= $(VENV)/bin/python
 KIT_CELLS     := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nor2_1
 CELLS         ?= inv th12 th22 th23 th33 th34w2 $(KIT_CELLS)
 CONFIGS       ?= signoff-typical slow-sign-off keeper-flip
-CROSS         ?= cross-sf-hot cross-fs-hot cross-sf-cold cross-fs-cold
+CROSS         ?= cross-sf-hot cross-fs-hot cross-sf-cold cross-fs-cold \
+                 cross-tt-cold-1v60 cross-ss-cold-1v60 cross-ff-cold-1v60
 JOBS          ?=
 SIGNOFF       ?= signoff
 

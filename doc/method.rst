@@ -553,23 +553,27 @@ one corner. Any other configuration, whether a cross-check, fast-sim or one
 that a user adds, writes its report under its own name and keys its pending
 rows ``config:NAME:CELL/CORNER`` (an arc ``config:NAME:CELL/CORNER/PIN-OUTPUT/EDGE``),
 so its rows never replace those of the sign-off configuration at its corner.
-The four cross-check configurations set ``tables = false`` and run only the
+The seven cross-check configurations set ``tables = false`` and run only the
 corner witness and the sweep at the committed keeper widths, because a
-ratioed pair is weakest at the skewed corners. A sweep step off its rail there
+ratioed pair is weakest at the skewed corners, and the hvt go-to-null stack
+against the keeper NMOS at -40 C and 1.60 V. A sweep step off its rail there
 stands in signoff/pending under ``config:NAME:CELL/CORNER`` with its figure.
 They are not used to size the keepers.
 
-=================  ==============  ===============  =========================
-Configuration      Corner          Maximum step     Use
-=================  ==============  ===============  =========================
-signoff-typical    tt_025C_1v80    3 ps             Liberty, keeper flip limit
-slow-sign-off      ss_125C_1v60    3 ps             Liberty, keeper hold and flip limit
-keeper-flip        ff_n40C_1v95    3 ps             Liberty, keeper flip limit
-cross-sf-hot       sf_125C_1v60    3 ps             sweep cross-check
-cross-fs-hot       fs_125C_1v60    3 ps             sweep cross-check
-cross-sf-cold      sf_n40C_1v95    3 ps             sweep cross-check
-cross-fs-cold      fs_n40C_1v95    3 ps             sweep cross-check
-=================  ==============  ===============  =========================
+====================  ==============  ===============  =========================
+Configuration         Corner          Maximum step     Use
+====================  ==============  ===============  =========================
+signoff-typical       tt_025C_1v80    3 ps             Liberty, keeper flip limit
+slow-sign-off         ss_125C_1v60    3 ps             Liberty, keeper hold and flip limit
+keeper-flip           ff_n40C_1v95    3 ps             Liberty, keeper flip limit
+cross-sf-hot          sf_125C_1v60    3 ps             sweep cross-check
+cross-fs-hot          fs_125C_1v60    3 ps             sweep cross-check
+cross-sf-cold         sf_n40C_1v95    3 ps             sweep cross-check
+cross-fs-cold         fs_n40C_1v95    3 ps             sweep cross-check
+cross-tt-cold-1v60    tt_n40C_1v60    3 ps             sweep cross-check
+cross-ss-cold-1v60    ss_n40C_1v60    3 ps             sweep cross-check
+cross-ff-cold-1v60    ff_n40C_1v60    3 ps             sweep cross-check
+====================  ==============  ===============  =========================
 
 The maximum step of the cross-check corners was not measured. They take the
 3 ps of the sign-off corners. ``make`` runs every configuration

@@ -106,7 +106,10 @@ def kit_corners():
     """Sign-off corners where the kit ships Liberty for its cells."""
     found = set()
     for path in sorted((ROOT / "configs").glob("*.toml")):
-        corner = config.load(path.stem).corner.name
+        cfg = config.load(path.stem)
+        if not cfg.sign_off:
+            continue
+        corner = cfg.corner.name
         try:
             kit.kit_liberty(corner=corner)
         except kit.KitError:

@@ -28,7 +28,8 @@ class Corner:
     vdd:     float
 
 
-# The skewed corners sit at the keeper corners' temperatures and supplies.
+# The skewed corners sit at the keeper corners' temperatures and supplies,
+# and the last three join the coldest temperature to the lowest supply.
 CORNERS = {
     "tt_025C_1v80": Corner("tt_025C_1v80", "tt",  25.0, 1.80),
     "ss_125C_1v60": Corner("ss_125C_1v60", "ss", 125.0, 1.60),
@@ -37,6 +38,9 @@ CORNERS = {
     "fs_125C_1v60": Corner("fs_125C_1v60", "fs", 125.0, 1.60),
     "sf_n40C_1v95": Corner("sf_n40C_1v95", "sf", -40.0, 1.95),
     "fs_n40C_1v95": Corner("fs_n40C_1v95", "fs", -40.0, 1.95),
+    "tt_n40C_1v60": Corner("tt_n40C_1v60", "tt", -40.0, 1.60),
+    "ss_n40C_1v60": Corner("ss_n40C_1v60", "ss", -40.0, 1.60),
+    "ff_n40C_1v60": Corner("ff_n40C_1v60", "ff", -40.0, 1.60),
 }
 
 # Maximum transient step of a configuration that names none: the step
