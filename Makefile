@@ -13,7 +13,7 @@ JOBS          ?=
 SIGNOFF       ?= signoff
 
 # every configuration goes into one build, so that the keeper widths of the
-# three sign-off corners are combined and checked against the netlists
+# six flip corners are combined and checked against the netlists
 CONFIG_OPTIONS := $(foreach name,$(CONFIGS) $(CROSS),--config $(name))
 
 # SCOPE=sample checks the CI sample (every cell but th23, with the kit
@@ -71,7 +71,7 @@ kit-report: $(SETUP)
 # rebuild of a planted fault in signoff's copy: views of the named cells and
 # configurations only, into build/lib, leaving the other corners' files alone.
 # The widened-keeper fault rebuilds th22 at its binding corner alone, so the
-# keeper check of the three corners is skipped there, and says so.
+# keeper check of the flip corners is skipped there, and says so.
 fault-lib: $(SETUP)
 	$(PYTHON) -m tethra build $(CELLS) $(CONFIG_OPTIONS) $(JOBS_OPTION) \
 	    --lib build/lib --build build/fault --skip-keeper-check

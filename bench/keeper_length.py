@@ -59,13 +59,17 @@ def delay_points(gate):
 # ----------------------------------------------------------------------------
 def bracket(choice):
     if choice.miss:
-        return "empty"
+        return f"empty ({choice.miss})"
     limit = choice.limits[choice.binding]
     top = f"{limit.low:.3g}" if limit.high is not None else f"above {limit.low:.3g}"
-    return f"{choice.chosen:.2f} to {top} ({choice.binding[:2]})"
+    return f"{choice.chosen:.2f} to {top} ({choice.binding})"
 
 
-def render(cell, rows, command, chosen):
+def listed(names):
+    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else names[0]
+
+
+def render(cell, rows, command, chosen, corners):
     lines = [
         f"# Keeper length study, {cell}",
         "",
@@ -75,7 +79,7 @@ def render(cell, rows, command, chosen):
         "## 1 Brackets and delay",
         "",
         f"Each row is {cell} with both keeper lengths set, every keeper width at its committed "
-        "value, bisected at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95. A bracket runs from "
+        f"value, bisected at {listed(corners)}. A bracket runs from "
         "the chosen width to the lowest flip limit, with the binding corner. Delays are the "
         f"slowest arc and side state of each output edge at tt_025C_1v80, input slew "
         f"{SLEW_NS:g} ns, load "
@@ -95,10 +99,11 @@ def render(cell, rows, command, chosen):
     lines += ["", "## 2 Choice", ""]
     if chosen is None:
         lines.append("No pair of lengths gives a non-empty bracket for both devices at all "
-                     "three corners.")
+                     f"{len(corners)} corners.")
     else:
         lp, ln = chosen
-        lines.append(f"The fastest pair whose brackets are not empty at all three corners is "
+        lines.append(f"The fastest pair whose brackets are not empty at all {len(corners)} "
+                     "corners is "
                      f"a keeper PMOS length of {lp:g} um and a keeper NMOS length of {ln:g} um "
                      "(least mean of the slowest rise and the slowest fall).")
     return "\n".join(lines) + "\n"
@@ -119,7 +124,8 @@ def main(argv=None):
 
     try:
         header = kit.record().header()
-        cfgs = [config.load(name) for name in config.roles().flip_configs]
+        roles = config.roles()
+        cfgs = [config.load(name) for name in roles.flip_configs]
     except (config.ConfigError, kit.KitError) as error:
         print(f"keeper_length: {error}", file=sys.stderr)
         return 2
@@ -132,7 +138,7 @@ def main(argv=None):
         for cfg in cfgs:
             points = delay_points(cell.gate) if cfg.name == DELAY_CFG else []
             deck = decks.render(cell, cfg, header, points=points, with_sweep=False, probes=True,
-                                method=keeper.method(config.roles()))
+                                method=keeper.method(roles))
             jobs.append(Job(cell.name, cfg.corner.name, deck.deck, deck.expects,
                             f"lp{lp:g} ln{ln:g} {cfg.corner.name}", Probes(deck, cfg),
                             weight=session.weight(deck),
@@ -166,7 +172,7 @@ def main(argv=None):
                         delays[edge] = max(delays.get(edge, 0.0), record.values["delay"] * 1e12)
         if len(found) != len(cfgs):
             continue
-        choices = keeper.combine(cell, found)
+        choices = keeper.combine(cell, found, roles)
         complete = delays is not None and {"rise", "fall"} <= set(delays)
         rows[(lp, ln)] = (choices, delays["rise"] if complete else None,
                           delays["fall"] if complete else None)
@@ -175,7 +181,7 @@ def main(argv=None):
               if rise is not None and not any(c.miss for c in choices)]
     chosen = min(usable, key=lambda item: (item[1], item[0]))[0] if usable else None
     command = "bench/keeper_length.py " + " ".join(argv if argv is not None else sys.argv[1:])
-    text = render(args.cell, rows, command.strip(), chosen)
+    text = render(args.cell, rows, command.strip(), chosen, list(roles.flip))
     print(text)
     if args.report is not None:
         args.report.parent.mkdir(parents=True, exist_ok=True)

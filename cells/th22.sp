@@ -4,15 +4,15 @@
 * Device sizes and their reasons
 *   XSA XSB    nfet 1.00/0.15  set stack of two, each wider than the inverter NMOS to beat the keeper PMOS
 *   XGA XGB    pfet_01v8_hvt 1.50/0.15  go-to-null stack of two, wide because hvt PMOS is weak and in series
-*   XKP        pfet_01v8_hvt keeper_wp/keeper_lp  weak hold of n high; 0.15 um long, the fastest length whose bracket is open at every corner (reports/keeper_length_th22.md)
-*   XKN        nfet keeper_wn/keeper_ln  weak hold of n low; 1.00 um long, because at 0.60 um the go-to-null stack no longer flips at ff_n40C_1v95
+*   XKP        pfet_01v8_hvt keeper_wp/keeper_lp  weak hold of n high; 0.15 um long, the fastest length whose bracket is open at every flip corner (reports/keeper_length_th22.md)
+*   XKN        nfet keeper_wn/keeper_ln  weak hold of n low; 1.50 um long, the fastest length whose bracket is open at every flip corner (reports/keeper_length_th22.md)
 *   XON XOP    nfet 0.65/0.15, pfet_01v8_hvt 1.00/0.15  output inverter equal to the reference inverter
 * Keeper widths are the bisection's choice (reports/keeper.md): the minimum
 * width already holds every held state at ss_125C_1v60 DC. Keeper sizes are
 * parameters so that the bisection can move them with alterparam and reset.
 
 .subckt th22 A B VGND VNB VPB VPWR Z
-.param keeper_wp=0.42 keeper_lp=0.15 keeper_wn=0.42 keeper_ln=1.00
+.param keeper_wp=0.42 keeper_lp=0.15 keeper_wn=0.42 keeper_ln=1.50
 
 * set block, A series B
 XSA n  A sa   VNB sky130_fd_pr__nfet_01v8     w=1.00 l=0.15

@@ -5,14 +5,14 @@
 *   XSA XSB1 XSC1  nfet 1.00/0.15  set branch A then (B parallel C), two in series as in th22
 *   XSB2 XSC2      nfet 1.00/0.15  set branch B then C, two in series as in th22
 *   XGA XGB XGC    pfet_01v8_hvt 2.25/0.15  go-to-null stack of three, 1.5 times th22's for one more in series
-*   XKP            pfet_01v8_hvt keeper_wp/keeper_lp  weak hold of n high; 0.15 um long, the fastest length whose bracket is open at every corner (reports/keeper_length_th23.md)
-*   XKN            nfet keeper_wn/keeper_ln  weak hold of n low; 1.00 um long, the fastest length whose bracket is open at every corner (reports/keeper_length_th23.md)
+*   XKP            pfet_01v8_hvt keeper_wp/keeper_lp  weak hold of n high; 0.15 um long, the fastest length whose bracket is open at every flip corner (reports/keeper_length_th23.md)
+*   XKN            nfet keeper_wn/keeper_ln  weak hold of n low; 1.50 um long, the fastest length whose bracket is open at every flip corner (reports/keeper_length_th23.md)
 *   XON XOP        nfet 0.65/0.15, pfet_01v8_hvt 1.00/0.15  output inverter equal to the reference inverter
 * Keeper widths are the bisection's choice (reports/keeper.md). Keeper sizes
 * are parameters so that the bisection can move them with alterparam and reset.
 
 .subckt th23 A B C VGND VNB VPB VPWR Z
-.param keeper_wp=0.42 keeper_lp=0.15 keeper_wn=0.42 keeper_ln=1.00
+.param keeper_wp=0.42 keeper_lp=0.15 keeper_wn=0.42 keeper_ln=1.50
 
 * set block, A(B + C) + BC
 XSA  n  A sa   VNB sky130_fd_pr__nfet_01v8     w=1.00 l=0.15

@@ -5,14 +5,14 @@
 *   XSA XSB1 XSC1 XSD1  nfet 1.00/0.15  set branch A then (B parallel C parallel D), two in series as in th22
 *   XSB2 XSC2 XSD2      nfet 1.50/0.15  set branch B then C then D, three in series as in th33
 *   XGA XGB XGC XGD     pfet_01v8_hvt 3.00/0.15  go-to-null stack of four, twice th22's for twice the series count
-*   XKP                 pfet_01v8_hvt keeper_wp/keeper_lp  weak hold of n high; 0.15 um long, the fastest length whose bracket is open at every corner (reports/keeper_length_th34w2.md)
-*   XKN                 nfet keeper_wn/keeper_ln  weak hold of n low; 1.00 um long, the fastest length whose bracket is open at every corner against four series PMOS (reports/keeper_length_th34w2.md)
+*   XKP                 pfet_01v8_hvt keeper_wp/keeper_lp  weak hold of n high; 0.15 um long, the fastest length whose bracket is open at every flip corner (reports/keeper_length_th34w2.md)
+*   XKN                 nfet keeper_wn/keeper_ln  weak hold of n low; 1.50 um long against four series PMOS, the fastest length whose bracket is open at every flip corner (reports/keeper_length_th34w2.md)
 *   XON XOP             nfet 0.65/0.15, pfet_01v8_hvt 1.00/0.15  output inverter equal to the reference inverter
 * Keeper widths are the bisection's choice (reports/keeper.md). Keeper sizes
 * are parameters so that the bisection can move them with alterparam and reset.
 
 .subckt th34w2 A B C D VGND VNB VPB VPWR Z
-.param keeper_wp=0.42 keeper_lp=0.15 keeper_wn=0.42 keeper_ln=1.00
+.param keeper_wp=0.42 keeper_lp=0.15 keeper_wn=0.42 keeper_ln=1.50
 
 * set block, A(B + C + D) + BCD
 XSA  n  A sa   VNB sky130_fd_pr__nfet_01v8     w=1.00 l=0.15

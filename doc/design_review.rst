@@ -1220,3 +1220,102 @@ table below.
      - tests/test_ngspice.py::test_netlist_is_found_under_a_mixed_case_project_folder
        (fails with ``set``, passes with ``setcs``); .ci/run on a clone in a
        folder from ``mktemp -d``.
+
+13 Return to NULL at -40 C and 1.60 V
+-------------------------------------
+
+Row CL-1 is the fault that the corner checks of release step 3 did not see.
+Its repair lets a cross-check configuration hold the ``keeper-flip`` role, so
+that the keepers are sized at tt, ss and ff at -40 C and 1.60 V as well (the
+method, sections 10 and 11). One reviewer who had no part in the change was
+given the requirements and the plan, and worked them through with its own
+ngspice decks in a scratch folder, apart from the project's renderer. Its
+findings are rows CL-2 to CL-7. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - CL-1
+     - th23, th33 and th34w2 kept Z at 1.596 to 1.599 V after every input
+       fell at ss_n40C_1v60 (th34w2 also at ff_n40C_1v60), and th22 took
+       15.4 ns. No configuration joined -40 C with 1.60 V.
+     - serious
+     - Three cold 1.60 V cross-checks with the flip role, and a keeper NMOS
+       length chosen by the length study at all six flip corners.
+     - The six config:cross-*-cold-1v60 rows of the commit that added the
+       configurations, gone after the rebuild; reports/keeper.md.
+   * - CL-2
+     - (review decks) The probe walk gave 0.5 ns to a return to NULL or a
+       set on the way to a start state, where the sweep gives 2 ns. th34w2
+       at ss_n40C_1v60 with a 1.5 um keeper NMOS returned to NULL within
+       0.838 ns at every fighting change, yet its keeper PMOS probe missed 10
+       of its 12 start states (Z at 1.309 V), which empties the bracket and
+       makes the length study reject the length.
+     - serious
+     - Every walk step in which the gate model's output changes keeps the
+       whole 2 ns step. The other walk steps stay at 0.5 ns.
+     - tests/test_decks.py::test_output_changes_of_the_th22_probe_walks and
+       ::test_return_to_null_of_the_pmos_probe_keeps_the_whole_step. The
+       th34w2 length study with 0.5 ns returns chose 2.5 um (keeper PMOS
+       brackets empty at 1.5 and 2.0 um by missed start states); with the
+       whole step it chose 1.5 um.
+   * - CL-3
+     - (reasoned) tests/faults/keeper_widened.patch replaces th22's whole
+       ``.param`` line, ``keeper_ln=1.00`` included, so it no longer applies
+       once the length changes, and signoff's fault check fails.
+     - serious
+     - The patch is drawn again on the new netlist, at twice the new lowest
+       keeper PMOS flip limit.
+     - signoff's [[fault]] in ``make check`` and in CI.
+   * - CL-4
+     - (reasoned) The three configurations add about 470 to 530 s of
+       ngspice to CI's sample, and the plan recorded no figure for it.
+     - minor
+     - The budget row and the results, section 1, give this step's CI
+       time. The flip probes at tt_n40C_1v60 never bound a device in review
+       or in the length studies, but stay, because tt lies between ss and ff
+       only by expectation.
+     - .ci/run alone on two cores, in the results, section 1.
+   * - CL-5
+     - (review decks) Ten corners do not prove a continuous range. With the
+       1.00 um keeper NMOS, th34w2 at ss_n20C_1v60 did not return to NULL at
+       any of its four fighting changes, a corner outside the plan's set.
+     - minor
+     - No CI run added. In the review decks at 1.5 um the return to NULL
+       was slowest at -40 C and 1.60 V and fell with temperature and supply
+       (th34w2 at ss: 0.838 ns at -40 C and 1.60 V, 0.680 ns at -20 C,
+       0.609 ns at 0 C, 0.674 ns at 1.65 V), and th22, th33 and th34w2
+       returned within 0.85 ns at tt, ss, ff and fs at -40 C and 1.60 V, ss
+       and ff at -20 C, ss at 0 C and ss at -40 C and 1.65 V. The documents
+       name the corners that are checked.
+     - Review decks only.
+   * - CL-6
+     - (reasoned) A longer keeper NMOS loads Z and slows the rising output
+       (th22's slowest rise at tt 97.4 ps at 1.00 um against 106.1 ps at
+       1.5 um in the length study), and signoff only compares the Liberty
+       with its own simulation of the same netlist.
+     - minor
+     - The results, section 4, give the largest change of every arc between
+       the Liberty before and after the repair.
+     - ``bench/liberty_change.py`` on the two Liberty trees.
+   * - CL-7
+     - (reasoned) A build of the cold configurations alone ran their probes
+       (about 60 s for th34w2) and said nothing of the widths it could not
+       combine, and ``make lib CROSS=`` now exits 1.
+     - minor
+     - Such a build prints "keeper widths not combined" for every keeper
+       gate. The method, section 10, states that ``make lib CROSS=`` exits 1.
+     - tests/test_keeper.py::test_flip_configurations_alone_note_that_no_width_was_combined.
+
+The reviewer found the role rules, the fault's rebuild with
+``--skip-keeper-check``, the DC hold of every kept state at ss_125C_1v60 with
+keeper NMOS lengths of 1.0, 2.0 and 3.0 um, the keeper PMOS flip, and the
+3 ps step at ss_n40C_1v60 (th34w2, 16 probe delays within 0.1 ps of a 1 ps
+step) sound. It did not run the project's build, the length study, signoff
+or CI, did not bisect widths at the new corners, and did not check mismatch.

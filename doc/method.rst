@@ -10,7 +10,7 @@ and no stage imports it or uses another stage's private names. The flow covers
 the reference inverter, the threshold gates th12, th22, th23, th33 and th34w2
 and the kit's own sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__nor2_1 at
 tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, with every keeper sized by
-bisection over the three corners.
+bisection over those three corners and tt, ss and ff at -40 C and 1.60 V.
 
 The stages and their modules are listed in the table below.
 
@@ -24,7 +24,7 @@ Gate model      tethra/gates.py, tethra/walk.py
 Decks           tethra/decks.py, tethra/templates.py (one Jinja environment)
 Simulation      tethra/ngspice.py, tethra/cache.py, tethra/jobs.py, tethra/session.py (later rounds)
 Function        tethra/truth.py
-Keeper          tethra/keeper.py, tethra/keeper_check.py (widths of a build over the three corners)
+Keeper          tethra/keeper.py, tethra/keeper_check.py (widths of a build over the flip corners)
 Analysis        tethra/analysis.py (one session's records into results and views)
 Tables          tethra/tables.py, tethra/refine.py, tethra/capacitance.py
 Views           tethra/liberty.py, tethra/verilog.py
@@ -63,7 +63,7 @@ th34w2          set branch A(B + C + D)     1.00/0.15  two in series, as th22
 th34w2          set branch BCD              1.50/0.15  three in series, as th33
 th34w2          go-to-null stack, 4 x pfet  3.00/0.15  twice th22's for twice the series count
 th22 to th34w2  keeper pfet                 0.42/0.15  width by bisection, length for speed (section 10)
-th22 to th34w2  keeper nfet                 0.42/1.00  width by bisection, length for a flip at ff (section 10)
+th22 to th34w2  keeper nfet                 0.42/1.50  width by bisection, length for a return to NULL at -40 C, 1.60 V (section 10)
 th12 to th34w2  output inverter             as inv     g compares like with like
 ==============  ==========================  =========  ========================================================
 
@@ -446,7 +446,9 @@ holds n high, so Z = 0, against the set block, and the keeper NMOS holds n low,
 so Z = 1, against the go-to-null block. tethra/cells.py finds them in the
 netlist as the devices whose width is a ``keeper_w*`` parameter, whose gate is
 the output and which drive n. For each device, at its fixed length, the
-session of each sign-off corner runs two kinds of probe.
+session of each flip corner runs two kinds of probe. The flip corners are the
+three sign-off corners and tt, ss and ff at -40 C and 1.60 V, where the hvt
+go-to-null stack is weakest against the keeper NMOS (section 11).
 
 * Hold probe (ss_125C_1v60 only). The deck carries ``.nodeset v(xdut.n)`` set
   from a parameter, which the probe moves to the rail that n holds
@@ -454,20 +456,23 @@ session of each sign-off corner runs two kinds of probe.
   every held state of the device's level, the states that neither the set nor
   the go-to-null condition drives, with the inputs at DC. The width holds when
   Z lies within 10 % of VDD of the held rail in every one of them.
-* Flip probe (tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95). One transient
+* Flip probe (every flip corner). One transient
   walks from NULL to every held state of the device's level and applies each
   single-input change that completes the set condition (keeper PMOS) or the
   go-to-null condition (keeper NMOS), returning to NULL between them. Ramps
   last 50 ps into 8.37 fF, as in the sweep. Each fighting change keeps a whole
-  sweep step of 2 ns, and the steps between, which only bring the gate to the
-  next start state, last 0.5 ns. The width flips when Z lies on its held rail
-  10 ps before every such change and within 10 % of VDD of the other rail
+  sweep step of 2 ns, and so does every other step in which the gate model's
+  output changes (the set before a keeper NMOS probe's start state, the
+  return to NULL after a keeper PMOS probe's flip), because the sweep gives
+  the gate 2 ns for those too. The remaining steps only move inputs while Z
+  holds and last 0.5 ns. The width flips when Z lies on its held rail
+  10 ps before every fighting change and within 10 % of VDD of the other rail
   10 ps before the end of its step. Every such change is driven, so the
   slowest one is among them. A start state that is not reached ends that
-  device's bisection as a measured miss, so a walk step too short for the
+  device's bisection as a measured miss, so a walk too short for the
   cell shows as a probe error and never as a flip (on th22 at ss_125C_1v60 a
-  0.2 ns walk step leaves Z at 0.358 V before the second fighting change,
-  tests/test_cleared_plots.py).
+  walk of 0.2 ns steps, its return to NULL included, leaves Z at 0.358 V
+  before the second fighting change, tests/test_cleared_plots.py).
 
 A probe has its own outcome. A probe that does not flip or hold only moves the
 bisection, and the rules of section 8 apply to the sweep and the points at the
@@ -508,21 +513,24 @@ state of both levels is solved once more at the committed widths. A held
 state whose Z leaves the 10 % band there is a measured miss of the cell at
 that corner. The table points follow and echo the committed widths.
 
-The chosen width combines the three corners, so it is formed after the three
+The chosen width combines the six flip corners, so it is formed after the six
 sessions of the cell, in the build that ran them. It is the hold width rounded
 up to 0.01 um, provided that it does not exceed the largest width that flipped
-at any of the three corners. The binding corner is the corner of the lowest
+at any of the six corners. The binding corner is the corner of the lowest
 flip limit, and the margin is that limit less the chosen width. An empty
 bracket stands in signoff/pending under ``keeper:CELL/PARAMETER``. In a build
-that holds all three sign-off configurations (``sign_off = true``), a chosen
+that holds a ``keeper-flip`` configuration at every flip corner, and takes
+each corner's result from it, a chosen
 width that differs from the netlist's ``.param`` by more than 0.01 um is also
 written under that key and makes the build exit 1. A sign-off build of a
-keeper gate that lacks one of the three sign-off configurations cannot make
+keeper gate that lacks one of the six flip configurations cannot make
 the check, so it names the check as not made and exits 1, unless it is asked
 with ``--skip-keeper-check``, which prints the skipped check on its own line.
-``make`` and ``make check`` build all three and never pass the option. The
+A build of flip configurations without a sign-off one combines no width and
+prints a line saying so. ``make`` and ``make check`` build all ten
+configurations and never pass the option, so ``make lib CROSS=`` exits 1. The
 widened-keeper fault's rebuild (``make fault-lib``) passes it, because it
-rebuilds th22 at its binding corner alone and signoff counts a fault build
+rebuilds th22 at one corner alone and signoff counts a fault build
 that exits non-zero as no catch. ``tethra keeper CELL``
 prints the widths, and ``tethra keeper CELL --write`` writes them into the
 netlist. reports/keeper.md gives every device's hold width, its flip limit at
@@ -530,17 +538,19 @@ each corner, the binding corner, the chosen width and its margin, and the
 probe count and seconds of each session.
 
 The length is chosen before the width, by ``bench/keeper_length.py``, which
-bisects both devices at every pair of candidate lengths at the three corners
-and measures the gate's slowest rise and fall at tt_025C_1v80, 0.0707 ns and
-1.4 fF. The chosen pair is the one of least mean delay whose brackets are not
-empty at all three corners. The keeper gates load Z, so a shorter keeper PMOS
-speeds the rise, and on th22 a keeper NMOS of 0.6 um already stops the
-go-to-null flip at the minimum width at ff_n40C_1v95. The
-studies of th22, th23, th33 and th34w2 (reports/keeper_length_CELL.md) all
-choose 0.15 um for the keeper PMOS and 1.00 um for the keeper NMOS, th34w2's
-included, although its keeper NMOS fights four series PMOS: its go-to-null
-stack is drawn twice as wide as th22's, which leaves a bracket of 0.42 to
-0.61 um at ff_n40C_1v95.
+bisects both devices at every pair of candidate lengths at the six flip
+corners and measures the gate's slowest rise and fall at tt_025C_1v80, 0.0707
+ns and 1.4 fF. The chosen pair is the one of least mean delay whose brackets
+are not empty at all six corners. The keeper gates load Z, so a shorter keeper
+PMOS speeds the rise. The hvt go-to-null stack is weakest at -40 C and 1.60 V,
+where a keeper NMOS 1.00 um long keeps every gate from returning to NULL at
+the minimum width (at ss_n40C_1v60, and th34w2 at tt_n40C_1v60 as well), so
+its bracket is empty. The studies of th22, th23, th33 and th34w2
+(reports/keeper_length_CELL.md) all choose 0.15 um for the keeper PMOS and
+1.50 um for the keeper NMOS, whose bracket then ends at 0.499 to 0.518 um at
+ss_n40C_1v60, its binding corner. Each step of 0.5 um in the keeper NMOS
+length adds about 9 ps to the slowest rise (th22: 97.4 ps at 1.00 um, 106.1 ps
+at 1.50 um, 114.8 ps at 2.00 um).
 
 11 Corners and configurations
 -----------------------------
@@ -558,7 +568,9 @@ corner witness and the sweep at the committed keeper widths, because a
 ratioed pair is weakest at the skewed corners, and the hvt go-to-null stack
 against the keeper NMOS at -40 C and 1.60 V. A sweep step off its rail there
 stands in signoff/pending under ``config:NAME:CELL/CORNER`` with its figure.
-They are not used to size the keepers.
+The three at -40 C and 1.60 V also hold the ``keeper-flip`` role, so their
+sessions run the keeper flip probes after the sweep and the keepers are sized
+against them. The four skewed ones are not used to size the keepers.
 
 ====================  ==============  ===============  =========================
 Configuration         Corner          Maximum step     Use
@@ -570,9 +582,9 @@ cross-sf-hot          sf_125C_1v60    3 ps             sweep cross-check
 cross-fs-hot          fs_125C_1v60    3 ps             sweep cross-check
 cross-sf-cold         sf_n40C_1v95    3 ps             sweep cross-check
 cross-fs-cold         fs_n40C_1v95    3 ps             sweep cross-check
-cross-tt-cold-1v60    tt_n40C_1v60    3 ps             sweep cross-check
-cross-ss-cold-1v60    ss_n40C_1v60    3 ps             sweep cross-check
-cross-ff-cold-1v60    ff_n40C_1v60    3 ps             sweep cross-check
+cross-tt-cold-1v60    tt_n40C_1v60    3 ps             sweep cross-check, keeper flip limit
+cross-ss-cold-1v60    ss_n40C_1v60    3 ps             sweep cross-check, keeper flip limit
+cross-ff-cold-1v60    ff_n40C_1v60    3 ps             sweep cross-check, keeper flip limit
 ====================  ==============  ===============  =========================
 
 The maximum step of the cross-check corners was not measured. They take the
@@ -615,23 +627,28 @@ record's. A configuration whose process is no section of the record's model
 library stops before its deck is rendered, and the kit's Liberty of a corner
 is found by the record's file pattern.
 
-The corner roles belong to the sign-off configurations, listed by
+The corner roles belong to the configurations, listed by
 ``roles``. The keeper hold probes run at the corner of the ``keeper-hold``
 configuration, the flip probes at every ``keeper-flip`` corner, and the
 Verilog view takes the delays of the ``verilog`` configuration. The roles are
 read from every configuration in configs/, so that a build of one corner
 still knows which corners the keeper check needs. Exactly one corner holds
 ``keeper-hold`` and one holds ``verilog``, the hold corner must also be a
-flip corner, and a configuration that is not a sign-off one takes no role.
+flip corner, and only a sign-off configuration may hold ``keeper-hold`` or
+``verilog``. A flip probe needs no table, so a cross-check may hold
+``keeper-flip``.
 The roles of the project's configurations are listed in the table below.
 
-=================  ==============================
-Configuration      Roles
-=================  ==============================
-signoff-typical    keeper-flip, verilog
-slow-sign-off      keeper-hold, keeper-flip
-keeper-flip        keeper-flip
-=================  ==============================
+====================  ==============================
+Configuration         Roles
+====================  ==============================
+signoff-typical       keeper-flip, verilog
+slow-sign-off         keeper-hold, keeper-flip
+keeper-flip           keeper-flip
+cross-tt-cold-1v60    keeper-flip
+cross-ss-cold-1v60    keeper-flip
+cross-ff-cold-1v60    keeper-flip
+====================  ==============================
 
 The kit cells are characterised at all three sign-off corners and written
 under their kit names (lib/CORNER/sky130_fd_sc_hd__inv_2.lib). signoff's

@@ -8,8 +8,8 @@ models once and frees every transient's vectors after its point. A hysteresis
 gate starts each point from an operating point at a forcing vector and
 reaches the arc's start state one input a step (the method, section 4). The
 session of each gate with a keeper also bisects its two keeper devices before
-its table points, and the keeper widths are chosen from the three corners
-together. Arcs with several side states are screened at five grid points. The
+its table points, and the keeper widths are chosen from those three corners
+and tt, ss and ff at -40 C and 1.60 V together. Arcs with several side states are screened at five grid points. The
 written Liberty is judged by ``signoff run``, which re-simulates it. Each
 figure below names the run that made it. Runs were made on this project's
 machine on two cores (``taskset -c 0,1``) unless a table says otherwise.
@@ -191,63 +191,62 @@ Ratio to the session           95.9         40.4
 
 The keeper widths are listed in reports/keeper.md, which ``make`` writes, and
 the length studies in reports/keeper_length_CELL.md, which
-``bench/keeper_length.py`` wrote with the command named in each. The figures
-of the full build are listed below (um).
+``bench/keeper_length.py`` wrote with the command named in each. The flip
+limits of the no-cache ``make lib JOBS=5`` of the repair of the return to NULL
+(80 sessions at the ten configurations, 3102.5 s of ngspice, 661.4 s on five
+workers while the length studies shared the machine) are listed below (um),
+at the three sign-off corners and at tt, ss and ff at -40 C and 1.60 V.
 
-=======  ========  ================  ================  ================  ==============  ======
-Cell     Device    Flip limit tt     Flip limit ss     Flip limit ff     Binding corner  Margin
-=======  ========  ================  ================  ================  ==============  ======
-th22     XKP       2.461 to 2.467    1.903 to 1.910    5.250 to 5.256    ss_125C_1v60    1.483
-th22     XKN       0.833 to 0.840    0.991 to 0.998    0.663 to 0.669    ff_n40C_1v95    0.243
-th23     XKP       2.454 to 2.461    1.890 to 1.897    5.250 to 5.256    ss_125C_1v60    1.470
-th23     XKN       0.827 to 0.833    0.984 to 0.991    0.643 to 0.650    ff_n40C_1v95    0.223
-th33     XKP       2.750 to 2.756    2.107 to 2.113    5.401 to 5.407    ss_125C_1v60    1.687
-th33     XKN       0.820 to 0.827    0.978 to 0.984    0.643 to 0.650    ff_n40C_1v95    0.223
-th34w2   XKP       2.448 to 2.454    1.870 to 1.877    5.250 to 5.256    ss_125C_1v60    1.450
-th34w2   XKN       0.820 to 0.827    0.965 to 0.971    0.610 to 0.617    ff_n40C_1v95    0.190
-=======  ========  ================  ================  ================  ==============  ======
+=======  ======  =============  =============  =============  =============  =============  =============  ============  ======
+Cell     Device  tt_025C_1v80   ss_125C_1v60   ff_n40C_1v95   tt_n40C_1v60   ss_n40C_1v60   ff_n40C_1v60   Binding       Margin
+=======  ======  =============  =============  =============  =============  =============  =============  ============  ======
+th22     XKP     2.461-2.467    1.903-1.910    5.250-5.256    2.993-2.999    2.763-2.769    5.460-5.467    ss_125C_1v60  1.483
+th22     XKN     1.135-1.142    1.319-1.326    0.932-0.938    0.624-0.630    0.519-0.525    0.689-0.696    ss_n40C_1v60  0.099
+th23     XKP     2.454-2.461    1.890-1.897    5.250-5.256    2.993-2.999    2.776-2.783    5.460-5.467    ss_125C_1v60  1.470
+th23     XKN     1.122-1.129    1.299-1.306    0.899-0.906    0.610-0.617    0.512-0.519    0.637-0.643    ss_n40C_1v60  0.092
+th33     XKP     2.743-2.750    2.107-2.113    5.401-5.407    3.334-3.340    3.104-3.111    5.611-5.617    ss_125C_1v60  1.687
+th33     XKN     1.122-1.129    1.299-1.306    0.899-0.906    0.610-0.617    0.505-0.512    0.637-0.643    ss_n40C_1v60  0.085
+th34w2   XKP     2.448-2.454    1.870-1.877    5.250-5.256    2.993-2.999    2.789-2.796    5.453-5.460    ss_125C_1v60  1.450
+th34w2   XKN     1.116-1.122    1.280-1.286    0.860-0.866    0.597-0.604    0.499-0.505    0.584-0.591    ss_n40C_1v60  0.079
+=======  ======  =============  =============  =============  =============  =============  =============  ============  ======
 
 Every keeper device of every gate holds every held state at the minimum width
 of 0.42 um at ss_125C_1v60, so every chosen width is the minimum, and every
-netlist carries it. Each keeper PMOS (0.15 um long) is bound at ss_125C_1v60
-and each keeper NMOS (1.00 um long) at ff_n40C_1v95. th34w2's keeper NMOS,
-which fights four series PMOS, keeps the smallest margin, 0.19 um. The
-bisection costs no session of its own. Its probes run inside the gates'
-sessions: 24, 28 and 26 probes at tt, ss and ff for every gate, each count
-including the two confirmation probes of each device. Flip probes walk in
-0.5 ns steps and keep 2 ns for each fighting change, so the probe phase took
-7.3 to 8.4 s a corner for th22, 20.6 to 24.0 s for th23, 17.3 to 18.4 s for
-th33 and 57.4 to 61.4 s for th34w2 in the no-cache ``make lib JOBS=5`` of the
-first repairs on five busy workers (reports/keeper.md). The same build of step 2c, on
-its faster machine, gave 3.4 to 3.5 s, 8.4 to 9.4 s, 6.5 to 9.1 s and 21.3 to
-23.1 s, against 9.1 to 12.4 s for th22 and 100.2 to 104.6 s for th34w2 with
-2 ns walk steps in the CI build of release step 2. Each flip limit took two to five
-widths of the doubling and then 6 to 9 bisection steps, under the limit of 12.
+netlist carries it. Each keeper PMOS (0.15 um long) is bound at ss_125C_1v60,
+as before the repair. Each keeper NMOS (1.50 um long) is bound at
+ss_n40C_1v60, where the hvt go-to-null stack is weakest, with margins of
+0.079 um (th34w2) to 0.099 um (th22). The keeper NMOS limit at
+tt_n40C_1v60 lies between those at ss and ff on every gate. The bisection
+costs no session of its own. Its probes run inside the gates' sessions: 26
+and 28 probes at the three sign-off corners and 24 to 26 at the cold 1.60 V
+ones, each count including the two confirmation probes of each device. Flip
+probes keep 2 ns for each fighting change and for each set or return to NULL
+on the way, and 0.5 ns for the other walk steps, so the probe phase took 7.6
+to 8.6 s a corner for th22, 20.5 to 26.2 s for th23, 15.0 to 17.7 s for th33
+and 49.2 to 62.7 s for th34w2 in that build (reports/keeper.md).
 
-No bracket moved. The shorter walk steps gave every bracket of the table above
-to the last digit of the previous build, so no bracket moved by more than
-0.01 um and none needs an explanation. Every confirmation probe agreed with
-its bracket: at 0.9 times the low end every device still let its opposing
-block flip Z, and at 1.1 times the high end none did, at every corner. Both
-ends of every bracket lie in one model bin (phighvt_model.32 for the keeper
-PMOS at tt and ss, phighvt_model.16 at ff, nshort_model.36 for the keeper
-NMOS), which reports/keeper.md lists per device and corner. A
-walk step of 0.2 ns is too short for th22 at ss_125C_1v60 (Z at 0.358 V before
-the second fighting change), and such a probe fails as a probe error, not as
-a flip (tests/test_cleared_plots.py).
+Every confirmation probe agreed with its bracket: at 0.9 times the low end
+every device still let its opposing block flip Z, and at 1.1 times the high
+end none did, at every corner (48 of 48). Both ends of every bracket lie in
+one model bin, which reports/keeper.md lists per device and corner
+(phighvt_model.16, .24 and .32 for the keeper PMOS, nshort_model.28, .36 and
+.44 for the keeper NMOS). A walk of 0.2 ns steps, its return to NULL
+included, is too short for th22 at ss_125C_1v60 (Z at 0.358 V before the
+second fighting change), and such a probe fails as a probe error, not as a
+flip (tests/test_cleared_plots.py).
 
 Each keeper device's flip limit is compared at its binding corner with a
 DC-current hand width, the width at which the keeper's current equals the
 opposing stack's with n at the output inverter's switching voltage. The bound
 is a factor of 1.5 either way. The table below gives the figures that
 ``.venv/bin/python -m pytest -q -s tests/test_keeper_runs.py -k "hand or held"``
-printed in this step, from th22's bisection in the same file.
+printed in the repair of the return to NULL, from th22's bisection in the same file.
 
 ======  ============  ===========  ==============  ====================  ==========  =====
 Device  Corner        n held at    Opposing stack  Keeper at low end     Hand width  Ratio
 ======  ============  ===========  ==============  ====================  ==========  =====
 XKP     ss_125C_1v60  0.7442 V     136.95 uA       149.15 uA, 1.9031 um  1.7474 um   1.089
-XKN     ff_n40C_1v95  0.8404 V     111.39 uA       124.49 uA, 0.6628 um  0.5930 um   1.118
+XKN     ss_n40C_1v60  0.6673 V     38.59 uA        33.42 uA, 0.5185 um   0.5987 um   0.866
 ======  ============  ===========  ==============  ====================  ==========  =====
 
 The set stack of XKP has both inputs high and the keeper PMOS its gate at 0 V.
@@ -265,7 +264,7 @@ VDD, gave Z = 1.13553e-08 V with n at 1.6 V (bound 1 mV).
 The probes and the sweep agree at the flip limits. tests/test_keeper_runs.py
 bisects each device of th22 at its binding corner and runs the whole sweep on
 netlist copies: with the keeper PMOS at twice its flip limit at ss_125C_1v60,
-or the keeper NMOS at twice its flip limit at ff_n40C_1v95, the sweep fails
+or the keeper NMOS at twice its flip limit at ss_n40C_1v60, the sweep fails
 (only at steps that expect 1, or only at steps that expect 0), and 0.01 um
 under each limit it passes.
 
@@ -377,16 +376,53 @@ not change, because their forced start is the walk from NULL of release step
 2. The 0.5 ns steps before the last settling step moved th33's and th34w2's
 rising arcs with two high side inputs by 0.14 ps or less.
 
+The repair of the return to NULL at -40 C and 1.60 V lengthened every keeper
+NMOS from 1.00 um to 1.50 um and changed the tables of the four hysteresis
+gates alone. The largest delay change of each gate's rising and falling
+outputs against the tables before the repair is listed in the table below, in
+ps and in % of the old delay. It comes from ``.venv/bin/python
+bench/liberty_change.py --old OLD --new lib --markdown``, where OLD holds the
+Liberty of the commit "Sweep cross-checks at tt, ss and ff, -40 C, 1.60 V:
+...", compared at every grid point that both tables hold. inv, th12 and both
+kit cells did not change.
+
+======  ============  ================================  ==================================
+Cell    Corner        Largest rise delay change         Largest fall delay change
+======  ============  ================================  ==================================
+th22    tt_025C_1v80  A rise +9.166 ps (+5.01 %)        B fall -64.242 ps (-10.02 %)
+th22    ss_125C_1v60  A rise +12.861 ps (+1.64 %)       B fall -48.627 ps (-6.46 %)
+th22    ff_n40C_1v95  A rise +7.858 ps (+6.51 %)        A fall -98.690 ps (-16.32 %)
+th23    tt_025C_1v80  B rise +9.410 ps (+4.37 %)        C fall -66.123 ps (-10.18 %)
+th23    ss_125C_1v60  B rise +13.355 ps (+4.24 %)       C fall -50.707 ps (-6.61 %)
+th23    ff_n40C_1v95  B rise +7.958 ps (+5.36 %)        B fall -111.500 ps (-16.93 %)
+th33    tt_025C_1v80  C rise +9.278 ps (+5.96 %)        C fall -66.292 ps (-10.28 %)
+th33    ss_125C_1v60  B rise +13.073 ps (+5.23 %)       C fall -50.813 ps (-6.68 %)
+th33    ff_n40C_1v95  C rise +7.939 ps (+7.99 %)        B fall -112.055 ps (-17.13 %)
+th34w2  tt_025C_1v80  B rise +9.650 ps (+3.74 %)        D fall -66.969 ps (-10.28 %)
+th34w2  ss_125C_1v60  B rise +13.910 ps (+3.71 %)       D fall -51.958 ps (-6.70 %)
+th34w2  ff_n40C_1v95  B rise +8.066 ps (+4.40 %)        C fall -135.615 ps (-18.96 %)
+======  ============  ================================  ==================================
+
+Every rising output is slower, by 7.9 to 13.9 ps, because the longer keeper
+NMOS loads Z with more gate charge, and the largest change lies at the
+slowest input and the lightest load in most rows. Every falling output is
+faster, by up to 135.6 ps at the slowest input and the heaviest load
+(0.5 ns, 50 fF), because the weaker keeper NMOS fights the go-to-null stack
+less while n rises slowly. The largest transition changes are +23.7 ps
+(+3.1 %) on rising outputs at ss_125C_1v60 and +16.7 % of a small value on
+th22's B fall at 0.5 ns and 1.4 fF.
+
 5 History effect
 ----------------
 
 A gate that has held a state for microseconds starts its edge with its stack
 nodes at their leakage level, while the tables start from the forced start.
-``taskset -c 0,1 .venv/bin/python bench/history.py --jobs 2 --report FILE``
-measured the difference (delay from an operating point taken in the held
-state less the delay from the forced start) on every arc and side state of
-th22, th23, th33 and th34w2 at the four grid corners and the grid centre, at
-the three sign-off corners, in 12 sessions and 88 s. The worst difference of
+``.venv/bin/python bench/history.py --jobs 4 --report FILE`` measured the
+difference (delay from an operating point taken in the held state less the
+delay from the forced start) on every arc and side state of th22, th23, th33
+and th34w2 with the 1.50 um keeper NMOS at the four grid corners and the grid
+centre, at the three sign-off corners, in 12 sessions and 84 s on four
+workers. The worst difference of
 each arc over its side states and the five places is listed in the table
 below, in ps and in % of the forced delay at the same place. A positive
 figure means that the held gate is slower. No STA model carries this effect.
@@ -394,37 +430,38 @@ figure means that the held gate is slower. No STA model carries this effect.
 ======  ======  ====================  ====================  ====================
 Cell    Arc     tt_025C_1v80          ss_125C_1v60          ff_n40C_1v95
 ======  ======  ====================  ====================  ====================
-th22    A rise  0.00 ps (0.00 %)      0.00 ps (0.00 %)      0.00 ps (0.00 %)    
-th22    A fall  +1.12 ps (+0.48 %)    +2.24 ps (+0.76 %)    +0.59 ps (+0.26 %)  
-th22    B rise  +0.39 ps (+0.25 %)    +0.91 ps (+0.42 %)    +0.21 ps (+0.16 %)  
-th22    B fall  0.00 ps (0.00 %)      0.00 ps (0.00 %)      0.00 ps (0.00 %)    
-th23    A rise  +2.16 ps (+0.92 %)    +3.12 ps (+0.36 %)    +1.48 ps (+0.91 %)  
-th23    A fall  +4.73 ps (+1.75 %)    +9.73 ps (+2.16 %)    +3.15 ps (+1.19 %)  
-th23    B rise  +0.60 ps (+0.33 %)    +1.46 ps (+0.54 %)    +0.33 ps (+0.08 %)  
-th23    B fall  +2.17 ps (+0.83 %)    +4.25 ps (+1.25 %)    +1.35 ps (+0.35 %)  
-th23    C rise  +0.61 ps (+0.38 %)    +1.41 ps (+0.62 %)    +0.32 ps (+0.08 %)  
-th23    C fall  0.00 ps (0.00 %)      0.00 ps (0.00 %)      0.00 ps (0.00 %)    
-th33    A rise  -0.05 ps (-0.01 %)    -0.29 ps (-0.05 %)    0.00 ps (0.00 %)    
-th33    A fall  +4.41 ps (+1.64 %)    +9.21 ps (+2.05 %)    +2.96 ps (+1.13 %)  
-th33    B rise  -1.05 ps (-0.19 %)    -6.45 ps (-0.83 %)    +0.37 ps (+0.29 %)  
-th33    B fall  -1.05 ps (-0.25 %)    -3.11 ps (-0.39 %)    +1.52 ps (+0.40 %)  
-th33    C rise  +1.51 ps (+0.97 %)    +3.43 ps (+1.45 %)    +0.77 ps (+0.17 %)  
-th33    C fall  -0.08 ps (-0.01 %)    -0.28 ps (-0.04 %)    -0.02 ps (0.00 %)   
-th34w2  A rise  +4.52 ps (+0.72 %)    +6.26 ps (+0.73 %)    +3.10 ps (+1.82 %)  
-th34w2  A fall  +11.98 ps (+2.84 %)   +24.38 ps (+4.94 %)   +8.53 ps (+2.65 %)  
-th34w2  B rise  +0.90 ps (+0.42 %)    +2.06 ps (+0.64 %)    +0.46 ps (+0.25 %)  
-th34w2  B fall  0.00 ps (0.00 %)      -0.53 ps (-0.10 %)    0.00 ps (0.00 %)    
-th34w2  C rise  -1.75 ps (-0.31 %)    -9.35 ps (-1.18 %)    +0.44 ps (+0.11 %)  
-th34w2  C fall  0.00 ps (0.00 %)      -0.42 ps (-0.15 %)    0.00 ps (0.00 %)    
-th34w2  D rise  +1.51 ps (+0.92 %)    +3.27 ps (+1.32 %)    +0.79 ps (+0.18 %)  
-th34w2  D fall  0.00 ps (0.00 %)      0.00 ps (0.00 %)      0.00 ps (0.00 %)    
+th22    A rise  0.00 ps (0.00 %)      0.00 ps (0.00 %)      0.00 ps (0.00 %)
+th22    A fall  +1.21 ps (+0.55 %)    +2.41 ps (+0.82 %)    +0.65 ps (+0.34 %)
+th22    B rise  +0.39 ps (+0.24 %)    +0.91 ps (+0.40 %)    +0.21 ps (+0.15 %)
+th22    B fall  0.00 ps (0.00 %)      -0.01 ps (0.00 %)     0.00 ps (0.00 %)
+th23    A rise  +2.15 ps (+0.88 %)    +3.12 ps (+0.36 %)    +1.46 ps (+0.86 %)
+th23    A fall  +5.23 ps (+1.40 %)    +11.63 ps (+2.63 %)   +3.27 ps (+1.45 %)
+th23    B rise  +0.60 ps (+0.32 %)    +1.46 ps (+0.52 %)    +0.33 ps (+0.08 %)
+th23    B fall  +2.31 ps (+0.93 %)    +4.51 ps (+1.35 %)    +1.41 ps (+0.83 %)
+th23    C rise  +0.61 ps (+0.36 %)    +1.41 ps (+0.59 %)    +0.31 ps (+0.08 %)
+th23    C fall  0.00 ps (0.00 %)      -0.01 ps (0.00 %)     0.00 ps (0.00 %)
+th33    A rise  -0.05 ps (-0.01 %)    -0.30 ps (-0.05 %)    0.00 ps (0.00 %)
+th33    A fall  +5.01 ps (+1.34 %)    +10.93 ps (+2.47 %)   +3.05 ps (+1.35 %)
+th33    B rise  -1.05 ps (-0.19 %)    -6.45 ps (-0.82 %)    +0.37 ps (+0.28 %)
+th33    B fall  -1.11 ps (-0.28 %)    -2.25 ps (-0.30 %)    +1.55 ps (+0.98 %)
+th33    C rise  +1.50 ps (+0.91 %)    +3.42 ps (+1.37 %)    +0.76 ps (+0.17 %)
+th33    C fall  -0.07 ps (-0.01 %)    -0.26 ps (-0.04 %)    -0.01 ps (0.00 %)
+th34w2  A rise  +4.52 ps (+1.80 %)    +6.26 ps (+0.72 %)    +3.08 ps (+1.72 %)
+th34w2  A fall  +14.57 ps (+3.65 %)   +27.23 ps (+5.60 %)   +8.65 ps (+3.23 %)
+th34w2  B rise  +0.90 ps (+0.41 %)    +2.06 ps (+0.62 %)    +0.46 ps (+0.24 %)
+th34w2  B fall  0.00 ps (0.00 %)      -0.59 ps (-0.12 %)    0.00 ps (0.00 %)
+th34w2  C rise  -1.75 ps (-0.31 %)    -9.35 ps (-1.16 %)    +0.44 ps (+0.10 %)
+th34w2  C fall  0.00 ps (0.00 %)      -0.43 ps (-0.15 %)    0.00 ps (0.00 %)
+th34w2  D rise  +1.50 ps (+0.87 %)    +3.25 ps (+1.25 %)    +0.79 ps (+0.17 %)
+th34w2  D fall  0.00 ps (0.00 %)      -0.01 ps (0.00 %)     0.00 ps (0.00 %)
 ======  ======  ====================  ====================  ====================
 
-The largest is th34w2's A fall at ss_125C_1v60: +24.38 ps (+4.94 %) at slew
-0.5 ns and 1.4 fF, and +6.67 % at slew 0.01 ns and 1.4 fF. Its go-to-null
-stack nodes sit at 0.80, 0.79 and 0.75 V (ga, gb, gc) after the forced start
-and at 0.38, 0.36 and 0.34 V held, so the held gate must charge them further
-before n rises. Arcs whose forced start already leaves the stack at its DC
+The largest is th34w2's A fall at ss_125C_1v60: +27.23 ps (+5.60 %) at slew
+0.5 ns and 1.4 fF, and +7.16 % at slew 0.01 ns and 1.4 fF, beyond the table
+bound of 5 % or 2 ps. Its go-to-null stack nodes sit at 0.80, 0.79 and
+0.75 V (ga, gb, gc) after the forced start and at 0.38, 0.37 and 0.34 V held,
+so the held gate must charge them further before n rises. With the 1.00 um
+keeper NMOS of release step 3 the same arc gave +24.38 ps (+4.94 %). Arcs whose forced start already leaves the stack at its DC
 level (th34w2's B, C and D falls, the falling arc of th22's B and th23's C)
 show no difference. Some rising arcs of th33 and th34w2 are faster held
 (th34w2 C rise by 9.35 ps at ss_125C_1v60), and the node voltages of those
@@ -432,18 +469,19 @@ arcs were not examined further.
 
 The history figure was checked at one point by a charge-sharing estimate that
 the bench prints: th34w2 A fall at ss_125C_1v60, slew 70.7 ps, 8.37 fF, where
-the held start was 21.64 ps slower (407.21 ps forced, 428.85 ps held). The
-capacitances of ga, gb, gc and n (1.477, 1.669, 1.576 and 6.356 fF) are the
+the held start was 22.97 ps slower (398.94 ps forced, 421.90 ps held). The
+capacitances of ga, gb, gc and n (1.477, 1.669, 1.576 and 7.429 fF) are the
 BSIM4 terminal, overlap and junction capacitances at the held operating
 point. The extra charge the held start needs is the sum of each node's
-capacitance times its forced less its held voltage at the edge, 2.030 fC, and
-the forced run moved 11.61 fC in its delay, a stack current of 28.50 uA. That
-plain estimate, 71.2 ps, is 3.29 times the measured difference and misses the
+capacitance times its forced less its held voltage at the edge, 2.108 fC, and
+the forced run moved 13.20 fC in its delay, a stack current of 33.08 uA. That
+plain estimate, 63.7 ps, is 2.78 times the measured difference and misses the
 factor of 2. Weighing each node's extra and moved charge by its depth in
 devices below VPWR (1 for ga to 4 for n), as an RC ladder's Elmore delay
-does, gives 42.7 ps, 1.975 times the measured difference, inside the factor
-of 2 with little margin. The weighted estimate was written after the plain
-one missed, and the bench prints both with their verdicts.
+does, gives 38.8 ps, 1.687 times the measured difference, inside the factor
+of 2. The weighted estimate was written after the plain one missed in release
+step 3 (3.29 and 1.975 times), and the bench prints both with their
+verdicts.
 
 6 Characterisation figures
 --------------------------
@@ -455,18 +493,37 @@ are listed below.
 ==========  ============  ======================================================
 Cell        Walk steps    Result in the full build
 ==========  ============  ======================================================
-inv         2             every step passes at all seven corners
-th12        8             every step passes at all seven corners
-th22        16            every step passes at all seven corners
-th23        46            every step passes at all seven corners
-th33        54            every step passes at all seven corners
-th34w2      133           every step passes at all seven corners
+inv         2             every step passes at all ten corners
+th12        8             every step passes at all ten corners
+th22        16            every step passes at all ten corners
+th23        46            every step passes at all ten corners
+th33        54            every step passes at all ten corners
+th34w2      133           every step passes at all ten corners
 ==========  ============  ======================================================
 
-The seven corners are the three sign-off corners and the four skewed
-cross-check corners (sf and fs at 125 C, 1.60 V and at -40 C, 1.95 V). A th33
-whose set block takes B where it should take C fails its sweep at
-tt_025C_1v80 (tests/test_sweeps.py), and every failing step expects 0.
+The ten corners are the three sign-off corners, the four skewed cross-check
+corners (sf and fs at 125 C, 1.60 V and at -40 C, 1.95 V) and tt, ss and ff
+at -40 C and 1.60 V. Both kit cells pass every step at all ten as well. Before
+the repair, the build of the three cold 1.60 V configurations on the drawn
+netlists (24 sessions, 241.1 s of ngspice) failed th22 (5 of 16 steps, Z at
+1.614 V after B fell to NULL), th23 (14 of 46), th33 (19 of 54) and th34w2
+(46 of 133) at ss_n40C_1v60, and th34w2 at ff_n40C_1v60 (46 of 133) and
+tt_n40C_1v60 (32 of 133), each first at a return to NULL. A th33 whose set
+block takes B where it should take C fails its sweep at tt_025C_1v80
+(tests/test_sweeps.py), and every failing step expects 0.
+
+The rest of the range was swept once with the repaired netlists, in a
+scratch copy of the tree whose corner table and configurations held ten more
+sweep-only corners: tt, ss and ff at 125 C and 1.95 V, tt and ss at -40 C and
+1.95 V, tt and ff at 125 C and 1.60 V, and ss at -20 C and 1.60 V, at -40 C
+and 1.70 V and at 25 C and 1.80 V. ``tethra build`` of the eight cells at
+those ten configurations (80 sessions, 1105.9 s of ngspice, 282.1 s on four
+workers) passed every step of every cell at every one of them. With
+ss_125C_1v60, ff_n40C_1v95 and the three cold 1.60 V corners of the full
+build, every gate therefore returned to NULL and set within the 2 ns step at
+all twelve corners of tt, ss and ff over -40 to 125 C and 1.60 to 1.95 V.
+Those ten configurations are not in the repository, and neither ``make`` nor
+CI runs them.
 
 The screening of side states was compared once with a second simulation that
 runs every state over the whole grid.

@@ -327,7 +327,7 @@ def test_only_the_typical_corner_writes_the_verilog_view(slow_inv):
 
 
 # ----------------------------------------------------------------------------
-# Keeper check over three corners
+# Keeper check over the flip corners
 # ----------------------------------------------------------------------------
 def test_keeper_width_off_the_bisection_fails_the_check_and_keeps_the_views(wide_keeper):
     root, built = wide_keeper
@@ -348,7 +348,7 @@ def test_sign_off_build_without_all_three_corners_fails_its_keeper_check(clean, 
     built = build.build(["inv", "th22"], ["tiny_signoff_tt"], lib_root=tmp_path / "lib",
                         build_root=tmp_path / "build", config_root=CASES, workers=1,
                         skip_keeper_check=skip)
-    lacks = "the build lacks a sign-off configuration at ss_125C_1v60, ff_n40C_1v95"
+    lacks = "the build lacks a keeper-flip configuration at ss_125C_1v60, ff_n40C_1v95"
     assert built.keepers == {}
     if skip:
         assert built.checks == [] and built.notes == [f"keeper check skipped: th22: {lacks}"]
@@ -364,6 +364,23 @@ def test_build_without_a_sign_off_configuration_makes_no_keeper_check(clean, tmp
     built = build.build(["th22"], ["tiny_other"], build_root=tmp_path / "build",
                         lib_root=tmp_path / "lib", config_root=CASES, workers=1)
     assert built.checks == [] and built.notes == []
+
+
+def test_sweep_only_flip_configuration_runs_the_probes_and_no_table_point(monkeypatch, tmp_path):
+    submitted = []
+
+    def no_session(jobs_, **options):
+        submitted.extend(jobs_)
+        return {job.label: RunFailure(job.cell, job.corner, None, "not run") for job in jobs_}
+    monkeypatch.setattr(build, "run_jobs", no_session)
+    build.build(["th22"], ["cross-ss-cold-1v60", "cross-sf-cold"], build_root=tmp_path / "build",
+                lib_root=tmp_path / "lib", workers=1)
+    found = {job.label: job for job in submitted}
+    cold, skewed = found["th22@cross-ss-cold-1v60"], found["th22@cross-sf-cold"]
+    assert cold.follow is not None and "flip" in cold.later
+    assert skewed.follow is None and skewed.later == ""
+    for job in (cold, skewed):
+        assert not [e for e in job.expects if e.kind == "point"]
 
 
 def test_no_keeper_cell_is_left_out_at_the_hold_corner(no_keeper):

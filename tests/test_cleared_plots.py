@@ -10,9 +10,9 @@ SS     = config.load("slow-sign-off")
 VDD    = SS.corner.vdd
 CLEAR  = "destroy all"
 
-# A walk step of 0.2 ns leaves th22's output short of its rail at ss_125C_1v60
-# before the second fighting change (0.358 V, measured while writing this
-# test); 0.3 ns reaches it.
+# A walk of 0.2 ns steps, the return to NULL included, leaves th22's output
+# short of its rail at ss_125C_1v60 before the second fighting change
+# (0.358 V, measured while writing this test); 0.3 ns reaches it.
 SHORT_WALK = 0.2
 
 
@@ -35,7 +35,7 @@ def rounds(th22, tmp_path_factory):
     expects = expects + flip[1] + hold[1]
     kept = "\n".join(line for line in text.splitlines() if line.strip() != CLEAR)
     short = decks.flip_probe(th22, found, found[0], 0.42, VDD, SS.max_step_ps, tag="short",
-                             walk_step=SHORT_WALK)
+                             walk_step=SHORT_WALK, change_step=SHORT_WALK)
 
     deck = decks.render(th22, SS, header, points=[], with_sweep=False)
     with Session(deck.deck, tmp_path_factory.mktemp("cleared") / "run", "th22",

@@ -428,9 +428,12 @@ def role_root(root, entries):
 def test_project_roles():
     roles = config.roles()
     assert roles.hold == "ss_125C_1v60"
-    assert roles.flip == ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
+    assert roles.flip == ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95",
+                          "tt_n40C_1v60", "ss_n40C_1v60", "ff_n40C_1v60")
     assert roles.verilog == "tt_025C_1v80"
-    assert roles.flip_configs == ("signoff-typical", "slow-sign-off", "keeper-flip")
+    assert roles.flip_configs == ("signoff-typical", "slow-sign-off", "keeper-flip",
+                                  "cross-tt-cold-1v60", "cross-ss-cold-1v60",
+                                  "cross-ff-cold-1v60")
 
 
 def test_flip_corners_follow_the_corner_table_in_either_file_order(tmp_path):
@@ -444,8 +447,8 @@ def test_flip_corners_follow_the_corner_table_in_either_file_order(tmp_path):
 
 
 @pytest.mark.parametrize("entries, reason", [
-    ([("a", "tt_025C_1v80", '["keeper-flip", "verilog"]')], "no sign-off configuration has "
-                                                               "the role keeper-hold"),
+    ([("a", "tt_025C_1v80", '["keeper-flip", "verilog"]')], "no configuration has the role "
+                                                               "keeper-hold"),
     ([("a", "tt_025C_1v80", '["keeper-hold", "keeper-flip", "verilog"]'),
       ("b", "ss_125C_1v60", '["keeper-hold", "keeper-flip"]')],
      "the role keeper-hold stands at more than one corner (a, b)"),
@@ -462,7 +465,8 @@ def test_roles_that_do_not_close_fail(tmp_path, entries, reason):
 @pytest.mark.parametrize("roles, sign_off, reason", [
     ('["keeper-hold", "nokit"]', True, "unknown role nokit"),
     ('["verilog", "verilog"]', True, "roles name one role twice"),
-    ('["verilog"]', False, "roles need sign_off = true"),
+    ('["verilog"]', False, "the role verilog needs sign_off = true"),
+    ('["keeper-flip", "keeper-hold"]', False, "the role keeper-hold needs sign_off = true"),
     ('"verilog"', True, "roles is not a list of names"),
 ])
 def test_wrong_roles_fail(tmp_path, roles, sign_off, reason):

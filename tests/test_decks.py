@@ -313,19 +313,44 @@ def test_cell_centres_of_a_garbled_axis_fail(slews, loads):
 # ----------------------------------------------------------------------------
 # Keeper probes
 # ----------------------------------------------------------------------------
-def test_walk_steps_are_short_and_fighting_steps_whole():
-    applied, ends = decks.probe_step_times(5, {2, 5})
+def test_walk_steps_are_short_and_fighting_and_changing_steps_whole():
+    applied, ends = decks.probe_step_times(6, {2, 5}, changes={3, 5})
     steps = [end - start for start, end in zip(applied, ends)]
-    assert steps == pytest.approx([decks.WALK_STEP, decks.FIGHT_STEP, decks.WALK_STEP,
-                                   decks.WALK_STEP, decks.FIGHT_STEP])
+    assert steps == pytest.approx([decks.WALK_STEP, decks.FIGHT_STEP, decks.FIGHT_STEP,
+                                   decks.WALK_STEP, decks.FIGHT_STEP, decks.WALK_STEP])
     assert applied[0] == pytest.approx(decks.T_START)
     assert all(a == pytest.approx(e) for a, e in zip(applied[1:], ends))
+
+
+@pytest.mark.parametrize("level, walk, changes", [
+    # vectors AB from NULL: B up, A up sets Z (fighting), A down, B down returns
+    # to NULL, then A up, B up sets Z (fighting), A down, B down returns to NULL
+    (0, ["01", "11", "01", "00", "10", "11", "01", "00"], {2, 4, 6, 8}),
+    # A up, B up sets Z, A down, B down returns to NULL (fighting), then A up,
+    # B up sets Z, B down, A down returns to NULL (fighting)
+    (1, ["10", "11", "01", "00", "10", "11", "10", "00"], {2, 4, 6, 8}),
+])
+def test_output_changes_of_the_th22_probe_walks(level, walk, changes):
+    vectors, checks = TH22.gate.probe_walk(level)
+    assert ["".join(map(str, v)) for v in vectors[1:]] == walk
+    assert decks.output_changes(TH22.gate, vectors) == changes
+    assert set(checks) <= changes
+
+
+def test_return_to_null_of_the_pmos_probe_keeps_the_whole_step():
+    vectors, checks = TH22.gate.probe_walk(0)
+    applied, ends = decks.probe_step_times(len(vectors) - 1, set(checks),
+                                           changes=decks.output_changes(TH22.gate, vectors))
+    returns = sorted(decks.output_changes(TH22.gate, vectors) - set(checks))
+    assert returns == [4, 8]
+    assert [ends[k - 1] - applied[k - 1] for k in returns] == pytest.approx([decks.FIGHT_STEP] * 2)
 
 
 def test_probe_checks_sit_before_and_at_the_end_of_each_fighting_step():
     text, _ = decks.flip_probe(TH22, cells.keepers(TH22), PMOS, 0.42, 1.6)
     vectors, checks = TH22.gate.probe_walk(0)
-    applied, ends = decks.probe_step_times(len(vectors) - 1, set(checks))
+    applied, ends = decks.probe_step_times(len(vectors) - 1, set(checks),
+                                           changes=decks.output_changes(TH22.gate, vectors))
     starts = [float(m) for m in re.findall(r"meas tran s\d+ find v\(out\) at=([0-9.]+)n", text)]
     finals = [float(m) for m in re.findall(r"meas tran e\d+ find v\(out\) at=([0-9.]+)n", text)]
     assert starts == pytest.approx([applied[k - 1] - 0.01 for k in checks])

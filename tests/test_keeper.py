@@ -316,12 +316,82 @@ def test_confirmation_that_contradicts_the_bracket_fails_the_keeper_check(odd):
     keeper_check.combine(built, cfgs, {})
     pmos, nmos = built.keepers["th22"]
     assert keeper.contradicted([pmos, nmos]) == [pmos]
-    assert len(pmos.contradictions) == 3 and pmos.miss is None
+    assert len(pmos.contradictions) == len(ROLES.flip) and pmos.miss is None
     assert [(cell, c.keeper.device) for cell, c, _ in built.checks] == [("th22", "XKP")]
     expected = "should hold and flipped" if odd == "high" else "should flip and held"
     assert expected in built.checks[0][2]
     assert any(key == "keeper:th22/keeper_wp" and "confirmation contradicts" in text
                for key, text in built.rows["th22"])
+
+
+def flip_results(cfgs, limits_wn):
+    """Built of th22 at each configuration, from stand-in sessions whose keeper NMOS
+    stops flipping at limits_wn[configuration name] um."""
+    from tethra import build
+    from tethra.report import CellResult
+    results = {}
+    for cfg in cfgs:
+        session = FakeSession({"keeper_wp": 9.7345, "keeper_wn": limits_wn[cfg.name]},
+                              cfg.corner.vdd)
+        found = keeper.from_records(TH22, cfg, keeper.probe_session(TH22, cfg, session))
+        results[cfg.name] = {"th22": CellResult("th22", cfg.corner.name, keeper=found)}
+    return build.Built(results=results)
+
+
+def test_sweep_only_flip_configuration_sizes_the_keeper():
+    cfgs = [config.load(name) for name in ROLES.flip_configs]
+    cold = config.load("cross-ss-cold-1v60")
+    assert not cold.tables and not cold.sign_off and keeper.in_session(cold)
+    assert not keeper.in_session(config.load("cross-sf-cold"))
+
+    # the NMOS stops flipping under the minimum at ss, -40 C, 1.60 V alone
+    limits = {cfg.name: 0.99 for cfg in cfgs}
+    limits[cold.name] = 0.40
+    built = flip_results(cfgs, limits)
+    keeper_check.combine(built, cfgs, {})
+    nmos = built.keepers["th22"][1]
+    assert nmos.binding == "ss_n40C_1v60" and nmos.limits["ss_n40C_1v60"].low is None
+    assert nmos.miss == ("bracket empty: hold width 0.42 um, flip limit at ss_n40C_1v60 "
+                         "below the minimum 0.42 um")
+    assert ("keeper:th22/keeper_wn", f"measured miss: {nmos.miss}") in built.rows["th22"]
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_flip_configuration_wins_its_corner_over_another_in_either_order(first):
+    from dataclasses import replace
+    cfgs = [config.load(name) for name in ROLES.flip_configs]
+    cold = config.load("cross-ss-cold-1v60")
+    other = replace(cold, name="user-ss-cold", roles=(), tables=True)
+    limits = {cfg.name: 0.99 for cfg in cfgs}
+    limits[cold.name], limits[other.name] = 0.40, 5.0
+    built = flip_results(cfgs + [other], limits)
+    keeper_check.combine(built, [other] + cfgs if first else cfgs + [other], {})
+    nmos = built.keepers["th22"][1]
+    assert nmos.binding == "ss_n40C_1v60" and "below the minimum" in nmos.miss
+
+
+def test_sign_off_build_without_a_cold_flip_configuration_lacks_its_check():
+    from tethra import build
+    cfgs = [config.load(name) for name in ROLES.flip_configs if name != "cross-ff-cold-1v60"]
+    built = build.Built()
+    keeper_check.lacking(built, cfgs, ["inv", "th22"], {}, False)
+    assert built.checks == [("th22", None, "not made, the build lacks a keeper-flip "
+                                           "configuration at ff_n40C_1v60; --skip-keeper-check "
+                                           "builds without it")]
+
+
+def test_flip_configurations_alone_note_that_no_width_was_combined():
+    from tethra import build
+    built = build.Built()
+    cold = [config.load(name) for name in ROLES.flip_configs[3:5]]
+    keeper_check.lacking(built, cold + [config.load("cross-sf-cold")], ["inv", "th22"], {}, False)
+    assert built.checks == []
+    assert built.notes == ["keeper widths not combined: th22: the build lacks a keeper-flip "
+                           "configuration at tt_025C_1v80, ss_125C_1v60, ff_n40C_1v95, "
+                           "ff_n40C_1v60"]
+    quiet = build.Built()
+    keeper_check.lacking(quiet, [config.load("cross-sf-cold")], ["th22"], {}, False)
+    assert quiet.notes == [] and quiet.checks == []
 
 
 def test_no_hold_probe_away_from_the_hold_corner():
@@ -346,14 +416,15 @@ def corner_results(limits_wp, hold_wp=keeper.Hold(0.42, True), limits_wn=None):
     return found
 
 
+@pytest.mark.parametrize("pair", [("ss_125C_1v60", "ff_n40C_1v95"),
+                                  ("ss_n40C_1v60", "ff_n40C_1v60")])
 @pytest.mark.parametrize("order", [0, 1])
-def test_binding_corner_is_the_lowest_flip_limit_in_either_order(order):
+def test_binding_corner_is_the_lowest_flip_limit_in_either_order(pair, order):
     low, high = keeper.Limit(1.75, 1.76), keeper.Limit(5.25, 5.26)
-    limits = {"tt_025C_1v80": keeper.Limit(8.0, 8.01),
-              "ss_125C_1v60": low if order == 0 else high,
-              "ff_n40C_1v95": high if order == 0 else low}
+    limits = {c: keeper.Limit(8.0, 8.01) for c in ROLES.flip}
+    limits[pair[0]], limits[pair[1]] = (low, high) if order == 0 else (high, low)
     choice = keeper.combine(TH22, corner_results(limits), ROLES)[0]
-    assert choice.binding == ("ss_125C_1v60" if order == 0 else "ff_n40C_1v95")
+    assert choice.binding == pair[order]
     assert choice.chosen == pytest.approx(0.42)
     assert choice.margin == pytest.approx(1.75 - 0.42)
 
@@ -395,7 +466,7 @@ def test_no_holding_width_leaves_the_device_unchosen():
     assert keeper.mismatches([choice]) == []
 
 
-def test_combination_needs_all_three_corners():
+def test_combination_needs_every_flip_corner():
     found = corner_results({c: keeper.Limit(5.0, 5.01) for c in ROLES.flip})
     del found["tt_025C_1v80"]
     with pytest.raises(KeyError, match="tt_025C_1v80"):
@@ -422,7 +493,7 @@ def test_write_sets_the_parameters_and_keeps_the_rest(tmp_path):
     before = (cells.CELLS_DIR / "th22.sp").read_text().splitlines()
     after = path.read_text().splitlines()
     assert [a for a, b in zip(after, before) if a != b] == [
-        ".param keeper_wp=0.51 keeper_lp=0.15 keeper_wn=0.42 keeper_ln=1.00"]
+        ".param keeper_wp=0.51 keeper_lp=0.15 keeper_wn=0.42 keeper_ln=1.50"]
 
 
 def test_write_refuses_a_device_with_a_miss(tmp_path):
@@ -445,10 +516,13 @@ def test_committed_widths_are_the_committed_reports_choice(name):
     be the netlist's, as the build's own keeper check demands."""
     text = (cells.CELLS_DIR.parent / "reports" / "keeper.md").read_text()
     brackets = text.split("## 1 Brackets", 1)[1].split("\n## ", 1)[0]
+    header = next(line.split("|")[1:-1] for line in brackets.splitlines()
+                  if line.startswith("| Cell |"))
     rows = [line.split("|")[1:-1] for line in brackets.splitlines()
             if line.startswith(f"| {name} | XK")]
-    assert all(len(row) == 12 for row in rows), rows
-    chosen = {row[1].split()[0].strip(): float(row[9]) for row in rows}
+    assert all(len(row) == len(header) == 9 + len(ROLES.flip) for row in rows), rows
+    column = [cell.strip() for cell in header].index("Chosen")
+    chosen = {row[1].split()[0].strip(): float(row[column]) for row in rows}
     found = {k.device: k.width for k in cells.keepers(cells.cell(name))}
     assert chosen.keys() == found.keys() == {"XKP", "XKN"}
     for device, width in found.items():

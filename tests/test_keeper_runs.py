@@ -10,7 +10,7 @@ from tethra import cells, config, decks, keeper, kit, netlist, truth
 from tethra.ngspice import Expect, Session, run
 
 SS          = config.load("slow-sign-off")
-FF          = config.load("keeper-flip")
+COLD        = config.load("cross-ss-cold-1v60")
 VDD         = SS.corner.vdd
 FACTOR      = 1.5
 NO_KEEPER   = CASES / "cells" / "th22_no_keeper.sp"
@@ -36,8 +36,8 @@ def drawn(root):
 
 
 @ahead()
-def drawn_ff(root):
-    return probe(cells.cell("th22"), kit_header(), root / "run", cfg=FF)[0]
+def drawn_cold(root):
+    return probe(cells.cell("th22"), kit_header(), root / "run", cfg=COLD)[0]
 
 
 # ----------------------------------------------------------------------------
@@ -132,7 +132,7 @@ XKN nk vdd 0 0 sky130_fd_pr__nfet_01v8 w={wkn} l={lkn}
 .control
 """ + AT_SWITCHING + """let inull = i(vn)
 let ik = i(vk)
-echo "@@ hand id=ff vm=$switching inull=$&inull ik=$&ik"
+echo "@@ hand id=null vm=$switching inull=$&inull ik=$&ik"
 .endc
 .end
 """
@@ -176,16 +176,16 @@ def hand_check(root, drawn):
     return hand.values, held.values
 
 
-@ahead("drawn_ff")
-def null_hand_check(root, drawn_ff):
-    nmos = drawn_ff.devices[1]
+@ahead("drawn_cold")
+def null_hand_check(root, drawn_cold):
+    nmos = drawn_cold.devices[1]
     sizes = drawn_sizes()
-    deck = NULL_HAND.format(models=kit.record().model_path(), process=FF.corner.process,
-                            temp=FF.corner.temp, vdd=FF.corner.vdd, wkn=nmos.limit.low,
+    deck = NULL_HAND.format(models=kit.record().model_path(), process=COLD.corner.process,
+                            temp=COLD.corner.temp, vdd=COLD.corner.vdd, wkn=nmos.limit.low,
                             lkn=sizes["XKN"].length,
                             **sized(sizes, on="XON", op="XOP", ga="XGA", gb="XGB"))
-    return run(deck, root / "null_hand", [Expect("hand", "ff", ("vm", "inull", "ik"))],
-               "th22", FF.corner.name)[0].values
+    return run(deck, root / "null_hand", [Expect("hand", "null", ("vm", "inull", "ik"))],
+               "th22", COLD.corner.name)[0].values
 
 
 def hand_ratio(stack, keeper_current, low, stack_sources):
@@ -225,33 +225,33 @@ def test_flip_limit_of_the_keeper_pmos_within_a_factor_of_the_hand_width(drawn, 
     assert 1 / FACTOR <= ratio <= FACTOR, (pmos.limit, ratio)
 
 
-def test_flip_limit_of_the_keeper_nmos_within_a_factor_of_the_hand_width(drawn_ff,
+def test_flip_limit_of_the_keeper_nmos_within_a_factor_of_the_hand_width(drawn_cold,
                                                                          null_hand_check):
     """The keeper NMOS width whose current equals the go-to-null stack's, at
-    ff_n40C_1v95, the NMOS's binding corner (reports/keeper.md). Every input is low,
+    ss_n40C_1v60, the NMOS's binding corner (reports/keeper.md). Every input is low,
     the keeper's gate is at VDD, n is at the output inverter's switching voltage and
     the keeper is read at its bisected width. A missing or garbled record fails the
     run, and swapped currents fail null_hand_ratio on their signs."""
-    nmos = drawn_ff.devices[1]
+    nmos = drawn_cold.devices[1]
     assert nmos.keeper.device == "XKN"
     assert nmos.limit.low is not None
     hand = null_hand_check
-    vdd = FF.corner.vdd
+    vdd = COLD.corner.vdd
     assert 0.3 * vdd < hand["vm"] < 0.7 * vdd
 
     ratio = null_hand_ratio(hand, nmos.limit.low)
-    print(f"\nth22 XKN at {FF.corner.name}: vm {hand['vm']:.4f} V, go-to-null stack "
+    print(f"\nth22 XKN at {COLD.corner.name}: vm {hand['vm']:.4f} V, go-to-null stack "
           f"{hand['inull'] * 1e6:.2f} uA, keeper {-hand['ik'] * 1e6:.2f} uA at "
           f"{nmos.limit.low:g} um, hand width {nmos.limit.low / ratio:.4f} um, "
           f"ratio {ratio:.3f}")
     assert 1 / FACTOR <= ratio <= FACTOR, (nmos.limit, ratio)
 
 
-def test_swapped_currents_fail_the_keeper_nmos_hand_check(drawn_ff, null_hand_check):
+def test_swapped_currents_fail_the_keeper_nmos_hand_check(drawn_cold, null_hand_check):
     hand = null_hand_check
     swapped = dict(hand, inull=hand["ik"], ik=hand["inull"])
     with pytest.raises(AssertionError, match="opposite senses"):
-        null_hand_ratio(swapped, drawn_ff.devices[1].limit.low)
+        null_hand_ratio(swapped, drawn_cold.devices[1].limit.low)
 
 
 def test_swapped_currents_fail_the_keeper_pmos_hand_check(drawn, hand_check):
@@ -290,7 +290,7 @@ def sweep_fails(root, param, width, cfg):
     return [v for v in truth.judge(records, deck.sweep, cfg.corner.vdd) if not v.passed]
 
 
-# The keeper PMOS is bound at ss_125C_1v60 and the keeper NMOS at ff_n40C_1v95
+# The keeper PMOS is bound at ss_125C_1v60 and the keeper NMOS at ss_n40C_1v60
 # (reports/keeper.md), so each is tried at its own binding corner.
 @ahead("drawn")
 def pmos_twice(root, drawn):
@@ -302,15 +302,15 @@ def pmos_under(root, drawn):
     return sweep_fails(root, "keeper_wp", drawn.devices[0].limit.low - keeper.RESOLUTION_UM, SS)
 
 
-@ahead("drawn_ff")
-def nmos_twice(root, drawn_ff):
-    return sweep_fails(root, "keeper_wn", 2 * drawn_ff.devices[1].limit.low, FF)
+@ahead("drawn_cold")
+def nmos_twice(root, drawn_cold):
+    return sweep_fails(root, "keeper_wn", 2 * drawn_cold.devices[1].limit.low, COLD)
 
 
-@ahead("drawn_ff")
-def nmos_under(root, drawn_ff):
-    return sweep_fails(root, "keeper_wn", drawn_ff.devices[1].limit.low - keeper.RESOLUTION_UM,
-                       FF)
+@ahead("drawn_cold")
+def nmos_under(root, drawn_cold):
+    return sweep_fails(root, "keeper_wn",
+                       drawn_cold.devices[1].limit.low - keeper.RESOLUTION_UM, COLD)
 
 
 def test_keeper_pmos_at_twice_the_flip_limit_fails_the_sweep(pmos_twice):

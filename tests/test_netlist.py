@@ -19,7 +19,7 @@ TH22_SIZES = {
     "XGA": ("sky130_fd_pr__pfet_01v8_hvt", 1.50, 0.15),
     "XGB": ("sky130_fd_pr__pfet_01v8_hvt", 1.50, 0.15),
     "XKP": ("sky130_fd_pr__pfet_01v8_hvt", 0.42, 0.15),
-    "XKN": ("sky130_fd_pr__nfet_01v8",     0.42, 1.00),
+    "XKN": ("sky130_fd_pr__nfet_01v8",     0.42, 1.50),
     "XON": ("sky130_fd_pr__nfet_01v8",     0.65, 0.15),
     "XOP": ("sky130_fd_pr__pfet_01v8_hvt", 1.00, 0.15),
 }
@@ -39,12 +39,12 @@ def test_th22_devices():
 def test_th22_keeper_from_params():
     found = {d.name: d for d in devices(CELLS / "th22.sp", "th22")}
     assert (found["XKP"].width, found["XKP"].length) == (0.42, 0.15)
-    assert (found["XKN"].width, found["XKN"].length) == (0.42, 1.00)
+    assert (found["XKN"].width, found["XKN"].length) == (0.42, 1.50)
 
 
 def test_th22_area():
     by_hand = sum(width * length for _, width, length in TH22_SIZES.values())
-    assert by_hand == pytest.approx(1.4805)
+    assert by_hand == pytest.approx(1.6905)
     assert area(CELLS / "th22.sp", "th22") == pytest.approx(by_hand, rel=1e-12)
 
 
@@ -149,7 +149,7 @@ def test_refused_area():
 def test_params_of_th22():
     from tethra.netlist import params
     assert params(CELLS / "th22.sp", "th22") == {
-        "keeper_wp": 0.42, "keeper_lp": 0.15, "keeper_wn": 0.42, "keeper_ln": 1.00}
+        "keeper_wp": 0.42, "keeper_lp": 0.15, "keeper_wn": 0.42, "keeper_ln": 1.50}
 
 
 def test_write_params_refuses_a_name_the_cell_lacks(tmp_path):

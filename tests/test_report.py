@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from tethra import cells, gates, keeper, kit, report, screening
+from tethra import cells, config, gates, keeper, kit, report, screening
 from tethra.pending import Miss
 from tethra.report import CellResult, Grid, Sweep, Witness
 
@@ -274,7 +274,7 @@ def keeper_choice(device, width):
 
 def keeper_build(widths, probes):
     """Built and configurations of a build that combined the keeper widths of these cells."""
-    cfgs = [SimpleNamespace(name=name, corner=SimpleNamespace(name=corner))
+    cfgs = [SimpleNamespace(name=name, corner=SimpleNamespace(name=corner), root=config.ROOT)
             for name, corner in CORNERS.items()]
     results = {cfg.name: {name: CellResult(name, cfg.corner.name,
                                            keeper=keeper.CornerResult(cfg.corner.name,

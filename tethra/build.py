@@ -28,7 +28,7 @@ class Built:
     keepers: dict = field(default_factory=dict)   # cell -> [keeper.Choice]
     rows:    dict = field(default_factory=dict)   # cell -> keeper rows (key, text)
     checks:  list = field(default_factory=list)   # (cell, choice or None, reason), failed checks
-    notes:   list = field(default_factory=list)   # checks that this build skipped
+    notes:   list = field(default_factory=list)   # checks this build skipped or could not make
     seconds: dict = field(default_factory=dict)   # session label -> seconds, sessions run
     workers: int  = 0
 
@@ -47,8 +47,7 @@ def _views(results, views, cfg, lib_root, verilog_root):
     """Write the views of this build and remove every view of these cells it did not write.
 
     The Verilog view carries the delays of the Verilog corner, so only that
-    corner writes or removes it; another corner's miss leaves it to that
-    corner's Liberty.
+    corner writes or removes it, and another corner's miss leaves it alone.
     """
     corner = cfg.corner.name
     for cell_name, result in results.items():
@@ -89,14 +88,15 @@ def _jobs(cell_names, configs, header, netlists, roles):
                     cells.check_sizes(cell)
                     found[cell_name] = cell, cells.area(cell)
                 cell, area = found[cell_name]
-                deck = decks.render(cell, cfg, header, method=method(roles), probes=cfg.tables,
+                probes = keeper.in_session(cfg)
+                deck = decks.render(cell, cfg, header, method=method(roles), probes=probes,
                                     points=None if cfg.tables else [])
             except INPUT_ERRORS as error:
                 raise request.InputError(str(error)) from None
             label = f"{cell_name}@{cfg.name}"
             sessions[label] = (cfg, deck, area)
             jobs.append(Job(cell_name, cfg.corner.name, deck.deck, deck.expects, label,
-                            session.Rounds(deck, cfg, header) if cfg.tables else None,
+                            session.Rounds(deck, cfg, header) if cfg.tables or probes else None,
                             weight=session.weight(deck, cfg),
                             later=deck.later[0] + decks.probe_template_text() if deck.later
                             else ""))
@@ -187,7 +187,7 @@ def build(cell_names, config_names=("signoff-typical",), lib_root=None, verilog_
             if report_root is not None:
                 report.write(Path(report_root) / f"{cfg.name}.md", results, cfg.name)
 
-        # keeper widths of the three corners
+        # keeper widths of the flip corners
         keeper_check.lacking(built, configs, cell_names, netlists, skip_keeper_check)
         keeper_check.combine(built, configs, netlists)
         if pending_path is not None and built.keepers:

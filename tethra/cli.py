@@ -79,7 +79,7 @@ def _keeper(args):
         return 1
     choices = built.keepers.get(args.cell)
     if not choices:
-        print(f"tethra: {args.cell}: no keeper result at all three corners", file=sys.stderr)
+        print(f"tethra: {args.cell}: no keeper result at every flip corner", file=sys.stderr)
         return 1
     print(f"{'Device':8s} {'Hold':>8s} {'Binding':>14s} {'Limit':>8s} {'Chosen':>8s} {'Netlist':>8s}")
     for choice in choices:
@@ -168,7 +168,7 @@ def main(argv=None):
     run.add_argument("--jobs",     type=int, default=None)
     run.add_argument("--no-cache", action="store_true")
     run.add_argument("--skip-keeper-check", action="store_true",
-                     help="build keeper gates without all three sign-off corners, "
+                     help="build keeper gates without every keeper-flip configuration, "
                           "printing the skipped check")
     run.set_defaults(handler=_build)
 
@@ -181,7 +181,7 @@ def main(argv=None):
     check.add_argument("--jobs",   type=int, default=None)
     check.set_defaults(handler=_capacitance)
 
-    sizing = commands.add_parser("keeper", help="keeper widths from the three sign-off corners")
+    sizing = commands.add_parser("keeper", help="keeper widths from the keeper-flip configurations")
     sizing.add_argument("cell")
     sizing.add_argument("--write", action="store_true",
                         help="write the chosen widths into the cell's netlist")

@@ -226,13 +226,16 @@ def _axis(grid, label, bound, unit):
 
 KEYS  = {"name", "corner", "options", "grid", "max_step_ps", "sign_off", "tables", "roles"}
 
-# Corner roles of the sign-off configurations: the keeper hold probes run at
-# the hold corner, the flip probes at every flip corner, and the Verilog view
-# takes its delays from the Verilog corner.
+# Corner roles: the keeper hold probes run at the hold corner, the flip
+# probes at every flip corner, and the Verilog view takes its delays from the
+# Verilog corner. A flip corner needs no tables, so a cross-check may hold
+# that role; the other two write or judge views and need a sign-off
+# configuration.
 HOLD    = "keeper-hold"
 FLIP    = "keeper-flip"
 VERILOG = "verilog"
 ROLES   = (HOLD, FLIP, VERILOG)
+SIGN_OFF_ROLES = (HOLD, VERILOG)
 
 
 def _flag(data, key, default):
@@ -251,8 +254,9 @@ def _role_list(data, sign_off):
             raise ConfigError(f"unknown role {role} (known: {', '.join(ROLES)})")
     if len(set(value)) != len(value):
         raise ConfigError("roles name one role twice")
-    if value and not sign_off:
-        raise ConfigError("roles need sign_off = true")
+    needs = [role for role in value if role in SIGN_OFF_ROLES]
+    if needs and not sign_off:
+        raise ConfigError(f"the role {needs[0]} needs sign_off = true")
     return tuple(value)
 
 
@@ -336,7 +340,7 @@ def _roles(root):
     # one corner to a single role; every role given
     for role in ROLES:
         if not found[role]:
-            raise ConfigError(f"configs: no sign-off configuration has the role {role}")
+            raise ConfigError(f"configs: no configuration has the role {role}")
     for role in (HOLD, VERILOG):
         if len(found[role]) > 1:
             names = [name for names in found[role].values() for name in names]

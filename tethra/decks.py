@@ -486,29 +486,49 @@ def probe_widths(keepers, keeper, width):
     return {k.param: (width if k == keeper else k.minimum) for k in keepers}
 
 
-def probe_step_times(count, checks, walk_step=WALK_STEP):
+def output_changes(gate, vectors):
+    """Steps 1..len(vectors) - 1 of a walk from NULL at which the gate model's output
+    changes."""
+    found, output = set(), gate.initial_state.output
+    for k, vector in enumerate(vectors[1:], start=1):
+        following = gate.next_output(vector, output)
+        if following != output:
+            found.add(k)
+        output = following
+    return found
+
+
+def probe_step_times(count, checks, walk_step=WALK_STEP, changes=(), change_step=FIGHT_STEP):
     """Time each vector 1..count is applied, and the end of its step (ns).
 
-    A fighting change keeps the whole sweep step in which Z must flip; the
-    steps between only bring the gate to the next start state, which the
-    probe confirms before each fighting change.
+    A fighting change keeps the whole sweep step in which Z must flip, and so
+    does a change of Z on the way to the next start state (a set, or a return
+    to NULL), because the gate has the same sweep step for it. The other steps
+    only move inputs while Z holds, so they may be short; the probe confirms
+    each start state before its fighting change.
     """
     applied, ends, time = [], [], T_START
     for k in range(1, count + 1):
         applied.append(time)
-        time += FIGHT_STEP if k in checks else walk_step
+        if k in checks:
+            time += FIGHT_STEP
+        elif k in changes:
+            time += change_step
+        else:
+            time += walk_step
         ends.append(time)
     return applied, ends
 
 
 def flip_probe(cell, keepers, keeper, width, vdd, max_step_ps=None, tag=None,
-               walk_step=WALK_STEP):
+               walk_step=WALK_STEP, change_step=FIGHT_STEP):
     """Control text and expect of one flip probe of `keeper` at `width` um."""
     gate = cell.gate
     widths = probe_widths(keepers, keeper, width)
     vectors, checks = gate.probe_walk(keeper.held)
     count = len(vectors) - 1
-    applied, ends = probe_step_times(count, set(checks), walk_step)
+    applied, ends = probe_step_times(count, set(checks), walk_step,
+                                     output_changes(gate, vectors), change_step)
     found = Stimulus.from_vectors(gate.inputs, vectors, applied, [SWEEP_RAMP] * count)
     identifier = probe_id(keeper, width, tag)
     probe = _probe(cell, keepers, widths, vdd, identifier)

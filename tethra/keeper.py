@@ -26,7 +26,8 @@ def method(roles):
     """The keeper method as the session decks name it."""
     return (f"keeper probes: hold at {roles.hold}, flip at {', '.join(roles.flip)}, "
             f"{RAIL_BAND:g} of VDD band, flip within {decks.FIGHT_STEP:g} ns at "
-            f"{decks.SWEEP_LOAD:g} fF, walk steps of {decks.WALK_STEP:g} ns, "
+            f"{decks.SWEEP_LOAD:g} fF, walk steps of {decks.WALK_STEP:g} ns or "
+            f"{decks.FIGHT_STEP:g} ns where Z changes, "
             f"{MAX_DOUBLINGS} doublings, "
             f"{MAX_STEPS} steps or {RESOLUTION_UM:g} um, confirmed at {CONFIRM_BELOW:g} and "
             f"{CONFIRM_ABOVE:g} times the bracket's ends")
@@ -196,6 +197,11 @@ class CornerResult:
 
 def probes_run(cfg):
     return cfg.corner.name in config.roles(cfg.root).flip
+
+
+def in_session(cfg):
+    """A session probes the keepers when it measures tables or holds the flip role."""
+    return cfg.tables or config.FLIP in cfg.roles
 
 
 def _drive(cell, cfg, send):

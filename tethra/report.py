@@ -7,7 +7,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 from types import SimpleNamespace
 
-from tethra import kit
+from tethra import config, kit
 from tethra.cells import OWN_CELLS
 from tethra.pending import Miss
 
@@ -340,7 +340,8 @@ def _bin(keeper_, width):
 
 
 def _keeper_layout(built, configs):
-    corners = ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
+    roles = config.roles(configs[0].root if configs else config.ROOT)
+    corners = roles.flip
     names = ", ".join(cfg.name for cfg in configs)
     head = [
         "# Keeper widths",
@@ -355,12 +356,13 @@ def _keeper_layout(built, configs):
     brackets = Section(
         "## 1 Brackets",
         "Each keeper device is bisected on width at its fixed length. The hold width is the "
-        "weakest width whose DC points hold every held state of its level at ss_125C_1v60. "
+        f"weakest width whose DC points hold every held state of its level at {roles.hold}. "
         "The flip limit at a corner lies between the widest width whose opposing block still "
         "flipped Z within 2 ns and the narrowest that did not (um). The chosen width is the "
-        "hold width rounded up to 0.01 um, and it must flip at all three corners.",
-        ("Cell", "Device", "Fights", "W x L (um)", "Hold width", "Flip limit tt",
-         "Flip limit ss", "Flip limit ff", "Binding corner", "Chosen", "Margin", "Result"))
+        f"hold width rounded up to 0.01 um, and it must flip at all {len(corners)} flip "
+        "corners.",
+        ("Cell", "Device", "Fights", "W x L (um)", "Hold width",
+         *[f"Flip limit {c}" for c in corners], "Binding corner", "Chosen", "Margin", "Result"))
     for name, choices in built.keepers.items():
         for choice in choices:
             k = choice.keeper

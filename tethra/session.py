@@ -35,6 +35,8 @@ class Rounds:
         # keeper probes, then the committed widths again
         if cell.gate.hysteresis and self.deck.later is not None:
             later += keeper.probe_session(cell, self.cfg, session)
+        if not self.cfg.tables:
+            return later
 
         # table points, with the screening points of arcs that have several side states
         if self.deck.later is not None:

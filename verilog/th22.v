@@ -35,8 +35,8 @@ module th22 (A, B, Z
     buf (Z, IQ);
 
     specify
-        (A => Z) = (0.151, 0.232);
-        (B => Z) = (0.155, 0.214);
+        (A => Z) = (0.160, 0.221);
+        (B => Z) = (0.164, 0.201);
     endspecify
 endmodule
 `endcelldefine

@@ -36,9 +36,9 @@ module th23 (A, B, C, Z
     buf (Z, IQ);
 
     specify
-        (A => Z) = (0.176, 0.270);
-        (B => Z) = (0.183, 0.262);
-        (C => Z) = (0.161, 0.226);
+        (A => Z) = (0.185, 0.256);
+        (B => Z) = (0.191, 0.248);
+        (C => Z) = (0.170, 0.211);
     endspecify
 endmodule
 `endcelldefine

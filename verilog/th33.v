@@ -36,9 +36,9 @@ module th33 (A, B, C, Z
     buf (Z, IQ);
 
     specify
-        (A => Z) = (0.151, 0.268);
-        (B => Z) = (0.156, 0.263);
-        (C => Z) = (0.160, 0.221);
+        (A => Z) = (0.160, 0.257);
+        (B => Z) = (0.165, 0.246);
+        (C => Z) = (0.169, 0.207);
     endspecify
 endmodule
 `endcelldefine

@@ -6,7 +6,8 @@ with a statetable for the hysteresis gates and a Verilog view with specify
 delays, and hands the result to sign-off. Release 1 holds the reference
 inverter (inv) and the threshold gates th12, th22, th23, th33 and th34w2 at
 tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, with every keeper sized by
-bisection over those three corners. The kit's own sky130_fd_sc_hd__inv_2 and
+bisection over those three corners and tt, ss and ff at -40 C and 1.60 V,
+where the go-to-null stack is weakest against the keeper. The kit's own sky130_fd_sc_hd__inv_2 and
 sky130_fd_sc_hd__nor2_1 pass through the same bench from the kit's plain
 SPICE, so that signoff's reference check holds the method against the kit's
 shipped tables. The facts of the kit stand in one record,
@@ -19,7 +20,7 @@ The two commands of the project are listed below. They are also its whole set-up
 
 | Command | Effect |
 |---|---|
-| `make` | creates the venv when it is missing, characterises the library at the three sign-off configurations (signoff-typical, slow-sign-off, keeper-flip) and runs the sweep at the four skewed cross-check corners, all in one build, and writes lib/, verilog/ and reports/ (one report a configuration, and reports/keeper.md) |
+| `make` | creates the venv when it is missing, characterises the library at the three sign-off configurations (signoff-typical, slow-sign-off, keeper-flip), runs the sweep at the four skewed cross-check corners and the sweep and keeper flip probes at the three cold 1.60 V corners, all in one build, and writes lib/, verilog/ and reports/ (one report a configuration, and reports/keeper.md) |
 | `make check` | creates the venv when it is missing, runs the tests, builds every cell afresh into build/lib with no cache, compares the rebuilt pending rows and Verilog with the committed ones, and runs `signoff run signoff/tethra.toml` whole |
 | `make check SCOPE=sample` | the same on the CI sample (every cell but th23, with the two kit cells, at every corner), judged by `signoff run signoff/tethra-sample.toml` |
 
@@ -33,7 +34,7 @@ The variables that change the set-up are listed below. Each can be given on the 
 | CELLS | inv th12 th22 th23 th33 th34w2 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nor2_1 | cells of the build |
 | SCOPE | full | `sample` makes `make check` build and judge the CI sample |
 | CONFIGS | signoff-typical slow-sign-off keeper-flip | sign-off configurations, which write Liberty |
-| CROSS | cross-sf-hot cross-fs-hot cross-sf-cold cross-fs-cold | sweep-only cross-check configurations |
+| CROSS | cross-sf-hot cross-fs-hot cross-sf-cold cross-fs-cold cross-tt-cold-1v60 cross-ss-cold-1v60 cross-ff-cold-1v60 | cross-check configurations, which write no Liberty; the three cold 1.60 V ones also size the keepers, so a build without them exits 1 |
 
 Only a configuration with `sign_off = true` writes Liberty and Verilog. Any other configuration writes its report under its own name and keys its pending rows `config:NAME:CELL/CORNER`, so it never touches the committed views of its corner. A configuration's `name` must equal its file's name, its maximum step must lie between 1 and 50 ps, and its grid must stay within 500 fF and 5 ns (the method, section 11). A build of some cells replaces only their rows in the reports and keeps every other cell's rows.
 
@@ -41,7 +42,7 @@ Only a configuration with `sign_off = true` writes Liberty and Verilog. Any othe
 `signoff run signoff/tethra.toml -D libdir=lib` judges the committed libraries in place of build/lib.
 `make kit-report` writes reports/kit.md and one error histogram a reference corner (reports/kit_reference_CORNER.png) from the CSV files that the last signoff run's reference check left in build/signoff/NAME/models, and `KIT_RUN="..."` names that run in the report.
 
-Further commands print figures that the documents quote. `.venv/bin/python -m tethra capacitance CELL PIN` measures one pin's capacitance by both methods and exits 1 when they differ by more than 5 %. `.venv/bin/python -m tethra keeper CELL` runs (or takes from the cache) the cell's three sign-off sessions and prints the keeper widths that the bisection chooses, and `--write` writes them into cells/CELL.sp. `.venv/bin/python bench/max_step.py CELL --config NAME` compares delays and slews at several maximum transient steps with a 1 ps step, and `.venv/bin/python bench/keeper_length.py CELL --report reports/keeper_length_CELL.md` bisects the keepers at several lengths and writes the length study of one cell. `.venv/bin/python bench/point_start.py th34w2 --config slow-sign-off` times the first table round of a session started the old way (walk from NULL, vectors kept) against the forced start with cleared plots and prints their ratio, peak memory and largest delay and slew difference. `.venv/bin/python bench/history.py --jobs 2 --report FILE` measures the history effect (delay from an operating point in the held state less the forced start) on every arc of every hysteresis gate at the three sign-off corners, with its charge-sharing hand check. `.venv/bin/python bench/liberty_change.py --old DIR --new DIR --markdown` prints the largest change of every arc's tables between two Liberty trees. `.venv/bin/python bench/screening.py th34w2 --config signoff-typical --pin A --edge rise` runs every side state of one arc over the whole grid and its cell centres and exits 1 where the screened tables differ from the full ones. `.venv/bin/python bench/session_cost.py th22 --resets 20` times rounds of `alterparam` and `reset` in an open session. `.venv/bin/python bench/kit_extracted.py --sample 3x3` characterises the kit cells on the netlist that `signoff extract` writes and prints its medians against the kit's tables beside those of the committed Liberty of the plain netlist, as a figure from which no Liberty is written. `tethra build` exits 0 when every cell ran, 1 after a run failure, a keeper width that differs from its netlist by more than 0.01 um, a keeper confirmation probe that contradicts its bracket, or a sign-off build of a keeper gate that lacks one of the three sign-off configurations, and 2 after an input error (a netlist that does not parse or a device outside the kit's model bins) or a user error such as an unknown cell or configuration. An input or user error ends in one line before any session runs and before any view, report or pending row is touched. `--skip-keeper-check` builds keeper gates at fewer than three sign-off corners and prints the skipped check on its own line. `make fault-lib` passes it for the widened-keeper fault, which rebuilds th22 at one corner, and `make` and `make check` never do.
+Further commands print figures that the documents quote. `.venv/bin/python -m tethra capacitance CELL PIN` measures one pin's capacitance by both methods and exits 1 when they differ by more than 5 %. `.venv/bin/python -m tethra keeper CELL` runs (or takes from the cache) the cell's sessions at the six keeper flip configurations and prints the keeper widths that the bisection chooses, and `--write` writes them into cells/CELL.sp. `.venv/bin/python bench/max_step.py CELL --config NAME` compares delays and slews at several maximum transient steps with a 1 ps step, and `.venv/bin/python bench/keeper_length.py CELL --report reports/keeper_length_CELL.md` bisects the keepers at several lengths and writes the length study of one cell. `.venv/bin/python bench/point_start.py th34w2 --config slow-sign-off` times the first table round of a session started the old way (walk from NULL, vectors kept) against the forced start with cleared plots and prints their ratio, peak memory and largest delay and slew difference. `.venv/bin/python bench/history.py --jobs 2 --report FILE` measures the history effect (delay from an operating point in the held state less the forced start) on every arc of every hysteresis gate at the three sign-off corners, with its charge-sharing hand check. `.venv/bin/python bench/liberty_change.py --old DIR --new DIR --markdown` prints the largest change of every arc's tables between two Liberty trees. `.venv/bin/python bench/screening.py th34w2 --config signoff-typical --pin A --edge rise` runs every side state of one arc over the whole grid and its cell centres and exits 1 where the screened tables differ from the full ones. `.venv/bin/python bench/session_cost.py th22 --resets 20` times rounds of `alterparam` and `reset` in an open session. `.venv/bin/python bench/kit_extracted.py --sample 3x3` characterises the kit cells on the netlist that `signoff extract` writes and prints its medians against the kit's tables beside those of the committed Liberty of the plain netlist, as a figure from which no Liberty is written. `tethra build` exits 0 when every cell ran, 1 after a run failure, a keeper width that differs from its netlist by more than 0.01 um, a keeper confirmation probe that contradicts its bracket, or a sign-off build of a keeper gate that lacks one of the six keeper flip configurations, and 2 after an input error (a netlist that does not parse or a device outside the kit's model bins) or a user error such as an unknown cell or configuration. An input or user error ends in one line before any session runs and before any view, report or pending row is touched. `--skip-keeper-check` builds keeper gates without every keeper flip configuration and prints the skipped check on its own line. `make fault-lib` passes it for the widened-keeper fault, which rebuilds th22 at one corner, and `make` and `make check` never do.
 
 ## 2 Tools
 
@@ -72,7 +73,7 @@ The folders of the repository are listed below.
 | Path | Holds |
 |---|---|
 | cells/ | one transistor netlist a cell, each device size with its reason |
-| configs/ | the named configurations (three sign-off, four cross-check) with their corner roles, and configs/kits/, the kit record |
+| configs/ | the named configurations (three sign-off, seven cross-check) with their corner roles, and configs/kits/, the kit record |
 | templates/spice, templates/liberty, templates/verilog | deck and view templates |
 | tethra/ | the package |
 | lib/CORNER/CELL.lib, verilog/, reports/ | generated views and reports, committed with their generator named |

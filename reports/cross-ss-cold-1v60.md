@@ -10,10 +10,10 @@ The cells characterised at this configuration, their sweep verdicts and corner w
 | --- | --- | --- | --- | --- | --- | --- |
 | inv | ss_n40C_1v60 | no | 0 of 2 | 342.5 | 62.0 | - |
 | th12 | ss_n40C_1v60 | no | 0 of 8 | 342.5 | 62.0 | - |
-| th22 | ss_n40C_1v60 | no | 5 of 16 | 342.5 | 62.0 | - |
-| th23 | ss_n40C_1v60 | no | 14 of 46 | 342.5 | 62.0 | - |
-| th33 | ss_n40C_1v60 | no | 19 of 54 | 342.5 | 62.0 | - |
-| th34w2 | ss_n40C_1v60 | no | 46 of 133 | 342.5 | 62.0 | - |
+| th22 | ss_n40C_1v60 | no | 0 of 16 | 342.5 | 62.0 | - |
+| th23 | ss_n40C_1v60 | no | 0 of 46 | 342.5 | 62.0 | - |
+| th33 | ss_n40C_1v60 | no | 0 of 54 | 342.5 | 62.0 | - |
+| th34w2 | ss_n40C_1v60 | no | 0 of 133 | 342.5 | 62.0 | - |
 | sky130_fd_sc_hd__inv_2 | ss_n40C_1v60 | no | 0 of 2 | 342.5 | 62.0 | - |
 | sky130_fd_sc_hd__nor2_1 | ss_n40C_1v60 | no | 0 of 8 | 342.5 | 62.0 | - |
 
@@ -48,11 +48,4 @@ The side states that ran over each arc's grid are listed below. Every side state
 
 ## 5 Misses and failures
 
-The measured misses and run failures of the cells are listed below.
-
-| Key | Reason |
-| --- | --- |
-| config:cross-ss-cold-1v60:th22/ss_n40C_1v60 | truth sweep fails 5 of 16 steps, first step 7 B -> 00: expected 0, output 1.614 V FAIL |
-| config:cross-ss-cold-1v60:th23/ss_n40C_1v60 | truth sweep fails 14 of 46 steps, first step 7 B -> 000: expected 0, output 1.610 V FAIL |
-| config:cross-ss-cold-1v60:th33/ss_n40C_1v60 | truth sweep fails 19 of 54 steps, first step 17 C -> 000: expected 0, output 1.610 V FAIL |
-| config:cross-ss-cold-1v60:th34w2/ss_n40C_1v60 | truth sweep fails 46 of 133 steps, first step 7 B -> 0000: expected 0, output 1.608 V FAIL |
+No cell of this configuration had a measured miss or a run failure.

@@ -13,7 +13,7 @@ The cells characterised at this configuration, their sweep verdicts and corner w
 | th22 | tt_n40C_1v60 | no | 0 of 16 | 401.0 | 81.0 | - |
 | th23 | tt_n40C_1v60 | no | 0 of 46 | 401.0 | 81.0 | - |
 | th33 | tt_n40C_1v60 | no | 0 of 54 | 401.0 | 81.0 | - |
-| th34w2 | tt_n40C_1v60 | no | 32 of 133 | 401.0 | 81.0 | - |
+| th34w2 | tt_n40C_1v60 | no | 0 of 133 | 401.0 | 81.0 | - |
 | sky130_fd_sc_hd__inv_2 | tt_n40C_1v60 | no | 0 of 2 | 401.0 | 81.0 | - |
 | sky130_fd_sc_hd__nor2_1 | tt_n40C_1v60 | no | 0 of 8 | 401.0 | 81.0 | - |
 
@@ -48,8 +48,4 @@ The side states that ran over each arc's grid are listed below. Every side state
 
 ## 5 Misses and failures
 
-The measured misses and run failures of the cells are listed below.
-
-| Key | Reason |
-| --- | --- |
-| config:cross-tt-cold-1v60:th34w2/tt_n40C_1v60 | truth sweep fails 32 of 133 steps, first step 7 B -> 0000: expected 0, output 1.500 V FAIL |
+No cell of this configuration had a measured miss or a run failure.
