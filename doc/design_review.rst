@@ -1230,7 +1230,8 @@ that the keepers are sized at tt, ss and ff at -40 C and 1.60 V as well (the
 method, sections 10 and 11). One reviewer who had no part in the change was
 given the requirements and the plan, and worked them through with its own
 ngspice decks in a scratch folder, apart from the project's renderer. Its
-findings are rows CL-2 to CL-7. The findings are listed in the table below.
+findings are rows CL-2 to CL-7, and CL-8 is the documents' part of the fault.
+The findings are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1312,6 +1313,16 @@ findings are rows CL-2 to CL-7. The findings are listed in the table below.
      - Such a build prints "keeper widths not combined" for every keeper
        gate. The method, section 10, states that ``make lib CROSS=`` exits 1.
      - tests/test_keeper.py::test_flip_configurations_alone_note_that_no_width_was_combined.
+   * - CL-8
+     - (documents) The README and the method named three sign-off corners
+       and no range of temperature or supply, so a user could take the
+       library to ss_n40C_1v60, a corner of the kit's own Liberty, where the
+       gates deadlocked.
+     - minor
+     - One sentence in the README and in the method, section 11, states the
+       range that the configurations check and that tables exist only at the
+       sign-off corners.
+     - Documents only.
 
 The reviewer found the role rules, the fault's rebuild with
 ``--skip-keeper-check``, the DC hold of every kept state at ss_125C_1v60 with

@@ -587,6 +587,14 @@ cross-ss-cold-1v60    ss_n40C_1v60    3 ps             sweep cross-check, keeper
 cross-ff-cold-1v60    ff_n40C_1v60    3 ps             sweep cross-check, keeper flip limit
 ====================  ==============  ===============  =========================
 
+The gates' function is checked for tt, ss and ff transistors over every
+temperature from -40 to 125 C and every supply from 1.60 to 1.95 V by the
+sweep of every configuration in the table above and the flip probes of the
+six with the ``keeper-flip`` role, whose corners include those where the set
+(ss_125C_1v60) and the return to NULL (ss_n40C_1v60) are hardest (a single
+sweep of the range's other corners is reported in the results, section 6),
+while timing tables exist only at the three sign-off corners.
+
 The maximum step of the cross-check corners was not measured. They take the
 3 ps of the sign-off corners. ``make`` runs every configuration
 of the table in one build, so that the keeper widths are combined and checked

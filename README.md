@@ -7,7 +7,15 @@ delays, and hands the result to sign-off. Release 1 holds the reference
 inverter (inv) and the threshold gates th12, th22, th23, th33 and th34w2 at
 tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, with every keeper sized by
 bisection over those three corners and tt, ss and ff at -40 C and 1.60 V,
-where the go-to-null stack is weakest against the keeper. The kit's own sky130_fd_sc_hd__inv_2 and
+where the go-to-null stack is weakest against the keeper. The gates'
+function is checked for tt, ss and ff transistors over every temperature
+from -40 to 125 C and every supply from 1.60 to 1.95 V, by the sweep of
+every input change and the keeper flip probes at the corners of that range
+where the keeper fights are hardest (the configurations signoff-typical,
+slow-sign-off, keeper-flip, cross-tt-cold-1v60, cross-ss-cold-1v60 and
+cross-ff-cold-1v60, with the skewed sf and fs corners of cross-sf-hot,
+cross-fs-hot, cross-sf-cold and cross-fs-cold), while timing tables exist
+only at the three sign-off corners. The kit's own sky130_fd_sc_hd__inv_2 and
 sky130_fd_sc_hd__nor2_1 pass through the same bench from the kit's plain
 SPICE, so that signoff's reference check holds the method against the kit's
 shipped tables. The facts of the kit stand in one record,
