@@ -109,6 +109,14 @@ def render(cell, rows, command, chosen, corners):
     return "\n".join(lines) + "\n"
 
 
+def choose(rows):
+    """Length pair of least mean delay whose brackets are open for both devices at
+    every flip corner; None when there is none. A tie goes to the shorter pair."""
+    usable = [(key, (rise + fall) / 2) for key, (choices, rise, fall) in rows.items()
+              if rise is not None and not any(c.miss for c in choices)]
+    return min(usable, key=lambda item: (item[1], item[0]))[0] if usable else None
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -177,9 +185,7 @@ def main(argv=None):
         rows[(lp, ln)] = (choices, delays["rise"] if complete else None,
                           delays["fall"] if complete else None)
 
-    usable = [(key, (rise + fall) / 2) for key, (choices, rise, fall) in rows.items()
-              if rise is not None and not any(c.miss for c in choices)]
-    chosen = min(usable, key=lambda item: (item[1], item[0]))[0] if usable else None
+    chosen = choose(rows)
     command = "bench/keeper_length.py " + " ".join(argv if argv is not None else sys.argv[1:])
     text = render(args.cell, rows, command.strip(), chosen, list(roles.flip))
     print(text)

@@ -1230,7 +1230,8 @@ that the keepers are sized at tt, ss and ff at -40 C and 1.60 V as well (the
 method, sections 10 and 11). One reviewer who had no part in the change was
 given the requirements and the plan, and worked them through with its own
 ngspice decks in a scratch folder, apart from the project's renderer. Its
-findings are rows CL-2 to CL-7, and CL-8 is the documents' part of the fault.
+findings are rows CL-2 to CL-7, CL-8 is the documents' part of the fault,
+and CL-9 a fault of release step 3 that the length studies met.
 The findings are listed in the table below.
 
 .. list-table::
@@ -1323,6 +1324,15 @@ The findings are listed in the table below.
        range that the configurations check and that tables exist only at the
        sign-off corners.
      - Documents only.
+   * - CL-9
+     - (found while building) bench/keeper_length.py still called
+       ``keeper.combine`` without the roles that release step 3 added, so
+       the length study stopped with a TypeError after its sessions, and no
+       test ran the bench.
+     - minor
+     - The bench passes the roles, and its choice is a function of its own.
+     - tests/test_keeper_length.py::test_study_runs_at_every_flip_corner_and_writes_its_report
+       (fails with the old call), and the choice in both orders.
 
 The reviewer found the role rules, the fault's rebuild with
 ``--skip-keeper-check``, the DC hold of every kept state at ss_125C_1v60 with

@@ -563,8 +563,9 @@ one corner. Any other configuration, whether a cross-check, fast-sim or one
 that a user adds, writes its report under its own name and keys its pending
 rows ``config:NAME:CELL/CORNER`` (an arc ``config:NAME:CELL/CORNER/PIN-OUTPUT/EDGE``),
 so its rows never replace those of the sign-off configuration at its corner.
-The seven cross-check configurations set ``tables = false`` and run only the
-corner witness and the sweep at the committed keeper widths, because a
+The seven cross-check configurations set ``tables = false``, so they measure
+no table and run the corner witness and the sweep at the committed keeper
+widths, because a
 ratioed pair is weakest at the skewed corners, and the hvt go-to-null stack
 against the keeper NMOS at -40 C and 1.60 V. A sweep step off its rail there
 stands in signoff/pending under ``config:NAME:CELL/CORNER`` with its figure.

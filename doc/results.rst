@@ -1,18 +1,20 @@
 Tethra results
 ==============
 
-Tethra characterises the reference inverter (inv), the threshold gates
-th12, th22, th23, th33 and th34w2 and the kit's sky130_fd_sc_hd__inv_2 and
-sky130_fd_sc_hd__nor2_1 at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95. Each cell runs in one ngspice session a corner that loads the
-models once and frees every transient's vectors after its point. A hysteresis
-gate starts each point from an operating point at a forcing vector and
-reaches the arc's start state one input a step (the method, section 4). The
-session of each gate with a keeper also bisects its two keeper devices before
-its table points, and the keeper widths are chosen from those three corners
-and tt, ss and ff at -40 C and 1.60 V together. Arcs with several side states are screened at five grid points. The
-written Liberty is judged by ``signoff run``, which re-simulates it. Each
-figure below names the run that made it. Runs were made on this project's
-machine on two cores (``taskset -c 0,1``) unless a table says otherwise.
+Tethra characterises the reference inverter (inv), the threshold gates th12,
+th22, th23, th33 and th34w2 and the kit's sky130_fd_sc_hd__inv_2 and
+sky130_fd_sc_hd__nor2_1 at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95. Each
+cell runs in one ngspice session a corner that loads the models once and frees
+every transient's vectors after its point. A hysteresis gate starts each point
+from an operating point at a forcing vector and reaches the arc's start state
+one input a step (the method, section 4). The session of each gate with a
+keeper also bisects its two keeper devices before its table points, and the
+keeper widths are chosen from those three corners and tt, ss and ff at -40 C
+and 1.60 V together. Arcs with several side states are screened at five grid
+points. The written Liberty is judged by ``signoff run``, which re-simulates
+it. Each figure below names the run that made it. Runs were made on this
+project's machine on two cores (``taskset -c 0,1``) unless a table says
+otherwise.
 
 1 Run time
 ----------
@@ -20,54 +22,66 @@ machine on two cores (``taskset -c 0,1``) unless a table says otherwise.
 CI builds the sample of every cell but th23, with the two kit cells, at every
 corner (``make check SCOPE=sample``, judged by signoff/tethra-sample.toml),
 because CI's whole time must stay within 24 minutes alone on two cores. The
-run times of the continuous-integration runs of this step, the kit cells of
-release step 3, are listed in the table below, beside those of the repairs of
-the second and first reviews of steps 2a and 2b and of step 2c. They come from
-``CI=true HOME=$(mktemp -d) /usr/bin/time -v taskset -c 0,1 bash .ci/run`` on
-clean clones of the commit "Kit cells inv_2 and nor2_1 through the bench;
-kit record and corner roles; ...", of the commit "Kit record refuses an
-unknown key in every table" and of the commit "Sessions keep the case of the
-project folder in sourcepath (setcs); ...", each alone on the machine. The
-third clone stood in a folder from ``mktemp -d`` (/tmp/tmp.WSiKnAymIt). A
-run on such a clone before that commit failed in pytest, because ngspice
-lowercased the folder of its ``sourcepath`` and found no cell netlist (the
-design review table, row KC-5). The second review's
-repairs were run five times, on clean clones of the commit "Review rows RV-9
-to RV-16 and SR-5, ..." (twice) and of three later commits that changed only
-documents, signoff/pending and tests. The build is the no-cache build of
-build-check, which runs every sign-off and cross-check configuration of the
-sample cells in one pool of two workers, longest session first. The signoff
-times are the seconds that signoff printed for its checks.
+run time of the continuous-integration run of this step, the repair of the
+return to NULL at -40 C and 1.60 V, is listed in the table below, beside those
+of the kit cells of release step 3 and of the repairs of the second and first
+reviews of steps 2a and 2b. It comes from ``CI=true HOME=$(mktemp -d)
+/usr/bin/time -v taskset -c 0,1 bash .ci/run`` on a clean clone of the commit
+"README and method state the range over which the gates' function is
+checked" in a folder from ``mktemp -d`` (/tmp/tmp.W5hZVGsKf9), alone on the
+machine. The kit cells' three runs were made the same way on clean clones of
+the commit "Kit cells inv_2 and nor2_1 through the bench; kit record and
+corner roles; ...", of the commit "Kit record refuses an unknown key in every
+table" and of the commit "Sessions keep the case of the project folder in
+sourcepath (setcs); ...", the third in a folder from ``mktemp -d``. A run on
+such a clone before that commit failed in pytest, because ngspice lowercased
+the folder of its ``sourcepath`` and found no cell netlist (the design review
+table, row KC-5). The second review's repairs were run five times, on clean
+clones of the commit "Review rows RV-9 to RV-16 and SR-5, ..." (twice) and of
+three later commits that changed only documents, signoff/pending and tests.
+The build is the no-cache build of build-check, which runs every sign-off and
+cross-check configuration of the sample cells in one pool of two workers,
+longest session first. The signoff times are the seconds that signoff printed
+for its checks.
 
-=====================================  ========================  =======================================  ==============  ============
-Step                                   This step, three runs     Second repairs, five runs                First repairs   Step 2c
-=====================================  ========================  =======================================  ==============  ============
-pytest                                 199.2, 231.4, 265.7 s     238.9, 246.3, 276.9, 262.1, 181.4 s      212.9 s (1058)  85.1 s (957)
-build-check, two workers               1393.2, 1276.1, 1363.3 s  1139.7, 1217.3, 1312.5, 1023.8, 924.4 s  1049.4 s (35)   562.6 s
-signoff checks other than faults       73, 86, 98 s              66, 64, 56, 45, 41 s                     53 s            32 s
-signoff check faults (widened keeper)  81, 89, 77 s              81, 90, 85, 64, 53 s                     75 s            38 s
-venv, pip and the rest                 15, 12, 0 s               32, 27, 47, 30, 31 s                     28 s            15 s
-.ci/run, whole                         1761, 1694, 1804 s        1558, 1645, 1778, 1425, 1231 s           1418 s          733 s
-=====================================  ========================  =======================================  ==============  ============
+=====================================  ===============  ========================  =======================================  ==============
+Step                                   This step        Kit cells, three runs     Second repairs, five runs                First repairs
+=====================================  ===============  ========================  =======================================  ==============
+pytest                                 194.5 s (1410)   199.2, 231.4, 265.7 s     238.9, 246.3, 276.9, 262.1, 181.4 s      212.9 s (1058)
+build-check, two workers               1166.5 s (70)    1393.2, 1276.1, 1363.3 s  1139.7, 1217.3, 1312.5, 1023.8, 924.4 s  1049.4 s (35)
+signoff checks other than faults       67 s             73, 86, 98 s              66, 64, 56, 45, 41 s                     53 s
+signoff check faults (widened keeper)  65 s             81, 89, 77 s              81, 90, 85, 64, 53 s                     75 s
+venv, pip and the rest                 9 s              15, 12, 0 s               32, 27, 47, 30, 31 s                     28 s
+.ci/run, whole                         1502 s           1761, 1694, 1804 s        1558, 1645, 1778, 1425, 1231 s           1418 s
+=====================================  ===============  ========================  =======================================  ==============
 
-The runs of this step took 1761 s (29.4 minutes), 1694 s (28.2 minutes) and
-1804 s (30.1 minutes), over the 24 minutes alone on two cores, and each ended
-with SIGNOFF PASS tethra-sample, with its reference check at 6.74 %
-(tt_025C_1v80) and 12.96 % (ff_n40C_1v95) and the largest process at 594 MB.
-The pytest runs held 1387, 1393 and 1398 tests. The 49 sessions took
-2697.3 s, 2447.1 s and 2620.6 s of ngspice. The parts of the third run add up
-to 1804 s within a second, so its row of venv and the rest shows 0 s. In
-the first run the fourteen sessions of the kit cells took 421.1 s of it
-(355.7 s and 385.2 s in the other two): nor2_1 84.6, 59.1 and 96.3 s
-at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, inv_2 38.5, 29.5 and 39.5 s,
-and their eight cross-check sweeps 8.5 to 10.6 s each. The 35 sessions of the
-own cells took 2276.2 s, inside the 1789.5 to 2526.4 s of the same sessions in
-the five runs of the second review's repairs, so the machine ran them at
-about its earlier speed, and the kit cells add about 210 s on two workers.
-CI therefore does not stay within 24 minutes on this machine, and the figure
-stands in signoff/pending (plan:budget:ci-two-cores). The faster build of
-release step 6b (models of the devices a cell uses, 8.5 s to about 0.2 s a
-session) is the planned remedy.
+The run of this step took 1502 s (25.0 minutes), over the 24 minutes alone on
+two cores, and ended with SIGNOFF PASS tethra-sample, with its reference check
+at 6.74 % (tt_025C_1v80) and 12.96 % (ff_n40C_1v95) and the largest process at
+594 MB. Its 70 sessions took 2271.9 s of ngspice. The 21 sessions of the three
+cold 1.60 V configurations took 417.9 s of it (th34w2 59.9 to 77.3 s each with
+its flip probes, th33 25.0 to 26.7 s, th22 13.3 to 15.7 s, the four cells
+without a keeper 6.7 to 9.4 s), about 209 s on two workers. The other 49
+sessions took 1854.0 s, against 2447.1 to 2697.3 s in the kit cells' three
+runs, although the repair did not shorten th34w2's session. Built by ``tethra
+build th34w2 --config signoff-typical --no-cache --jobs 1`` from clean clones
+of the commit before this step and of this step's last commit, side by side on
+cores 2 and 3 (one run each), th34w2 at tt_025C_1v80 took 256.8 s before and
+268.3 s after. The machine of this run was therefore faster than that of the
+kit cells' runs, and on their machine the same CI would have taken longer than
+1502 s. CI therefore still does not stay within 24 minutes on this machine,
+and the figure stands in signoff/pending (plan:budget:ci-two-cores). The
+faster build of release step 6b (models of the devices a cell uses, 8.5 s to
+about 0.2 s a session) is the planned remedy.
+
+The kit cells' runs took 1761 s (29.4 minutes), 1694 s (28.2 minutes) and
+1804 s (30.1 minutes), each with SIGNOFF PASS tethra-sample. The pytest runs
+held 1387, 1393 and 1398 tests. The parts of the third run add up to 1804 s
+within a second, so its row of venv and the rest shows 0 s. In the first run
+the fourteen sessions of the kit cells took 421.1 s of ngspice (355.7 s and
+385.2 s in the other two): nor2_1 84.6, 59.1 and 96.3 s at tt_025C_1v80,
+ss_125C_1v60 and ff_n40C_1v95, inv_2 38.5, 29.5 and 39.5 s, and their eight
+cross-check sweeps 8.5 to 10.6 s each.
 
 In the five runs of the second review's repairs, the first three took 1558 s,
 1645 s and 1778 s and the last two 1425 s and 1231 s, each ending with SIGNOFF
@@ -98,10 +112,11 @@ absolute path.
 
 The session seconds of every cell and corner are listed in the table below.
 The five sample cells come from the CI build of the first repairs on two
-workers and the two kit cells from the CI build of this step. th23 is not in
-the sample, so its figures come from the no-cache build of ``make lib JOBS=5``
-of the first repairs on five cores, alone on the machine. A cross-check
-session runs only the corner witness and the sweep.
+workers and the two kit cells from the first CI build of release step 3. th23
+is not in the sample, so its figures come from the no-cache build of ``make
+lib JOBS=5`` of the first repairs on five cores, alone on the machine. The
+column of cross-checks holds the four skewed ones, whose sessions run only the
+corner witness and the sweep. The cold 1.60 V sessions are given above.
 
 ======  ================  ================  ================  =======================
 Cell    tt_025C_1v80      ss_125C_1v60      ff_n40C_1v95      Cross-check (each)
@@ -166,7 +181,7 @@ expected. It weighs th34w2's sixteen arc and side-state pairs equally, while a
 session runs 340 of its 400 first-round points on the four falling arcs,
 whose walk was seven steps long, and the first-round sample was chosen after
 the grid sample's figure was seen. Both figures stand, and the grid sample's
-ratio under 2 is a miss of this step's benchmark.
+ratio under 2 is a miss of step 2c's benchmark.
 
 The figures of release step 1 are kept below for comparison. They were
 measured at the commit "Method on inv and th22 at tt_025C_1v80" by
@@ -277,6 +292,33 @@ at 0.000 V, inside its band. The drawn th22 holds all four held states (Z at
 3 Accuracy against signoff
 --------------------------
 
+``signoff run signoff/tethra-sample.toml`` in the CI run of the repair of the
+return to NULL (section 1) ended with SIGNOFF PASS for the seven sample cells
+at the three corners: rebuilt 21 of 21, liberty 82 of 82, logic 42 of 42,
+arcs 405 of 405, reference 2 of 2 and faults 1 of 1, with the same worst
+errors as the full check below (2.21 %, 6.47 ps, and on the changed gates
+1.24 % and 3.32 ps), read from build/signoff/tethra-sample/report.json of
+that run.
+
+``signoff run signoff/tethra.toml`` whole, in the full ``make check JOBS=6``
+of the repair of the return to NULL on a clean clone with an empty HOME
+(1410 tests, 80 sessions of 3126.8 s of ngspice in 551.9 s, 792 s in all),
+ended with SIGNOFF PASS for all eight cells at the three corners: rebuilt 24
+of 24, liberty 92 of 92, logic 48 of 48, arcs 486 of 486, reference 2 of 2
+(6.74 % at tt_025C_1v80 and 12.96 % at ff_n40C_1v95, unchanged) and faults 1
+of 1. Its lock check was not applicable, because the clone had no lock file
+beside it. Over the 431 delay and slew items above 5 ps, the worst relative
+error was 2.21 % (0.38 ps, nor2_1 B to Y fall delay at ff_n40C_1v95 between
+grid points) and the worst absolute error 6.47 ps (1.77 %, th12 A to Z fall
+delay at ss_125C_1v60 between grid points), against the bound of 5 % or 2 ps.
+On the four gates whose keeper changed, the worst were 1.24 % (1.17 ps,
+th34w2 C to Z rise transition at tt_025C_1v80) and 3.32 ps (0.83 %, th34w2 A
+to Z fall delay at ss_125C_1v60 between grid points). The one item under
+5 ps, inv_2 A to Y fall delay at ff_n40C_1v95 (-0.47 ps in ngspice), missed
+the table by 0.42 ps. The figures were read from
+build/signoff/tethra/report.json of that run, taking the slowest side state
+of each item.
+
 ``signoff run signoff/tethra-sample.toml`` in the CI run of the first repairs ended with
 SIGNOFF PASS for the five sample cells at the three corners. Its rebuilt check
 found the 15 committed Liberty files of the sample equal to the rebuilt ones,
@@ -317,7 +359,7 @@ delay at ss_125C_1v60 between grid points, slew 380.5 ps, load 21.4 fF), both
 against the bound of 5 % or 2 ps. signoff's worst item of release step 2,
 th34w2 B to Z fall delay at ss_125C_1v60 (slew 36.8 ps, load 1.4 fF), moved
 from 2.57 % (8.69 ps) to 0.21 % (338.9 ps in the table against signoff's
-338.2 ps). The all-high start that this step built first had moved it the
+338.2 ps). The all-high start that step 2c built first had moved it the
 other way, to 3.80 % (325.3 ps), in the same run on its libraries. The
 figures were read from build/signoff/tethra/report.json of those runs, taking
 signoff's slowest side state at each item. The rebuilt, faults and lock
@@ -409,8 +451,8 @@ slowest input and the lightest load in most rows. Every falling output is
 faster, by up to 135.6 ps at the slowest input and the heaviest load
 (0.5 ns, 50 fF), because the weaker keeper NMOS fights the go-to-null stack
 less while n rises slowly. The largest transition changes are +23.7 ps
-(+3.1 %) on rising outputs at ss_125C_1v60 and +16.7 % of a small value on
-th22's B fall at 0.5 ns and 1.4 fF.
+(+3.1 %) on rising outputs at ss_125C_1v60 and +10.3 ps (+16.7 %) on th22's
+B fall at ss_125C_1v60, 0.5 ns and 1.4 fF.
 
 5 History effect
 ----------------
