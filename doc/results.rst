@@ -22,14 +22,16 @@ otherwise.
 CI builds the sample of every cell but th23, with the two kit cells, at every
 corner (``make check SCOPE=sample``, judged by signoff/tethra-sample.toml),
 because CI's whole time must stay within 24 minutes alone on two cores. The
-run time of the continuous-integration run of this step, the repair of the
-return to NULL at -40 C and 1.60 V, is listed in the table below, beside those
-of the kit cells of release step 3 and of the repairs of the second and first
-reviews of steps 2a and 2b. It comes from ``CI=true HOME=$(mktemp -d)
-/usr/bin/time -v taskset -c 0,1 bash .ci/run`` on a clean clone of the commit
+run times of the two continuous-integration runs of this step, the repair of
+the return to NULL at -40 C and 1.60 V, are listed in the table below, beside
+those of the kit cells of release step 3 and of the repairs of the second and
+first reviews of steps 2a and 2b. They come from ``CI=true HOME=$(mktemp -d)
+/usr/bin/time -v taskset -c 0,1 bash .ci/run`` on clean clones of the commit
 "README and method state the range over which the gates' function is
-checked" in a folder from ``mktemp -d`` (/tmp/tmp.W5hZVGsKf9), alone on the
-machine. The kit cells' three runs were made the same way on clean clones of
+checked" and of the commit "CI run of the return-to-NULL repair in the
+results and the budget row; the length study's choice tested", each in a
+folder from ``mktemp -d`` (/tmp/tmp.W5hZVGsKf9, /tmp/tmp.Ul4vVO0RgG), alone on
+the machine. The kit cells' three runs were made the same way on clean clones of
 the commit "Kit cells inv_2 and nor2_1 through the bench; kit record and
 corner roles; ...", of the commit "Kit record refuses an unknown key in every
 table" and of the commit "Sessions keep the case of the project folder in
@@ -44,35 +46,37 @@ cross-check configuration of the sample cells in one pool of two workers,
 longest session first. The signoff times are the seconds that signoff printed
 for its checks.
 
-=====================================  ===============  ========================  =======================================  ==============
-Step                                   This step        Kit cells, three runs     Second repairs, five runs                First repairs
-=====================================  ===============  ========================  =======================================  ==============
-pytest                                 194.5 s (1410)   199.2, 231.4, 265.7 s     238.9, 246.3, 276.9, 262.1, 181.4 s      212.9 s (1058)
-build-check, two workers               1166.5 s (70)    1393.2, 1276.1, 1363.3 s  1139.7, 1217.3, 1312.5, 1023.8, 924.4 s  1049.4 s (35)
-signoff checks other than faults       67 s             73, 86, 98 s              66, 64, 56, 45, 41 s                     53 s
-signoff check faults (widened keeper)  65 s             81, 89, 77 s              81, 90, 85, 64, 53 s                     75 s
-venv, pip and the rest                 9 s              15, 12, 0 s               32, 27, 47, 30, 31 s                     28 s
-.ci/run, whole                         1502 s           1761, 1694, 1804 s        1558, 1645, 1778, 1425, 1231 s           1418 s
-=====================================  ===============  ========================  =======================================  ==============
+=====================================  ===================  ========================  =======================================  ==============
+Step                                   This step, two runs  Kit cells, three runs     Second repairs, five runs                First repairs
+=====================================  ===================  ========================  =======================================  ==============
+pytest                                 194.5, 209.6 s       199.2, 231.4, 265.7 s     238.9, 246.3, 276.9, 262.1, 181.4 s      212.9 s (1058)
+build-check, two workers               1166.5, 1193.1 s     1393.2, 1276.1, 1363.3 s  1139.7, 1217.3, 1312.5, 1023.8, 924.4 s  1049.4 s (35)
+signoff checks other than faults       67, 57 s             73, 86, 98 s              66, 64, 56, 45, 41 s                     53 s
+signoff check faults (widened keeper)  65, 51 s             81, 89, 77 s              81, 90, 85, 64, 53 s                     75 s
+venv, pip and the rest                 9, 16 s              15, 12, 0 s               32, 27, 47, 30, 31 s                     28 s
+.ci/run, whole                         1502, 1527 s         1761, 1694, 1804 s        1558, 1645, 1778, 1425, 1231 s           1418 s
+=====================================  ===================  ========================  =======================================  ==============
 
-The run of this step took 1502 s (25.0 minutes), over the 24 minutes alone on
-two cores, and ended with SIGNOFF PASS tethra-sample, with its reference check
-at 6.74 % (tt_025C_1v80) and 12.96 % (ff_n40C_1v95) and the largest process at
-594 MB. Its 70 sessions took 2271.9 s of ngspice. The 21 sessions of the three
-cold 1.60 V configurations took 417.9 s of it (th34w2 59.9 to 77.3 s each with
-its flip probes, th33 25.0 to 26.7 s, th22 13.3 to 15.7 s, the four cells
-without a keeper 6.7 to 9.4 s), about 209 s on two workers. The other 49
-sessions took 1854.0 s, against 2447.1 to 2697.3 s in the kit cells' three
+The runs of this step took 1502 s (25.0 minutes) and 1527 s (25.5 minutes),
+over the 24 minutes alone on two cores, and each ended with SIGNOFF PASS
+tethra-sample, with its reference check at 6.74 % (tt_025C_1v80) and 12.96 %
+(ff_n40C_1v95) and the largest process at 594 MB. They held 1410 and 1422
+tests, and their 70 sessions took 2271.9 s and 2331.1 s of ngspice. In the
+first run the 21 sessions of the three cold 1.60 V configurations took 417.9 s
+of it (423.8 s in the second): th34w2 59.9 to 77.3 s each with its flip
+probes, th33 25.0 to 26.7 s, th22 13.3 to 15.7 s and the four cells without a
+keeper 6.7 to 9.4 s, about 209 s on two workers. The other 49 sessions took
+1854.0 s and 1907.2 s, against 2447.1 to 2697.3 s in the kit cells' three
 runs, although the repair did not shorten th34w2's session. Built by ``tethra
 build th34w2 --config signoff-typical --no-cache --jobs 1`` from clean clones
-of the commit before this step and of this step's last commit, side by side on
-cores 2 and 3 (one run each), th34w2 at tt_025C_1v80 took 256.8 s before and
-268.3 s after. The machine of this run was therefore faster than that of the
-kit cells' runs, and on their machine the same CI would have taken longer than
-1502 s. CI therefore still does not stay within 24 minutes on this machine,
-and the figure stands in signoff/pending (plan:budget:ci-two-cores). The
-faster build of release step 6b (models of the devices a cell uses, 8.5 s to
-about 0.2 s a session) is the planned remedy.
+of the commit before this step and of the commit "README and method state the
+range ...", side by side on cores 2 and 3 (one run each), th34w2 at
+tt_025C_1v80 took 256.8 s before and 268.3 s after. The machine of these runs
+was therefore faster than that of the kit cells' runs, and on their machine
+the same CI would have taken longer. CI therefore still does not stay within
+24 minutes on this machine, and the figure stands in signoff/pending
+(plan:budget:ci-two-cores). The faster build of release step 6b (models of the
+devices a cell uses, 8.5 s to about 0.2 s a session) is the planned remedy.
 
 The kit cells' runs took 1761 s (29.4 minutes), 1694 s (28.2 minutes) and
 1804 s (30.1 minutes), each with SIGNOFF PASS tethra-sample. The pytest runs
@@ -292,13 +296,13 @@ at 0.000 V, inside its band. The drawn th22 holds all four held states (Z at
 3 Accuracy against signoff
 --------------------------
 
-``signoff run signoff/tethra-sample.toml`` in the CI run of the repair of the
+``signoff run signoff/tethra-sample.toml`` in both CI runs of the repair of the
 return to NULL (section 1) ended with SIGNOFF PASS for the seven sample cells
 at the three corners: rebuilt 21 of 21, liberty 82 of 82, logic 42 of 42,
 arcs 405 of 405, reference 2 of 2 and faults 1 of 1, with the same worst
 errors as the full check below (2.21 %, 6.47 ps, and on the changed gates
 1.24 % and 3.32 ps), read from build/signoff/tethra-sample/report.json of
-that run.
+each run.
 
 ``signoff run signoff/tethra.toml`` whole, in the full ``make check JOBS=6``
 of the repair of the return to NULL on a clean clone with an empty HOME
