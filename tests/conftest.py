@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import contextlib
 import functools
+import importlib.util
 import io
 import multiprocessing
 import os
@@ -13,6 +14,14 @@ import pytest
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+
+
+def bench_module(script, name):
+    """A script of bench/ loaded as a module under `name`."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "bench" / script)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 # ----------------------------------------------------------------------------

@@ -1,28 +1,15 @@
 # ----------------------------------------------------------------------------
 # test_keeper_length.py: choice and report of the keeper length study
 # ----------------------------------------------------------------------------
-import importlib.util
-from types import SimpleNamespace
-
 import pytest
 
-from conftest import ROOT
+from conftest import bench_module
 from tethra import cells, config, keeper
 from tethra.ngspice import Record
 
 ROLES = config.roles()
 TH22  = cells.cell("th22")
-
-
-def _load():
-    spec = importlib.util.spec_from_file_location("keeper_length",
-                                                  ROOT / "bench" / "keeper_length.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = _load()
+bench = bench_module("keeper_length.py", "keeper_length")
 
 
 def choices(limit_wn):
@@ -86,8 +73,7 @@ def test_study_runs_at_every_flip_corner_and_writes_its_report(monkeypatch, tmp_
             points = [Record("point", f"A.{edge}.B1.s0.0707.l1.4",
                              {"delay": (100.0 if edge == "rise" else 200.0) * 1e-12})
                       for edge in ("rise", "fall")] if job.corner == "tt_025C_1v80" else []
-            found[job.label] = [SimpleNamespace(kind=r.kind, id=r.id, values=r.values,
-                                                failed=False) for r in points]
+            found[job.label] = points
         return found
 
     def replayed(cell, cfg, records):

@@ -1,11 +1,10 @@
 # ----------------------------------------------------------------------------
 # test_kit_extracted.py: kit table figures of the extraction bench
 # ----------------------------------------------------------------------------
-import importlib.util
 
 import pytest
 
-from conftest import ROOT
+from conftest import bench_module
 from tethra import decks, gates
 
 CELL   = "sky130_fd_sc_hd__nor2_1"
@@ -17,15 +16,7 @@ VALUES = ((1, 2, 4), (3, 5, 9), (6, 10, 20))
 NAMES  = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
-def _load():
-    spec = importlib.util.spec_from_file_location("kit_extracted",
-                                                  ROOT / "bench" / "kit_extracted.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = _load()
+bench = bench_module("kit_extracted.py", "kit_extracted")
 
 
 # ----------------------------------------------------------------------------

@@ -1,11 +1,10 @@
 # ----------------------------------------------------------------------------
 # test_liberty_change.py: Liberty tree comparison on small written libraries
 # ----------------------------------------------------------------------------
-import importlib.util
 
 import pytest
 
-from conftest import ROOT
+from conftest import bench_module
 
 CORNER = "tt_025C_1v80"
 SLEWS  = (0.01, 0.1, 0.5)
@@ -13,15 +12,7 @@ LOADS  = (0.0014, 0.01, 0.05)
 KINDS  = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
-def _load():
-    spec = importlib.util.spec_from_file_location("liberty_change",
-                                                  ROOT / "bench" / "liberty_change.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-liberty_change = _load()
+liberty_change = bench_module("liberty_change.py", "liberty_change")
 
 
 # ----------------------------------------------------------------------------

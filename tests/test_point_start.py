@@ -1,11 +1,10 @@
 # ----------------------------------------------------------------------------
 # test_point_start.py: point-start comparisons without ngspice
 # ----------------------------------------------------------------------------
-import importlib.util
 
 import pytest
 
-from conftest import ROOT
+from conftest import bench_module
 from tethra import config, gates
 from tethra.ngspice import Record
 
@@ -14,15 +13,7 @@ RISE = "A.rise.B0C0D1.s0.01.l1.4"
 FALL = "A.fall.B0C0D0.s0.5.l50"
 
 
-def _load():
-    spec = importlib.util.spec_from_file_location("point_start",
-                                                  ROOT / "bench" / "point_start.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-point_start = _load()
+point_start = bench_module("point_start.py", "point_start")
 
 
 def point(identifier, delay_ps, slew_ps):

@@ -1,24 +1,15 @@
 # ----------------------------------------------------------------------------
 # test_screening_bench.py: screened against full tables without ngspice
 # ----------------------------------------------------------------------------
-import importlib.util
 
 import pytest
 
-from conftest import ROOT
+from conftest import bench_module
 from tethra import config, gates, tables
 from tethra.ngspice import Record
 
 
-def _load():
-    spec = importlib.util.spec_from_file_location("screening_bench",
-                                                  ROOT / "bench" / "screening.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench  = _load()
+bench  = bench_module("screening.py", "screening_bench")
 CFG    = config.load("signoff-typical")
 VDD    = CFG.corner.vdd
 GATE   = gates.gate("th34w2")

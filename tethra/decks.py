@@ -489,13 +489,8 @@ def probe_widths(keepers, keeper, width):
 def output_changes(gate, vectors):
     """Steps 1..len(vectors) - 1 of a walk from NULL at which the gate model's output
     changes."""
-    found, output = set(), gate.initial_state.output
-    for k, vector in enumerate(vectors[1:], start=1):
-        following = gate.next_output(vector, output)
-        if following != output:
-            found.add(k)
-        output = following
-    return found
+    outputs = gate.settled_outputs(vectors, gate.initial_state.output)
+    return {k for k in range(1, len(outputs)) if outputs[k] != outputs[k - 1]}
 
 
 def probe_step_times(count, checks, walk_step=WALK_STEP, changes=(), change_step=FIGHT_STEP):

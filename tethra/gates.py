@@ -114,6 +114,13 @@ class Gate:
             return 0
         return previous
 
+    def settled_outputs(self, vectors: list[Vector], first: int) -> list[int]:
+        """Output after each vector, the first vector's output given."""
+        outputs = [first]
+        for following in vectors[1:]:
+            outputs.append(self.next_output(following, outputs[-1]))
+        return outputs
+
     def transition(self, state: State, pin: str) -> State:
         position = self.inputs.index(pin)
         vector = list(state.vector)
@@ -200,9 +207,7 @@ class Gate:
             change(position, 0)
 
         # Settled outputs
-        outputs = [self.initial_state.output]
-        for following in vectors[1:]:
-            outputs.append(self.next_output(following, outputs[-1]))
+        outputs = self.settled_outputs(vectors, self.initial_state.output)
 
         start_value = 0 if arc.output_edge == RISE else 1
         if outputs[-2] != start_value or outputs[-1] == start_value:
@@ -263,9 +268,7 @@ class Gate:
         if self.next_output(forcing, 0) != level or self.next_output(forcing, 1) != level:
             raise RuntimeError(f"cell {self.name!r}: vector {forcing} does not force "
                                f"{arc.pin} {arc.input_edge}'s start level")
-        outputs = [level]
-        for following in vectors[1:]:
-            outputs.append(self.next_output(following, outputs[-1]))
+        outputs = self.settled_outputs(vectors, level)
         if any(o != level for o in outputs[:-1]) or outputs[-1] == level:
             raise RuntimeError(f"cell {self.name!r}: forced start for {arc.pin} "
                                f"{arc.input_edge} does not hold and then toggle the output")
