@@ -31,7 +31,9 @@ first reviews of steps 2a and 2b. They come from ``CI=true HOME=$(mktemp -d)
 checked" and of the commit "CI run of the return-to-NULL repair in the
 results and the budget row; the length study's choice tested", each in a
 folder from ``mktemp -d`` (/tmp/tmp.W5hZVGsKf9, /tmp/tmp.Ul4vVO0RgG), alone on
-the machine. The kit cells' three runs were made the same way on clean clones of
+the machine, and a third on a clean clone of the commit "Final read: one
+gate-model helper for the outputs along a walk, one loader of bench scripts"
+(/tmp/tmp.3Guzi7gC8d). The kit cells' three runs were made the same way on clean clones of
 the commit "Kit cells inv_2 and nor2_1 through the bench; kit record and
 corner roles; ...", of the commit "Kit record refuses an unknown key in every
 table" and of the commit "Sessions keep the case of the project folder in
@@ -46,37 +48,38 @@ cross-check configuration of the sample cells in one pool of two workers,
 longest session first. The signoff times are the seconds that signoff printed
 for its checks.
 
-=====================================  ===================  ========================  =======================================  ==============
-Step                                   This step, two runs  Kit cells, three runs     Second repairs, five runs                First repairs
-=====================================  ===================  ========================  =======================================  ==============
-pytest                                 194.5, 209.6 s       199.2, 231.4, 265.7 s     238.9, 246.3, 276.9, 262.1, 181.4 s      212.9 s (1058)
-build-check, two workers               1166.5, 1193.1 s     1393.2, 1276.1, 1363.3 s  1139.7, 1217.3, 1312.5, 1023.8, 924.4 s  1049.4 s (35)
-signoff checks other than faults       67, 57 s             73, 86, 98 s              66, 64, 56, 45, 41 s                     53 s
-signoff check faults (widened keeper)  65, 51 s             81, 89, 77 s              81, 90, 85, 64, 53 s                     75 s
-venv, pip and the rest                 9, 16 s              15, 12, 0 s               32, 27, 47, 30, 31 s                     28 s
-.ci/run, whole                         1502, 1527 s         1761, 1694, 1804 s        1558, 1645, 1778, 1425, 1231 s           1418 s
-=====================================  ===================  ========================  =======================================  ==============
+=====================================  ========================  ========================  =======================================  ==============
+Step                                   This step, three runs     Kit cells, three runs     Second repairs, five runs                First repairs
+=====================================  ========================  ========================  =======================================  ==============
+pytest                                 194.5, 209.6, 190.9 s     199.2, 231.4, 265.7 s     238.9, 246.3, 276.9, 262.1, 181.4 s      212.9 s (1058)
+build-check, two workers               1166.5, 1193.1, 1133.4 s  1393.2, 1276.1, 1363.3 s  1139.7, 1217.3, 1312.5, 1023.8, 924.4 s  1049.4 s (35)
+signoff checks other than faults       67, 57, 58 s              73, 86, 98 s              66, 64, 56, 45, 41 s                     53 s
+signoff check faults (widened keeper)  65, 51, 58 s              81, 89, 77 s              81, 90, 85, 64, 53 s                     75 s
+venv, pip and the rest                 9, 16, 9 s                15, 12, 0 s               32, 27, 47, 30, 31 s                     28 s
+.ci/run, whole                         1502, 1527, 1449 s        1761, 1694, 1804 s        1558, 1645, 1778, 1425, 1231 s           1418 s
+=====================================  ========================  ========================  =======================================  ==============
 
-The runs of this step took 1502 s (25.0 minutes) and 1527 s (25.5 minutes),
-over the 24 minutes alone on two cores, and each ended with SIGNOFF PASS
-tethra-sample, with its reference check at 6.74 % (tt_025C_1v80) and 12.96 %
-(ff_n40C_1v95) and the largest process at 594 MB. They held 1410 and 1422
-tests, and their 70 sessions took 2271.9 s and 2331.1 s of ngspice. In the
-first run the 21 sessions of the three cold 1.60 V configurations took 417.9 s
-of it (423.8 s in the second): th34w2 59.9 to 77.3 s each with its flip
-probes, th33 25.0 to 26.7 s, th22 13.3 to 15.7 s and the four cells without a
-keeper 6.7 to 9.4 s, about 209 s on two workers. The other 49 sessions took
-1854.0 s and 1907.2 s, against 2447.1 to 2697.3 s in the kit cells' three
-runs, although the repair did not shorten th34w2's session. Built by ``tethra
-build th34w2 --config signoff-typical --no-cache --jobs 1`` from clean clones
-of the commit before this step and of the commit "README and method state the
-range ...", side by side on cores 2 and 3 (one run each), th34w2 at
-tt_025C_1v80 took 256.8 s before and 268.3 s after. The machine of these runs
-was therefore faster than that of the kit cells' runs, and on their machine
-the same CI would have taken longer. CI therefore still does not stay within
-24 minutes on this machine, and the figure stands in signoff/pending
-(plan:budget:ci-two-cores). The faster build of release step 6b (models of the
-devices a cell uses, 8.5 s to about 0.2 s a session) is the planned remedy.
+The runs of this step took 1502 s (25.0 minutes), 1527 s (25.5 minutes) and
+1449 s (24.2 minutes), over the 24 minutes alone on two cores, and each ended
+with SIGNOFF PASS tethra-sample, with its reference check at 6.74 %
+(tt_025C_1v80) and 12.96 % (ff_n40C_1v95) and the largest process at 594 MB.
+They held 1410, 1422 and 1422 tests, and their 70 sessions took 2271.9 s,
+2331.1 s and 2212.2 s of ngspice. In the first run the 21 sessions of the
+three cold 1.60 V configurations took 417.9 s of it (423.8 s in the second):
+th34w2 59.9 to 77.3 s each with its flip probes, th33 25.0 to 26.7 s, th22
+13.3 to 15.7 s and the four cells without a keeper 6.7 to 9.4 s, about 209 s
+on two workers. The other 49 sessions took 1854.0 s and 1907.2 s, against
+2447.1 to 2697.3 s in the kit cells' three runs, although the repair did not
+shorten th34w2's session. Built by ``tethra build th34w2 --config
+signoff-typical --no-cache --jobs 1`` from clean clones of the commit before
+this step and of the commit "README and method state the range ...", side by
+side on cores 2 and 3 (one run each), th34w2 at tt_025C_1v80 took 256.8 s
+before and 268.3 s after. The machine of these runs was therefore faster than
+that of the kit cells' runs, and on their machine the same CI would have taken
+longer. CI therefore still does not stay within 24 minutes on this machine,
+and the figure stands in signoff/pending (plan:budget:ci-two-cores). The
+faster build of release step 6b (models of the devices a cell uses, 8.5 s to
+about 0.2 s a session) is the planned remedy.
 
 The kit cells' runs took 1761 s (29.4 minutes), 1694 s (28.2 minutes) and
 1804 s (30.1 minutes), each with SIGNOFF PASS tethra-sample. The pytest runs

@@ -46,7 +46,7 @@ The variables that change the set-up are listed below. Each can be given on the 
 
 Only a configuration with `sign_off = true` writes Liberty and Verilog. Any other configuration writes its report under its own name and keys its pending rows `config:NAME:CELL/CORNER`, so it never touches the committed views of its corner. A configuration's `name` must equal its file's name, its maximum step must lie between 1 and 50 ps, and its grid must stay within 500 fF and 5 ns (the method, section 11). A build of some cells replaces only their rows in the reports and keeps every other cell's rows.
 
-`.ci/run` installs what is missing (section 2) and runs `make check SCOPE=sample` on a clean clone, because CI's whole time must stay within 24 minutes alone on two cores. The two runs of the return-to-NULL repair took 25.0 and 25.5 minutes alone (the three runs of the kit cells' step 28.2 to 30.1 minutes), over the 24 minutes, and that miss stands in signoff/pending (the results, section 1). It prints signoff/pending and its own run time, and it exits non-zero when any step fails. The tests read signoff/pending by its keys and fail on a row that stands for an accuracy gate itself, a named cell, arc or corner listed without its measured error, or a kit cell left out where the kit ships tables (the method, section 8). A release needs `make check` on a full build.
+`.ci/run` installs what is missing (section 2) and runs `make check SCOPE=sample` on a clean clone, because CI's whole time must stay within 24 minutes alone on two cores. The three runs of the return-to-NULL repair took 24.2 to 25.5 minutes alone (the three runs of the kit cells' step 28.2 to 30.1 minutes), over the 24 minutes, and that miss stands in signoff/pending (the results, section 1). It prints signoff/pending and its own run time, and it exits non-zero when any step fails. The tests read signoff/pending by its keys and fail on a row that stands for an accuracy gate itself, a named cell, arc or corner listed without its measured error, or a kit cell left out where the kit ships tables (the method, section 8). A release needs `make check` on a full build.
 `signoff run signoff/tethra.toml -D libdir=lib` judges the committed libraries in place of build/lib.
 `make kit-report` writes reports/kit.md and one error histogram a reference corner (reports/kit_reference_CORNER.png) from the CSV files that the last signoff run's reference check left in build/signoff/NAME/models, and `KIT_RUN="..."` names that run in the report.
 
